@@ -14,7 +14,7 @@ SYM       := $(wildcard xschem/*.sym)
 NETLISTS  := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCH))
 RTL       := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist schematics rtl logic-bench test eye eye-seeds eye-range-corners signoff clean
+.PHONY: all netlist schematics rtl logic-bench test eye eye-seeds eye-range-corners eye-vs-code signoff clean
 
 all: netlist rtl
 
@@ -64,6 +64,12 @@ eye-seeds: all
 # each, one at a time); its results are recorded in docs/datasheet.md.
 eye-range-corners: all
 	@for corner in ss_cold ss_hot ff_cold; do signoff sim $(CONFIG) eye_range --corner $$corner || exit 1; done
+
+# The trim, then the eye at each of the eight EQ codes, at every corner (design
+# review R3-1: the trim's code must lie within one code of the eye's best);
+# about 40 minutes on 8 cores; its results are recorded in docs/datasheet.md.
+eye-vs-code: all
+	signoff sim $(CONFIG) eye_codes --corner tt,ss_cold,ss_hot,ff_cold -j 8 --out build/eye-vs-code
 
 signoff: all
 	signoff run $(CONFIG)

@@ -7,19 +7,41 @@ Everything is simulated on the transistors of the whole IP, with the bench
 photodiode (benches/photodiode.spice) and the calibration logic in d_cosim.
 
 1. Trim. For each EQ code 0..7, from the operating point with the light at its
-   mean (10 uA: the diffusion ladder at its mean-light state), a light square
-   wave of 64 bits on and 64 bits off at 1 Gb/s for two periods. Over 10-60 ns
-   after each edge of the second period the equalized output's residual tail
-   is fitted as y_f + A exp(-t/tau); tail = A / edge height (eqtia.trim). The
-   code with the smallest |tail| is kept. CAL is held low and CLK runs during
-   these runs, so the logic resets to its mid code 100000 within four cycles
-   (before the analysed period) and the comparator stays idle; one run at a time.
+   mean (10 uA: the diffusion ladder at its mean-light state), the light steps
+   to dark for 500 bits, then to 20 uA for 500 (1 Gb/s bits, 100 ps edges).
+   The photodiode's diffusion current has a spread of time constants: besides
+   the main one (about 83 ns at 27 C) a slower part of about 155 ns (fitted on
+   400 ns trim runs at tt), so 500 ns lets the output settle to about 0.5% of
+   the edge before the next one. Both edges, the half-height fall from the
+   mean-light state and the full rise after it, are measured by eqtia.trim
+   (see there: the residual referred to the settled level, fitted from the
+   window start on, read at the window start as a share of the edge); a level
+   that still drifts, a fit on a bound or edges that disagree fail the bench.
+   The code with the smallest |tail| is kept. CAL is held low and CLK runs
+   during these runs, so the logic resets to its mid code 100000 by about
+   140 ns (its outputs are unknown before, and the bridges drive them at
+   VDD/2), with the comparator's clock stopped; the light holds its mean
+   until 200 ns. Two runs at a time.
 2. Eye. With that code, from the mean-light operating point: CLK at 50 MHz,
    CAL low for 6 cycles, then high; the logic calibrates under mean light;
    after DONE, PRBS7 at 1 Gb/s, 0/20 uA, 100 ps edges, for three periods.
-   eye_pct and bit_errors come from the last two periods (eqtia.eye).
+   eye_pct, bit_errors and the eye's centre come from the last two periods
+   (eqtia.eye); the run goes on for the 8-bit delay search past the pattern,
+   and every bit counts.
+3. Noise in the eye. The front end at the same operating point (mean light,
+   the trimmed code, the calibrated DAC code held, fast range, comparator
+   idle) in a .noise run: the output's rms noise over 1 kHz-10 GHz. q_eye is
+   the eye's inner half-opening over that noise: an estimate from .noise,
+   since the transient is noiseless (the photocurrent's shot noise is not
+   modelled).
 
-Prints eq_code, cal_code, eye_pct, bit_errors, done_ns and tail_codeN_pct.
+Prints tail_codeN_pct, eq_code, tail_pct (the kept code's), cal_code, eye_pct,
+bit_errors, eye_centre_mv, done_ns, vn_out_uv and q_eye.
+
+With --all-codes (the bench eye_codes, outside CI: make eye-vs-code) the
+trim runs as above and then the eye (2) at every code, printing eye_codeN_pct,
+eye_best_code (the code of the largest eye) and pick_off_codes (how far the
+trim's code lies from it).
 
 With --range-switch (the bench eye_range) there is no trim: EQ code 4; the
 logic calibrates in the fast range, then HG rises, CAL is held low for 6
@@ -34,11 +56,12 @@ Any failed simulation or measurement exits non-zero.
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from eqtia import MeasureError
 from eqtia.eye import eye_metrics
-from eqtia.prbs import prbs7, pwl, square
+from eqtia.prbs import prbs7, pwl
 from eqtia.trim import code_tail, pick_code
 from eqtia.waves import read_wrdata
 
@@ -51,12 +74,16 @@ CAL_RISE = 120e-9       # CAL low for 6 clock cycles first
 DONE_BY = CAL_RISE + 20 * CLK_PERIOD
 HIGH_GAIN_BIT = 4e-9    # 250 Mb/s in the high-gain range (its bandwidth row is 150 MHz)
 RANGE_SWITCH_CODE = 4  # the plan's typical optimum; the range-switch run does no trim of its own
-TRIM_START = 1e-9
-TRIM_PERIOD = 128 * BIT
+TRIM_START = 200e-9     # mean light until the logic has reset (CAL low 4 cycles after its synchroniser) and the IDAC settled
+TRIM_HALF = 500 * BIT   # the slower diffusion part (about 155 ns at 27 C) settles to about 0.5%
+TRIM_EDGES = [TRIM_START + k * TRIM_HALF + EDGE / 2 for k in (0, 1)]
+TRIM_END = TRIM_START + 2 * TRIM_HALF
+MAX_DELAY_BITS = 8      # the eye's latency search (eqtia.eye)
+JOBS = 2                # simulations at a time inside one corner's run
 VVP = "sarlogic.vvp"    # the compiled logic, linked into the run folder
 
 
-def main(range_switch=False):
+def main(range_switch=False, all_codes=False):
     root = Path.cwd()
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
@@ -67,27 +94,64 @@ def main(range_switch=False):
     if range_switch:
         code = RANGE_SWITCH_CODE
     else:
-        tails = {}
-        edges = [TRIM_START + TRIM_PERIOD + k * 64 * BIT + EDGE / 2 for k in (0, 1)]
-        for code in range(8):
-            t, (y,) = simulate(folder, f"trim{code}", deck_trim(header, netlist, top, root, vdd, code), 1)
-            tails[code] = code_tail(t, y, edges)
-            print(f"tail_code{code}_pct = {100 * tails[code]:.4g}", flush=True)
+        tails = trim(folder, header, netlist, top, root, vdd)
         code = pick_code(tails)
+        print(f"tail_pct = {100 * tails[code]:.4g}", flush=True)
     print(f"eq_code = {code}", flush=True)
 
     plan = Schedule(range_switch)
-    bits = prbs7() * plan.periods
-    t, (vp, vn, done, *dac) = simulate(folder, "eye", deck_eye(header, netlist, top, root, vdd, code, bits, plan), 9)
-    print(f"done_ns = {plan.check_done(t, done, vdd) * 1e9:.4g}")
-    cal_code = sum((level[-1] > vdd / 2) << k for k, level in enumerate(dac))
-    eye = eye_metrics(t, vp - vn, bits[127:], plan.bit, plan.prbs_start + 127 * plan.bit)
+    if all_codes:
+        eyes = dict(parallel(lambda c: (c, receive(folder, header, netlist, top, root, vdd, c, plan, f"eye{c}")[0]),
+                             range(8)))
+        for c in range(8):
+            print(f"eye_code{c}_pct = {eyes[c]['eye_pct']:.4g}")
+        best = max(range(8), key=lambda c: (eyes[c]["eye_pct"], -c))
+        print(f"eye_best_code = {best}")
+        print(f"pick_off_codes = {abs(code - best)}")
+        return
+
+    eye, cal_code = receive(folder, header, netlist, top, root, vdd, code, plan, "eye")
     tag = "_high" if range_switch else ""
     print(f"cal_code{tag} = {cal_code}")
     print(f"eye{tag}_pct = {eye['eye_pct']:.4g}")
     print(f"bit_errors{tag} = {eye['bit_errors']}")
+    print(f"eye{tag}_centre_mv = {1e3 * eye['centre']:.4g}")
     print(f"eye{tag}_delay_bits = {eye['delay_bits']}")
     print(f"eye{tag}_swing_mv = {1e3 * (eye['mean_one'] - eye['mean_zero']):.4g}")
+    if not range_switch:
+        vn = output_noise(folder, header, netlist, top, root, vdd, code, cal_code)
+        print(f"vn_out_uv = {vn * 1e6:.4g}")
+        print(f"q_eye = {0.5 * (eye['inner_one'] - eye['inner_zero']) / vn:.4g}")
+
+
+def parallel(job, items):
+    """job over items, JOBS simulations at a time; results in the items' order."""
+    with ThreadPoolExecutor(JOBS) as pool:
+        return list(pool.map(job, items))
+
+
+def trim(folder, header, netlist, top, root, vdd):
+    """The trim runs of every code; returns {code: tail} and prints each tail."""
+    def one(code):
+        t, (y,) = simulate(folder, f"trim{code}", deck_trim(header, netlist, top, root, vdd, code), 1, TRIM_END)
+        return code, code_tail(t, y, TRIM_EDGES, TRIM_END)
+    tails = dict(parallel(one, range(8)))
+    for code in range(8):
+        print(f"tail_code{code}_pct = {100 * tails[code]:.4g}", flush=True)
+    return tails
+
+
+def receive(folder, header, netlist, top, root, vdd, code, plan, name):
+    """Calibration and the PRBS7 eye at one code: returns (eye_metrics, cal_code)."""
+    bits = prbs7() * plan.periods
+    stop = plan.prbs_start + (len(bits) + MAX_DELAY_BITS + 1) * plan.bit
+    t, (vp, vn, done, *dac) = simulate(folder, name, deck_eye(header, netlist, top, root, vdd, code, bits, plan, stop, name),
+                                       9, stop)
+    print(f"done_ns = {plan.check_done(t, done, vdd) * 1e9:.4g}")
+    cal_code = sum((level[-1] > vdd / 2) << k for k, level in enumerate(dac))
+    eye = eye_metrics(t, vp - vn, bits[127:], plan.bit, plan.prbs_start + 127 * plan.bit,
+                      max_delay_bits=MAX_DELAY_BITS)
+    return eye, cal_code
 
 
 class Schedule:
@@ -170,19 +234,69 @@ def source(name, node, points):
 
 
 def deck_trim(header, netlist, top, root, vdd, code):
-    light = [(0.0, MEAN_UA)] + square(64, 64, 2, BIT, EDGE, 0.0, HIGH_UA, t0=TRIM_START)
-    stop = TRIM_START + 2 * TRIM_PERIOD + 1e-9
+    half = round(TRIM_HALF / BIT)
+    bits = [0] * half + [1] * half
+    # mean light until TRIM_START, then down to dark over EDGE, as pwl's own edges
+    light = pwl(bits, BIT, EDGE, 0.0, HIGH_UA, t0=TRIM_START)
+    light = [(0.0, MEAN_UA), (TRIM_START, MEAN_UA), (TRIM_START + EDGE, light[0][1])] + light[1:]
     return "\n".join([
         f"eqtia trim run, EQ code {code}",
         common(header, netlist, top, root, vdd, code, "xcal CAL logic_in level=0", clock(vdd)),
         source("vlight", "light", light),
         ".control",
         "save v(outp) v(outn)",
-        f"tran 20p {stop:.6g} 0 50p",
+        f"tran 20p {TRIM_END:.6g} 0 100p",
         "let vd = v(outp) - v(outn)",
         "set wr_singlescale", "set wr_vecnames",
-        "wrdata trim.txt vd",
+        f"wrdata trim{code}.txt vd",
         ".endc", ".end", ""])
+
+
+def deck_noise(header, netlist, top, root, vdd, code, cal_code):
+    """The front end at the eye's operating point: mean light, fast range, the
+    trimmed EQ code, the calibrated DAC code held, comparator idle."""
+    eq = [(code >> k) & 1 for k in (2, 1, 0)]
+    dac = [(cal_code >> k) & 1 for k in range(6)]
+    return "\n".join([
+        f"eqtia eye noise run, EQ code {code}, DAC code {cal_code}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {top}",
+        f".include {root}/benches/photodiode.spice",
+        f".include {root}/benches/harness.spice",
+        f".param vdd={vdd}",
+        "vdd VDD 0 {vdd}",
+        "xpd PD 0 light photodiode",
+        f"vlight light 0 dc {MEAN_UA} ac 1",
+        "xhg HG logic_in level=0",
+        *(f"x{name} {name.upper()} logic_in level={level}" for name, level in zip(("eq2", "eq1", "eq0"), eq)),
+        *(f"xd{k} d{k} logic_in level={bit}" for k, bit in enumerate(dac)),
+        *(f"xdb{k} db{k} logic_in level={1 - bit}" for k, bit in enumerate(dac)),
+        "xcclk cclk logic_in level=0",
+        "xswp swp logic_in level=0",
+        "xdut PD PD rin rin OUTP OUTN HG EQ2 EQ1 EQ0 d0 d1 d2 d3 d4 d5",
+        "+ db0 db1 db2 db3 db4 db5 cclk swp q IBIAS VDD 0 eqtia_afe",
+        ".control",
+        "noise v(outp,outn) vlight dec 20 1k 10G",
+        "setplot noise2",
+        "let vn_out_v = onoise_total",
+        "echo vn_out_v = $&vn_out_v",
+        ".endc", ".end", ""])
+
+
+def output_noise(folder, header, netlist, top, root, vdd, code, cal_code):
+    """The output's rms noise (V) at the eye's operating point, from .noise."""
+    deck = folder / "noise.sp"
+    deck.write_text(deck_noise(header, netlist, top, root, vdd, code, cal_code))
+    words = run_ngspice(folder, deck)
+    values = [line.split("=", 1)[1] for line in words.splitlines() if line.startswith("vn_out_v =")]
+    try:
+        vn = float(values[-1])
+    except (IndexError, ValueError):
+        raise MeasureError(f"the noise run printed no vn_out_v; see {folder / 'noise.log'}")
+    if not vn > 0:
+        raise MeasureError(f"the noise run gave vn_out_v = {vn}")
+    return vn
 
 
 def steps(name, node, events, vdd):
@@ -193,9 +307,8 @@ def steps(name, node, events, vdd):
     return source(f"v{name}", f"{name}s", points) + f"\nr{name} {name}s {name.upper()} 100"
 
 
-def deck_eye(header, netlist, top, root, vdd, code, bits, plan):
+def deck_eye(header, netlist, top, root, vdd, code, bits, plan, stop, name="eye"):
     light = [(0.0, MEAN_UA), (plan.prbs_start - EDGE, MEAN_UA)] + pwl(bits, plan.bit, EDGE, 0.0, HIGH_UA, t0=plan.prbs_start)
-    stop = plan.prbs_start + len(bits) * plan.bit + 3 * plan.bit
     nodes = " ".join(f"v(xdut.d{k})" for k in range(6))
     hg = steps("hg", "HG", plan.hg, vdd) if plan.range_switch else "xhg HG logic_in level=0"
     text = common(header, netlist, top, root, vdd, code, steps("cal", "CAL", plan.cal, vdd), clock(vdd), hg)
@@ -207,28 +320,36 @@ def deck_eye(header, netlist, top, root, vdd, code, bits, plan):
         f"save v(outp) v(outn) v(done) {nodes}",
         f"tran 10p {stop:.6g} 0 {plan.step:.3g}",
         "set wr_singlescale", "set wr_vecnames",
-        f"wrdata eye.txt v(outp) v(outn) v(done) {nodes}",
+        f"wrdata {name}.txt v(outp) v(outn) v(done) {nodes}",
         ".endc", ".end", ""])
 
 
-def simulate(folder, name, text, columns):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
+def run_ngspice(folder, deck):
+    """ngspice -b on a deck in the run folder; returns its log, or raises on any failure."""
+    log = deck.with_suffix(".log")
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     words = log.read_text(errors="replace")
     if done.returncode != 0 or "Error" in words or "Timestep too small" in words:
         raise MeasureError(f"ngspice failed on {deck.name}; see {log}")
-    data = "trim.txt" if name.startswith("trim") else "eye.txt"
-    result = read_wrdata(folder / data, columns)
-    (folder / data).rename(folder / f"{name}.txt")
-    return result
+    return words
+
+
+def simulate(folder, name, text, columns, stop):
+    """Run a transient deck that writes NAME.txt; returns its waveform, which must
+    reach the deck's stop time."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    run_ngspice(folder, deck)
+    t, cols = read_wrdata(folder / f"{name}.txt", columns)
+    if t[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"{name}: the waveform ends at {t[-1]:.6g} s, before the run's stop at {stop:.6g} s")
+    return t, cols
 
 
 if __name__ == "__main__":
     try:
-        main(range_switch="--range-switch" in sys.argv[1:])
+        main(range_switch="--range-switch" in sys.argv[1:], all_codes="--all-codes" in sys.argv[1:])
     except (MeasureError, OSError, KeyError) as error:
         print(f"eye bench failed: {error}", file=sys.stderr)
         sys.exit(1)

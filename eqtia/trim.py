@@ -1,15 +1,37 @@
 """Equalizer trim: the residual tail after each light edge, and the code pick.
 
-After an edge at t_edge the equalized output is fitted over
-[t_edge + t_from, t_edge + t_to] as
+The trim light is a square wave from the mean-light state whose half period is
+several diffusion time constants long, so the output settles before each edge.
+For an edge at t_e, with t_n the next edge (or the end of the run):
 
-    y(t) = y_f + A * exp(-(t - t_edge)/tau)
+    y_before = mean of y over the `span` that ends `guard` before t_e
+    y_after  = mean of y over the `span` that ends `guard` before t_n
+    h        = y_after - y_before                 (signed edge height)
+    r(t)     = (y(t) - y_after) / h               (the residual, a share of h)
 
-and the edge's tail is A / h, with h the edge height: y_f after this edge minus
-y_f after the edge before it (signed). Dividing by the signed height makes rising
-and falling edges read alike: tail < 0 is a creep on toward the final level
-(under-equalized: the slow diffusion part still arriving), tail > 0 an overshoot
-that decays back (over-equalized).
+Both levels are read on the waveform itself. The residual after the fast part,
+over the fit window from t_e + t_from (20 ns) to where y_after is read, is
+fitted as
+
+    r(x) = b exp(-(x - t_from)/tau_f) + c exp(-(x - t_from)/tau_s),  x = t - t_e
+
+the equalizer's own decay (tau_f, a few ns) and the slow diffusion creep
+(tau_s, tens to hundreds of ns). The edge's tail is the fitted residual at the
+window's start, b + c = r(t_from): referred to the window, never extrapolated
+back to the edge. 20 ns is where the equalizer's own decay has mostly ended,
+and where a zero residual best matched the eye's best code over the four
+corners (docs/design-notes.md, "Trim").
+
+Sign: tail > 0 means the output stands beyond its final level over the window
+(overshoot: over-equalized); tail < 0 that it has not reached it yet (creep:
+under-equalized). Dividing by the signed h makes rising and falling edges read
+alike.
+
+The measure refuses, rather than returning a number: a waveform that stops
+before the last level is read; a level that still drifts (the half period was
+too short to settle); a fit that does not converge or does not follow the
+residual; a term that matters whose time constant sits on its bound; and two
+edges whose tails disagree.
 """
 
 import numpy as np
@@ -17,103 +39,147 @@ from scipy.optimize import curve_fit
 
 from . import MeasureError
 
-TAU_MIN = 3e-9     # below t_from/3 the window holds < 5% of A: A is not determined
-TAU_MAX = 150e-9   # 3x the 50 ns window: longer creeps fit as a straight line
-MAX_NFEV = 200     # fixed iteration budget per start
-TAU_STARTS = (5e-9, 20e-9, 80e-9)  # fixed starting points; the best fit is kept
-MIN_POINTS = 8
+T_FROM = 20e-9          # the fit window's start: after the edge and most of the equalizer's decay
+SPAN = 10e-9            # the settled level: mean over 10 ns ...
+GUARD = 1e-9            # ... ending 1 ns before the next edge (its light ramp and the output's response)
+TAU_F = (1e-9, 30e-9)   # bounds of the fast term's time constant
+TAU_S = (30e-9, 1e-6)   # bounds of the slow term's time constant
+BOUND_SLACK = 0.01      # a time constant within 1% of a bound sits on it
+MATTERS = 0.01          # a term under 1% of the edge at the window start leaves its tau undetermined
+SETTLE_TOL = 0.015      # the level may move by 1.5% of the edge ...
+SETTLE_BACK = 50e-9     # ... against the level read 50 ns earlier
+FIT_TOL = 0.01          # rms misfit over the fitted part, share of the edge
+AGREE_ABS = 0.03        # edges agree within 3% of the edge ...
+AGREE_REL = 0.25        # ... or 25% of the larger tail
+MAX_NFEV = 400          # fixed evaluation budget per start
+MIN_POINTS = 20
 
 
-def _model(x, yf, a, tau):
-    return yf + a * np.exp(-x / tau)
+def _model(x, b, tau_f, c, tau_s):
+    return b * np.exp(-x / tau_f) + c * np.exp(-x / tau_s)
 
 
-def fit_tail(t, y, t_edge, t_from=10e-9, t_to=60e-9, tau_min=TAU_MIN, tau_max=TAU_MAX):
-    """Fit y = y_f + A exp(-(t - t_edge)/tau) over [t_edge + t_from, t_edge + t_to].
-
-    scipy.optimize.curve_fit (trf) with tau bounded to [tau_min, tau_max], a fixed
-    evaluation budget and fixed starting taus; the start with the smallest
-    residual is kept. Returns (y_f, A, tau). Raises MeasureError on NaN input, too
-    few samples in the window or a fit that does not converge.
-    """
+def _check_wave(t, y):
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float)
-    if t.ndim != 1 or t.shape != y.shape:
-        raise MeasureError("fit_tail: t and y must be equal 1-D arrays")
+    if t.ndim != 1 or t.shape != y.shape or t.size < 2:
+        raise MeasureError("trim: t and y must be equal 1-D arrays of >= 2 points")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
-        raise MeasureError("fit_tail: NaN or infinite sample")
-    if not (0 <= t_from < t_to) or not (0 < tau_min < tau_max):
-        raise MeasureError("fit_tail: need 0 <= t_from < t_to and 0 < tau_min < tau_max")
-    sel = (t >= t_edge + t_from) & (t <= t_edge + t_to)
-    if np.count_nonzero(sel) < MIN_POINTS:
-        raise MeasureError(
-            f"fit_tail: {np.count_nonzero(sel)} samples in "
-            f"[{t_edge + t_from:.4g}, {t_edge + t_to:.4g}] s, need {MIN_POINTS}")
-    # fit in ns and in units of the window's swing, so that all three unknowns
-    # are of order one
-    x = (t[sel] - t_edge) * 1e9
-    yy = y[sel]
-    y0 = yy[-1]
-    scale = max(np.ptp(yy), np.max(np.abs(yy)) * 1e-9, 1e-30)
-    z = (yy - y0) / scale
+        raise MeasureError("trim: NaN or infinite sample in the waveform")
+    if not np.all(np.diff(t) > 0):
+        raise MeasureError("trim: time does not increase")
+    return t, y
+
+
+def level(t, y, t_end, span=SPAN):
+    """The settled level: mean of y over [t_end - span, t_end] (linear interpolation).
+
+    Raises MeasureError if the waveform does not cover that span (a run that
+    stopped early)."""
+    if t_end - span < t[0] or t_end > t[-1] * (1 + 1e-9):
+        raise MeasureError(f"trim: the waveform ({t[0]:.4g}-{t[-1]:.4g} s) does not cover "
+                           f"the level span {t_end - span:.4g}-{t_end:.4g} s: truncated run?")
+    x = np.linspace(t_end - span, t_end, 101)
+    return float(np.mean(np.interp(x, t, y)))
+
+
+def _fit(model, xs, r, starts, lo, hi):
+    """curve_fit (trf) of model to r from each start; the smallest rms wins."""
     best = None
-    for tau0 in TAU_STARTS:
-        tau0 = min(max(tau0, tau_min), tau_max) * 1e9
-        a0 = (z[0] - z[-1]) * np.exp(x[0] / tau0)
+    for p0 in starts:
         try:
-            p, _ = curve_fit(_model, x, z, p0=(z[-1], a0, tau0),
-                             bounds=([-np.inf, -np.inf, tau_min * 1e9], [np.inf, np.inf, tau_max * 1e9]),
-                             method="trf", max_nfev=MAX_NFEV)
+            p, _ = curve_fit(model, xs, r, p0=p0, bounds=(lo, hi), method="trf", max_nfev=MAX_NFEV)
         except (RuntimeError, ValueError):
             continue
-        cost = float(np.sum((_model(x, *p) - z) ** 2))
-        if np.all(np.isfinite(p)) and (best is None or cost < best[0]):
-            best = (cost, p)
-    if best is None:
-        raise MeasureError("fit_tail: the fit did not converge from any start")
-    zf, za, tau_ns = best[1]
-    return float(y0 + zf * scale), float(za * scale), float(tau_ns * 1e-9)
+        rms = float(np.sqrt(np.mean((model(xs, *p) - r) ** 2)))
+        if np.all(np.isfinite(p)) and (best is None or rms < best[1]):
+            best = (p, rms)
+    return best
 
 
-def edge_tails(t, y, edge_times, t_from=10e-9, t_to=60e-9, t_prev=None):
-    """Tail A/h of each edge in edge_times (the analysed period's edges, in order).
+def fit_residual(x, r, t_from=T_FROM):
+    """Fit r(x) = b exp(-(x - t_from)/tau_f) + c exp(-(x - t_from)/tau_s).
 
-    h = y_f after the edge minus y_f after the edge before it. For the first edge
-    that is t_prev when given (the edge before the period); otherwise the
-    period's last edge, which in a periodic wave settles to the same level as the
-    edge before the period. Returns the list of tails, one per edge.
-    """
-    edges = [float(e) for e in edge_times]
-    if len(edges) < 2 and t_prev is None:
-        raise MeasureError("edge_tails: need two edges, or one edge and t_prev")
+    x in s after the edge, r the residual (share of the edge). scipy's
+    curve_fit (trf) within the tau bounds, from fixed starts; the best start is
+    kept. Where the two terms meet at their shared bound (tau_f at its top,
+    tau_s at its bottom: the residual has one time constant there), one term
+    a exp(-(x - t_from)/tau) is fitted instead and returned as the slow term
+    (b = 0). Returns (b, tau_f, c, tau_s, rms misfit). Raises MeasureError if
+    no start converges."""
+    xs = (np.asarray(x) - t_from) * 1e9        # ns from the window start
+    f0, f1, s0, s1 = (v * 1e9 for v in (*TAU_F, *TAU_S))
+    got = _fit(_model, xs, r, [(r[0] * 0.5, tf, r[0] * 0.5, ts) for tf, ts in
+                               ((3.0, 80.0), (8.0, 150.0), (15.0, 400.0))],
+               [-np.inf, f0, -np.inf, s0], [np.inf, f1, np.inf, s1])
+    if got is None:
+        raise MeasureError("trim: the residual fit did not converge from any start")
+    (b, tf, c, ts), rms = got
+    if tf >= f1 * (1 - BOUND_SLACK) or ts <= s0 * (1 + BOUND_SLACK):
+        one = _fit(lambda z, a, tau: a * np.exp(-z / tau), xs, r,
+                   [(r[0], tau) for tau in (5.0, 30.0, 150.0)], [-np.inf, f0], [np.inf, s1])
+        if one is None:
+            raise MeasureError("trim: the one-term fit of the residual did not converge")
+        (c, ts), rms = one
+        b, tf = 0.0, f0
+    return float(b), float(tf * 1e-9), float(c), float(ts * 1e-9), float(rms)
+
+
+def edge_tail(t, y, t_edge, t_next, t_from=T_FROM, span=SPAN):
+    """The tail of one edge (see the module text). Returns (tail, h, fit)."""
+    t, y = _check_wave(t, y)
+    if not (0 <= t_from < t_next - t_edge - GUARD - SETTLE_BACK - span):
+        raise MeasureError("trim: need 0 <= t_from, and the level spans after it")
+    before = level(t, y, t_edge - GUARD, span)
+    after = level(t, y, t_next - GUARD, span)
+    h = after - before
+    if not np.isfinite(h) or abs(h) <= 1e-9 * max(abs(after), abs(before), 1e-30):
+        raise MeasureError(f"trim: edge at {t_edge:.6g} s has no height")
+    drift = (after - level(t, y, t_next - GUARD - SETTLE_BACK, span)) / h
+    if abs(drift) > SETTLE_TOL:
+        raise MeasureError(f"trim: the level after the edge at {t_edge:.6g} s still drifts by "
+                           f"{100 * drift:.2g}% of the edge over its last {SETTLE_BACK * 1e9:g} ns: "
+                           "the half period is too short to settle")
+    sel = (t >= t_edge + t_from) & (t <= t_next - GUARD - span)
+    if np.count_nonzero(sel) < MIN_POINTS:
+        raise MeasureError(f"trim: {np.count_nonzero(sel)} samples after the edge at "
+                           f"{t_edge:.6g} s, need {MIN_POINTS}")
+    x = t[sel] - t_edge
+    r = (y[sel] - after) / h
+    b, tau_f, c, tau_s, rms = fit_residual(x, r, t_from)
+    if rms > FIT_TOL:
+        raise MeasureError(f"trim: the fit misses the residual after {t_edge:.6g} s by "
+                           f"{100 * rms:.2g}% rms of the edge")
+    # the outer bounds: a fast term at 1 ns or a slow one at 1 us is no fit
+    for amp, tau, bound, name in ((b, tau_f, TAU_F[0], "fast"), (c, tau_s, TAU_S[1], "slow")):
+        if abs(tau / bound - 1) <= BOUND_SLACK and abs(amp) >= MATTERS:
+            raise MeasureError(f"trim: the {name} term ({100 * amp:.3g}% of the edge) after "
+                               f"{t_edge:.6g} s sits on its tau bound ({tau * 1e9:.4g} ns)")
+    return float(b + c), float(h), (b, tau_f, c, tau_s, rms)
+
+
+def code_tail(t, y, edge_times, t_end, t_from=T_FROM, span=SPAN):
+    """The tail that represents one code: the mean of its edges' tails.
+
+    edge_times: the analysed edges in order (at least two, of opposite sense);
+    each edge's level after it is read just before the next edge, the last
+    one's just before t_end (the end of the run). Raises MeasureError if the
+    edges' tails disagree (by more than AGREE_ABS, or AGREE_REL of the larger)
+    or their senses do not alternate."""
+    edges = [float(e) for e in edge_times] + [float(t_end)]
+    if len(edges) < 3:
+        raise MeasureError("code_tail: need two edges or more")
     if any(b <= a for a, b in zip(edges, edges[1:])):
-        raise MeasureError("edge_tails: edge times must increase")
-    fits = [fit_tail(t, y, e, t_from, t_to) for e in edges]
-    yf_before_first = (fit_tail(t, y, t_prev, t_from, t_to)[0] if t_prev is not None
-                       else fits[-1][0])
-    tails = []
-    for i, (yf, a, _) in enumerate(fits):
-        h = yf - (fits[i - 1][0] if i > 0 else yf_before_first)
-        if not np.isfinite(h) or abs(h) <= 1e-9 * max(abs(yf), 1e-30):
-            raise MeasureError(f"edge_tails: edge at {edges[i]:.6g} s has no height")
-        tails.append(a / h)
-    return tails
-
-
-def code_tail(t, y=None, edge_times=None, t_from=10e-9, t_to=60e-9, t_prev=None):
-    """The tail that represents one code: the mean of its edges' signed tails.
-
-    Called as code_tail(t, y, edge_times, ...) it measures the edges first
-    (edge_tails); called with one list, code_tail(tails), it averages that list.
-    """
-    if y is None and edge_times is None:
-        tails = [float(v) for v in t]
-    else:
-        if y is None or edge_times is None:
-            raise MeasureError("code_tail: give t, y and edge_times, or one list of tails")
-        tails = edge_tails(t, y, edge_times, t_from, t_to, t_prev)
-    if not tails or not all(np.isfinite(tails)):
-        raise MeasureError("code_tail: no tails, or a NaN tail")
+        raise MeasureError("code_tail: edge times must increase, and t_end follow them")
+    got = [edge_tail(t, y, e, n, t_from, span) for e, n in zip(edges, edges[1:])]
+    tails = [g[0] for g in got]
+    heights = [g[1] for g in got]
+    if any(a * b >= 0 for a, b in zip(heights, heights[1:])):
+        raise MeasureError(f"code_tail: edge heights {heights} do not alternate in sign")
+    worst = max(abs(v) for v in tails)
+    if max(tails) - min(tails) > max(AGREE_ABS, AGREE_REL * worst):
+        raise MeasureError("code_tail: the edges disagree: tails "
+                           + ", ".join(f"{100 * v:.3g}%" for v in tails))
     return float(np.mean(tails))
 
 

@@ -26,9 +26,11 @@ def knot_levels(bits):
 
 
 def received(bits, lag, per_bit=64):
+    """From 2 bits before the first to 18 after the last: every instant of the
+    8-bit delay search lies inside, whatever the lag."""
     n = len(bits)
     knots = T_FIRST + lag + np.arange(n) * TB
-    t = T_FIRST + lag + np.arange(-2 * per_bit, (n + 2) * per_bit + 1) * (TB / per_bit)
+    t = T_FIRST + np.arange(-2 * per_bit, (n + 18) * per_bit + 1) * (TB / per_bit)
     return t, np.interp(t, knots, knot_levels(bits))
 
 
@@ -95,25 +97,47 @@ def test_flipped_neighbours_are_counted():
     assert m["bit_errors"] == 3
 
 
-def test_only_bits_inside_the_waveform_count():
+def test_every_bit_of_the_analysed_periods_counts():
     lag = 2.5 * TB
     t, v = received(SENT, lag)
-    # waveform cut at the start of the second period: bits 125..380 sample inside
-    keep = t >= T_FIRST + 127 * TB
-    m = eye_metrics(t[keep], v[keep], SENT, TB, T_FIRST)
-    assert m["n_bits"] == 256
-    assert m["delay_bits"] == 2 and m["t_sample"] == pytest.approx(0.5 * TB, abs=1e-15)
     # the last two periods as sent: 254 bits
     m = eye_metrics(t, v, SENT[127:], TB, T_FIRST + 127 * TB)
     assert m["n_bits"] == 254
     assert m["delay_bits"] == 2 and m["t_sample"] == pytest.approx(0.5 * TB, abs=1e-15)
 
 
+# a run stopped 40 bits into the analysed periods, one stopped 3 bits after the
+# pattern (too early for the 8-bit delay search), and one that starts late
+@pytest.mark.parametrize("keep", [
+    lambda t: t <= T_FIRST + (127 + 40) * TB,
+    lambda t: t <= T_FIRST + (3 * 127 + 3) * TB,
+    lambda t: t >= T_FIRST + 130 * TB,
+])
+def test_truncated_waveform_fails(keep):
+    t, v = received(SENT, 2.5 * TB)
+    cut = keep(t)
+    with pytest.raises(MeasureError, match="truncated"):
+        eye_metrics(t[cut], v[cut], SENT[127:], TB, T_FIRST + 127 * TB)
+
+
+def test_eye_centre_and_inner_edges():
+    # ones at 1.25/0.85 and zeros at -0.75/-1.15 plus the 0.05 offset in the knots:
+    # inner edges 0.85 and -0.75, centre 0.05
+    t, v = received(SENT, 3 * TB)
+    m = eye_metrics(t, v, SENT, TB, T_FIRST)
+    assert m["inner_one"] == pytest.approx(0.85, abs=1e-9)
+    assert m["inner_zero"] == pytest.approx(-0.75, abs=1e-9)
+    assert m["centre"] == pytest.approx(0.05, abs=1e-9)
+    # the same eye shifted down by 0.3: the centre follows, with its sign
+    m = eye_metrics(t, v - 0.3, SENT, TB, T_FIRST)
+    assert m["centre"] == pytest.approx(-0.25, abs=1e-9)
+
+
 def test_missing_ones_fail():
     bits = [0] * 20 + [1]
     t = np.linspace(0, 30e-9, 301)
     with pytest.raises(MeasureError, match="2 ones and 2 zeros"):
-        eye_metrics(t, np.sin(t * 1e9), bits, TB, 0.0)
+        eye_metrics(t, np.sin(t * 1e9), bits, TB, 0.0, max_delay_bits=0)
 
 
 def test_waveform_before_the_bits_fails():

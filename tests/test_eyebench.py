@@ -56,3 +56,30 @@ def test_range_switch_runs_at_250_mbps_after_both_deadlines():
     assert plan.bit == pytest.approx(4e-9)
     assert plan.prbs_start > plan.done_by[-1] > plan.done_by[0]
     assert Schedule(False).bit == pytest.approx(1e-9)
+
+
+def trim_light():
+    """The trim deck's light PWL as (t, uA) arrays, read back from the deck text."""
+    from eqtia.eyebench import deck_trim
+    text = deck_trim("h.spice", "n.spice", "top.spice", "/root", VDD, 4)
+    body = text[text.index("vlight light 0 pwl("):text.index("+ )")]
+    words = [w for line in body.splitlines()[1:] for w in line.lstrip("+ ").split()]
+    pairs = np.array(words, dtype=float).reshape(-1, 2)
+    return pairs[:, 0], pairs[:, 1]
+
+
+def test_trim_light_edges_where_the_trim_measures():
+    from eqtia.eyebench import MEAN_UA, TRIM_EDGES, TRIM_END, TRIM_HALF
+    t, light = trim_light()
+    assert light[0] == pytest.approx(MEAN_UA)          # starts at the mean-light state
+    assert t[-1] == pytest.approx(TRIM_END)
+    # each measured edge at its 50% point: mean light down to dark, then dark up to 20 uA
+    at = lambda x: float(np.interp(x, t, light))
+    e1, e2 = TRIM_EDGES
+    assert at(e1) == pytest.approx(5.0, abs=1e-6) and at(e2) == pytest.approx(10.0, abs=1e-6)
+    assert at(e1 - 1e-9) == pytest.approx(MEAN_UA) and at(e1 + 1e-9) == pytest.approx(0.0)
+    assert at(e2 - 1e-9) == pytest.approx(0.0) and at(e2 + 1e-9) == pytest.approx(20.0)
+    # the level before the first edge (10 ns, 1 ns before it) lies in the steady mean light
+    assert e1 - 11e-9 > 0 and at(e1 - 11e-9) == pytest.approx(MEAN_UA)
+    assert e2 - e1 == pytest.approx(TRIM_HALF)
+    assert TRIM_END - e2 == pytest.approx(TRIM_HALF, abs=1e-9)

@@ -1,4 +1,15 @@
-"""eqtia.trim on square-wave responses with known exponential tails."""
+"""eqtia.trim on trim-light responses with known residual tails.
+
+The synthetic output follows the trim light of the eye bench: settled low, a
+rising edge at E1, a falling edge at E2 = E1 + HALF, the run's end at
+E2 + HALF. After each edge y = y_final + h * r(x), with a known residual
+
+    r(x) = b exp(-x/tau_f) + c exp(-x/tau_s)       (x: time after the edge)
+
+an overshoot (b > 0) decaying into a slower creep (c < 0), plus a 1 GHz ring
+of 1.5 ns decay that the fit window (from 20 ns on) leaves out. The known tail
+is the residual at the window's start, r(20 ns).
+"""
 
 import math
 
@@ -6,92 +17,170 @@ import numpy as np
 import pytest
 
 from eqtia import MeasureError
-from eqtia.trim import code_tail, edge_tails, fit_tail, pick_code
+from eqtia.trim import code_tail, edge_tail, level, pick_code
 from eqtia.waves import read_wrdata
 
-HALF = 64e-9                     # 64 bits on, 64 off at 1 Gb/s
-EDGES = [0.0, HALF, 2 * HALF, 3 * HALF]
+HALF = 300e-9
+E1, E2, END = HALF, 2 * HALF, 3 * HALF
 Y_HIGH, Y_LOW = 0.6, -0.2        # settled levels: edge height 0.8
 DT = 0.1e-9
+CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
 
 
-def square_response(a_rise, a_fall, tau, ring=0.1):
-    """Alternating edges; after each one y = y_f + A exp(-(t - t_edge)/tau), plus
-    a 1 GHz ring of 1.5 ns decay that the 10-60 ns window must leave out."""
-    t = np.arange(0.0, 4 * HALF, DT)
-    y = np.empty_like(t)
-    for k, te in enumerate(EDGES):
-        sel = (t >= te) & (t < te + HALF)
+def known_tail(b, tau_f, c, tau_s, t_from=20e-9):
+    """r(t_from), by hand."""
+    return b * math.exp(-t_from / tau_f) + c * math.exp(-t_from / tau_s)
+
+
+def response(rise, fall, ring=0.1, half=HALF):
+    """rise, fall: (b, tau_f, c, tau_s) of each edge's residual."""
+    e1, e2, end = half, 2 * half, 3 * half
+    t = np.arange(0.0, end + DT / 2, DT)
+    y = np.full_like(t, Y_LOW)
+    for te, tn, yf, h, (b, tf, c, ts) in ((e1, e2, Y_HIGH, 0.8, rise), (e2, end + DT, Y_LOW, -0.8, fall)):
+        sel = (t >= te) & (t < tn)
         x = t[sel] - te
-        rising = k % 2 == 0
-        yf, a = (Y_HIGH, a_rise) if rising else (Y_LOW, a_fall)
-        h = 0.8 if rising else -0.8
-        y[sel] = yf + a * np.exp(-x / tau) + ring * h * np.exp(-x / 1.5e-9) * np.cos(2 * np.pi * 1e9 * x)
+        y[sel] = yf + h * (b * np.exp(-x / tf) + c * np.exp(-x / ts)
+                           + ring * np.exp(-x / 1.5e-9) * np.cos(2 * np.pi * 1e9 * x))
     return t, y
 
 
-def test_fit_recovers_a_known_tail():
-    t, y = square_response(-0.04, 0.02, 20e-9)
-    yf, a, tau = fit_tail(t, y, EDGES[2])
-    assert yf == pytest.approx(Y_HIGH, abs=1e-3)
-    assert a == pytest.approx(-0.04, rel=0.02)
-    assert tau == pytest.approx(20e-9, rel=0.02)
-    yf, a, tau = fit_tail(t, y, EDGES[3])
-    assert yf == pytest.approx(Y_LOW, abs=1e-3)
-    assert a == pytest.approx(0.02, rel=0.02)
+OVER_AND_CREEP = (0.6, 10e-9, -0.25, 50e-9)     # over-equalized early, creeping later
+CREEP = (0.1, 4e-9, -0.3, 45e-9)                # under-equalized
+OVER = (0.8, 12e-9, -0.05, 40e-9)               # over-equalized
 
 
-@pytest.mark.parametrize("a_rise,a_fall,want", [
-    (-0.04, 0.02, [-0.05, -0.025]),     # creep on toward the final level: negative
-    (0.03, -0.01, [0.0375, 0.0125]),    # overshoot decaying back: positive
-])
-def test_edge_tails_signed_by_height(a_rise, a_fall, want):
-    t, y = square_response(a_rise, a_fall, 20e-9)
-    got = edge_tails(t, y, EDGES[2:], 10e-9, 60e-9, t_prev=EDGES[1])
-    assert got == pytest.approx(want, rel=0.03)
-    # periodic wave: the period's last edge stands in for the one before it
-    assert edge_tails(t, y, EDGES[2:], 10e-9, 60e-9) == pytest.approx(want, rel=0.03)
-    assert code_tail(t, y, EDGES[2:], 10e-9, 60e-9) == pytest.approx(sum(want) / 2, rel=0.03)
-    assert code_tail(got) == pytest.approx(sum(got) / 2, rel=1e-12)
+@pytest.mark.parametrize("shape", [OVER_AND_CREEP, CREEP, OVER])
+def test_known_tail_of_each_edge(shape):
+    want = known_tail(*shape)
+    t, y = response(shape, shape)
+    for te, tn in ((E1, E2), (E2, END)):
+        tail, h, fit = edge_tail(t, y, te, tn)
+        assert h == pytest.approx(0.8 if te == E1 else -0.8, rel=2e-3)
+        assert tail == pytest.approx(want, abs=2e-3)
+    assert code_tail(t, y, [E1, E2], END) == pytest.approx(want, abs=2e-3)
+
+
+def test_known_answers_and_signs():
+    # overshoot over the window reads positive, creep negative; factor-2 apart
+    assert known_tail(*OVER) > 0.05 and known_tail(*CREEP) < -0.05
+    t, y = response(OVER, OVER)
+    assert code_tail(t, y, [E1, E2], END) == pytest.approx(known_tail(*OVER), abs=2e-3)
+    t, y = response(CREEP, CREEP)
+    assert code_tail(t, y, [E1, E2], END) == pytest.approx(known_tail(*CREEP), abs=2e-3)
+    # twice the residual reads twice the tail
+    double = (2 * CREEP[0], CREEP[1], 2 * CREEP[2], CREEP[3])
+    t, y = response(double, double)
+    assert code_tail(t, y, [E1, E2], END) == pytest.approx(2 * known_tail(*CREEP), abs=3e-3)
+
+
+def test_unequal_edges_average_in_both_orders():
+    a = (0.6, 10e-9, -0.25, 50e-9)
+    b = (0.62, 10e-9, -0.24, 50e-9)
+    want = 0.5 * (known_tail(*a) + known_tail(*b))
+    for rise, fall in ((a, b), (b, a)):
+        t, y = response(rise, fall)
+        assert code_tail(t, y, [E1, E2], END) == pytest.approx(want, abs=2e-3)
+
+
+@pytest.mark.parametrize("rise,fall", [(OVER, CREEP), (CREEP, OVER)])
+def test_edges_that_disagree_fail(rise, fall):
+    t, y = response(rise, fall)
+    with pytest.raises(MeasureError, match="disagree"):
+        code_tail(t, y, [E1, E2], END)
 
 
 def test_tails_through_a_written_waveform(tmp_path):
-    t, y = square_response(-0.04, 0.02, 20e-9)
-    path = tmp_path / "out.txt"
+    t, y = response(OVER_AND_CREEP, OVER_AND_CREEP)
+    path = tmp_path / "trim.txt"
     with open(path, "w") as fh:
-        fh.write(" time v(outp,outn)\n")
+        fh.write(" time vd\n")
         for ti, yi in zip(t, y):
             fh.write(f" {ti:.8e} {yi:.8e}\n")
     tt, (yy,) = read_wrdata(path, 1)
-    assert edge_tails(tt, yy, EDGES[2:], t_prev=EDGES[1]) == pytest.approx([-0.05, -0.025], rel=0.03)
+    assert code_tail(tt, yy, [E1, E2], END) == pytest.approx(known_tail(*OVER_AND_CREEP), abs=2e-3)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "a 300 ns creep lies beyond tau_max = 150 ns: over 10-60 ns it is nearly a "
-    "straight line, the fit stops at the bound and A/h comes out at -2.9% for -5%"))
-def test_slow_creep_beyond_the_tau_bound():
-    t, y = square_response(-0.04, 0.02, 300e-9, ring=0.0)
-    got = edge_tails(t, y, EDGES[2:], t_prev=EDGES[1])
-    assert got[0] == pytest.approx(-0.05, rel=0.1)
+def test_truncated_run_fails():
+    t, y = response(OVER_AND_CREEP, OVER_AND_CREEP)
+    keep = t < END - 50e-9          # stopped 50 ns early: the last level is never read
+    with pytest.raises(MeasureError, match="truncated"):
+        code_tail(t[keep], y[keep], [E1, E2], END)
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_wrdata(tmp_path / "trim0.txt", 1)
+
+
+def test_garbled_waveform_fails():
+    with pytest.raises(MeasureError):
+        read_wrdata(CASES / "wr_garbled.txt", 1)
 
 
 def test_nan_fails():
-    t, y = square_response(-0.04, 0.02, 20e-9)
-    y[2000] = math.nan
+    t, y = response(OVER_AND_CREEP, OVER_AND_CREEP)
+    y[4000] = math.nan
     with pytest.raises(MeasureError, match="NaN"):
-        fit_tail(t, y, EDGES[2])
+        code_tail(t, y, [E1, E2], END)
 
 
-def test_window_outside_the_waveform_fails():
-    t, y = square_response(-0.04, 0.02, 20e-9)
-    with pytest.raises(MeasureError, match="samples"):
-        fit_tail(t, y, t[-1])
+def test_level_still_drifting_fails():
+    # a 150 ns creep of 30%: 1.7% of the edge still moves over the last 50 ns
+    slow = (0.1, 4e-9, -0.3, 150e-9)
+    t, y = response(slow, slow)
+    with pytest.raises(MeasureError, match="drifts"):
+        code_tail(t, y, [E1, E2], END)
+
+
+def test_a_fit_on_its_bound_fails():
+    # a step of 30% of the edge that decays in 0.4 ns, right at the window's
+    # start: faster than the fast term's 1 ns bound, and it matters there
+    t, y = response(OVER_AND_CREEP, OVER_AND_CREEP)
+    for te, h in ((E1, 0.8), (E2, -0.8)):
+        x = t - te
+        sel = (x >= 20e-9) & (x < HALF)
+        y[sel] += h * 0.3 * np.exp(-(x[sel] - 20e-9) / 0.4e-9)
+    with pytest.raises(MeasureError, match="bound"):
+        code_tail(t, y, [E1, E2], END)
+
+
+def test_one_time_constant_is_fitted_as_one_term():
+    # a residual with a single time constant: the two terms would meet at their
+    # shared 30 ns bound, so one term is fitted and the tail still reads right
+    for shape in ((0.0, 5e-9, -0.3, 45e-9), (0.0, 5e-9, 0.2, 25e-9)):
+        t, y = response(shape, shape, ring=0.0)
+        assert code_tail(t, y, [E1, E2], END) == pytest.approx(known_tail(*shape), abs=2e-3)
 
 
 def test_edge_without_height_fails():
-    t = np.arange(0.0, 4 * HALF, DT)
+    t = np.arange(0.0, END, DT)
     with pytest.raises(MeasureError, match="no height"):
-        edge_tails(t, np.full_like(t, 0.3), EDGES[2:], t_prev=EDGES[1])
+        code_tail(t, np.full_like(t, 0.3), [E1, E2], END)
+
+
+def test_edges_of_one_sense_fail():
+    t, y = response(OVER_AND_CREEP, OVER_AND_CREEP)
+    y = np.where(t >= E2, y + 1.6, y)           # the second edge rises too
+    with pytest.raises(MeasureError, match="alternate|drifts|disagree"):
+        code_tail(t, y, [E1, E2], END)
+
+
+def test_level_reads_the_span_mean():
+    t = np.arange(0.0, 100e-9, DT)
+    y = t * 1e7                                   # a ramp: the mean of the last 10 ns
+    assert level(t, y, 90e-9) == pytest.approx(0.85, abs=1e-9)
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "a creep as slow as the half period (tau 300 ns on a 300 ns half period): the "
+    "level read at the end of the half period still lies 2% of the edge short of "
+    "the final one, while it moves only 0.4% over the last 50 ns, under the drift "
+    "check's 1.5%; the tail, referred to that level, reads -3.7% for -5.6%"))
+def test_slow_creep_beyond_the_half_period():
+    slow = (0.0, 5e-9, -0.06, 300e-9)
+    t, y = response(slow, slow, ring=0.0)
+    assert code_tail(t, y, [E1, E2], END) == pytest.approx(known_tail(*slow), abs=5e-3)
 
 
 # the smallest |tail| first, in the middle and last; signs mixed

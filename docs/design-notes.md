@@ -75,24 +75,50 @@ done. Figures are from schematic runs (`signoff sim`, the corner named).
   doubling it raised VM at ss_cold by 18 mV only.
 
 ## Trim
-- **Every code is over-equalized in the trim's window.** The fitted tail
-  (A / edge height, A referred to the edge) was +150% to +360% at tt with the
-  first-cut CTLE, falling with the code, so the trim picked code 7 (`signoff
-  sim signoff/eqtia.toml eye --corner tt`). With the final CTLE the whole
-  sign-off run gives tails from -25% (ff_cold, code 0) to +554%, erratic for
-  codes 0-2, and
-  the pick swings between code 0 (tt, ff_cold) and code 7 (ss corners). Cause: the diffusion
-  current has components of tens of ns (carriers made just below the
-  junction), which the single zero boosts along with the fast part. A scratch
-  frequency-domain calculation of the same chain (the photodiode's paper
-  solution, an ideal one-zero CTLE, a 1 GHz second-order amplifier, the
-  project's own fit; not kept in the repository) gave fitted tails of +56% to
-  +393% for zeros of 2 to 6 MHz at boosts 3 to 6, an unstable fit below 2 MHz,
-  and the best PRBS7 eye (81%) at a 4-5 MHz zero with boost 5. Not fixed: the trim keeps the
-  specified metric; the eye at the picked code still meets its row at every
-  corner. The stretch
-  row tail_model (<= 3%) is out of reach for a one-zero equalizer by this
-  definition; recorded for the model's part.
+- **The first trim picked its code from fit artefacts** (design review R3-1).
+  It fitted y_f + A exp(-t/tau) over 10-60 ns after each edge of a 64-on/64-off
+  square wave and divided A, referred back to the edge, by the edge height.
+  At tt, code 0's two edges agreed within 1% of the step, yet one fit pinned
+  tau at 3 ns (+170%) and the other at 150 ns (-18.5%); their mean was the
+  smallest, so code 0 was kept (eye 67.0%), where code 4 gives 82.6%. Cause:
+  a free final level over a 50 ns window cannot be told from a creep of 80 ns
+  or more, and referring A to the edge multiplies it by e^(10 ns/tau), up to
+  28x, which inverted the ranking; the 64 ns half period was shorter than the
+  diffusion time constant. Fix (eqtia.trim): the final level is read on the
+  waveform at the end of a half period long enough to settle; the residual
+  against it is fitted from the window start with two exponentials (the
+  equalizer's own decay and the diffusion creep) and read at the window
+  start; a level that still drifts, a fit on a bound and edges that disagree
+  raise an error.
+- **A 300 ns half period did not settle.** The first runs of the new trim
+  (scratch runs of the eye bench's trim deck at tt, ss_hot and ff_cold,
+  schematic) left 1.5-1.8% of the edge still moving over the last 50 ns.
+  Cause: besides the main diffusion time constant (about 83 ns at 27 C) the
+  photodiode's current has a slower part, fitted at about 155 ns and 32% of
+  the edge on 400 ns runs at tt. Fix: 500 ns half periods; to save run time
+  the first measured edge is the half-height fall from the mean-light
+  operating point, so two half periods (1 us) serve for two edges.
+- **The window's start decides the pick.** With the level settled, every code
+  leaves a creep of about -20% of the edge at 10 ns that decays over hundreds
+  of ns, under a faster overshoot that grows with the code (b of 12% to 76%,
+  tau_f 5-20 ns); the residual changes sign inside any window. The eye, by
+  contrast, is flat within 0.5% over two or three codes near its best.
+  Picks by window, against the best code of an eye estimated by superposing
+  the measured step responses (scratch script, not kept; at tt it gave 83.3%
+  at code 4 where the eye bench gave 82.6%): the residual at 10 ns picked
+  codes 2-3 (two or more codes low at three corners), the mean over 10-60 ns
+  picked 6-7 (two codes high at tt, ff_cold and ss_cold), the residual at
+  20 ns picked 5, 4, 6, 3 at tt, ss_hot, ff_cold, ss_cold against best codes
+  4-5, 5, 5, 3. Fix: the tail is the fitted residual at 20 ns, where the
+  equalizer's own decay has mostly ended. The estimate leaves out the
+  transistor eye's larger loss at high codes (at tt code 6: 80.1% measured,
+  82.9% estimated), so `make eye-vs-code` is the record that counts.
+- **The trim runs with CLK held low left the IDAC undefined** (the logic's
+  outputs are unknown until its first reset, and the bridges drive them at
+  VDD/2): the output sat 21 mV off. Fix: the trim runs clock the logic with
+  CAL low, so it resets to 100000 by about 140 ns, and the light holds its
+  mean until 200 ns, so the level before the first measured edge is read
+  with the code in place.
 
 ## Offset loop
 - **Comparator hysteresis of about +-5 mV.** Cause: the StrongARM outputs drove
@@ -120,10 +146,6 @@ done. Figures are from schematic runs (`signoff sim`, the corner named).
   capacitors apart and checks that no two pins share a position.
 - **`echo name_$nm = $&name_$nm` failed in ngspice.** Cause: ngspice does not
   expand a vector name inside `$&`. Fix: copy into a vector first.
-- **Trim runs with CLK held low left the IDAC undefined** (the logic's outputs
-  are unknown until its first reset, and the bridges drive them at VDD/2): the
-  output sat 21 mV off. Fix: the trim runs clock the logic with CAL low, so it
-  resets to 100000 before the analysed period.
 
 ## Range switch and calibration
 - **The high-gain range cannot carry 1 Gb/s.** A first range-switch run
