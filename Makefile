@@ -14,7 +14,7 @@ SYM       := $(wildcard xschem/*.sym)
 NETLISTS  := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCH))
 RTL       := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist schematics rtl logic-bench test eye eye-seeds eye-range-corners signoff clean
+.PHONY: all netlist schematics rtl logic-bench test eye eye-seeds eye-range-corners crossings signoff clean
 
 all: netlist rtl
 
@@ -64,6 +64,27 @@ eye-seeds: all
 # each, one at a time); its results are recorded in docs/datasheet.md.
 eye-range-corners: all
 	@for corner in ss_cold ss_hot ff_cold; do signoff sim $(CONFIG) eye_range --corner $$corner || exit 1; done
+
+# The crossings (outside CI): benches/crossings.toml adds corners that pair
+# transistors, supply, temperature and passives the other way round from the
+# locked four. Each block's shortest bench and the whole circuit's ac, stb and
+# eye (about 5 minutes each, last, one at a time) at every crossing. A --corner
+# run judges every row (idd_tt reads missed away from tt), so the exit code says
+# nothing: each run must print its figures, which land in build/crossings/.
+CROSS_CONFIG  := benches/crossings.toml
+CROSS_CORNERS := x_ss_cold_tp x_ss_cold_bcs x_ff_hot_lv_tp x_ff_hot_lv_bcs x_ff_cold_wcs \
+                 x_ss_cold_hv_wcs x_tt_lv_cold x_tt_lv_hot x_tt_hv_cold x_tt_hv_hot
+CROSS_BENCHES := blk_core blk_bias blk_comp blk_loop ac stb eye
+crossings: all
+	@mkdir -p build/crossings; rm -f build/crossings/figures.txt
+	@for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do \
+	  signoff sim $(CROSS_CONFIG) $$b --corner $$c > build/crossings/$$b.$$c.log 2>&1; \
+	  d=build/signoff/crossings.sim.$$b/spec/$$b/$$c; log=$$(ls $$d/run.log $$d/command.log 2>/dev/null | head -1); \
+	  grep -q "^$$b $$c: " build/crossings/$$b.$$c.log && test -s "$$log" || \
+	    { echo "crossings: $$b at $$c printed no figures (build/crossings/$$b.$$c.log)" >&2; exit 1; }; \
+	  grep -E "^[a-z_0-9]+ = [-+0-9.e]+$$" $$log | grep -v "^raw_" | sed "s/^/$$b $$c /" >> build/crossings/figures.txt; \
+	  grep "^$$b $$c: " build/crossings/$$b.$$c.log | cut -c1-160; \
+	done; done
 
 signoff: all
 	signoff run $(CONFIG)

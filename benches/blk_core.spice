@@ -1,19 +1,20 @@
-blk_core: TIA, CTLE and post-amp gains, CTLE zero, TIA currents, tail margin, switch Ron
+blk_core: TIA, CTLE and post-amp gains, CTLE zero, TIA currents, tail margin, switch Ron, pair gm
 * core with PD on a 300 fF photodiode stand-in and an AC current source (out of PD: light
 * pulls PD down); FB joined to PD, RFB to RIN; VEP/VEN load the post-amp, whose outputs
-* carry 100 fF each; VBN from the bias cell fed by 100 uA through 1 MOhm || 100 fF; HG, HGB
+* carry 100 fF each; VBG (the CTLE's and post-amp's tails) from the bias cell fed by 100 uA
+* through 1 MOhm || 100 fF; gms = gm + gmb of each pair device (source-driven); HG, HGB
 * and EQ2..EQ0 through kit buffers from bench sources through 100 Ohm.
 vdd vdd 0 {vdd}
 vib vib 0 {vdd}
 ib vib ibias 100u
 rbb ibias 0 1meg
 cbb ibias 0 100f
-xbias ibias vbn vbd vdd 0 bias
+xbias ibias vbn vbd vbg vdd 0 bias
 * photodiode stand-in and the light
 cpd pd 0 300f
 iin pd 0 dc 0 ac 1
-xdut pd pd rin rin vep ven hg hgb eq0 eq1 eq2 vbn vdd 0 core
-xpa vep ven outp outn vbn vdd 0 postamp
+xdut pd pd rin rin vep ven hg hgb eq0 eq1 eq2 vbg vdd 0 core
+xpa vep ven outp outn vbg vdd 0 postamp
 cop outp 0 100f
 con outn 0 100f
 * digital controls: source -> 100 Ohm -> kit buffer
@@ -44,6 +45,12 @@ let ctle_tail_margin_v = vds_t - vdss_t
 let ctle_tail_vds_v = vds_t
 let ctle_tail_ua = @n.xdut.xctle.xmt1.nsg13_lv_nmos[ids]*1e6
 let ctle_tail_ro_ohm = 1/@n.xdut.xctle.xmt1.nsg13_lv_nmos[gds]
+let ctle_gms_ms = (@n.xdut.xctle.xm1.nsg13_lv_nmos[gm] + @n.xdut.xctle.xm1.nsg13_lv_nmos[gmb])*1e3
+let ctle_pair_ua = @n.xdut.xctle.xm1.nsg13_lv_nmos[ids]*1e6
+let pa_gms_ms = (@n.xpa.xm1.nsg13_lv_nmos[gm] + @n.xpa.xm1.nsg13_lv_nmos[gmb])*1e3
+let pa_pair_ua = @n.xpa.xm1.nsg13_lv_nmos[ids]*1e6
+let pa_triode_ua = abs(@n.xpa.xmpl1.nsg13_lv_pmos[ids])*1e6
+let pa_triode_ron_ohm = 1/@n.xpa.xmpl1.nsg13_lv_pmos[gds]
 let pa_tail_margin_v = @n.xpa.xmt1.nsg13_lv_nmos[vds] - @n.xpa.xmt1.nsg13_lv_nmos[vdss]
 let ron_fast_ohm = 1/(@n.xdut.xmain.xmsn.nsg13_lv_nmos[gds] + @n.xdut.xmain.xmsp.nsg13_lv_pmos[gds])
 let gmi = @n.xdut.xmain.xmn.nsg13_lv_nmos[gm] + @n.xdut.xmain.xmp.nsg13_lv_pmos[gm]
@@ -60,6 +67,12 @@ echo ctle_tail_vds_v = $&ctle_tail_vds_v
 echo ctle_tail_ua = $&ctle_tail_ua
 echo ctle_tail_ro_ohm = $&ctle_tail_ro_ohm
 echo pa_tail_margin_v = $&pa_tail_margin_v
+echo ctle_gms_ms = $&ctle_gms_ms
+echo ctle_pair_ua = $&ctle_pair_ua
+echo pa_gms_ms = $&pa_gms_ms
+echo pa_pair_ua = $&pa_pair_ua
+echo pa_triode_ua = $&pa_triode_ua
+echo pa_triode_ron_ohm = $&pa_triode_ron_ohm
 echo ron_fast_ohm = $&ron_fast_ohm
 echo tia_loop_gain_lf = $&tia_loop_gain_lf
 echo tia_vm_v = $&vm_v

@@ -5,7 +5,7 @@ eqtia power: start-up from a supply ramp, and supply current, dark
 * logic holds its reset code 100000 and the comparator is clocked (its most
 * active state). The photodiode is dark.
 * settle_ns: from the end of the ramp to the last instant at which any watched
-* node (bias lines VBN and VBD, CTLE outputs, OUTP, OUTN) lies more than 5 mV
+* node (bias lines VBN, VBD and VBG, CTLE outputs, OUTP, OUTN) lies more than 5 mV
 * from its final value (its mean over the last 100 ns of a 2 us run).
 * idd_ma: mean supply current over the last 200 ns, from this transient.
 .include "../spice/eqtia.spice"
@@ -24,15 +24,17 @@ xeq0 EQ0 logic_in level=0
 xdut VDD 0 PD OUTP OUTN HG EQ2 EQ1 EQ0 CAL DONE CLK IBIAS eqtia
 
 .control
-save v(xdut.xafe.vbn) v(xdut.xafe.vbd) v(xdut.xafe.vep) v(xdut.xafe.ven) v(outp) v(outn) i(vdd)
+save v(xdut.xafe.vbn) v(xdut.xafe.vbd) v(xdut.xafe.vbg) v(xdut.xafe.vep) v(xdut.xafe.ven) v(outp) v(outn) i(vdd)
 tran 0.1n 2u 0 0.5n
 meas tran f_vbn avg v(xdut.xafe.vbn) from=1.9u to=2u
 meas tran f_vbd avg v(xdut.xafe.vbd) from=1.9u to=2u
+meas tran f_vbg avg v(xdut.xafe.vbg) from=1.9u to=2u
 meas tran f_vep avg v(xdut.xafe.vep) from=1.9u to=2u
 meas tran f_ven avg v(xdut.xafe.ven) from=1.9u to=2u
 meas tran f_op avg v(outp) from=1.9u to=2u
 meas tran f_on avg v(outn) from=1.9u to=2u
 let off = (abs(v(xdut.xafe.vbn) - f_vbn) gt 5m) + (abs(v(xdut.xafe.vbd) - f_vbd) gt 5m)
+let off = off + (abs(v(xdut.xafe.vbg) - f_vbg) gt 5m)
 let off = off + (abs(v(xdut.xafe.vep) - f_vep) gt 5m) + (abs(v(xdut.xafe.ven) - f_ven) gt 5m)
 let off = off + (abs(v(outp) - f_op) gt 5m) + (abs(v(outn) - f_on) gt 5m)
 let tlast = vecmax((off gt 0) * time)

@@ -23,24 +23,25 @@ xihg   hgb_b hg_b VDD VSS sg13g2_inv_2
 xbeq0  eq0_b EQ0  VDD VSS sg13g2_buf_2
 xbeq1  eq1_b EQ1  VDD VSS sg13g2_buf_2
 xbeq2  eq2_b EQ2  VDD VSS sg13g2_buf_2
-* Bias: constant-gm reference started by IBIAS; VBN feeds the CTLE, post-amp
-* and comparator tails, VBD the IDAC's unit sinks.
-xbias  IBIAS vbn vbd VDD VSS bias
+* Bias: two constant-gm references; VBG feeds the CTLE and post-amp tails, VBN the
+* comparator's tails, VBD the IDAC's unit sinks.
+xbias  IBIAS vbn vbd vbg VDD VSS bias
 * Core: main TIA on PD, replica TIA on its 300 fF dummy, CTLE between them.
-xcore  PD FB RIN RFB vep ven hg_b hgb_b eq0_b eq1_b eq2_b vbn VDD VSS core
+xcore  PD FB RIN RFB vep ven hg_b hgb_b eq0_b eq1_b eq2_b vbg VDD VSS core
 * Post-amp, loaded by the IDAC, the comparator and the pins (100 fF each from
 * the bench).
-xpa    vep ven OUTP OUTN vbn VDD VSS postamp
+xpa    vep ven OUTP OUTN vbg VDD VSS postamp
 xdac   D0 D1 D2 D3 D4 D5 DB0 DB1 DB2 DB3 DB4 DB5 OUTP OUTN vbd VDD VSS idac
 xcmp   OUTP OUTN CCLK SWP Q vbn VDD VSS comp
 * Estimated wire loads: CTLE to post-amp 60 um, post-amp to IDAC and comparator
-* 80 um, bias lines 300 um (about 0.1 fF/um on Metal3 to Metal4).
+* 80 um, bias lines 300 um, VBG 200 um (about 0.1 fF/um on Metal3 to Metal4).
 xwvep  vep  VSS cparasitic C=6f
 xwven  ven  VSS cparasitic C=6f
 xwop   OUTP VSS cparasitic C=8f
 xwon   OUTN VSS cparasitic C=8f
 xwvbn  vbn  VSS cparasitic C=30f
 xwvbd  vbd  VSS cparasitic C=10f
+xwvbg  vbg  VSS cparasitic C=20f
 .ends eqtia_afe
 
 .subckt eqtia VDD VSS PD OUTP OUTN HG EQ2 EQ1 EQ0 CAL DONE CLK IBIAS

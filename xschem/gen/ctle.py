@@ -2,36 +2,36 @@ from sch import Sch
 # Sizes: pair, tail bias (VBN units, tail w, l, fingers, diode fingers), rppd lengths, peaking cap side.
 P = dict(wp="600e-6", lp="0.5e-6", ngp=60,
          nu=5, wt="750e-6", lt="2e-6", ngt=30, ngd=2,
-         ls="23e-6", lc="3.68e-6", chf="20e-6")
+         ls="23e-6", lc="3.68e-6", chf="20e-6", lrl="2.15e-6", c0="55.1e-6", cu="31.0e-6")
 def ctle(P=P):
     s = Sch("ctle")
     for n, d in [("INP","in"),("INN","in"),("OUTP","out"),("OUTN","out"),("EQ0","in"),("EQ1","in"),("EQ2","in"),("VBN","in"),("VDD","inout"),("VSS","inout")]:
         s.port(n, d)
     wt = float(P["wt"]); ngt = P["ngt"]; ngd = P["ngd"]; wf = wt / ngt; lt = float(P["lt"]) * 1e6
-    iu = P["nu"] * 10; it = iu * ngt / ngd
+    iu = P["nu"] * 11; it = iu * ngt / ngd
     s.mos("M1", "nmos", "OUTN", "INP", "SA", "VSS", P["wp"], P["lp"], P["ngp"],
-          "pair, INP side, w 600 l 0.5: weak inversion at 0.75 mA (gm ~15 mS); l 0.5 keeps off the halo's raised threshold at l 0.25, and w 600 lowers VGS, so the sources sit 0.19 V above VSS at ss_cold (0.13 V with w 200 l 0.25)")
+          "pair, INP side, w 600 l 0.5: moderate inversion at 0.85 mA (tt; gm + gmb 18 mS, gm x (Rs||Rc||2ro)/2 ~4), the same finger and current density as the bias cell's MG1, so its gm tracks 1/R of the rppd; l 0.5 keeps off the halo's raised threshold at l 0.25, and w 600 lowers VGS, so the sources sit 0.19 V above VSS at ss_cold (0.13 V with w 200 l 0.25)")
     s.mos("M2", "nmos", "OUTP", "INN", "SB", "VSS", P["wp"], P["lp"], P["ngp"], "pair, INN side, separate instance (own mismatch draw)")
-    s.res("RL1", "VDD", "OUTN", "2e-6", "2.15e-6", "load 313 Ohm: output CM VDD-0.24 V at tt; HF gain 2RL/(2(1+gmb/gm)/gm + Rs||Rc) ~0.97 puts Z(100 MHz) at 60 dBohm at tt")
-    s.res("RL2", "VDD", "OUTP", "2e-6", "2.15e-6", "load 313 Ohm, as RL1")
+    s.res("RL1", "VDD", "OUTN", "2e-6", P["lrl"], "load 313 Ohm: output CM VDD-0.26 V at tt; HF gain 2RL/(2/(gm+gmb) + Rs||2ro||Rc) ~0.99 at tt, 0.93-1.04 over corners and crossings")
+    s.res("RL2", "VDD", "OUTP", "2e-6", P["lrl"], "load 313 Ohm, as RL1")
     # low-overdrive tail bias: VBN units -> PMOS mirror -> wide NMOS diode VBT -> tails
-    s.mos("MBN", "nmos", "PBT", "VBN", "VSS", "VSS", "1e-6", "1e-6", 1, f"{P['nu']} VBN units ({iu} uA at tt): the tails stay a multiple of the constant-gm unit", m=P["nu"])
-    s.mos("MBP1", "pmos", "PBT", "PBT", "VDD", "VDD", "16e-6", "1e-6", 4, "PMOS diode on the VBN units, w 16 l 1: VSG ~0.55 V at ss_cold leaves the units ~0.5 V")
-    s.mos("MBP2", "pmos", "VBT", "PBT", "VDD", "VDD", "16e-6", "1e-6", 4, f"PMOS mirror 1:1, {iu} uA into the tail diode (VDS ~0.7 V)")
+    s.mos("MBN", "nmos", "PBT", "VBN", "VSS", "VSS", "2e-6", "2e-6", 1, f"{P['nu']} VBG units (w 2 l 2, {iu} uA at tt, as the bias cell's VBG diode): the tails stay a multiple of the gm-tracking unit; l 2 for output resistance", m=P["nu"])
+    s.mos("MBP1", "pmos", "PBT", "PBT", "VDD", "VDD", "48e-6", "3e-6", 12, "PMOS diode on the bias units, w 48 l 3: VSG ~0.55 V at ss_cold leaves the units ~0.5 V; l 3 so that MBP2's larger VSD moves its copy little")
+    s.mos("MBP2", "pmos", "VBT", "PBT", "VDD", "VDD", "48e-6", "3e-6", 12, f"PMOS mirror 1:1, {iu} uA into the tail diode (VDS ~0.7 V)")
     s.mos("MBD", "nmos", "VBT", "VBT", "VSS", "VSS", f"{wf*ngd:.4g}", P["lt"], ngd,
-          f"tail diode, {ngd} fingers of the tails' kind (w {wf*1e6:.3g} l {lt:g} each): {iu} uA at W/L 400, VDsat 0.13 V at ss_cold, 0.17 V at ss_hot (VBN unit: 0.23 V)")
+          f"tail diode, {ngd} fingers of the tails' kind (w {wf*1e6:.3g} l {lt:g} each, W/L {wf*ngd*1e6/lt:g} in all): {iu} uA at tt, a low VDsat so the tails, {ngt//ngd} times it, keep VDS - VDsat >= 0.05 V at ss_cold and ss_hot")
     s.mos("MT1", "nmos", "SA", "VBT", "VSS", "VSS", P["wt"], P["lt"], ngt,
-          f"tail {it/1000:g} mA = {ngt//ngd} x MBD (w {wt*1e6:g} l {lt:g}, {ngt} fingers): VDS-VDsat >= 0.06 V at ss_cold and ss_hot; l {lt:g} for ro (~3 kOhm: VA ~2 V in weak inversion, hardly more at longer l)")
+          f"tail 0.85 mA at tt, {ngt//ngd} x MBD (w {wt*1e6:g} l {lt:g}, {ngt} fingers; its VDS above MBD's adds 3%): VDS-VDsat 0.053 V at ss_hot, 0.061 V at ss_cold; l {lt:g} for ro (~3 kOhm: VA ~2 V in weak inversion, hardly more at longer l)")
     s.mos("MT2", "nmos", "SB", "VBT", "VSS", "VSS", P["wt"], P["lt"], ngt, "tail, as MT1, separate instance")
     s.res("RS", "SA", "SB", "1e-6", P["ls"], "Rs 6.0 kOhm: with the two tails across it (2 ro ~5.5 kOhm) Rs||2ro ~2.9 kOhm sets the DC gain 2RL/(2(1+gmb/gm)/gm + Rs||2ro) ~0.19, boost ~5.1-5.3 at every corner")
     s.res("RC", "SA", "X", "2e-6", P["lc"], "Rc 510 Ohm: HF gain 2RL/(2(1+gmb/gm)/gm + Rs||2ro||Rc); boost ~1 + Rs||2ro/Rc; Rs||2ro + Rc sets the zero with Cs")
     s.cap("CHF", "SA", "SB", P["chf"], P["chf"], "0.6 pF across the sources: zero 1/(2 pi (Rs||Rc) Chf) ~0.6 GHz cancels the output pole (RL x ~0.8 pF of pair drains and post-amp input); fast bandwidth 0.5 -> 0.76-1.25 GHz")
-    s.cap("C0", "X", "SB", "55.1e-6", "55.1e-6", "Cs base 4.55 pF: zero 1/(2 pi (Rs||2ro + Rc) Cs) 9.5 MHz at code 0 (tt)")
-    s.cap("C1", "X", "B0", "31.0e-6", "31.0e-6", "EQ0 unit 1.44 pF: zero 9.5 -> 4.5 (code 4) -> 3.2 MHz (code 7) at tt")
+    s.cap("C0", "X", "SB", P["c0"], P["c0"], "Cs base 4.55 pF: zero 1/(2 pi (Rs||2ro + Rc) Cs) 9.5 MHz at code 0 (tt)")
+    s.cap("C1", "X", "B0", P["cu"], P["cu"], "EQ0 unit 1.44 pF: zero 9.5 -> 4.5 (code 4) -> 3.2 MHz (code 7) at tt")
     for i in range(2):
-        s.cap(f"C2{'ab'[i]}", "X", "B1", "31.0e-6", "31.0e-6", f"EQ1 unit {i+1} of 2 (2.9 pF), its own instance")
+        s.cap(f"C2{'ab'[i]}", "X", "B1", P["cu"], P["cu"], f"EQ1 unit {i+1} of 2 (2.9 pF), its own instance")
     for i in range(4):
-        s.cap(f"C3{'abcd'[i]}", "X", "B2", "31.0e-6", "31.0e-6", f"EQ2 unit {i+1} of 4 (5.8 pF), its own instance")
+        s.cap(f"C3{'abcd'[i]}", "X", "B2", P["cu"], P["cu"], f"EQ2 unit {i+1} of 4 (5.8 pF), its own instance")
     s.mos("MS0", "nmos", "B0", "EQ0", "SB", "VSS", "10e-6", "0.13e-6", 2, "EQ0 switch, source near 0.3 V so VGS ~0.8 V: Ron ~60 Ohm, 12% of Rc for the 1.44 pF unit")
     s.mos("MS1", "nmos", "B1", "EQ1", "SB", "VSS", "20e-6", "0.13e-6", 4, "EQ1 switch, twice MS0 for twice the cap (same Ron Cs)")
     s.mos("MS2", "nmos", "B2", "EQ2", "SB", "VSS", "40e-6", "0.13e-6", 8, "EQ2 switch, four times MS0")
@@ -44,6 +44,6 @@ def ctle(P=P):
     s.write("""ctle: NMOS pair with source degeneration Rs || (Rc + Cs) || Chf, rppd loads, 3-bit cap_cmim trim.
 OUTP-OUTN rises with INP-INN. Zero 1/(2 pi (Rs||2ro + Rc) Cs), pole at about boost x zero, boost ~5.
 EQ2..EQ0 switch Cs units in: the zero falls as the code rises. Chf lifts the gain near 1 GHz.
-Tails: 5 VBN units mirrored into a wide l 2 um NMOS diode (VBT), so the tails keep VDS - VDsat >= 0.05 V at ss_cold.""")
+Tails: 5 VBG units (the bias cell's gm-tracking line) mirrored into a wide l 2 um NMOS diode (VBT), so the tails keep VDS - VDsat >= 0.05 V at ss_cold.""")
 if __name__ == "__main__":
     ctle()

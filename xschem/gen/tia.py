@@ -5,8 +5,8 @@ def tia(P):
         s.port(n, d)
     s.mos("MN", "nmos", "OUT", "IN", "VSS", "VSS", P["wn"], "0.13u", P["ngn"], f"inverter NMOS, w {P['wn']} l 0.13u: with MP about 2.5 mA and gm ~48 mS at tt, VM ~0.5 VDD")
     s.mos("MP", "pmos", "OUT", "IN", "VDD", "VDD", P["wp"], "0.13u", P["ngp"], f"inverter PMOS, w {P['wp']}: twice MN for VM ~0.6 V at tt, 0.53 V at ss_cold")
-    s.res("RH", "FB", "OUT", "1e-6", P["lh"], "high-gain feedback, 4.65 kOhm: 3.75 kOhm at 100 MHz after loop gain ~17, 1/gm and the Miller roll-off")
-    s.res("RF", "FB", "SW", "1e-6", P["lf"], "fast leg, 1.0 kOhm + Ron(tt) 13 Ohm: with RH gives 0.75 kOhm transimpedance")
+    s.res("RH", "FB", "OUT", "1e-6", P["lh"], "high-gain feedback, 5.08 kOhm (w 1 l 19.5): 3.9 kOhm at 100 MHz after loop gain ~17, 1/gm and the Miller roll-off, which centres zt_high (74 dBohm) over corners and crossings")
+    s.res("RF", "FB", "SW", "1e-6", P["lf"], "fast leg, 985 Ohm (w 1 l 3.56) + Ron(tt) 14 Ohm: with RH gives 0.78 kOhm transimpedance, which centres zt_fast (60 dBohm) over corners and crossings")
     s.mos("MSN", "nmos", "SW", "HGB", "OUT", "VSS", P["wsn"], "0.13u", P["ngsn"], "range switch NMOS at the output end of the fast leg (off-side cap on OUT, not on IN); Ron(ss_cold) <= 8% of the leg")
     s.mos("MSP", "pmos", "SW", "HG", "OUT", "OUT", P["wsp"], "0.13u", P["ngsp"], "range switch PMOS, well on OUT (no body effect), twice MSN: with MSN Ron ~75 Ohm at ss_cold (7% of the leg), ~13 Ohm at tt")
     if P.get("cf"):
@@ -15,8 +15,8 @@ def tia(P):
     s.wire("CW2", "OUT", "5f", "wire load, output net to the CTLE gate")
     s.wire("CW3", "SW", "2f", "wire load, short net between RF and the switch")
     s.write("""tia: inverter-based shunt-feedback TIA with a switched rppd feedback network.
-HG=1: RH alone (3.75 kOhm). HG=0, HGB=1: RH in parallel with RF + Ron (0.75 kOhm).
+HG=1: RH alone (5.08 kOhm; 3.9 kOhm transimpedance at 100 MHz). HG=0, HGB=1: RH in parallel with RF + Ron (0.78 kOhm).
 FB is the return end of the feedback network; the level above joins it to IN.""")
-P = dict(wn="96e-6", ngn=16, wp="192e-6", ngp=32, lh="17.8e-6", lf="3.6e-6", wsn="200e-6", ngsn=40, wsp="400e-6", ngsp=80, cf=None)
+P = dict(wn="96e-6", ngn=16, wp="192e-6", ngp=32, lh="19.5e-6", lf="3.56e-6", wsn="200e-6", ngsn=40, wsp="400e-6", ngsp=80, cf=None)
 if __name__ == "__main__":
     tia(P)
