@@ -147,3 +147,52 @@ done. Figures are from schematic runs (`signoff sim`, the corner named).
   corner and counts them in worst_slack_ns (smallest: 0.20 ns of hold, fast).
 - **report_worst_slack has no -corner here.** Fix: sta::worst_slack with
   -scene slow|fast.
+
+## Gain over supply, temperature and passives (crossings)
+Figures from `signoff sim benches/crossings.toml blk_core --corner X` (schematic)
+unless said; the crossing corners are in benches/crossings.toml.
+- **zt_fast 57.99-61.70 dBohm at the crossings (row 58.5-61.5).** The TIA
+  follows the rppd corner (694 Ohm at bcs, ~845 at wcs), while the CTLE and
+  post-amp gains followed supply and temperature (CTLE 0.906-1.033, post-amp
+  1.272-1.417): the locked corners pair low supply with wcs, so the two
+  cancelled there and added at the crossings. Cause: the pairs' tails came
+  from a strong-inversion constant-gm unit, while the pairs sit in moderate
+  inversion, where gm/Id falls with temperature; and the pairs' ro term
+  I(RL + Rs)/VA. Fix: below; zt_fast 58.95-61.06 dBohm, zt_high 72.79-74.88
+  over the four corners with supply and temperature at their ends
+  (`signoff sim signoff/eqtia.toml ac --corner C --at vdd=1.08,1.32 --at temp=0,100`).
+- **A gm-tracking bias alone barely moved the spread (3.7 -> 3.25 dB).** First
+  cut of the VBG loop: K = 4 from slices of the CTLE pair; gm(MG1) x RG read
+  1.14 (1.08 V, 100 C) to 1.39 (1.32 V, 0 C). Causes, each fixed in turn:
+  MG2's drain sat 0.2 V above MG1's at high supply (DIBL makes K look larger):
+  cascodes MGC1/MGC2 hold the two VDS equal; a fixed 2.5 uA start-up share of
+  IBIAS on PG made I1/I2 fall with temperature: a start-up (MSP, MSN, MSU)
+  that is off once VBG runs; K = 4 puts gm x R between ln 4 and 1 as the
+  inversion level moves: K = 2 (0.69 against 0.59). Then gm x RG held within
+  1% over 0-100 C, and the pair's 2/gms within 5%.
+- **Stage gains still fell 4.5% from 0 to 100 C with gm tracked.** Cause: with
+  gm held, the current rises with temperature (x1.39), and the pairs' ro falls
+  with it (VA stays ~1.4 V in the CTLE, ~0.65 V in the post-amp at l 0.25),
+  so the term I(RL + Rs)/VA in the gain's denominator grows. A longer pair
+  (CTLE l 0.7, post-amp l 0.4) did not help: gm/Id fell and the pairs left the
+  reference's current density. Fix: a triode PMOS (w 6.5 l 0.5, gate on VSS,
+  ~2 kOhm at tt) across each post-amp load (RL 400 -> 500 Ohm): its Ron rises
+  with temperature and falls with supply, so the post-amp gains back what
+  both stages lose hot and at low supply. At tt, 0 against 100 C and 1.08
+  against 1.32 V now agree within 0.1 dB.
+- **The triode load follows process too.** It raises the post-amp's gain at
+  ss and lowers it at ff (1.34 at ss_cold, 1.26 at ff_cold), so the spread
+  now ends at the locked corners ss_cold (61.06) and ff_cold (58.95 at 1.32 V,
+  27 C; 58.87 at 1.32 V, 100 C), where it adds to the TIA's rppd.
+  Kept: 0.37 dB from the row's edge at worst.
+- **Mirror chain moved the tails 5% per stage over supply.** Cause: l 1 PMOS
+  mirrors and w 1 l 1 units with VDS far from their diode's. Fix: l 3 PMOS
+  (MGP1-3, MBP1-2) and w 2 l 2 units on VBG (MNG, MBN, post-amp tails);
+  MBN's copy still moves ~5% from 1.08 to 1.32 V.
+- **Tried and dropped.** CTLE resistors x1.25 (more gm x R): boost fell to 4.8,
+  since Rs sits across the tails' 2 ro, and the spread moved 0.1 dB. A
+  narrower VBG reference (towards strong inversion, for a steeper current):
+  current rose at high supply, spread worse.
+- **zt_high 0.8 dB below centre.** Fix: RH 4.65 -> 5.08 kOhm, RF 1.0 k ->
+  985 Ohm, Rdeg 354 -> 381 Ohm. Cost: bw_high at ss_hot 166.7 -> 154 MHz
+  (152 MHz at ss, 1.32 V, 100 C; row 150).
