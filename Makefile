@@ -67,7 +67,8 @@ eye-range-corners: all
 
 # The crossings (outside CI): benches/crossings.toml adds corners that pair
 # transistors, supply, temperature and passives the other way round from the
-# locked four. Each block's shortest bench and the whole circuit's ac, stb and
+# locked four. Each block's shortest bench (blk_comp and blk_loop are transients
+# of about 6 minutes each) and the whole circuit's ac, stb and
 # eye (about 5 minutes each, last, one at a time) at every crossing. A --corner
 # run judges every row (idd_tt reads missed away from tt), so the exit code says
 # nothing: each run must print its figures, which land in build/crossings/.
@@ -82,7 +83,7 @@ crossings: all
 	  d=build/signoff/crossings.sim.$$b/spec/$$b/$$c; log=$$(ls $$d/run.log $$d/command.log 2>/dev/null | head -1); \
 	  grep -q "^$$b $$c: " build/crossings/$$b.$$c.log && test -s "$$log" || \
 	    { echo "crossings: $$b at $$c printed no figures (build/crossings/$$b.$$c.log)" >&2; exit 1; }; \
-	  grep -E "^[a-z_0-9]+ = [-+0-9.e]+$$" $$log | grep -v "^raw_" | sed "s/^/$$b $$c /" >> build/crossings/figures.txt; \
+	  grep -E "^[a-z_0-9]+ += +[-+0-9.e]+$$" $$log | grep -v "^raw_" | sed "s/^/$$b $$c /; s/ *= */ = /" >> build/crossings/figures.txt; \
 	  grep "^$$b $$c: " build/crossings/$$b.$$c.log | cut -c1-160; \
 	done; done
 
