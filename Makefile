@@ -69,7 +69,7 @@ eye-range-corners: all
 # transistors, supply, temperature and passives the other way round from the
 # locked four. Each block's shortest bench (blk_comp and blk_loop are transients
 # of about 6 minutes each) and the whole circuit's ac, stb and
-# eye (about 5 minutes each, last, one at a time) at every crossing. A --corner
+# eye (7-12 minutes each here, last, one at a time) at every crossing. A --corner
 # run judges every row (idd_tt reads missed away from tt), so the exit code says
 # nothing: each run must print its figures, which land in build/crossings/.
 CROSS_CONFIG  := benches/crossings.toml

@@ -23,11 +23,11 @@ def ctle(P=P):
     s.mos("MT1", "nmos", "SA", "VBT", "VSS", "VSS", P["wt"], P["lt"], ngt,
           f"tail 0.85 mA at tt, {ngt//ngd} x MBD (w {wt*1e6:g} l {lt:g}, {ngt} fingers; its VDS above MBD's adds 3%): VDS-VDsat 0.053 V at ss_hot, 0.061 V at ss_cold; l {lt:g} for ro (~3 kOhm: VA ~2 V in weak inversion, hardly more at longer l)")
     s.mos("MT2", "nmos", "SB", "VBT", "VSS", "VSS", P["wt"], P["lt"], ngt, "tail, as MT1, separate instance")
-    s.res("RS", "SA", "SB", "1e-6", P["ls"], "Rs 6.0 kOhm: with the two tails across it (2 ro ~5.5 kOhm) Rs||2ro ~2.9 kOhm sets the DC gain 2RL/(2(1+gmb/gm)/gm + Rs||2ro) ~0.19, boost ~5.1-5.3 at every corner")
+    s.res("RS", "SA", "SB", "1e-6", P["ls"], "Rs 6.0 kOhm: with the two tails across it (2 ro ~5.5 kOhm) Rs||2ro ~2.9 kOhm sets the DC gain 2RL/(2/(gm+gmb) + Rs||2ro) ~0.19, boost 5.0-5.4 over corners and crossings")
     s.res("RC", "SA", "X", "2e-6", P["lc"], "Rc 510 Ohm: HF gain 2RL/(2(1+gmb/gm)/gm + Rs||2ro||Rc); boost ~1 + Rs||2ro/Rc; Rs||2ro + Rc sets the zero with Cs")
-    s.cap("CHF", "SA", "SB", P["chf"], P["chf"], "0.6 pF across the sources: zero 1/(2 pi (Rs||Rc) Chf) ~0.6 GHz cancels the output pole (RL x ~0.8 pF of pair drains and post-amp input); fast bandwidth 0.5 -> 0.76-1.25 GHz")
-    s.cap("C0", "X", "SB", P["c0"], P["c0"], "Cs base 4.55 pF: zero 1/(2 pi (Rs||2ro + Rc) Cs) 9.5 MHz at code 0 (tt)")
-    s.cap("C1", "X", "B0", P["cu"], P["cu"], "EQ0 unit 1.44 pF: zero 9.5 -> 4.5 (code 4) -> 3.2 MHz (code 7) at tt")
+    s.cap("CHF", "SA", "SB", P["chf"], P["chf"], "0.6 pF across the sources: zero 1/(2 pi (Rs||Rc) Chf) ~0.6 GHz cancels the output pole (RL x ~0.8 pF of pair drains and post-amp input); fast bandwidth 0.5 -> 0.77-1.35 GHz over corners")
+    s.cap("C0", "X", "SB", P["c0"], P["c0"], "Cs base 4.55 pF: zero 1/(2 pi (Rs||2ro + Rc) Cs) 9.9 MHz at code 0 (tt)")
+    s.cap("C1", "X", "B0", P["cu"], P["cu"], "EQ0 unit 1.44 pF: zero 9.9 -> 4.7 (code 4) -> 3.3 MHz (code 7) at tt; 2.8-12 MHz over corners and crossings")
     for i in range(2):
         s.cap(f"C2{'ab'[i]}", "X", "B1", P["cu"], P["cu"], f"EQ1 unit {i+1} of 2 (2.9 pF), its own instance")
     for i in range(4):
