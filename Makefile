@@ -14,7 +14,7 @@ SYM       := $(wildcard xschem/*.sym)
 NETLISTS  := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCH))
 RTL       := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist schematics rtl logic-bench test eye eye-seeds eye-range-corners signoff clean
+.PHONY: all netlist schematics layout rtl logic-bench test eye eye-seeds eye-range-corners signoff clean
 
 all: netlist rtl
 
@@ -32,6 +32,21 @@ build/netlist/%.spice: xschem/%.sch $(SCH) $(SYM) xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+
+# The core's layout: layout/core.tcl in batch Magic on the kit's generators
+# (stale .mag files removed first: Magic would draw over them), then
+# EXTBlock over the rppd bodies. Writes build/layout/core.gds.
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/core_magic.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null > magic.log 2>&1 \
+	  || { tail -20 magic.log >&2; exit 1; }
+	@test -s build/layout/core_magic.gds || { echo "Magic wrote no GDS (build/layout/magic.log)" >&2; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/layout/core_magic.gds $@
 
 rtl: build/rtl/sar.vvp
 

@@ -35,12 +35,6 @@ def ctle(P=P):
     s.mos("MS0", "nmos", "B0", "EQ0", "SB", "VSS", "10e-6", "0.13e-6", 2, "EQ0 switch, source near 0.3 V so VGS ~0.8 V: Ron ~60 Ohm, 12% of Rc for the 1.44 pF unit")
     s.mos("MS1", "nmos", "B1", "EQ1", "SB", "VSS", "20e-6", "0.13e-6", 4, "EQ1 switch, twice MS0 for twice the cap (same Ron Cs)")
     s.mos("MS2", "nmos", "B2", "EQ2", "SB", "VSS", "40e-6", "0.13e-6", 8, "EQ2 switch, four times MS0")
-    s.wire("CW1", "OUTP", "5f", "wire load, output to the post-amp gate")
-    s.wire("CW2", "OUTN", "5f", "wire load, output to the post-amp gate")
-    s.wire("CW3", "SA", "5f", "wire load, source net across the bank")
-    s.wire("CW4", "SB", "5f", "wire load, source net across the bank")
-    s.wire("CW5", "VBT", "5f", "wire load, tail gate net under the pair")
-    s.wire("CW6", "PBT", "2f", "wire load, short PMOS mirror gate net")
     s.write("""ctle: NMOS pair with source degeneration Rs || (Rc + Cs) || Chf, rppd loads, 3-bit cap_cmim trim.
 OUTP-OUTN rises with INP-INN. Zero 1/(2 pi (Rs||2ro + Rc) Cs), pole at about boost x zero, boost ~5.
 EQ2..EQ0 switch Cs units in: the zero falls as the code rises. Chf lifts the gain near 1 GHz.

@@ -11,9 +11,6 @@ def tia(P):
     s.mos("MSP", "pmos", "SW", "HG", "OUT", "OUT", P["wsp"], "0.13u", P["ngsp"], "range switch PMOS, well on OUT (no body effect), twice MSN: with MSN Ron ~75 Ohm at ss_cold (7% of the leg), ~13 Ohm at tt")
     if P.get("cf"):
         s.cap("CF", "FB", "OUT", P["cf"], P["cf"], "feedback lead capacitor across RH: phase margin of the high-gain loop at ff_cold")
-    s.wire("CW1", "IN", "5f", "wire load, photodiode input net")
-    s.wire("CW2", "OUT", "5f", "wire load, output net to the CTLE gate")
-    s.wire("CW3", "SW", "2f", "wire load, short net between RF and the switch")
     s.write("""tia: inverter-based shunt-feedback TIA with a switched rppd feedback network.
 HG=1: RH alone (3.75 kOhm). HG=0, HGB=1: RH in parallel with RF + Ron (0.75 kOhm).
 FB is the return end of the feedback network; the level above joins it to IN.""")

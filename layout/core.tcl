@@ -1,0 +1,513 @@
+# core: main and replica TIA, the replica's dummy cap CD, and the CTLE with its
+# trim bank, drawn on the kit's Magic generators (sg13g2::...) and wired here.
+# Run in batch from build/layout (the Makefile's target layout); writes
+# core_magic.gds there, to which layout/extblock.py adds EXTBlock. Units: um.
+#
+# Floor plan (x across, y up; the CTLE's axis is x = AX):
+#   top     main TIA | replica TIA | CD, same orientation; VDD and VSS rails
+#           (Metal3) under them, HG and HGB lines (Metal4) over them
+#   middle  CTLE pair in two rows D A B B A D / D B A A B D (A = M1, B = M2,
+#           D = dummy with drain, gate and source on VSS), loads RL1 | RL2
+#           on either side, bias mirror on the right
+#           tails below in two rows D A B D / D B A D (A = MT1, B = MT2), the
+#           tail diode MBD at the end of the second row
+#   bottom  C0 on the axis with the switches beside it; the trim bank in one
+#           row C3a C2a C3b C1 C3c C2b C3d, symmetric about C1 under C0
+# Metal1 and Metal2 wire the devices, Metal3 runs across, Metal4 up and down;
+# the MIM bottom plates are Metal5 and the top plates (net X) TopMetal1.
+
+# ---- Sizes (um): a per-finger w, fingers nf, length l ----
+set TIA_MN   {6 0.13 16}  ;# inverter NMOS, 96 u in 16 fingers (schematic MN)
+set TIA_MP   {6 0.13 32}  ;# inverter PMOS, 192 u in 32 fingers (MP)
+set TIA_MSN  {5 0.13 40}  ;# range switch NMOS, 200 u in 40 fingers (MSN)
+set TIA_MSP  {5 0.13 80}  ;# range switch PMOS, 400 u in 80 fingers, well on OUT (MSP)
+set TIA_RH   {1 17.8}     ;# rppd w l: high-gain feedback RH
+set TIA_RF   {1 3.6}      ;# rppd w l: fast leg RF
+set CD_SIDE  14.14        ;# replica dummy input cap_cmim, 300 fF
+set PAIR     {10 0.5 60}  ;# CTLE pair, each side: 600 u in 60 fingers (M1, M2)
+set PAIR_U   4            ;# pair units per side: ABBA in two rows, 15 fingers each
+set TAIL     {25 2 30}    ;# tails MT1, MT2: 750 u in 30 fingers
+set TAIL_U   2            ;# tail units per side: D A B D / D B A D
+set MBD      {25 2 2}     ;# tail diode, two fingers of the tails' kind
+set MBN      {1 1 5}      ;# five VBN units, w 1 l 1 each (schematic m=5)
+set MBP      {4 1 4}      ;# PMOS diode and mirror MBP1, MBP2: 16 u l 1 in 4 fingers
+set RL       {2 2.15}     ;# rppd loads RL1, RL2
+set RS       {1 23}       ;# rppd source degeneration RS
+set RC       {2 3.68}     ;# rppd RC in series with the bank
+set CHF      20           ;# cap_cmim across the sources
+set C0       55.1         ;# cap_cmim base of Cs
+set CU       31           ;# cap_cmim trim unit (C1, C2a-b, C3a-d)
+set MS       {{5 0.13 2} {5 0.13 4} {5 0.13 8}} ;# EQ0..EQ2 switches MS0..MS2
+set AX       150          ;# the CTLE's axis
+
+# ---- Drawing helpers ----
+proc r5 {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc R {layer x1 y1 x2 y2} {
+    box [r5 [expr {min($x1,$x2)}]]um [r5 [expr {min($y1,$y2)}]]um \
+        [r5 [expr {max($x1,$x2)}]]um [r5 [expr {max($y1,$y2)}]]um
+    paint $layer
+}
+# A horizontal or vertical wire of width w centred on a line.
+proc H {layer y x1 x2 {w 0.5}} { R $layer $x1 [expr {$y-$w/2.0}] $x2 [expr {$y+$w/2.0}] }
+proc V {layer x y1 y2 {w 0.5}} { R $layer [expr {$x-$w/2.0}] $y1 [expr {$x+$w/2.0}] $y2 }
+# Via n (1..4: Via1..Via3, 5: TopVia1) over a box, with its metals around it.
+proc via {n x1 y1 x2 y2} {
+    set lo [lindex {- metal1 metal2 metal3 metal4 metal5} $n]
+    set hi [lindex {- metal2 metal3 metal4 metal5 metal6} $n]
+    set e [expr {$n == 5 ? 0.5 : 0.06}]
+    R $lo [expr {$x1-0.1}] [expr {$y1-0.1}] [expr {$x2+0.1}] [expr {$y2+0.1}]
+    R $hi [expr {$x1-$e}] [expr {$y1-$e}] [expr {$x2+$e}] [expr {$y2+$e}]
+    R [lindex {- via1 via2 via3 via4 via5} $n] $x1 $y1 $x2 $y2
+}
+# Vias n1..n2 stacked at a point (0.3 um cuts; TopVia1 0.7 um).
+proc stack {n1 n2 x y} {
+    for {set n $n1} {$n <= $n2} {incr n} {
+        set h [expr {$n == 5 ? 0.35 : 0.15}]
+        via $n [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+    }
+}
+# p-substrate tap strip (Metal1 on it) and n-well tap strip in its own well.
+proc ptap {x1 y1 x2 y2} {
+    R metal1 $x1 $y1 $x2 $y2
+    box [r5 [expr {$x1+0.1}]]um [r5 [expr {$y1+0.1}]]um [r5 [expr {$x2-0.1}]]um [r5 [expr {$y2-0.1}]]um
+    sg13g2::subconn_draw
+}
+proc ntap {x1 y1 x2 y2} {
+    R nwell [expr {$x1-0.3}] [expr {$y1-0.3}] [expr {$x2+0.3}] [expr {$y2+0.3}]
+    R metal1 $x1 $y1 $x2 $y2
+    R nsd [expr {$x1+0.03}] [expr {$y1+0.03}] [expr {$x2-0.03}] [expr {$y2-0.03}]
+    R nsc [expr {$x1+0.1}] [expr {$y1+0.1}] [expr {$x2-0.1}] [expr {$y2-0.1}]
+}
+proc pin {name layer x y} {
+    box [r5 [expr {$x-0.1}]]um [r5 [expr {$y-0.1}]]um [r5 [expr {$x+0.1}]]um [r5 [expr {$y+0.1}]]um
+    label $name c $layer
+    select area label; port make; select clear
+}
+
+# A MOS of the kit's generator: left edge xl, active from abot up, gates joined
+# by the top poly contact strip; drains (even contact columns) on Metal2 strips,
+# sources (odd columns) on Metal1. Returns what the wiring procs need.
+proc mos {name type wlnf xl abot {drn 100}} {
+    lassign $wlnf w l nf
+    set dy [expr {$type eq "nmos" ? 0.18 : 0.31}]
+    box [r5 $xl]um [r5 [expr {$abot-$dy}]]um [r5 $xl]um [r5 [expr {$abot-$dy}]]um
+    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf guard 0 \
+        topc 1 botc 0 conn_gates 1 viagate 0 viasrc 0 viadrn $drn
+    select cell $name; lassign [box values] x1 y1 x2 y2; select clear
+    set ab [expr {$y1 + $dy}]
+    return [dict create ox [expr {($x1+$x2)/2.0}] p [expr {$l+0.38}] nf $nf \
+                abot $ab atop [expr {$ab+$w}] x1 $x1 x2 $x2]
+}
+proc cx {d k} { return [expr {[dict get $d ox] + ($k - [dict get $d nf]/2.0) * [dict get $d p]}] }
+# Drains up: Metal2 strips carried to a bar from y1 to y2 above the gate strip.
+proc drains {d y1 y2} {
+    set nf [dict get $d nf]
+    for {set k 0} {$k <= $nf} {incr k 2} { V metal2 [cx $d $k] [expr {[dict get $d atop]-0.2}] $y2 0.2 }
+    R metal2 [expr {[cx $d 0]-0.1}] $y1 [expr {[cx $d [expr {$nf - $nf % 2}]]+0.1}] $y2
+}
+# Sources down: Metal1 columns carried to a bar from y1 to y2 below the active.
+proc sources {d y1 y2} {
+    set nf [dict get $d nf]
+    for {set k 1} {$k <= $nf} {incr k 2} { V metal1 [cx $d $k] $y1 [expr {[dict get $d abot]+0.2}] 0.26 }
+    R metal1 [expr {[cx $d 1]-0.13}] $y1 [expr {[cx $d [expr {$nf - 1 + $nf % 2}]]+0.13}] $y2
+}
+# Gate pad at the left (or right) end of the gate strip, Via1 to Metal2;
+# returns the pad's centre.
+proc gate {d {side left}} {
+    set yg [expr {[dict get $d atop] + 0.22}]
+    if {$side eq "left"} {
+        set xe [cx $d 0]; set xp [expr {$xe - 0.75}]
+    } else {
+        set xe [cx $d [dict get $d nf]]; set xp [expr {$xe + 0.75}]
+    }
+    H metal1 $yg $xe $xp 0.16
+    R metal1 [expr {$xp-0.2}] [expr {$yg-0.2}] [expr {$xp+0.2}] [expr {$yg+0.2}]
+    stack 1 1 $xp $yg
+    return [list $xp $yg]
+}
+# A dummy: every contact on one Metal1 plate with its gate, carried down to y1.
+proc dummy {name wlnf xl abot y1} {
+    set d [mos $name nmos $wlnf $xl $abot 0]
+    R metal1 [dict get $d x1] $y1 [dict get $d x2] [expr {[dict get $d atop]+0.3}]
+    return $d
+}
+# An rppd (its guard ring is a substrate tap) or a cap_cmim centred at x y.
+proc res {name wl x y} {
+    lassign $wl w l
+    box [r5 $x]um [r5 $y]um [r5 $x]um [r5 $y]um
+    magic::gencell sg13g2::rppd $name w $w l $l bar 0
+    select cell $name; lassign [box values] x1 y1 x2 y2
+    move to [r5 [expr {$x - ($x2-$x1)/2.0}]]um [r5 [expr {$y - ($y2-$y1)/2.0}]]um
+    select clear
+    # head centres (Metal2 pads): bottom, top; ring bottom edge
+    set hy [expr {$l/2.0 + 0.24}]
+    return [list [expr {$y-$hy}] [expr {$y+$hy}] [expr {$y - $l/2.0 - 1.07}]]
+}
+proc cap {name side x y} {
+    box [r5 $x]um [r5 $y]um [r5 $x]um [r5 $y]um
+    magic::gencell sg13g2::cap_cmim $name w $side l $side wmax 80 lmax 80
+    select cell $name; lassign [box values] x1 y1 x2 y2
+    move to [r5 [expr {$x - ($x2-$x1)/2.0}]]um [r5 [expr {$y - ($y2-$y1)/2.0}]]um
+    select clear
+}
+
+# ---- TIA: one procedure, drawn twice in the same orientation ----
+# Row 1: MN | MP | MSN on one active line; their drains meet on the OUT bar
+# (Metal2). Row 2: MSP, its well on OUT by its own n-tap. RF and RH stand on
+# the right, RH's foot on the OUT bar and RF's on the SW bar. Returns the x of
+# the input (IN), feedback (FB) and output (OUT, Metal4 down) wires.
+proc tia {tag tx ty} {
+    global TIA_MN TIA_MP TIA_MSN TIA_MSP TIA_RH TIA_RF
+    set a1 [expr {$ty + 3.0}]
+    set mn  [mos ${tag}MN  nmos $TIA_MN  [expr {$tx + 1.5}] $a1]
+    set mp  [mos ${tag}MP  pmos $TIA_MP  [expr {[dict get $mn x2] + 1.2}] $a1]
+    set msn [mos ${tag}MSN nmos $TIA_MSN [expr {[dict get $mp x2] + 1.5}] $a1]
+    set msp [mos ${tag}MSP pmos $TIA_MSP [expr {$tx + 1.5}] [expr {$ty + 11.7}]]
+    set mnx1 [dict get $mn x1]; set mpx1 [dict get $mp x1]; set mpx2 [dict get $mp x2]
+    set msx1 [dict get $msn x1]; set msx2 [dict get $msn x2]
+    # supplies: VSS taps under MN and MSN, VDD tap in MP's well; to the rails
+    sources $mn [expr {$ty+0.4}] [expr {$ty+1.2}]
+    ptap $mnx1 [expr {$ty+0.4}] [dict get $mn x2] [expr {$ty+1.0}]
+    ptap $msx1 [expr {$ty+0.4}] $msx2 [expr {$ty+1.0}]
+    sources $mp [expr {$ty+0.4}] [expr {$ty+1.2}]
+    ntap [expr {$mpx1+0.4}] [expr {$ty+0.4}] [expr {$mpx2-0.4}] [expr {$ty+1.0}]
+    R nwell $mpx1 [expr {$ty+0.1}] $mpx2 [expr {$ty+3.0}]
+    foreach x [list [expr {$mnx1+0.75}] [expr {$msx1+0.75}]] {
+        V metal1 $x [expr {$ty-1.6}] [expr {$ty+0.5}] 1.0
+        stack 1 2 $x [expr {$ty-1.3}]
+    }
+    V metal1 [expr {$mpx1+1.5}] [expr {$ty-3.0}] [expr {$ty+0.5}] 1.0
+    stack 1 2 [expr {$mpx1+1.5}] [expr {$ty-2.7}]
+    # inverter: gates joined on Metal1, drains on the OUT bar
+    set g [gate $mn left]
+    H metal1 [lindex $g 1] [cx $mn [dict get $mn nf]] [cx $mp 0] 0.16
+    foreach d [list $mn $mp $msn] { drains $d [expr {$ty+9.6}] [expr {$ty+11.1}] }
+    R metal2 [expr {[cx $mn 0]-0.1}] [expr {$ty+9.6}] [expr {$msx2+7.0}] [expr {$ty+11.1}]
+    stack 2 2 {*}$g
+    set xin [lindex $g 0]
+    V metal3 $xin [lindex $g 1] [expr {$ty+34.0}] 0.4
+    # range switch: MSN (gate HGB) source on SW below it, MSP (gate HG) drains
+    # on the SW bar above it, its source and well tap on OUT below it
+    sources $msn [expr {$ty+1.6}] [expr {$ty+2.2}]
+    R nwell [dict get $msp x1] [expr {$ty+9.95}] [dict get $msp x2] [expr {$ty+11.8}]
+    sources $msp [expr {$ty+10.25}] [expr {$ty+11.2}]
+    ntap [expr {[dict get $msp x1]+0.6}] [expr {$ty+10.25}] [expr {[dict get $msp x2]-0.6}] [expr {$ty+10.65}]
+    via 1 [expr {[dict get $msp x1]+1.0}] [expr {$ty+10.8}] [expr {min([dict get $msp x2], $msx2)-1.0}] [expr {$ty+11.0}]
+    drains $msp [expr {$ty+17.5}] [expr {$ty+18.1}]
+    set gn [gate $msn right]
+    set gp [gate $msp right]
+    stack 2 2 {*}$gn
+    V metal3 [lindex $gn 0] [lindex $gn 1] [expr {$ty+32.3}] 0.4
+    stack 3 3 [lindex $gn 0] [expr {$ty+32.3}]
+    stack 2 2 {*}$gp
+    V metal3 [lindex $gp 0] [lindex $gp 1] [expr {$ty+31.3}] 0.4
+    stack 3 3 [lindex $gp 0] [expr {$ty+31.3}]
+    set xsw [expr {$msx2 + 2.2}]
+    H metal1 [expr {$ty+1.9}] [cx $msn 1] [expr {$xsw+0.3}] 0.6
+    stack 1 2 $xsw [expr {$ty+1.9}]
+    V metal3 $xsw [expr {$ty+1.9}] [expr {$ty+17.8}] 0.4
+    stack 2 2 $xsw [expr {$ty+17.8}]
+    # feedback: RF from SW, RH from OUT, joined at the top on FB
+    set xrf [expr {$msx2 + 5.0}]; set xrh [expr {$xrf + 4.0}]
+    lassign $TIA_RF wf lf; lassign $TIA_RH wh lh
+    lassign [res ${tag}RF $TIA_RF $xrf [expr {$ty+17.8+$lf/2.0+0.24}]] rfb rft
+    lassign [res ${tag}RH $TIA_RH $xrh [expr {$ty+10.35+$lh/2.0+0.24}]] rhb rht rhr
+    H metal2 [expr {$ty+17.8}] [cx $msp 0] $xrf 0.6
+    H metal2 $rhb [expr {$msx2-1.0}] $xrh 1.5
+    V metal2 $xrf $rft $rht 0.6
+    H metal2 $rht $xrf $xrh 0.6
+    stack 2 2 $xrh $rht
+    V metal3 $xrh $rht [expr {$ty+34.0}] 0.4
+    # resistor rings (substrate taps) to VSS
+    H metal1 [expr {$ty+19.0}] [expr {$xrf+1.0}] [expr {$xrh-1.0}] 0.5
+    V metal1 $xrh [expr {$ty-1.6}] [expr {$rhr+0.2}] 0.6
+    stack 1 2 $xrh [expr {$ty-1.3}]
+    # OUT leaves on Metal4, down to the CTLE
+    set xout [expr {$msx2 + 1.4}]
+    stack 2 3 $xout [expr {$ty+10.35}]
+    return [list $xin $xrh $xout]
+}
+
+# ---- CTLE rows ----
+# Pair row at yp: tap strip, source lines SA SB (Metal3), units, drain lines
+# OUTN OUTP, gate lines INP INN. A = M1 (OUTN, INP, SA), B = M2 (OUTP, INN, SB).
+proc pair_row {row yp pattern xs} {
+    global PAIR PAIR_U G
+    lassign $PAIR w l nf
+    set unit [list $w $l [expr {$nf / $PAIR_U}]]
+    set abot [expr {$yp + 2.8}]
+    set d [dummy PD${row}L [list $w $l 2] $xs $abot [expr {$yp+0.1}]]
+    set x [expr {[dict get $d x2] + $G}]
+    set i 0
+    foreach c [split $pattern ""] {
+        set u [mos P${row}$c[incr i] nmos $unit $x $abot]
+        set s [expr {$c eq "A" ? 1.2 : 1.95}]
+        set o [expr {$c eq "A" ? 13.7 : 14.7}]
+        set n [expr {$c eq "A" ? 15.7 : 16.7}]
+        sources $u [expr {$yp+0.95}] [expr {$yp+2.2}]
+        set k [expr {[dict get $u nf] - 1 + [dict get $u nf] % 2}]
+        via 1 [cx $u 1] [expr {$yp+1.1}] [cx $u $k] [expr {$yp+2.05}]
+        via 2 [cx $u 1] [expr {$yp+$s-0.15}] [cx $u $k] [expr {$yp+$s+0.15}]
+        drains $u [expr {$yp+13.4}] [expr {$yp+15.0}]
+        set k [expr {[dict get $u nf] - [dict get $u nf] % 2}]
+        via 2 [cx $u 0] [expr {$yp+$o-0.15}] [cx $u $k] [expr {$yp+$o+0.15}]
+        lassign [gate $u left] xp yg
+        V metal2 $xp $yg [expr {$yp+16.95}] 0.3
+        stack 2 2 $xp [expr {$yp+$n}]
+        set x [expr {[dict get $u x2] + $G}]
+    }
+    set d [dummy PD${row}R [list $w $l 2] $x $abot [expr {$yp+0.1}]]
+    ptap $xs [expr {$yp+0.1}] [dict get $d x2] [expr {$yp+0.6}]
+    return [dict get $d x2]
+}
+# Tail row at yt: tap strip (the sources' bar), units, drain lines SA SB and
+# the gate line VBT. A = MT1 (SA), B = MT2 (SB).
+proc tail_row {row yt pattern xs} {
+    global TAIL TAIL_U G
+    lassign $TAIL w l nf
+    set unit [list $w $l [expr {$nf / $TAIL_U}]]
+    set abot [expr {$yt + 1.6}]
+    set d [dummy TD${row}L [list $w $l 2] $xs $abot [expr {$yt+0.1}]]
+    set x [expr {[dict get $d x2] + $G}]
+    set i 0
+    foreach c [split $pattern ""] {
+        set u [mos T${row}$c[incr i] nmos $unit $x $abot]
+        set o [expr {$c eq "A" ? 27.55 : 28.55}]
+        sources $u [expr {$yt+0.1}] [expr {$yt+0.9}]
+        drains $u [expr {$yt+27.3}] [expr {$yt+28.9}]
+        set k [expr {[dict get $u nf] - [dict get $u nf] % 2}]
+        via 2 [cx $u 0] [expr {$yt+$o-0.15}] [cx $u $k] [expr {$yt+$o+0.15}]
+        lassign [gate $u left] xp yg
+        V metal2 $xp $yg [expr {$yt+29.7}] 0.3
+        stack 2 2 $xp [expr {$yt+29.45}]
+        set x [expr {[dict get $u x2] + $G}]
+    }
+    set d [dummy TD${row}R [list $w $l 2] $x $abot [expr {$yt+0.1}]]
+    ptap $xs [expr {$yt+0.1}] [dict get $d x2] [expr {$yt+0.9}]
+    return [dict get $d x2]
+}
+
+# ================= Drawing =================
+units microns
+load core
+set G 1.6                  ;# gap between units: the gate pad sits in it
+
+# ---- the two TIAs and CD ----
+set ty 210.0
+lassign [tia XMAIN_ [expr {$AX - 68.0}] $ty] xpd xfb xvt
+lassign [tia XREP_  [expr {$AX + 7.5}]  $ty] xrin xrfb xvr
+set xcd [expr {$AX + 82.0}]
+cap XCD $CD_SIDE $xcd [expr {$ty + 16.0}]
+H metal3 [expr {$ty-1.3}] [expr {$AX-72.0}] [expr {$AX+92.0}] 1.0   ;# VSS rail
+H metal3 [expr {$ty-2.7}] [expr {$AX-72.0}] [expr {$AX+92.0}] 1.0   ;# VDD rail
+H metal4 [expr {$ty+31.3}] [expr {$AX-72.0}] [expr {$AX+72.0}] 0.6  ;# HG
+H metal4 [expr {$ty+32.3}] [expr {$AX-72.0}] [expr {$AX+72.0}] 0.6  ;# HGB
+# CD: top plate to RIN over Metal5 and TopMetal1, bottom plate to the VSS rail
+stack 3 4 $xrin [expr {$ty+33.5}]
+H metal5 [expr {$ty+33.5}] $xrin $xcd 0.6
+stack 5 5 $xcd [expr {$ty+33.5}]
+V metal6 $xcd [expr {$ty+16.0}] [expr {$ty+33.5}] 2.0
+stack 4 4 $xcd [expr {$ty+9.5}]
+V metal4 $xcd [expr {$ty-1.3}] [expr {$ty+9.5}] 0.6
+stack 3 3 $xcd [expr {$ty-1.3}]
+
+# ---- CTLE: verticals (Metal4) beside the rows ----
+set xVSSL [expr {$AX-49.1}]; set xINP [expr {$AX-47.9}]; set xOUTN [expr {$AX-46.7}]; set xSA [expr {$AX-45.5}]
+set xSB [expr {$AX+52.5}]; set xOUTP [expr {$AX+53.7}]; set xINN [expr {$AX+54.9}]; set xVBT [expr {$AX+56.1}]; set xVSSR [expr {$AX+57.3}]
+
+# pair: two rows, ABBA and BAAB, dummies at both ends
+lassign $PAIR w l nf
+set pw [expr {2*(2*($l+0.38)+0.3) + $PAIR_U*(($nf/$PAIR_U)*($l+0.38)+0.3) + ($PAIR_U+1)*$G}]
+set yp1 163.0; set yp2 180.6
+set xs [expr {$AX - $pw/2.0}]
+set xe [pair_row 1 $yp1 ABBA $xs]
+pair_row 2 $yp2 BAAB $xs
+foreach yp [list $yp1 $yp2] {
+    H metal3 [expr {$yp+1.2}]  $xSA $xe            ;# SA
+    H metal3 [expr {$yp+1.95}] $xs $xSB            ;# SB
+    H metal3 [expr {$yp+13.7}] $xOUTN $xe          ;# OUTN
+    H metal3 [expr {$yp+14.7}] $xs $xOUTP          ;# OUTP
+    H metal3 [expr {$yp+15.7}] $xINP $xe           ;# INP
+    H metal3 [expr {$yp+16.7}] $xs $xINN           ;# INN
+    foreach {x y} [list $xSA 1.2 $xSB 1.95 $xOUTN 13.7 $xOUTP 14.7 $xINP 15.7 $xINN 16.7] {
+        stack 3 3 $x [expr {$yp+$y}]
+    }
+    H metal1 [expr {$yp+0.35}] $xVSSL $xVSSR 0.5   ;# tap strip to both VSS verticals
+    stack 1 3 $xVSSL [expr {$yp+0.35}]
+    stack 1 3 $xVSSR [expr {$yp+0.35}]
+}
+foreach x [list $xOUTN $xOUTP] { V metal4 $x [expr {$yp1+6.0}] [expr {$yp2+16.0}] 0.6 }
+foreach x [list $xINP $xINN] { V metal4 $x [expr {$yp1+15.7}] 200.0 0.6 }
+# TIA outputs to the pair's gates
+V metal4 $xvt 200.0 [expr {$ty+10.35}] 0.6
+V metal4 $xvr 200.0 [expr {$ty+10.35}] 0.6
+stack 3 3 $xvt 200.0; H metal3 200.0 $xINP $xvt; stack 3 3 $xINP 200.0
+stack 3 3 $xvr 200.0; H metal3 200.0 $xINN $xvr; stack 3 3 $xINN 200.0
+
+# loads RL1 | RL2 beside the pair, foot on OUTN / OUTP, head on the VDD rail
+foreach {name x xo} [list XRL1 [expr {$AX-39.5}] $xOUTN XRL2 [expr {$AX+39.5}] $xOUTP] {
+    lassign [res $name $RL $x [expr {$yp1+8.0}]] hb ht hr
+    H metal2 $hb $x $xo 0.6
+    stack 2 3 $xo $hb
+    V metal2 $x $ht [expr {$ty-2.7}] 0.6
+    stack 2 2 $x [expr {$ty-2.7}]
+    V metal1 $x [expr {$yp1+0.35}] [expr {$hr+0.2}] 0.6
+}
+
+# tails: two rows, AB and BA, dummies at both ends; the tail diode after row 2
+lassign $TAIL w l nf
+set tw [expr {2*(2*($l+0.38)+0.3) + $TAIL_U*(($nf/$TAIL_U)*($l+0.38)+0.3) + ($TAIL_U+1)*$G}]
+set yt1 100.0; set yt2 130.2
+set xt [expr {$AX - $tw/2.0}]
+tail_row 1 $yt1 AB $xt
+set xte [tail_row 2 $yt2 BA $xt]
+set mbd [mos XMBD nmos $MBD [expr {$xte + $G}] [expr {$yt2+1.6}]]
+sources $mbd [expr {$yt2+0.1}] [expr {$yt2+0.9}]
+ptap [expr {$xte-0.5}] [expr {$yt2+0.1}] [dict get $mbd x2] [expr {$yt2+0.9}]
+drains $mbd [expr {$yt2+27.3}] [expr {$yt2+29.7}]
+via 2 [cx $mbd 0] [expr {$yt2+29.3}] [cx $mbd 2] [expr {$yt2+29.6}]
+lassign [gate $mbd left] xp yg
+V metal2 $xp $yg [expr {$yt2+29.7}] 0.3
+stack 2 2 $xp [expr {$yt2+29.45}]
+foreach yt [list $yt1 $yt2] {
+    H metal3 [expr {$yt+27.55}] $xSA [expr {$xt+$tw}]   ;# SA
+    H metal3 [expr {$yt+28.55}] $xt $xSB                ;# SB
+    H metal3 [expr {$yt+29.45}] $xt $xVBT               ;# VBT
+    stack 3 3 $xSA [expr {$yt+27.55}]
+    stack 3 3 $xSB [expr {$yt+28.55}]
+    stack 3 3 $xVBT [expr {$yt+29.45}]
+    H metal1 [expr {$yt+0.5}] $xVSSL $xVSSR 0.8
+    stack 1 3 $xVSSL [expr {$yt+0.5}]
+    stack 1 3 $xVSSR [expr {$yt+0.5}]
+}
+
+# bias mirror: VBN units MBN into the PMOS diode MBP1, mirrored by MBP2 to VBT
+set xb [expr {$AX + 62.0}]
+set mbn [mos XMBN nmos $MBN $xb 186.0]
+sources $mbn 184.6 185.2
+ptap [dict get $mbn x1] 184.6 [dict get $mbn x2] 185.2
+H metal1 184.9 $xVSSR [dict get $mbn x1] 0.6
+stack 1 3 $xVSSR 184.9
+set mbp1 [mos XMBP1 pmos $MBP $xb 196.0]
+set mbp2 [mos XMBP2 pmos $MBP [expr {[dict get $mbp1 x2] + 1.6}] 196.0]
+R nwell [dict get $mbp1 x1] 194.2 [dict get $mbp2 x2] 196.5
+foreach d [list $mbp1 $mbp2] { sources $d 194.5 195.1 }
+ntap [expr {[dict get $mbp1 x1]+0.4}] 194.5 [expr {[dict get $mbp2 x2]-0.4}] 194.9
+stack 1 3 [expr {$xb+1.0}] 194.8
+V metal4 [expr {$xb+1.0}] 194.8 [expr {$ty-2.7}] 0.6
+stack 3 3 [expr {$xb+1.0}] [expr {$ty-2.7}]
+lassign [gate $mbp1 left] xp yg
+H metal1 $yg [cx $mbp1 [dict get $mbp1 nf]] [cx $mbp2 0] 0.16
+drains $mbp1 [expr {[dict get $mbp1 atop]+0.6}] [expr {[dict get $mbp1 atop]+1.1}]
+R metal2 [expr {$xp-0.15}] [expr {[dict get $mbp1 atop]+0.6}] [cx $mbp1 0] [expr {[dict get $mbp1 atop]+1.1}]
+V metal2 $xp 187.6 [expr {[dict get $mbp1 atop]+1.1}] 0.3                      ;# PBT
+R metal2 [expr {$xp-0.21}] $yg [cx $mbp1 0] [expr {[dict get $mbp1 atop]+1.1}]
+drains $mbn 187.6 188.1
+R metal2 [expr {$xp-0.15}] 187.6 [cx $mbn 0] 188.1
+drains $mbp2 [expr {[dict get $mbp2 atop]+0.6}] [expr {[dict get $mbp2 atop]+1.1}]
+set yv [expr {[dict get $mbp2 atop]+0.85}]
+stack 2 2 [cx $mbp2 2] $yv
+H metal3 $yv $xVBT [cx $mbp2 2]
+stack 3 3 $xVBT $yv
+V metal4 $xVBT [expr {$yt1+29.45}] $yv 0.6
+lassign [gate $mbn right] xp yg
+stack 2 3 $xp $yg
+V metal4 $xp $yg [expr {$yg+3.0}] 0.6
+pin VBN metal4 $xp [expr {$yg+2.5}]
+
+# ---- RS, RC, CHF on the left of the tails ----
+set xr [expr {$AX - 54.0}]
+lassign [res XRS $RS $xr 113.5] hb ht hr
+H metal2 $ht $xr $xSA 0.6; stack 2 3 $xSA $ht
+V metal2 $xr 96.5 $hb 0.6; stack 2 2 $xr 96.5
+H metal3 96.5 $xr $xSB; stack 3 3 $xSB 96.5
+V metal1 $xr [expr {$yt1+0.5}] [expr {$hr+0.2}] 0.6
+H metal1 [expr {$yt1+0.55}] $xr $xVSSL 0.9
+lassign [res XRC $RC $xr 90.0] hb ht hr
+H metal2 $ht $xr $xSA 0.6; stack 2 3 $xSA $ht
+stack 2 4 $xr $hb
+H metal5 $hb $xr [expr {$xr+14.0}] 0.6
+stack 5 5 [expr {$xr+14.0}] $hb
+H metal6 $hb [expr {$xr+14.0}] $AX 2.0
+H metal1 [expr {$hr+0.15}] $xr $xVSSL 0.3; stack 1 3 $xVSSL [expr {$hr+0.15}]
+set xc [expr {$AX - 70.0}]
+cap XCHF $CHF $xc 70.0
+H metal6 70.0 $xc $xSA 2.0
+stack 4 5 $xSA 70.0
+V metal4 $xSA 70.0 [expr {$yp2+1.2}] 0.6
+V metal4 $xSB 8.5 [expr {$yp2+1.95}] 0.6
+V metal4 $xVSSL [expr {$hr+0.15}] [expr {$ty-1.3}] 0.6
+stack 3 3 $xVSSL [expr {$ty-1.3}]
+V metal4 $xVSSR 43.0 [expr {$ty-1.3}] 0.6
+stack 3 3 $xVSSR [expr {$ty-1.3}]
+stack 4 4 $xc [expr {70.0 - $CHF/2.0 + 0.5}]
+V metal4 $xc 8.5 [expr {70.0 - $CHF/2.0 + 0.5}] 0.6
+stack 3 3 $xc 8.5
+
+# ---- trim bank: C3a C2a C3b C1 C3c C2b C3d about the axis, C0 over C1 ----
+# Bottom plates meet their lines SB B0 B1 B2 (Metal3) under the row; the top
+# plates (X) are joined on TopMetal1.
+set yb 20.1
+set pitch [expr {$CU + 1.6 + 1.1}]
+set i 0
+foreach {name line} {XC3a 17.5 XC2a 14.5 XC3b 17.5 XC1 11.5 XC3c 17.5 XC2b 14.5 XC3d 17.5} {
+    set x [expr {$AX + ($i - 3) * $pitch}]
+    cap $name $CU $x $yb
+    stack 3 4 $x $line
+    incr i
+}
+H metal6 $yb [expr {$AX - 3*$pitch}] [expr {$AX + 3*$pitch}] 4.0
+H metal3 8.5  $xc $xSB 1.0                                  ;# SB
+stack 3 3 $xSB 8.5
+H metal3 11.5 $AX [expr {$AX + 40.0}] 1.0                   ;# B0
+H metal3 14.5 [expr {$AX - 2*$pitch}] [expr {$AX + 2*$pitch}] 1.0   ;# B1
+H metal3 17.5 [expr {$AX - 3*$pitch}] [expr {$AX + 3*$pitch}] 1.0   ;# B2
+set yc0 [expr {$yb + $CU/2.0 + 0.8 + 1.5 + $C0/2.0 + 0.8}]
+cap XC0 $C0 $AX $yc0
+V metal6 $AX $yb $yc0 4.0
+set y [expr {$yc0 - $C0/2.0 + 0.5}]
+stack 4 4 [expr {$AX+20.0}] $y
+V metal4 [expr {$AX+20.0}] 8.5 $y 0.6
+stack 3 3 [expr {$AX+20.0}] 8.5
+
+# switches MS0..MS2 beside C0: drains B0..B2 down to their lines, sources on
+# SB, gates EQ0..EQ2 to their pins; one tap strip under them
+set x [expr {$AX + 36.0}]
+set i 0
+foreach sz $MS line {11.5 14.5 17.5} {
+    set m [mos XMS$i nmos $sz $x 45.0]
+    sources $m 44.0 44.5
+    drains $m [expr {[dict get $m atop]+0.6}] [expr {[dict get $m atop]+1.1}]
+    set yd [expr {[dict get $m atop]+0.85}]
+    set xd [cx $m [dict get $m nf]]
+    stack 2 3 $xd $yd
+    V metal4 $xd $line $yd 0.6
+    stack 3 3 $xd $line
+    lassign [gate $m left] xp yg
+    stack 2 3 $xp $yg
+    V metal4 $xp $yg [expr {$yg+3.0}] 0.6
+    pin EQ$i metal4 $xp [expr {$yg+2.5}]
+    set x [expr {[dict get $m x2] + 2.0}]
+    incr i
+}
+H metal1 44.25 [expr {$AX+36.0}] $xSB 0.5
+stack 1 3 $xSB 44.25
+ptap [expr {$AX+35.5}] 42.8 [expr {$xVSSR+0.3}] 43.3
+stack 1 3 $xVSSR 43.05
+
+# ---- ports ----
+pin PD  metal3 $xpd  [expr {$ty+33.8}]
+pin FB  metal3 $xfb  [expr {$ty+33.8}]
+pin RIN metal3 $xrin [expr {$ty+33.0}]
+pin RFB metal3 $xrfb [expr {$ty+33.8}]
+pin HG  metal4 [expr {$AX-71.7}] [expr {$ty+31.3}]
+pin HGB metal4 [expr {$AX-71.7}] [expr {$ty+32.3}]
+pin VEN metal4 $xOUTN [expr {$yp2+15.8}]
+pin VEP metal4 $xOUTP [expr {$yp2+15.8}]
+pin VDD metal3 [expr {$AX-71.5}] [expr {$ty-2.7}]
+pin VSS metal3 [expr {$AX-71.5}] [expr {$ty-1.3}]
+
+select top cell
+writeall force
+gds write core_magic.gds
+quit -noprompt
