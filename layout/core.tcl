@@ -21,12 +21,16 @@ set TIA_MN   {6 0.13 16}  ;# inverter NMOS, 96 u in 16 fingers (schematic MN)
 set TIA_MP   {6 0.13 32}  ;# inverter PMOS, 192 u in 32 fingers (MP)
 set TIA_MSN  {5 0.13 40}  ;# range switch NMOS, 200 u in 40 fingers (MSN)
 set TIA_MSP  {5 0.13 80}  ;# range switch PMOS, 400 u in 80 fingers, well on OUT (MSP)
+set SW_COV   20           ;# switch contacts over 20% of each finger: less OUT-SW coupling (design notes)
+set OB       1.0          ;# OUT bar 1 um higher over the inverter's gate strips: less PD-OUT coupling
 set TIA_RH   {1 17.8}     ;# rppd w l: high-gain feedback RH
 set TIA_RF   {1 3.6}      ;# rppd w l: fast leg RF
 set CD_SIDE  14.14        ;# replica dummy input cap_cmim, 300 fF
 set PAIR     {10 0.5 60}  ;# CTLE pair, each side: 600 u in 60 fingers (M1, M2)
+set PAIR_COV 40           ;# pair contacts over 40% of each finger: less drain-source coupling
 set PAIR_U   4            ;# pair units per side: ABBA in two rows, 15 fingers each
 set TAIL     {25 2 30}    ;# tails MT1, MT2: 750 u in 30 fingers
+set TAIL_COV 40           ;# tail contacts over 40%: less SA, SB load
 set TAIL_U   2            ;# tail units per side: D A B D / D B A D
 set MBD      {25 2 2}     ;# tail diode, two fingers of the tails' kind
 set MBN      {1 1 5}      ;# five VBN units, w 1 l 1 each (schematic m=5)
@@ -87,16 +91,25 @@ proc pin {name layer x y} {
 # A MOS of the kit's generator: left edge xl, active from abot up, gates joined
 # by the top poly contact strip; drains (even contact columns) on Metal2 strips,
 # sources (odd columns) on Metal1. Returns what the wiring procs need.
-proc mos {name type wlnf xl abot {drn 100}} {
+proc mos {name type wlnf xl abot {drn 100} {cov 100}} {
     lassign $wlnf w l nf
     set dy [expr {$type eq "nmos" ? 0.18 : 0.31}]
     box [r5 $xl]um [r5 [expr {$abot-$dy}]]um [r5 $xl]um [r5 [expr {$abot-$dy}]]um
+    if {$cov < 100} { set drn -$cov }
     magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf guard 0 \
-        topc 1 botc 0 conn_gates 1 viagate 0 viasrc 0 viadrn $drn
+        topc 1 botc 0 conn_gates 1 viagate 0 viasrc 0 viadrn $drn diffcov $cov
     select cell $name; lassign [box values] x1 y1 x2 y2; select clear
     set ab [expr {$y1 + $dy}]
-    return [dict create ox [expr {($x1+$x2)/2.0}] p [expr {$l+0.38}] nf $nf \
-                abot $ab atop [expr {$ab+$w}] x1 $x1 x2 $x2]
+    set d [dict create ox [expr {($x1+$x2)/2.0}] p [expr {$l+0.38}] nf $nf \
+               abot $ab atop [expr {$ab+$w}] x1 $x1 x2 $x2 \
+               cbot [expr {$ab + $w*(100-$cov)/200.0 + 0.1}]]
+    # part coverage: the drain's contact and its Via1 at the top are one column
+    if {$cov < 100} {
+        for {set k 0} {$k <= $nf} {incr k 2} {
+            V metal1 [cx $d $k] [expr {$ab + $w/2.0}] [expr {$ab + $w - 0.2}] 0.26
+        }
+    }
+    return $d
 }
 proc cx {d k} { return [expr {[dict get $d ox] + ($k - [dict get $d nf]/2.0) * [dict get $d p]}] }
 # Drains up: Metal2 strips carried to a bar from y1 to y2 above the gate strip.
@@ -108,7 +121,7 @@ proc drains {d y1 y2} {
 # Sources down: Metal1 columns carried to a bar from y1 to y2 below the active.
 proc sources {d y1 y2} {
     set nf [dict get $d nf]
-    for {set k 1} {$k <= $nf} {incr k 2} { V metal1 [cx $d $k] $y1 [expr {[dict get $d abot]+0.2}] 0.26 }
+    for {set k 1} {$k <= $nf} {incr k 2} { V metal1 [cx $d $k] $y1 [dict get $d cbot] 0.26 }
     R metal1 [expr {[cx $d 1]-0.13}] $y1 [expr {[cx $d [expr {$nf - 1 + $nf % 2}]]+0.13}] $y2
 }
 # Gate pad at the left (or right) end of the gate strip, Via1 to Metal2;
@@ -157,12 +170,12 @@ proc cap {name side x y} {
 # the right, RH's foot on the OUT bar and RF's on the SW bar. Returns the x of
 # the input (IN), feedback (FB) and output (OUT, Metal4 down) wires.
 proc tia {tag tx ty} {
-    global TIA_MN TIA_MP TIA_MSN TIA_MSP TIA_RH TIA_RF
+    global TIA_MN TIA_MP TIA_MSN TIA_MSP TIA_RH TIA_RF SW_COV OB
     set a1 [expr {$ty + 3.0}]
     set mn  [mos ${tag}MN  nmos $TIA_MN  [expr {$tx + 1.5}] $a1]
     set mp  [mos ${tag}MP  pmos $TIA_MP  [expr {[dict get $mn x2] + 1.2}] $a1]
-    set msn [mos ${tag}MSN nmos $TIA_MSN [expr {[dict get $mp x2] + 1.5}] $a1]
-    set msp [mos ${tag}MSP pmos $TIA_MSP [expr {$tx + 1.5}] [expr {$ty + 11.7}]]
+    set msn [mos ${tag}MSN nmos $TIA_MSN [expr {[dict get $mp x2] + 1.5}] $a1 100 $SW_COV]
+    set msp [mos ${tag}MSP pmos $TIA_MSP [expr {$tx + 1.5}] [expr {$ty + 11.7 + $OB}] 100 $SW_COV]
     set mnx1 [dict get $mn x1]; set mpx1 [dict get $mp x1]; set mpx2 [dict get $mp x2]
     set msx1 [dict get $msn x1]; set msx2 [dict get $msn x2]
     # supplies: VSS taps under MN and MSN, VDD tap in MP's well; to the rails
@@ -181,19 +194,19 @@ proc tia {tag tx ty} {
     # inverter: gates joined on Metal1, drains on the OUT bar
     set g [gate $mn left]
     H metal1 [lindex $g 1] [cx $mn [dict get $mn nf]] [cx $mp 0] 0.16
-    foreach d [list $mn $mp $msn] { drains $d [expr {$ty+9.6}] [expr {$ty+11.1}] }
-    R metal2 [expr {[cx $mn 0]-0.1}] [expr {$ty+9.6}] [expr {$msx2+7.0}] [expr {$ty+11.1}]
+    foreach d [list $mn $mp $msn] { drains $d [expr {$ty+9.6+$OB}] [expr {$ty+11.1+$OB}] }
+    R metal2 [expr {[cx $mn 0]-0.1}] [expr {$ty+9.6+$OB}] [expr {$msx2+7.0}] [expr {$ty+11.1+$OB}]
     stack 2 2 {*}$g
     set xin [lindex $g 0]
     V metal3 $xin [lindex $g 1] [expr {$ty+34.0}] 0.4
     # range switch: MSN (gate HGB) source on SW below it, MSP (gate HG) drains
     # on the SW bar above it, its source and well tap on OUT below it
     sources $msn [expr {$ty+1.6}] [expr {$ty+2.2}]
-    R nwell [dict get $msp x1] [expr {$ty+9.95}] [dict get $msp x2] [expr {$ty+11.8}]
-    sources $msp [expr {$ty+10.25}] [expr {$ty+11.2}]
-    ntap [expr {[dict get $msp x1]+0.6}] [expr {$ty+10.25}] [expr {[dict get $msp x2]-0.6}] [expr {$ty+10.65}]
-    via 1 [expr {[dict get $msp x1]+1.0}] [expr {$ty+10.8}] [expr {min([dict get $msp x2], $msx2)-1.0}] [expr {$ty+11.0}]
-    drains $msp [expr {$ty+17.5}] [expr {$ty+18.1}]
+    R nwell [dict get $msp x1] [expr {$ty+9.95+$OB}] [dict get $msp x2] [expr {$ty+11.8+$OB}]
+    sources $msp [expr {$ty+10.25+$OB}] [expr {$ty+11.2+$OB}]
+    ntap [expr {[dict get $msp x1]+0.6}] [expr {$ty+10.25+$OB}] [expr {[dict get $msp x2]-0.6}] [expr {$ty+10.65+$OB}]
+    via 1 [expr {[dict get $msp x1]+1.0}] [expr {$ty+10.8+$OB}] [expr {min([dict get $msp x2], $msx2)-1.0}] [expr {$ty+11.0+$OB}]
+    drains $msp [expr {$ty+17.5+$OB}] [expr {$ty+18.1+$OB}]
     set gn [gate $msn right]
     set gp [gate $msp right]
     stack 2 2 {*}$gn
@@ -205,26 +218,26 @@ proc tia {tag tx ty} {
     set xsw [expr {$msx2 + 2.2}]
     H metal1 [expr {$ty+1.9}] [cx $msn 1] [expr {$xsw+0.3}] 0.6
     stack 1 2 $xsw [expr {$ty+1.9}]
-    V metal3 $xsw [expr {$ty+1.9}] [expr {$ty+17.8}] 0.4
-    stack 2 2 $xsw [expr {$ty+17.8}]
+    V metal3 $xsw [expr {$ty+1.9}] [expr {$ty+17.8+$OB}] 0.4
+    stack 2 2 $xsw [expr {$ty+17.8+$OB}]
     # feedback: RF from SW, RH from OUT, joined at the top on FB
     set xrf [expr {$msx2 + 5.0}]; set xrh [expr {$xrf + 4.0}]
     lassign $TIA_RF wf lf; lassign $TIA_RH wh lh
-    lassign [res ${tag}RF $TIA_RF $xrf [expr {$ty+17.8+$lf/2.0+0.24}]] rfb rft
-    lassign [res ${tag}RH $TIA_RH $xrh [expr {$ty+10.35+$lh/2.0+0.24}]] rhb rht rhr
-    H metal2 [expr {$ty+17.8}] [cx $msp 0] $xrf 0.6
+    lassign [res ${tag}RF $TIA_RF $xrf [expr {$ty+17.8+$OB+$lf/2.0+0.24}]] rfb rft
+    lassign [res ${tag}RH $TIA_RH $xrh [expr {$ty+10.35+$OB+$lh/2.0+0.24}]] rhb rht rhr
+    H metal2 [expr {$ty+17.8+$OB}] [cx $msp 0] $xrf 0.6
     H metal2 $rhb [expr {$msx2-1.0}] $xrh 1.5
     V metal2 $xrf $rft $rht 0.6
     H metal2 $rht $xrf $xrh 0.6
     stack 2 2 $xrh $rht
     V metal3 $xrh $rht [expr {$ty+34.0}] 0.4
     # resistor rings (substrate taps) to VSS
-    H metal1 [expr {$ty+19.0}] [expr {$xrf+1.0}] [expr {$xrh-1.0}] 0.5
+    H metal1 [expr {$ty+19.0+$OB}] [expr {$xrf+1.0}] [expr {$xrh-1.0}] 0.5
     V metal1 $xrh [expr {$ty-1.6}] [expr {$rhr+0.2}] 0.6
     stack 1 2 $xrh [expr {$ty-1.3}]
     # OUT leaves on Metal4, down to the CTLE
     set xout [expr {$msx2 + 1.4}]
-    stack 2 3 $xout [expr {$ty+10.35}]
+    stack 2 3 $xout [expr {$ty+10.35+$OB}]
     return [list $xin $xrh $xout]
 }
 
@@ -232,7 +245,7 @@ proc tia {tag tx ty} {
 # Pair row at yp: tap strip, source lines SA SB (Metal3), units, drain lines
 # OUTN OUTP, gate lines INP INN. A = M1 (OUTN, INP, SA), B = M2 (OUTP, INN, SB).
 proc pair_row {row yp pattern xs} {
-    global PAIR PAIR_U G
+    global PAIR PAIR_U PAIR_COV G
     lassign $PAIR w l nf
     set unit [list $w $l [expr {$nf / $PAIR_U}]]
     set abot [expr {$yp + 2.8}]
@@ -240,7 +253,7 @@ proc pair_row {row yp pattern xs} {
     set x [expr {[dict get $d x2] + $G}]
     set i 0
     foreach c [split $pattern ""] {
-        set u [mos P${row}$c[incr i] nmos $unit $x $abot]
+        set u [mos P${row}$c[incr i] nmos $unit $x $abot 100 $PAIR_COV]
         set s [expr {$c eq "A" ? 1.2 : 1.95}]
         set o [expr {$c eq "A" ? 13.7 : 14.7}]
         set n [expr {$c eq "A" ? 15.7 : 16.7}]
@@ -263,7 +276,7 @@ proc pair_row {row yp pattern xs} {
 # Tail row at yt: tap strip (the sources' bar), units, drain lines SA SB and
 # the gate line VBT. A = MT1 (SA), B = MT2 (SB).
 proc tail_row {row yt pattern xs} {
-    global TAIL TAIL_U G
+    global TAIL TAIL_U TAIL_COV G
     lassign $TAIL w l nf
     set unit [list $w $l [expr {$nf / $TAIL_U}]]
     set abot [expr {$yt + 1.6}]
@@ -271,7 +284,7 @@ proc tail_row {row yt pattern xs} {
     set x [expr {[dict get $d x2] + $G}]
     set i 0
     foreach c [split $pattern ""] {
-        set u [mos T${row}$c[incr i] nmos $unit $x $abot]
+        set u [mos T${row}$c[incr i] nmos $unit $x $abot 100 $TAIL_COV]
         set o [expr {$c eq "A" ? 27.55 : 28.55}]
         sources $u [expr {$yt+0.1}] [expr {$yt+0.9}]
         drains $u [expr {$yt+27.3}] [expr {$yt+28.9}]
@@ -339,8 +352,8 @@ foreach yp [list $yp1 $yp2] {
 foreach x [list $xOUTN $xOUTP] { V metal4 $x [expr {$yp1+6.0}] [expr {$yp2+16.0}] 0.6 }
 foreach x [list $xINP $xINN] { V metal4 $x [expr {$yp1+15.7}] 200.0 0.6 }
 # TIA outputs to the pair's gates
-V metal4 $xvt 200.0 [expr {$ty+10.35}] 0.6
-V metal4 $xvr 200.0 [expr {$ty+10.35}] 0.6
+V metal4 $xvt 200.0 [expr {$ty+10.35+$OB}] 0.6
+V metal4 $xvr 200.0 [expr {$ty+10.35+$OB}] 0.6
 stack 3 3 $xvt 200.0; H metal3 200.0 $xINP $xvt; stack 3 3 $xINP 200.0
 stack 3 3 $xvr 200.0; H metal3 200.0 $xINN $xvr; stack 3 3 $xINN 200.0
 
