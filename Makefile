@@ -16,7 +16,7 @@ RTL       := $(wildcard rtl/*.sv)
 
 .PHONY: all netlist schematics layout rtl logic-bench test eye eye-seeds eye-range-corners signoff clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -37,6 +37,7 @@ build/netlist/%.spice: xschem/%.sch $(SCH) $(SYM) xschem/xschemrc
 # (stale .mag files removed first: Magic would draw over them), then
 # EXTBlock over the rppd bodies. Writes build/layout/core.gds.
 PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/core.gds
 

@@ -147,3 +147,39 @@ done. Figures are from schematic runs (`signoff sim`, the corner named).
   corner and counts them in worst_slack_ns (smallest: 0.20 ns of hold, fast).
 - **report_worst_slack has no -corner here.** Fix: sta::worst_slack with
   -scene slow|fast.
+
+## Core layout (layout/core.tcl)
+Figures from `signoff sim signoff/core.toml ac --corner ss_hot` on the extracted
+core (other blocks as schematics) unless said; schematic figures with `--schematic`.
+- **High-gain range lost bandwidth to the range switch's own metal.** Cause:
+  drawn with the generator's full-length contacts, MSN and MSP (120 fingers)
+  put about 108 fF between OUT and SW, their drain and source columns facing
+  each other along every finger; in the high-gain range SW hangs on RF from
+  FB, so that capacitance sits across RH. At tt zt_high fell from 73.42 to 71.75
+  dBohm and bw_high from 187 to 133 MHz (extracted against schematic); removing
+  only those capacitors from the extracted netlist gave 73.37 dBohm and 182 MHz.
+  Fix: switch contacts over 20% of each finger (SW_COV; the generator's least),
+  Via1 at the finger's top, so drain and source metal face only where both
+  contacts are: OUT-SW 25 fF, tt 72.98 dBohm and 166 MHz. The switch's Ron grows
+  by the uncontacted silicided diffusion, a few ohms against the 1 kOhm leg;
+  extraction (capacitance only) does not show it. Pair and tails got 40%
+  (PAIR_COV, TAIL_COV): less load on SA, SB, VEP, VEN.
+- **Input-output coupling of the inverter.** Cause: the OUT bar (Metal2) ran
+  0.3 um above the MN and MP gate strips (PD): 6.6 fF of Miller capacitance,
+  worth 3 MHz of high-gain bandwidth at ss_hot. Fix: bar raised by 1 um (OB):
+  5.6 fF; the rest is the drain strips crossing the gate strips inside the
+  devices.
+- **Still open: bw_high at ss_hot, 146.9 MHz against 150** (schematic 166.8).
+  What is left of OUT-SW (25 fF, +14 MHz if it were gone) is the contact
+  region itself, which no contact coverage or finger split reduces further
+  (facing length = coverage x total width, coverage >= 20%). The fix is in
+  the circuit: a smaller range switch or its leg rearranged so that SW is not
+  tied to the input through RF when the switch is off; the TIA is left as it
+  is here.
+- **Layout slips met on the way** (each reported by DRC or LVS, fixed in the
+  script): Via1 drawn under `units microns` is silently missing (vias drawn in
+  internal units); the OUTN, OUTP verticals stopped short of the loads' feet
+  and the SB vertical had no via to the bank's SB line (LVS: VEP, VEN lacking
+  an rppd end; SB split); an n-tap's well 0.54 um from MP's well (NW.b);
+  TopVia1 pads 1.54 um wide (TM1.a, now 1.7 um); a Metal2 notch at the bias
+  diode's gate; the switches' gate and drain Metal4 stubs 0.15 um apart.
