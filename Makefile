@@ -14,7 +14,7 @@ SYM       := $(wildcard xschem/*.sym)
 NETLISTS  := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCH))
 RTL       := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist schematics rtl logic-bench test eye eye-seeds eye-range-corners signoff clean
+.PHONY: all netlist schematics rtl logic-bench test eye eye-seeds eye-range-corners offset-light signoff clean
 
 all: netlist rtl
 
@@ -64,6 +64,13 @@ eye-seeds: all
 # each, one at a time); its results are recorded in docs/datasheet.md.
 eye-range-corners: all
 	@for corner in ss_cold ss_hot ff_cold; do signoff sim $(CONFIG) eye_range --corner $$corner || exit 1; done
+
+# Calibration under 10 uA of mean light in both ranges over 30 fixed-seed
+# mismatch samples at tt and ss_cold (120 transients, about 20 minutes on 8
+# cores): rows in signoff/long/offset_light.toml, outside CI; its results are
+# recorded in docs/datasheet.md.
+offset-light: all
+	signoff sim signoff/long/offset_light.toml offset_light --samples 30
 
 signoff: all
 	signoff run $(CONFIG)

@@ -1,6 +1,7 @@
 * The analog front end with its digital pins held as a bench (a bench part):
 * range HG from param hgv, trim EQ2..EQ0 from param eqc, IDAC at its reset
-* code 100000 (the logic's mid code), comparator clock low, chopper straight.
+* code 100000 with the half bit 0 (the logic's mid code), comparator clock low,
+* chopper straight.
 * The decks that include this one give the photodiode stand-in on PD and the
 * loop connections (FB, RFB).
 xhg   HG  logic_in level={hgv}
@@ -13,11 +14,13 @@ xd2   d2  logic_in level=0
 xd3   d3  logic_in level=0
 xd4   d4  logic_in level=0
 xd5   d5  logic_in level=1
+xdh   dh  logic_in level=0
 xdb0  db0 logic_in level=1
 xdb1  db1 logic_in level=1
 xdb2  db2 logic_in level=1
 xdb3  db3 logic_in level=1
 xdb4  db4 logic_in level=1
 xdb5  db5 logic_in level=0
+xdbh  dbh logic_in level=1
 xcclk cclk logic_in level=0
 xswp  swp  logic_in level=0

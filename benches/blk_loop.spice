@@ -16,8 +16,9 @@ offset loop block bench: idac + comp + sarlogic on a stand-in of the post-amp ou
 *   case o10   : vout +10 mV,  vcmp 0
 *   case o10c3 : vout +10 mV,  vcmp +3 mV
 *   case m15cm3: vout -15 mV,  vcmp -3 mV
-* Printed per case: vos_raw_mv (at code 100000), cal_code, done_ns (CAL rise to
-* DONE rise), vos_res_mv (differential output after DONE).
+* Printed per case: vos_raw_mv (at code 100000), cal_code (D5..D0), cal_half
+* (DH), done_ns (CAL rise to DONE rise), vos_res_mv (differential output after
+* DONE).
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -54,15 +55,16 @@ vcal cals 0 pwl(0 0 205n 0 205.1n {vdd} 700n {vdd} 700.1n 0 905n 0 905.1n {vdd}
 + 1400n {vdd} 1400.1n 0 1605n 0 1605.1n {vdd} 2100n {vdd} 2100.1n 0 2305n 0 2305.1n {vdd})
 rcal cals cal 100
 
-xidac d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 outp outn vbd vdd vss idac
+* range preset held in the fast range (dumped into VDD)
+xidac d0 d1 d2 d3 d4 d5 dh db0 db1 db2 db3 db4 db5 dbh vss vdd outp outn vbd vdd vss idac
 xcomp inpc outn cclk swp q vbn vdd vss comp
-xsar clk cal q d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 done swp cclk vdd vss sarlogic
+xsar clk cal q d0 d1 d2 d3 d4 d5 dh db0 db1 db2 db3 db4 db5 dbh done swp cclk vdd vss sarlogic
 * DONE pin load: the IP pin's next stage
 xldone doneo done vdd vss sg13g2_buf_1
 
 .include $ROOT/spice/sar.spice
 
-.save v(vdd) v(outp) v(outn) v(done) v(cal) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vdd)
+.save v(vdd) v(outp) v(outn) v(done) v(cal) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(dh) i(vdd)
 .tran 100p 2800n
 
 .control
@@ -92,6 +94,9 @@ foreach nm z o10 o10c3 m15cm3
   meas tran code_$nm find code at=$&tb
   let fig = code_$nm
   echo cal_code_$nm = $&fig
+  meas tran half_$nm find v(dh) at=$&tb
+  let fig = half_$nm gt vm
+  echo cal_half_$nm = $&fig
 end
 .endc
 .end

@@ -10,8 +10,8 @@ eqtia noise: input-referred integrated noise, fast range, dark
 .include "afe_pins.spice"
 .param hgv=0 eqc=4
 vdd VDD 0 {vdd}
-xdut PD PD rin rin OUTP OUTN HG EQ2 EQ1 EQ0 d0 d1 d2 d3 d4 d5
-+ db0 db1 db2 db3 db4 db5 cclk swp q IBIAS VDD 0 eqtia_afe
+xdut PD PD rin rin OUTP OUTN HG EQ2 EQ1 EQ0 d0 d1 d2 d3 d4 d5 dh
++ db0 db1 db2 db3 db4 db5 dbh cclk swp q IBIAS VDD 0 eqtia_afe
 cpd PD 0 300f
 ilight PD 0 dc 0 ac 1
 

@@ -4,9 +4,10 @@ eqtia offset: output offset before and after calibration, dark, one sample
 * CLK 50 MHz (through 100 ohm, 100 ps edges) from 10 ns. CAL low until 200 ns
 * (more than 4 CLK cycles: the logic resets, IDAC at 100000), then high.
 * vos_raw_mv: mean V(OUTP) - V(OUTN) over 150-200 ns, at the reset code.
-* vos_cal_mv: the same over 750-800 ns, after DONE (due within 20 cycles of
-* CAL's rise, by 600 ns). done_ns: when DONE rose; cal_code: the code held;
-* code_margin: its distance from the nearer end of the range (0 or 63).
+* vos_cal_mv: the same over 530-580 ns, after DONE (due within 20 cycles of
+* CAL's rise, by 600 ns). done_ns: when DONE rose; cal_code: the code held
+* (D5..D0); cal_half: the half bit (DH); code_margin: the code's distance from
+* the nearer end of the range (0 or 63).
 .include "../spice/eqtia.spice"
 .include "photodiode.spice"
 .include "harness.spice"
@@ -25,10 +26,11 @@ xdut VDD 0 PD OUTP OUTN HG EQ2 EQ1 EQ0 CAL DONE CLK IBIAS eqtia
 
 .control
 save v(outp) v(outn) v(done) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5)
-tran 0.1n 800n 0 0.2n
+save v(xdut.dh)
+tran 0.1n 580n 0 0.2n
 let vd = v(outp) - v(outn)
 meas tran vraw avg vd from=150n to=200n
-meas tran vcal avg vd from=750n to=800n
+meas tran vcal avg vd from=530n to=580n
 let vos_raw_mv = vraw * 1e3
 let vos_cal_mv = vcal * 1e3
 echo vos_raw_mv = $&vos_raw_mv
@@ -39,11 +41,14 @@ echo done_ns = $&done_ns
 let code = 0
 let k = 0
 foreach node xdut.d0 xdut.d1 xdut.d2 xdut.d3 xdut.d4 xdut.d5
-  meas tran bit find v($node) at=790n
+  meas tran bit find v($node) at=570n
   let code = code + (bit gt 0.6) * 2^k
   let k = k + 1
 end
 echo cal_code = $&code
+meas tran hbit find v(xdut.dh) at=570n
+let cal_half = hbit gt 0.6
+echo cal_half = $&cal_half
 let code_margin = code
 if 63 - code < code
   let code_margin = 63 - code

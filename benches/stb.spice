@@ -14,8 +14,8 @@ eqtia stb: TIA loop phase margins, main and replica, both ranges
 .param hgv=0 eqc=4
 .param mv=0 mi=0 rv=0 ri=0
 vdd VDD 0 {vdd}
-xdut PD FB rin rfb OUTP OUTN HG EQ2 EQ1 EQ0 d0 d1 d2 d3 d4 d5
-+ db0 db1 db2 db3 db4 db5 cclk swp q IBIAS VDD 0 eqtia_afe
+xdut PD FB rin rfb OUTP OUTN HG EQ2 EQ1 EQ0 d0 d1 d2 d3 d4 d5 dh
++ db0 db1 db2 db3 db4 db5 dbh cclk swp q IBIAS VDD 0 eqtia_afe
 cpd PD 0 300f
 vsm FB PD dc 0 ac {mv}
 ism 0 PD dc 0 ac {mi}

@@ -5,18 +5,20 @@
 // before it is read here, and the DAC code changed here has half a period to
 // settle before the next comparison.
 //
-// CAL passes two synchroniser flops. The logic resets (code 6'b100000, DONE 0,
-// comparator clock stopped) only once CAL has been low for 4 CLK cycles in a
+// CAL passes two synchroniser flops. The logic resets (code 6'b100000, half
+// bit 0, DONE 0, comparator clock stopped) only once CAL has been low for 4 CLK cycles in a
 // row: a shorter low glitch keeps the calibration. In IDLE (after a reset) a
 // high CAL starts two 6-step searches, MSB first, one decision a cycle:
 //   search 1: comparator straight; cmp = 1 means OUTP > OUTN, so the trial bit
 //             is cleared (a lower code lowers OUTP - OUTN);
 //   search 2: swp = 1 (the comparator's chopper swaps its inputs), the decision
 //             is read inverted.
-// Each search ends on the floor of its trip point (offset by +vc and -vc in
-// codes, vc the comparator's offset), so the trip code is about
-// (c1 + c2 + 1) / 2: the kept code is the mean rounded half up,
-// (c1 + c2 + 1) >> 1. DONE rises 15 falling edges after CAL's rise
+// The searches run with the half bit at 0. Each ends on the floor of its trip
+// point t -+ vc (vc the comparator's offset, in codes): c1 = t - vc - f1,
+// c2 = t + vc - f2, 0 <= f1, f2 < 1. So (c1 + c2 + 1) / 2 = t + (1 - f1 - f2) / 2
+// lies within half a code of the trip code t, whatever vc: the kept value is
+// that sum in half codes, dac = (c1 + c2 + 1) >> 1 and half = its bit 0 (the
+// IDAC's half-unit cell). DONE rises 15 falling edges after CAL's rise
 // (3 synchroniser and start edges + 12 decisions), then the comparator clock
 // cclk (CLK gated by cken, which changes only while CLK is low) stops.
 // No reset pin: CAL low for 4 cycles is the reset; registers are x before it.
@@ -28,6 +30,7 @@ module sar (
     input  logic       cal,   // asynchronous: low >= 4 cycles resets, rise starts
     input  logic       cmp,   // comparator Q, read on clk's falling edge
     output logic [5:0] dac,   // IDAC code: c sinks c units from OUTN
+    output logic       half,  // IDAC half bit: 1 sinks half a unit from OUTN
     output logic       done,  // 1 once the kept code is loaded
     output logic       swp,   // comparator chopper: 1 swaps INP and INN
     output logic       cclk   // comparator clock: clk while searching, else 0
@@ -66,6 +69,7 @@ module sar (
         if (rst) begin
             state <= IDLE;
             dac   <= 6'b100000;
+            half  <= 1'b0;
             done  <= 1'b0;
             swp   <= 1'b0;
             cken  <= 1'b0;
@@ -94,6 +98,7 @@ module sar (
                 S2: begin
                     if (k == 3'd0) begin
                         dac   <= sum[6:1];
+                        half  <= sum[0];
                         done  <= 1'b1;
                         swp   <= 1'b0;
                         cken  <= 1'b0;
