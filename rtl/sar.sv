@@ -6,9 +6,10 @@
 // settle before the next comparison.
 //
 // CAL passes two synchroniser flops. The logic resets (code 6'b100000, half
-// bit 0, DONE 0, comparator clock stopped) only once CAL has been low for 4 CLK cycles in a
-// row: a shorter low glitch keeps the calibration. In IDLE (after a reset) a
-// high CAL starts two 6-step searches, MSB first, one decision a cycle:
+// bit 0, DONE 0, comparator clock stopped) only once CAL has been low for 4
+// CLK cycles in a row: a shorter low glitch keeps the calibration. In IDLE
+// (after a reset) a high CAL starts two 6-step searches, MSB first, one
+// decision a cycle:
 //   search 1: comparator straight; cmp = 1 means OUTP > OUTN, so the trial bit
 //             is cleared (a lower code lowers OUTP - OUTN);
 //   search 2: swp = 1 (the comparator's chopper swaps its inputs), the decision
