@@ -147,3 +147,65 @@ done. Figures are from schematic runs (`signoff sim`, the corner named).
   corner and counts them in worst_slack_ns (smallest: 0.20 ns of hold, fast).
 - **report_worst_slack has no -corner here.** Fix: sta::worst_slack with
   -scene slow|fast.
+
+## Offset loop: centred calibration, mean-light range, start-up figure
+- **Calibration ended up to 1 LSB low.** After DONE under mean light the
+  output sat at -0.59 mV at tt; over 30 seeds the mean was -0.20 mV, 22 of 30
+  negative. Cause: each search ends on the floor of its trip point, and the
+  kept (c1 + c2 + 1) >> 1 drops the sum's last bit, so with a small
+  comparator offset (c1 = c2) the kept code is the floor of the trip point.
+  A numeric check of the SAR over trip points and comparator offsets
+  (uniform, +-5.5 LSB; residual in LSB, mean / range) compared the ways out:
+  the first cut -0.25 / -1..+0.5; a half-LSB step during the searches +0.25 /
+  -0.5..+1; the same with the mean rounded half to even 0.00 / -1..+1; one
+  more straight decision at the half code 0.00 / -1..+1 (it sees the
+  comparator's offset uncancelled); a half-unit IDAC cell that keeps the
+  whole sum c1 + c2 + 1 in half codes 0.00 / -0.5..+0.5, rms halved (0.20
+  against 0.41). Fix: the last: the sum is t + (1 - f1 - f2)/2 (t the trip
+  point, f1, f2 the two floors' fractions), so it lies within half a code of
+  t whatever the comparator's offset, with no extra decision or cycle. The
+  half cell is two unit sinks in series (half the current with the units'
+  matching: 0.48 of a unit at tt), steered by the new bit DH; the searches
+  run with DH at 0. The logic bench now holds the residual to LSB/2 over its
+  grid; the same logic with the half bit dropped (the first cut's kept
+  code) fails it in 14 of its cases. Over the 30 seeds at tt (`signoff sim
+  signoff/eqtia.toml offset --samples 30`, dark, schematic): mean after
+  calibration +0.015 mV (first cut -0.20), 12 of 30 negative (22), 3 sigma
+  -0.48 / +0.51 mV (-0.88 / +0.49); one seed at -0.46 mV lies beyond half an
+  LSB, by the IDAC's mid-scale carry error.
+- **The half bit looked worth 0.32 of a unit in blk_loop.** Cause: the
+  estimate took the 31 -> 32 step as one LSB; it is 1.18 LSB (the IDAC's
+  carry error at mid-scale). The half cell alone gives 0.48 of a unit (op,
+  tt). Residuals after DONE in blk_loop at tt: -0.26, -0.11, -0.11, -0.31 mV.
+- **blk_loop stopped with "mismatched XSPICE/co-simulator output counts:
+  10/9".** Cause: `make logic-bench` rebuilds only the logic bench;
+  build/rtl/sar.vvp still had the old ports. Fix: `make all` after any RTL
+  change, before a bench that co-simulates the logic.
+- **The high-gain code under mean light sat near the bottom of the range.**
+  The 10 uA of mean light leaves about +9 mV (tt) to +12 mV (ss_cold) more
+  output offset in high gain than in the fast range, so the high-gain code
+  was about 16 at tt and 11 at ss_cold against a raw sigma of about 5 codes
+  (first cut, tt, two seeds: codes 9 and 26 in high gain against 21 and 39 in
+  the fast range):
+  about 2% of dies would reach code 0 at ss_cold. Cause: the calibration's
+  range was centred on the dark offset while the product calibrates under
+  mean light. Fix: a range preset in the IDAC, 32 unit sinks that sink from
+  OUTP in high gain and are dumped into VDD in the fast range (this gives the
+  cell's VDD pin its use). Units, so it tracks the LSB over corners; the
+  high-gain code now lands within a few codes of the fast-range code (tt:
+  +3 to +4; ss_cold: -2 to 0). Under mean light in high gain at ss_cold,
+  over the 30 seeds (`signoff sim signoff/long/offset_light.toml
+  offset_light --samples 30 --corner ss_cold --at hgv=1`, schematic): codes
+  18 to 38 (mean 27.6, sigma 5.3), margin at least 18; without the preset
+  they would sit 16 codes lower, down to code 2.
+- **power's settle_ns timed the logic, not the analog start-up.** It read
+  210 ns at every corner: the logic's first DAC step at 410 ns. Cause: the
+  clock started at 300 ns, and OUTP/OUTN moved when the logic reset. Fix: no
+  clock until 1.2 us, so the blocks start up with the logic's outputs static;
+  settle_ns covers VBN, VBD, both TIA outputs, the CTLE outputs and OUTP/OUTN
+  (those until the clock starts), and logic_settle_ns times the reset apart
+  (CLK start to the reset code settled at the DAC pins and outputs).
+- **VBD settles last at start-up.** The IDAC's 97 sink gates (63 bits, 2 half
+  cell, 32 preset) load the 4-unit VBD diode at 3.8 uA: settle_ns 189-352 ns
+  over the corners, row 1000 ns. Kept: the preset's units keep it tracking
+  the LSB; shorter preset devices would cut the load but not track.
