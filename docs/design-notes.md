@@ -171,8 +171,9 @@ done. Figures are from schematic runs (`signoff sim`, the corner named).
   code) fails it in 14 of its cases. Over the 30 seeds at tt (`signoff sim
   signoff/eqtia.toml offset --samples 30`, dark, schematic): mean after
   calibration +0.015 mV (first cut -0.20), 12 of 30 negative (22), 3 sigma
-  -0.48 / +0.51 mV (-0.88 / +0.49); one seed at -0.46 mV lies beyond half an
-  LSB, by the IDAC's mid-scale carry error.
+  -0.48 / +0.51 mV (-0.88 / +0.49). One seed (code 42, half bit 1) ends at
+  -0.46 mV, beyond half an LSB; not analysed yet (the seed's IDAC mismatch,
+  or a comparator offset that differs between the chopper's two states).
 - **The half bit looked worth 0.32 of a unit in blk_loop.** Cause: the
   estimate took the 31 -> 32 step as one LSB; it is 1.18 LSB (the IDAC's
   carry error at mid-scale). The half cell alone gives 0.48 of a unit (op,
