@@ -14,7 +14,7 @@ SYM       := $(wildcard xschem/*.sym)
 NETLISTS  := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCH))
 RTL       := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist schematics layout rtl logic-bench test eye eye-seeds eye-range-corners eye-vs-code crossings signoff clean
+.PHONY: all netlist schematics layout rtl logic-bench test eye eye-seeds eye-range-corners eye-vs-code crossings offset-light signoff clean
 
 all: netlist rtl layout
 
@@ -108,6 +108,13 @@ crossings: all
 	  grep -E "^[a-z_0-9]+ += +[-+0-9.e]+$$" $$log | grep -v "^raw_" | sed "s/^/$$b $$c /; s/ *= */ = /" >> build/crossings/figures.txt; \
 	  grep "^$$b $$c: " build/crossings/$$b.$$c.log | cut -c1-160; \
 	done; done
+
+# Calibration under 10 uA of mean light in both ranges over 30 fixed-seed
+# mismatch samples at tt and ss_cold (120 transients, about 20 minutes on 8
+# cores): rows in signoff/long/offset_light.toml, outside CI; its results are
+# recorded in docs/datasheet.md.
+offset-light: all
+	signoff sim signoff/long/offset_light.toml offset_light --samples 30
 
 signoff: all
 	signoff run $(CONFIG)
