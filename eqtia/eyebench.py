@@ -35,7 +35,7 @@ photodiode (benches/photodiode.spice) and the calibration logic in d_cosim.
    since the transient is noiseless (the photocurrent's shot noise is not
    modelled).
 
-Prints tail_codeN_pct, eq_code, tail_pct (the kept code's), cal_code, eye_pct,
+Prints tail_codeN_pct, eq_code, tail_pct (the kept code's), cal_code, cal_half, eye_pct,
 bit_errors, eye_centre_mv, done_ns, vn_out_uv and q_eye.
 
 With --all-codes (the bench eye_codes, outside CI: make eye-vs-code) the
@@ -110,16 +110,17 @@ def main(range_switch=False, all_codes=False):
         print(f"pick_off_codes = {abs(code - best)}")
         return
 
-    eye, cal_code = receive(folder, header, netlist, top, root, vdd, code, plan, "eye")
+    eye, cal_code, cal_half = receive(folder, header, netlist, top, root, vdd, code, plan, "eye")
     tag = "_high" if range_switch else ""
     print(f"cal_code{tag} = {cal_code}")
+    print(f"cal_half{tag} = {cal_half}")
     print(f"eye{tag}_pct = {eye['eye_pct']:.4g}")
     print(f"bit_errors{tag} = {eye['bit_errors']}")
     print(f"eye{tag}_centre_mv = {1e3 * eye['centre']:.4g}")
     print(f"eye{tag}_delay_bits = {eye['delay_bits']}")
     print(f"eye{tag}_swing_mv = {1e3 * (eye['mean_one'] - eye['mean_zero']):.4g}")
     if not range_switch:
-        vn = output_noise(folder, header, netlist, top, root, vdd, code, cal_code)
+        vn = output_noise(folder, header, netlist, top, root, vdd, code, cal_code, cal_half)
         print(f"vn_out_uv = {vn * 1e6:.4g}")
         print(f"q_eye = {0.5 * (eye['inner_one'] - eye['inner_zero']) / vn:.4g}")
 
@@ -142,16 +143,17 @@ def trim(folder, header, netlist, top, root, vdd):
 
 
 def receive(folder, header, netlist, top, root, vdd, code, plan, name):
-    """Calibration and the PRBS7 eye at one code: returns (eye_metrics, cal_code)."""
+    """Calibration and the PRBS7 eye at one code: returns (eye_metrics, cal_code, cal_half)."""
     bits = prbs7() * plan.periods
     stop = plan.prbs_start + (len(bits) + MAX_DELAY_BITS + 1) * plan.bit
-    t, (vp, vn, done, *dac) = simulate(folder, name, deck_eye(header, netlist, top, root, vdd, code, bits, plan, stop, name),
-                                       9, stop)
+    t, (vp, vn, done, half, *dac) = simulate(folder, name, deck_eye(header, netlist, top, root, vdd, code, bits, plan,
+                                                                     stop, name), 10, stop)
     print(f"done_ns = {plan.check_done(t, done, vdd) * 1e9:.4g}")
     cal_code = sum((level[-1] > vdd / 2) << k for k, level in enumerate(dac))
+    cal_half = int(half[-1] > vdd / 2)
     eye = eye_metrics(t, vp - vn, bits[127:], plan.bit, plan.prbs_start + 127 * plan.bit,
                       max_delay_bits=MAX_DELAY_BITS)
-    return eye, cal_code
+    return eye, cal_code, cal_half
 
 
 class Schedule:
@@ -252,9 +254,10 @@ def deck_trim(header, netlist, top, root, vdd, code):
         ".endc", ".end", ""])
 
 
-def deck_noise(header, netlist, top, root, vdd, code, cal_code):
+def deck_noise(header, netlist, top, root, vdd, code, cal_code, cal_half):
     """The front end at the eye's operating point: mean light, fast range, the
-    trimmed EQ code, the calibrated DAC code held, comparator idle."""
+    trimmed EQ code, the calibrated DAC code (with its half bit) held,
+    comparator idle."""
     eq = [(code >> k) & 1 for k in (2, 1, 0)]
     dac = [(cal_code >> k) & 1 for k in range(6)]
     return "\n".join([
@@ -272,10 +275,12 @@ def deck_noise(header, netlist, top, root, vdd, code, cal_code):
         *(f"x{name} {name.upper()} logic_in level={level}" for name, level in zip(("eq2", "eq1", "eq0"), eq)),
         *(f"xd{k} d{k} logic_in level={bit}" for k, bit in enumerate(dac)),
         *(f"xdb{k} db{k} logic_in level={1 - bit}" for k, bit in enumerate(dac)),
+        f"xdh dh logic_in level={cal_half}",
+        f"xdbh dbh logic_in level={1 - cal_half}",
         "xcclk cclk logic_in level=0",
         "xswp swp logic_in level=0",
-        "xdut PD PD rin rin OUTP OUTN HG EQ2 EQ1 EQ0 d0 d1 d2 d3 d4 d5",
-        "+ db0 db1 db2 db3 db4 db5 cclk swp q IBIAS VDD 0 eqtia_afe",
+        "xdut PD PD rin rin OUTP OUTN HG EQ2 EQ1 EQ0 d0 d1 d2 d3 d4 d5 dh",
+        "+ db0 db1 db2 db3 db4 db5 dbh cclk swp q IBIAS VDD 0 eqtia_afe",
         ".control",
         "noise v(outp,outn) vlight dec 20 1k 10G",
         "setplot noise2",
@@ -284,10 +289,10 @@ def deck_noise(header, netlist, top, root, vdd, code, cal_code):
         ".endc", ".end", ""])
 
 
-def output_noise(folder, header, netlist, top, root, vdd, code, cal_code):
+def output_noise(folder, header, netlist, top, root, vdd, code, cal_code, cal_half):
     """The output's rms noise (V) at the eye's operating point, from .noise."""
     deck = folder / "noise.sp"
-    deck.write_text(deck_noise(header, netlist, top, root, vdd, code, cal_code))
+    deck.write_text(deck_noise(header, netlist, top, root, vdd, code, cal_code, cal_half))
     words = run_ngspice(folder, deck)
     values = [line.split("=", 1)[1] for line in words.splitlines() if line.startswith("vn_out_v =")]
     try:
@@ -309,7 +314,7 @@ def steps(name, node, events, vdd):
 
 def deck_eye(header, netlist, top, root, vdd, code, bits, plan, stop, name="eye"):
     light = [(0.0, MEAN_UA), (plan.prbs_start - EDGE, MEAN_UA)] + pwl(bits, plan.bit, EDGE, 0.0, HIGH_UA, t0=plan.prbs_start)
-    nodes = " ".join(f"v(xdut.d{k})" for k in range(6))
+    nodes = "v(xdut.dh) " + " ".join(f"v(xdut.d{k})" for k in range(6))
     hg = steps("hg", "HG", plan.hg, vdd) if plan.range_switch else "xhg HG logic_in level=0"
     text = common(header, netlist, top, root, vdd, code, steps("cal", "CAL", plan.cal, vdd), clock(vdd), hg)
     return "\n".join([
