@@ -20,11 +20,13 @@
 set TIA_MN   {6 0.13 16}  ;# inverter NMOS, 96 u in 16 fingers (schematic MN)
 set TIA_MP   {6 0.13 32}  ;# inverter PMOS, 192 u in 32 fingers (MP)
 set TIA_MSN  {5 0.13 40}  ;# range switch NMOS, 200 u in 40 fingers (MSN)
-set TIA_MSP  {5 0.13 80}  ;# range switch PMOS, 400 u in 80 fingers, well on OUT (MSP)
+set TIA_MSP  {5 0.13 80}  ;# range switch PMOS, 400 u in 80 fingers, in its own well WSP (MSP)
+set TIA_MWO  {2 0.13 1}   ;# well switch to OUT, 2 u (MWO), in a well of net WSP
+set TIA_MWV  {1 0.13 1}   ;# well switch to VDD, 1 u (MWV), in a well on VDD
 set SW_COV   20           ;# switch contacts over 20% of each finger: less OUT-SW coupling (design notes)
 set OB       1.0          ;# OUT bar 1 um higher over the inverter's gate strips: less PD-OUT coupling
-set TIA_RH   {1 17.8}     ;# rppd w l: high-gain feedback RH
-set TIA_RF   {1 3.6}      ;# rppd w l: fast leg RF
+set TIA_RH   {1 16.65}    ;# rppd w l: high-gain feedback RH
+set TIA_RF   {1 3.69}     ;# rppd w l: fast leg RF
 set CD_SIDE  14.14        ;# replica dummy input cap_cmim, 300 fF
 set PAIR     {10 0.5 60}  ;# CTLE pair, each side: 600 u in 60 fingers (M1, M2)
 set PAIR_COV 40           ;# pair contacts over 40% of each finger: less drain-source coupling
@@ -33,8 +35,8 @@ set TAIL     {25 2 30}    ;# tails MT1, MT2: 750 u in 30 fingers
 set TAIL_COV 40           ;# tail contacts over 40%: less SA, SB load
 set TAIL_U   2            ;# tail units per side: D A B D / D B A D
 set MBD      {25 2 2}     ;# tail diode, two fingers of the tails' kind
-set MBN      {1 1 5}      ;# five VBN units, w 1 l 1 each (schematic m=5)
-set MBP      {4 1 4}      ;# PMOS diode and mirror MBP1, MBP2: 16 u l 1 in 4 fingers
+set MBN      {2 2 5}      ;# five VBG units, w 2 l 2 each (schematic m=5)
+set MBP      {4 3 12}     ;# PMOS diode and mirror MBP1, MBP2: 48 u l 3 in 12 fingers
 set RL       {2 2.15}     ;# rppd loads RL1, RL2
 set RS       {1 23}       ;# rppd source degeneration RS
 set RC       {2 3.68}     ;# rppd RC in series with the bank
@@ -166,11 +168,14 @@ proc cap {name side x y} {
 
 # ---- TIA: one procedure, drawn twice in the same orientation ----
 # Row 1: MN | MP | MSN on one active line; their drains meet on the OUT bar
-# (Metal2). Row 2: MSP, its well on OUT by its own n-tap. RF and RH stand on
-# the right, RH's foot on the OUT bar and RF's on the SW bar. Returns the x of
+# (Metal2). Row 2: MSP in its own well WSP, tapped along its foot. Row 3, over
+# the SW bar: MWO (WSP to OUT, gate HG) in a WSP well and MWV (WSP to VDD,
+# gate HGB) in a VDD well, each with its n-tap under it; VDD comes up on Metal4
+# from the rail. RF and RH stand on the right, RH's foot on the OUT bar and
+# RF's on the SW bar. Returns the x of
 # the input (IN), feedback (FB) and output (OUT, Metal4 down) wires.
 proc tia {tag tx ty} {
-    global TIA_MN TIA_MP TIA_MSN TIA_MSP TIA_RH TIA_RF SW_COV OB
+    global TIA_MN TIA_MP TIA_MSN TIA_MSP TIA_MWO TIA_MWV TIA_RH TIA_RF SW_COV OB
     set a1 [expr {$ty + 3.0}]
     set mn  [mos ${tag}MN  nmos $TIA_MN  [expr {$tx + 1.5}] $a1]
     set mp  [mos ${tag}MP  pmos $TIA_MP  [expr {[dict get $mn x2] + 1.2}] $a1]
@@ -200,12 +205,50 @@ proc tia {tag tx ty} {
     set xin [lindex $g 0]
     V metal3 $xin [lindex $g 1] [expr {$ty+34.0}] 0.4
     # range switch: MSN (gate HGB) source on SW below it, MSP (gate HG) drains
-    # on the SW bar above it, its source and well tap on OUT below it
+    # on the SW bar above it, its source on OUT below it; its well tap (WSP)
+    # below the source bar, apart from it, carried left and up on Metal1
     sources $msn [expr {$ty+1.6}] [expr {$ty+2.2}]
     R nwell [dict get $msp x1] [expr {$ty+9.95+$OB}] [dict get $msp x2] [expr {$ty+11.8+$OB}]
-    sources $msp [expr {$ty+10.25+$OB}] [expr {$ty+11.2+$OB}]
+    sources $msp [expr {$ty+10.85+$OB}] [expr {$ty+11.2+$OB}]
     ntap [expr {[dict get $msp x1]+0.6}] [expr {$ty+10.25+$OB}] [expr {[dict get $msp x2]-0.6}] [expr {$ty+10.65+$OB}]
-    via 1 [expr {[dict get $msp x1]+1.0}] [expr {$ty+10.8+$OB}] [expr {min([dict get $msp x2], $msx2)-1.0}] [expr {$ty+11.0+$OB}]
+    via 1 [expr {[dict get $msp x1]+1.0}] [expr {$ty+10.95+$OB}] [expr {min([dict get $msp x2], $msx2)-1.0}] [expr {$ty+11.15+$OB}]
+    set xw [expr {$tx+0.75}]
+    H metal1 [expr {$ty+10.45+$OB}] [expr {$xw-0.15}] [expr {[dict get $msp x1]+1.0}] 0.4
+    # well switches over the SW bar: taps from aw-2.6 to aw-2.0, actives from aw
+    set aw [expr {$ty+22.5+$OB}]
+    set mwo [mos ${tag}MWO pmos $TIA_MWO [expr {$tx+2.5}] $aw]
+    set mwv [mos ${tag}MWV pmos $TIA_MWV [expr {[dict get $mwo x2]+4.0}] $aw]
+    set yt [expr {$aw-2.3}]
+    foreach d [list $mwo $mwv] {
+        sources $d [expr {$aw-2.6}] [expr {$aw-2.0}]
+        ntap [expr {[dict get $d x1]+0.4}] [expr {$aw-2.6}] [expr {[dict get $d x2]-0.4}] [expr {$aw-2.0}]
+        R nwell [dict get $d x1] [expr {$aw-2.9}] [dict get $d x2] $aw
+        V metal2 [cx $d 0] [expr {[dict get $d atop]-0.2}] [expr {[dict get $d atop]+1.1}] 0.2
+        R metal2 [expr {[cx $d 0]-0.3}] [expr {[dict get $d atop]+0.6}] [expr {[cx $d 0]+0.3}] [expr {[dict get $d atop]+1.1}]
+        stack 2 2 [cx $d 0] [expr {[dict get $d atop]+0.85}]
+    }
+    # WSP: MSP's tap, up the left edge, MWO's tap (its source), over to MWV's drain
+    set xj [expr {[dict get $mwo x2]+1.5}]
+    V metal1 $xw [expr {$ty+10.25+$OB}] [expr {$yt+0.3}] 0.3
+    H metal1 $yt [expr {$xw-0.15}] [expr {$xj+0.3}] 0.6
+    stack 1 2 $xj $yt
+    V metal3 $xj $yt [expr {[dict get $mwv atop]+0.85}] 0.4
+    H metal3 [expr {[dict get $mwv atop]+0.85}] $xj [cx $mwv 0] 0.4
+    # OUT: MWO's drain down on Metal3 to the OUT bar
+    V metal3 [cx $mwo 0] [expr {$ty+10.2+$OB}] [expr {[dict get $mwo atop]+0.85}] 0.4
+    stack 2 2 [cx $mwo 0] [expr {$ty+10.2+$OB}]
+    # VDD: MWV's tap (its source) down on Metal4 to the VDD rail
+    set xv [cx $mwv 1]
+    stack 1 3 $xv $yt
+    V metal4 $xv [expr {$ty-2.7}] $yt 0.6
+    stack 3 3 $xv [expr {$ty-2.7}]
+    # gates: MWO to HG, MWV to HGB
+    foreach d [list $mwo $mwv] yl [list 31.3 32.3] {
+        set gw [gate $d right]
+        stack 2 2 {*}$gw
+        V metal3 [lindex $gw 0] [lindex $gw 1] [expr {$ty+$yl}] 0.4
+        stack 3 3 [lindex $gw 0] [expr {$ty+$yl}]
+    }
     drains $msp [expr {$ty+17.5+$OB}] [expr {$ty+18.1+$OB}]
     set gn [gate $msn right]
     set gp [gate $msp right]
@@ -394,7 +437,7 @@ foreach yt [list $yt1 $yt2] {
     stack 1 3 $xVSSR [expr {$yt+0.5}]
 }
 
-# bias mirror: VBN units MBN into the PMOS diode MBP1, mirrored by MBP2 to VBT
+# bias mirror: VBG units MBN into the PMOS diode MBP1, mirrored by MBP2 to VBT
 set xb [expr {$AX + 62.0}]
 set mbn [mos XMBN nmos $MBN $xb 186.0]
 sources $mbn 184.6 185.2
@@ -413,10 +456,10 @@ lassign [gate $mbp1 left] xp yg
 H metal1 $yg [cx $mbp1 [dict get $mbp1 nf]] [cx $mbp2 0] 0.16
 drains $mbp1 [expr {[dict get $mbp1 atop]+0.6}] [expr {[dict get $mbp1 atop]+1.1}]
 R metal2 [expr {$xp-0.15}] [expr {[dict get $mbp1 atop]+0.6}] [cx $mbp1 0] [expr {[dict get $mbp1 atop]+1.1}]
-V metal2 $xp 187.6 [expr {[dict get $mbp1 atop]+1.1}] 0.3                      ;# PBT
+V metal2 $xp 188.6 [expr {[dict get $mbp1 atop]+1.1}] 0.3                      ;# PBT
 R metal2 [expr {$xp-0.21}] $yg [cx $mbp1 0] [expr {[dict get $mbp1 atop]+1.1}]
-drains $mbn 187.6 188.1
-R metal2 [expr {$xp-0.15}] 187.6 [cx $mbn 0] 188.1
+drains $mbn 188.6 189.1
+R metal2 [expr {$xp-0.15}] 188.6 [cx $mbn 0] 189.1
 drains $mbp2 [expr {[dict get $mbp2 atop]+0.6}] [expr {[dict get $mbp2 atop]+1.1}]
 set yv [expr {[dict get $mbp2 atop]+0.85}]
 stack 2 2 [cx $mbp2 2] $yv

@@ -8,12 +8,17 @@ def tia(P):
     s.res("RH", "FB", "OUT", "1e-6", P["lh"], "high-gain feedback, 5.08 kOhm (w 1 l 19.5): 3.9 kOhm at 100 MHz after loop gain ~17, 1/gm and the Miller roll-off, which centres zt_high (74 dBohm) over corners and crossings")
     s.res("RF", "FB", "SW", "1e-6", P["lf"], "fast leg, 985 Ohm (w 1 l 3.56) + Ron(tt) 14 Ohm: with RH gives 0.78 kOhm transimpedance, which centres zt_fast (60 dBohm) over corners and crossings")
     s.mos("MSN", "nmos", "SW", "HGB", "OUT", "VSS", P["wsn"], "0.13u", P["ngsn"], "range switch NMOS at the output end of the fast leg (off-side cap on OUT, not on IN); Ron(ss_cold) <= 8% of the leg")
-    s.mos("MSP", "pmos", "SW", "HG", "OUT", "OUT", P["wsp"], "0.13u", P["ngsp"], "range switch PMOS, well on OUT (no body effect), twice MSN: with MSN Ron ~75 Ohm at ss_cold (7% of the leg), ~13 Ohm at tt")
+    s.mos("MSP", "pmos", "SW", "HG", "OUT", "WSP", P["wsp"], "0.13u", P["ngsp"], "range switch PMOS, twice MSN, well on its own net WSP (on OUT in the fast range: no body effect): with MSN Ron ~75 Ohm at ss_cold (7% of the leg), ~13 Ohm at tt")
+    # MSP's well follows the range: on OUT when the switch is on, on VDD when it is off,
+    # so that its SW-side junction is then a cap to AC ground, not one from SW to OUT
+    # (through RF it lay across RH, times the loop gain). DC only: they hold the well.
+    s.mos("MWO", "pmos", "WSP", "HG", "OUT", "WSP", P["wwo"], "0.13u", 1, "well to OUT in the fast range (HG low), w 2 l 0.13, in MSP's well: near threshold at VSG = VM ~0.53 V (ss_cold) it still brings the well from VDD to within 40 mV of OUT 10 ns after the range change; its few fF hardly load OUT")
+    s.mos("MWV", "pmos", "WSP", "HGB", "VDD", "VDD", P["wwv"], "0.13u", 1, "well to VDD in the high-gain range (HGB low), w 1 l 0.13, its own well on VDD (a VDD diffusion in MSP's well would forward-bias it in the fast range): VSG = VDD, the least device holds it")
     if P.get("cf"):
         s.cap("CF", "FB", "OUT", P["cf"], P["cf"], "feedback lead capacitor across RH: phase margin of the high-gain loop at ff_cold")
     s.write("""tia: inverter-based shunt-feedback TIA with a switched rppd feedback network.
-HG=1: RH alone (5.08 kOhm; 3.9 kOhm transimpedance at 100 MHz). HG=0, HGB=1: RH in parallel with RF + Ron (0.78 kOhm).
+HG=1: RH alone (5.08 kOhm; 3.9 kOhm transimpedance at 100 MHz), MSP's well WSP on VDD. HG=0, HGB=1: RH in parallel with RF + Ron (0.78 kOhm), WSP on OUT.
 FB is the return end of the feedback network; the level above joins it to IN.""")
-P = dict(wn="96e-6", ngn=16, wp="192e-6", ngp=32, lh="19.5e-6", lf="3.56e-6", wsn="200e-6", ngsn=40, wsp="400e-6", ngsp=80, cf=None)
+P = dict(wn="96e-6", ngn=16, wp="192e-6", ngp=32, lh="16.65e-6", lf="3.69e-6", wsn="200e-6", ngsn=40, wsp="400e-6", ngsp=80, wwo="2e-6", wwv="1e-6", cf=None)
 if __name__ == "__main__":
     tia(P)
