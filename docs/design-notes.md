@@ -254,3 +254,44 @@ core (other blocks as schematics) unless said; schematic figures with `--schemat
   an rppd end; SB split); an n-tap's well 0.54 um from MP's well (NW.b);
   TopVia1 pads 1.54 um wide (TM1.a, now 1.7 um); a Metal2 notch at the bias
   diode's gate; the switches' gate and drain Metal4 stubs 0.15 um apart.
+
+## Range switch well switched with the range (xschem/gen/tia.py, layout/core.tcl)
+Figures from `signoff sim signoff/eqtia.toml ac --corner tt,ss_cold,ss_hot,ff_cold`
+(with its supply and temperature ends), on the extracted core unless marked
+schematic (`--schematic`).
+- **High-gain bandwidth lost to MSP's own well.** Cause: MSP (400 um) had its
+  well on OUT, so its SW-side junction was a large SW-OUT capacitance; with the
+  switch off, SW hangs on RF from FB, so that capacitance lay across RH, times
+  the loop's gain: bw_high 146.9 MHz at ss_hot on the extracted core (row 150).
+  A well on VDD removes it but costs Ron at ss_cold in the fast range (body
+  effect at mid-rail). Fix: the well is a net of its own, WSP, tied to OUT by
+  MWO (w 2, gate HG) in the fast range and to VDD by MWV (w 1, gate HGB) in the
+  high-gain range. MWV sits in a well of its own on VDD: a VDD diffusion in
+  WSP's well would be forward-biased whenever WSP is on OUT. After a change to
+  the fast range MWO brings WSP to within 40 mV of OUT in 10 ns at ss_cold
+  (schematic transient). Result, schematic, RH and RF as before: bw_high at
+  ss_hot 216 MHz, Ron 72.0 Ohm at ss_cold (row 80), zt_high up to 76.57 dBohm
+  at ss_cold (row 75.5): the roll-off had been pulling it down.
+- **zt_high above its window once the roll-off was gone.** Fix: RH 5.08 ->
+  4.47 kOhm (l 19.5 -> 17.15), RF 985 Ohm -> 1.01 kOhm (l 3.56 -> 3.665), so
+  RH || (RF + Ron) is unchanged. A first try at l 16.65 centred the schematic
+  (72.75 to 75.39) but left the extracted core low (72.49 at ff_cold, 1.32 V,
+  100 C); the extracted core rolls off more at the slow corners. At l 17.15
+  the extracted core gives zt_high 72.70 to 75.23 dBohm over corners and ends
+  (spread 2.53 dB in a 3 dB window), zt_fast 58.92 to 61.07; the schematic
+  now reads 75.62 at ss_cold, above the window: the sign-off is the extracted
+  core's.
+- **Layout drawn against first-cut sizes.** Cause: RH, RF and the CTLE's bias
+  mirror (MBN w 2 l 2 x5 on VBG, MBP1/MBP2 w 48 l 3 in 12 fingers) were
+  re-sized on the schematic only; LVS listed each. Fix: the script's sizes
+  follow the schematic; MBN's drain bar moved up for its 2 um fingers. The
+  12-finger l 3 PMOS pair now reaches about 55 um right of the pair rows.
+- **MSP's well tap was merged into the OUT source bar.** Fix: the source bar
+  and its Via1 row raised 0.6 um and 0.15 um, so the tap strip's Metal1 stands
+  apart; the tap is carried left and up the cell's edge on Metal1 to MWO's tap.
+- **blk_core cannot run on the extracted core.** Cause: its operating-point
+  figures read device parameters (@n.xdut.xmain.xmp...[ids], [gds], [vdss]);
+  the extracted netlist is flat and renumbered, so ngspice stops ("no such
+  device or model name") and the rows ctle_tail_headroom and switch_ron are
+  not measured there. Open: those figures need probes by nets, or the bench
+  run on the schematic core; the figures above for both rows are schematic.
