@@ -204,9 +204,10 @@ def write_top(root, folder):
     return folder / "eqtia.spice"
 
 
-def common(header, netlist, top, root, vdd, code, cal, clk, hg="xhg HG logic_in level=0"):
+def front(header, netlist, top, root, vdd, code, hg="xhg HG logic_in level=0"):
+    """The lines every deck shares: models, cells, supply, photodiode, range and EQ pins."""
     eq = [(code >> k) & 1 for k in (2, 1, 0)]
-    return "\n".join([
+    return [
         f".include {header}",
         f".include {netlist}",
         f".include {top}",
@@ -217,6 +218,12 @@ def common(header, netlist, top, root, vdd, code, cal, clk, hg="xhg HG logic_in 
         "xpd PD 0 light photodiode",
         hg,
         *(f"x{name} {name.upper()} logic_in level={level}" for name, level in zip(("eq2", "eq1", "eq0"), eq)),
+    ]
+
+
+def common(header, netlist, top, root, vdd, code, cal, clk, hg="xhg HG logic_in level=0"):
+    return "\n".join([
+        *front(header, netlist, top, root, vdd, code, hg),
         cal, clk,
         "xdut VDD 0 PD OUTP OUTN HG EQ2 EQ1 EQ0 CAL DONE CLK IBIAS eqtia",
     ])
@@ -258,21 +265,11 @@ def deck_noise(header, netlist, top, root, vdd, code, cal_code, cal_half):
     """The front end at the eye's operating point: mean light, fast range, the
     trimmed EQ code, the calibrated DAC code (with its half bit) held,
     comparator idle."""
-    eq = [(code >> k) & 1 for k in (2, 1, 0)]
     dac = [(cal_code >> k) & 1 for k in range(6)]
     return "\n".join([
         f"eqtia eye noise run, EQ code {code}, DAC code {cal_code}",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {top}",
-        f".include {root}/benches/photodiode.spice",
-        f".include {root}/benches/harness.spice",
-        f".param vdd={vdd}",
-        "vdd VDD 0 {vdd}",
-        "xpd PD 0 light photodiode",
+        *front(header, netlist, top, root, vdd, code),
         f"vlight light 0 dc {MEAN_UA} ac 1",
-        "xhg HG logic_in level=0",
-        *(f"x{name} {name.upper()} logic_in level={level}" for name, level in zip(("eq2", "eq1", "eq0"), eq)),
         *(f"xd{k} d{k} logic_in level={bit}" for k, bit in enumerate(dac)),
         *(f"xdb{k} db{k} logic_in level={1 - bit}" for k, bit in enumerate(dac)),
         f"xdh dh logic_in level={cal_half}",
