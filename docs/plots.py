@@ -1,11 +1,14 @@
-"""Draws the datasheet's plots (docs/*.png) from the run folders of a signoff run.
+"""Draws the datasheet's plots (docs/*.png) from the run folders of signoff runs.
 
-    python3 docs/plots.py [RUN]    RUN: build/signoff/eqtia (signoff run) by default
+    python3 docs/plots.py [RUN [CODES]]
+        RUN: build/signoff/eqtia (signoff run) by default
+        CODES: build/eye-vs-code (make eye-vs-code) by default
 
-Reads, at each corner found: spec/ac/CORNER/ac_fast.txt and ac_high.txt
-(|Z| in dBohm against frequency, written by benches/ac.spice), spec/eye/CORNER/
-eye.txt (the eye run of eqtia.eyebench) and the tail of each trim code from
-spec/eye/CORNER/command.log. Every curve comes from the schematic. Writes
+Reads, at each corner found: RUN/spec/ac/CORNER/ac_fast.txt and ac_high.txt
+(|Z| in dBohm against frequency, written by benches/ac.spice) and
+RUN/spec/eye/CORNER/eye.txt (the eye run of eqtia.eyebench); and the tail and
+the eye of each EQ code from CODES/spec/eye_codes/CORNER/command.log. The runs
+simulate the extracted core with the other blocks as schematics. Writes
 docs/ac_response.png, docs/eye_tt.png and docs/tail_vs_code.png.
 """
 
@@ -38,7 +41,7 @@ def ac_response(run):
     ax.set_ylim(40, 80)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("|Z| (dBohm)")
-    ax.set_title("Differential transimpedance, EQ code 4 (schematic)")
+    ax.set_title("Differential transimpedance, EQ code 4 (extracted core)")
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=7, ncol=2)
     fig.tight_layout()
@@ -46,7 +49,7 @@ def ac_response(run):
 
 
 def eye(run, corner="tt"):
-    t, (vp, vn, *_rest) = read_wrdata(run / "spec" / "eye" / corner / "eye.txt", 9)
+    t, (vp, vn, *_rest) = read_wrdata(run / "spec" / "eye" / corner / "eye.txt", 10)
     log = (run / "spec" / "eye" / corner / "command.log").read_text()
     done = float(re.search(r"done_ns = (\S+)", log)[1]) * 1e-9
     bit = 1e-9
@@ -63,34 +66,45 @@ def eye(run, corner="tt"):
         ax.plot((t[sel] - t0) * 1e12, (vp - vn)[sel] * 1e3, color="C0", alpha=0.15, lw=0.7)
     ax.set_xlabel("time in the bit (ps)")
     ax.set_ylabel("V(OUTP) - V(OUTN) (mV)")
-    ax.set_title(f"PRBS7, 1 Gb/s, 0/20 uA, {corner}: eye {m['eye_pct']:.0f}% (schematic)")
+    ax.set_title(f"PRBS7, 1 Gb/s, 0/20 uA, {corner}: eye {m['eye_pct']:.0f}% (extracted core)")
     ax.grid(True, alpha=0.3)
     fig.tight_layout()
     fig.savefig(DOCS / f"eye_{corner}.png", dpi=90)
     return done
 
 
-def tails(run):
-    fig, ax = plt.subplots(figsize=(5, 3.4))
-    for corner in CORNERS:
-        path = run / "spec" / "eye" / corner / "command.log"
+def tails(codes):
+    """Residual tail and eye against EQ code at each corner, with the trim's pick."""
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(5, 5.4), sharex=True)
+    for k, corner in enumerate(CORNERS):
+        path = codes / "spec" / "eye_codes" / corner / "command.log"
         if not path.exists():
             continue
-        found = dict((int(c), float(v)) for c, v in re.findall(r"tail_code(\d)_pct = (\S+)", path.read_text()))
-        if found:
-            codes = sorted(found)
-            ax.plot(codes, [found[c] for c in codes], "o-", label=corner)
-    ax.set_xlabel("EQ code")
-    ax.set_ylabel("fitted tail A/h (%)")
-    ax.set_title("Trim: residual tail against code (schematic)")
-    ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=8)
+        log = path.read_text()
+        tail = dict((int(c), float(v)) for c, v in re.findall(r"tail_code(\d)_pct = (\S+)", log))
+        eye = dict((int(c), float(v)) for c, v in re.findall(r"eye_code(\d)_pct = (\S+)", log))
+        pick = int(re.search(r"eq_code = (\d)", log)[1])
+        for ax, values in ((top, tail), (bottom, eye)):
+            if values:
+                order = sorted(values)
+                ax.plot(order, [values[c] for c in order], "o-", color=f"C{k}", label=corner)
+                if pick in values:
+                    ax.plot([pick], [values[pick]], "s", ms=9, mfc="none", color=f"C{k}")
+    top.axhline(0, color="k", lw=0.6)
+    top.set_ylabel("residual tail at 20 ns (%)")
+    top.set_title("Trim: tail and eye against code (squares: the pick)")
+    bottom.set_ylabel("eye, PRBS7 1 Gb/s (%)")
+    bottom.set_xlabel("EQ code")
+    for ax in (top, bottom):
+        ax.grid(True, alpha=0.3)
+    top.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(DOCS / "tail_vs_code.png", dpi=90)
 
 
 if __name__ == "__main__":
     run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/eqtia")
+    codes = Path(sys.argv[2] if len(sys.argv) > 2 else "build/eye-vs-code")
     ac_response(run)
     eye(run)
-    tails(run)
+    tails(codes)

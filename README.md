@@ -25,41 +25,31 @@ SystemVerilog) centres the output.
 
 ## Results
 
-All figures below come from the sign-off run inside CI (`bash .ci/run` on a
-fresh clone with an empty HOME: 535 s on 8 cores in all, of which `signoff run
-signoff/eqtia.toml` took 527 s; verdict SIGNOFF OPEN, the one open row being
-model_bw), on the
-**schematic** netlists of the cells (no layout is drawn yet; no figure here
-comes from an extracted layout or from the model). Corners: tt (1.2 V, 27 C),
-ss_cold (ss, 1.08 V, 0 C, wcs passives), ss_hot (ss, 1.08 V, 100 C, wcs),
-ff_cold (ff, 1.32 V, 0 C, bcs).
+The core (TIAs and CTLE) is drawn and the sign-off simulates its
+**extracted layout**, with the other blocks as **schematics**; no figure
+comes from a model. Each cell below: extracted core (`signoff run
+signoff/core.toml` in the work tree, SIGNOFF PASS) / schematic (`signoff sim
+signoff/eqtia.toml ac noise stb power --corner tt,ss_cold,ss_hot,ff_cold
+--schematic`), both on this design. The whole-circuit transients on the
+extracted core (eye, offset, power) had not finished on this design when this
+was written; docs/datasheet.md has every figure with its run, the earlier
+runs of the eye and the offset, and what is not yet measured.
 
 | figure (bench) | row | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Z(100 MHz), fast, dBohm (ac) | 58.5-61.5 | 60.04 | 61.16 | 60.07 | 59.52 |
-| bandwidth, fast, MHz (ac) | >= 700 | 1138 | 759 | 888 | 1240 |
-| Z(100 MHz), high gain, dBohm (ac) | 72.5-75.5 (project) | 73.41 | 74.55 | 73.18 | 73.09 |
-| bandwidth, high gain, MHz (ac) | >= 150 | 186.5 | 182.4 | 166.7 | 205.4 |
-| input noise, fast, uA rms (noise, from .noise) | <= 0.8 | 0.416 | 0.354 | 0.434 | 0.425 |
-| TIA phase margin fast / high, deg (stb) | >= 50 | 64.7 / 111.2 | 59.3 / 95.7 | 61.0 / 105.3 | 70.1 / 113.6 |
-| replica phase margin (worse range), deg (stb) | >= 50 | 64.2 | 58.2 | 60.0 | 70.1 |
-| eye, PRBS7 1 Gb/s 0/20 uA, % (eye) | >= 55 | 67.0 | 78.7 | 79.8 | 62.4 |
-| bit errors after calibration (eye) | 0 | 0 | 0 | 0 | 0 |
-| EQ code picked by the trim (eye) | - | 0 | 7 | 7 | 0 |
-| supply current, mA (power, transient) | <= 14 at tt | 8.36 | 3.28 | 5.11 | 16.54 |
-| start-up settle after the ramp, ns (power) | <= 1000 | 210 | 211 | 242 | 210 |
-| offset after calibration, 3 sigma, mV (offset, 30 seeds at tt) | +-6 | -0.88 / +0.49 | | | |
-| offset before calibration, 3 sigma, mV (offset) | printed | -11.0 / +11.2 | | | |
-| range switch and recalibration, PRBS7 250 Mb/s in high gain: eye %, bit errors (eye_range) | 0 errors at tt (project) | 62.7, 0 | | | |
-| logic bench failures, unknown outputs after reset (logic, Icarus) | 0, 0 | 0, 0 | | | |
-| logic in the kit's OpenROAD flow: violations, worst slack ns at slow and fast with 5% derate (flow) | 0, >= 0 | 0, 0.132 | | | |
+| Z(100 MHz), fast, dBohm (ac) | 58.5-61.5 | 60.13 / 60.09 | 61.07 / 61.03 | 60.82 / 60.78 | 58.99 / 58.95 |
+| Z(100 MHz), high gain, dBohm (ac) | 72.5-75.5 (project) | 73.99 / 74.32 | 75.25 / 75.64 | 74.78 / 75.21 | 72.81 / 73.07 |
+| bandwidth, fast, MHz (ac) | >= 700 | 1112 / 1171 | 722.8 / 774 | 831.4 / 885.9 | 1280 / 1346 |
+| bandwidth, high gain, MHz (ac) | >= 150 | 232.1 / 270 | 206.1 / 239.3 | 202.9 / 238.1 | 252.4 / 288.4 |
+| input noise, fast, uA rms (noise, from .noise) | <= 0.8 | 0.417 / 0.43 | 0.35 / 0.364 | 0.413 / 0.428 | 0.442 / 0.454 |
+| TIA phase margin, fast, deg (stb) | >= 50 | 65.1 / 64.8 | 59.7 / 59.3 | 61.5 / 61 | 70.5 / 70.3 |
+| TIA phase margin, high gain, deg (stb) | >= 50 | 97.8 / 92.1 | 84.1 / 80.4 | 93.2 / 88.5 | 100 / 93.8 |
+| replica phase margin, worse range, deg (stb) | >= 50 | 64.2 / 64.3 | 58 / 58.3 | 59.9 / 60 | 70 / 70.2 |
+| supply current, mA (power, transient; schematic only) | <= 14 at tt | - / 8.91 | - / 3.45 | - / 5.55 | - / 17 |
+| start-up settle after the ramp, ns (power; schematic only) | <= 1000 | - / 221 | - / 262 | - / 312 | - / 162 |
 
-The range-switch run at the other corners (`make eye-range-corners`, outside
-CI, schematic): no bit error, eye 65.0% (ss_cold), 66.2% (ss_hot), 61.1%
-(ff_cold). The eye over 30 mismatch samples at tt (`make eye-seeds`, outside
-CI, schematic): no bit error in any, eye 65.8% to 67.7%. Not measured yet (signoff/pending): the model's bandwidth agreement
-(model_bw) and the stretch rows on the model (eye_2g_model, tail_model). CI's wall time: 535 s
-(8 min 55 s) on 8 cores.
+Not measured yet (signoff/pending): the model's bandwidth agreement
+(model_bw) and the stretch rows on the model (eye_2g_model, tail_model).
 
 ## Pins
 
@@ -86,11 +76,15 @@ The datasheet is docs/datasheet.md; the design review table docs/review.md; the
 design failures met, with cause and fix, docs/design-notes.md.
 
 `make` alone builds every view from source: `make netlist` (xschem netlists of
-the cells), `make rtl` (the logic, compiled for ngspice's d_cosim). `make
+the cells), `make rtl` (the logic, compiled for ngspice's d_cosim), `make layout`
+(the core's GDS from layout/core.tcl). `make
 schematics` rewrites the cells' schematics from their scripts in xschem/gen
 (CI checks that the committed ones are the same). `bash .ci/run` is the whole
 CI: installs the Python packages, builds, tests, and runs `signoff run` on each
-configuration in signoff/.
+configuration in signoff/. Records too long for CI are make targets, with their
+results in the datasheet: `make eye-vs-code` (the eye at every EQ code),
+`make crossings`, `make offset-light` (calibration under mean light over 30
+seeds), `make eye-seeds`, `make eye-range-corners`.
 
 ## Sign-off
 
@@ -103,7 +97,8 @@ SIGNOFF OPEN means that everything that failed is on the pending list,
 signoff/pending, which CI prints: each row there is a figure not yet met or a
 part not yet built, with its reason.
 
-Tools it calls: ngspice 45 (with OSDI), xschem, Icarus Verilog, GNU make,
+Tools it calls: ngspice 45 (with OSDI), xschem, Magic and KLayout (with its
+Python module, for the layout), Icarus Verilog, GNU make,
 OpenROAD-flow-scripts at $FLOW_HOME (with Yosys and OpenROAD), Python 3 with
 numpy and scipy (CI installs them with pip), and the IHP SG13G2 kit under
 $PDK_ROOT.
@@ -113,11 +108,12 @@ $PDK_ROOT.
 | folder | what |
 |---|---|
 | xschem/ | leaf cells (tia, ctle, core, postamp, idac, comp, bias) as xschem schematics and symbols; xschem/gen holds the scripts that write them |
+| layout/ | core.tcl, the core drawn on the kit's Magic generators; extblock.py adds the resistors' EXTBlock layer to its GDS (`make layout`, into build/) |
 | spice/ | eqtia.spice (the top level, hand-written) and sar.spice (the logic's d_cosim wrapper with its kit cells) |
 | rtl/ | sar.sv, the calibration logic; rtl/bench/tb_sar.sv, its self-checking bench |
 | flow/ | the logic through the kit's stock OpenROAD flow (run.sh, config.mk, constraint.sdc) |
-| benches/ | the ngspice decks of signoff's benches, the bench photodiode, block benches |
+| benches/ | the ngspice decks of signoff's benches, the bench photodiode, block benches; crossings.toml, the crossing corners (`make crossings`, outside CI) |
 | eqtia/ | Python: waveform reading, PRBS7, eye, trim tail fit, noise shares, the eye bench |
 | tests/ | pytest; tests/cases holds the inputs the tests use |
-| signoff/ | eqtia.toml (the configuration), eqtia.limits.toml (locked copy), pending |
-| docs/ | datasheet, design notes, design review table, plots (docs/plots.py draws them from a sign-off run) |
+| signoff/ | eqtia.toml (the whole circuit, extracted core), eqtia.limits.toml (locked copy), core.toml (the drawn core, kind analog), blocks.toml (block rows read from device parameters, schematic), pending; long/ holds offset_light.toml (`make offset-light`, outside CI) |
+| docs/ | datasheet, design notes, design review table, plots (docs/plots.py draws them from a sign-off run; layout_png.py draws the core's layout from its GDS) |

@@ -120,6 +120,13 @@ done. Figures are from schematic runs (`signoff sim`, the corner named).
   mean until 200 ns, so the level before the first measured edge is read
   with the code in place.
 
+- **The eye bench ran past its 40-minute limit in a CI run.** Cause: its
+  trim runs grew from 257 ns to 1.2 us, and that CI run shared the machine
+  with the eye-against-code record, at twice the cores' load: two trim runs
+  took 15-20 minutes each, and signoff stopped the bench at 40 minutes with
+  its trims half done. Fix: the bench's limit is 90 minutes; the records
+  outside CI do not run beside CI.
+
 ## Offset loop
 - **Comparator hysteresis of about +-5 mV.** Cause: the StrongARM outputs drove
   the inputs of a NAND SR latch directly, a load that changes with the latch's

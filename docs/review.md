@@ -1,12 +1,13 @@
 # Design review table
 
-Every finding of the design review of the plan (DR1-DR12) and of its second
-review (R2-1 to R2-3), with the test or run that covers it and its result.
-Unless a row says otherwise, the results come from the sign-off run inside CI
-(`signoff run signoff/eqtia.toml` in `bash .ci/run`) on the schematic netlists (the xschem cells;
-no layout exists yet, and no figure here is from the model); "development run"
-means `signoff sim` of a block bench in a configuration kept out of the
-repository.
+Every finding of the design review of the plan (DR1-DR12), of its second
+review (R2-1 to R2-3) and of the review of the first cut (R3-1 to R3-5), with
+the test or run that covers it and its result. The tables of the first two
+reviews were written for the first cut, on the schematic netlists: their
+results are that cut's sign-off run inside CI unless a row says otherwise, and
+the section R3 below says what has changed since. No figure here is from the
+model; "development run" means `signoff sim` of a block bench in a
+configuration kept out of the repository.
 
 ## First review (DR1-DR12)
 
@@ -35,3 +36,20 @@ the shortest run that shows it.
 | R2-1 calibration is right only at steady mean light in the same range, and the user is never told | yes: the offset that the mean light makes scales with the range (under 10 uA the calibrated code is 28 in the fast range and 16 in high gain, 9 mV apart at the output; eye_range, tt) | the CAL pin now states the condition (README, datasheet: hold the light at the data's mean from CAL's rise until DONE; calibrate again after any change of HG or mean light); bench eye_range calibrates in the fast range, switches HG, recalibrates under the same light and receives PRBS7 in the high-gain range; project row function_range_tt | met at tt in CI: no bit error, eye 62.7%; at the other corners (make eye-range-corners, outside CI) no bit error, eye 61.1-66.2%. The high-gain range carries 250 Mb/s, not 1 Gb/s (bandwidth 167-205 MHz), so that run uses 250 Mb/s |
 | R2-2 the high-gain bandwidth row passes with a 50 MHz pole, and nothing measures 74 dBohm | yes: the plan's definition takes Z(100 MHz) as its reference | ac now takes the largest magnitude of Z at or below 100 MHz as the reference, so a response already 3 dB down at 100 MHz reports a bandwidth below 100 MHz; it prints zt_high_dbohm, held by the project row zt_high (72.5-75.5) at every corner | met: 73.09-74.55 dBohm; bw_high 166.7-205.4 MHz |
 | R2-3 the extracted core is held to one row | yes, for the plan's one-row analog configuration | not built yet: the core is not drawn; the pending row core_layout states the rule (ac, noise and stb on the extracted core with the post-amp as schematic, all their rows at every corner) | open, listed |
+
+## Review of the first cut (R3)
+
+Each result names its run. "core.toml" is `signoff run signoff/core.toml` in
+the work tree on this design (SIGNOFF PASS); the whole-circuit transients on
+this design's extracted core (eye, offset, power) had not finished when this
+table was written.
+
+| finding | fix in the design | covered by | result |
+|---|---|---|---|
+| R3-1 the trim picks its code from fit artefacts | the final level read on the waveform at the end of a 500 ns half period (the light steps from its mean to dark, then to 20 uA); the residual fitted from 20 ns with two exponentials and read at 20 ns, never referred back to the edge; a drifting level, a fit on a bound or disagreeing edges stop the bench | tests/test_trim.py (known overshoot-and-creep answers, both edge orders, disagreeing edges, truncated, missing, garbled and drifting waveforms, a fit on its bound; one listed miss: a creep as slow as the half period); the eye bench prints every code's tail at every corner (CI); `make eye-vs-code` runs the eye at every code at every corner | tests pass. The eye bench's tails on the first cut's circuit at tt: -30.6% (code 0) to +14.9% (code 7), code 5 kept (+0.96%), eye 81.8% against 67.0% with the first trim (`signoff sim signoff/eqtia.toml eye --corner tt`, schematic). Scratch trim runs at tt, ss_hot, ff_cold and ss_cold against a superposition estimate of the eye put the pick within one code of the estimated best at all four (design notes, "Trim"). `make eye-vs-code` on this design: started, stopped unfinished; open (signoff/pending, eye_vs_code_record) |
+| R3-2 the clean eye is clean only because devices are silent in transient | the eye bench runs .noise at the eye's operating point (mean light, trimmed code, calibrated DAC code held) in the same run and prints q_eye, the inner half-opening over the output's rms noise; project stretch row q_eye >= 7 | eye bench at every corner (CI) | q_eye 5.40 at tt on the first cut's circuit (inner half-opening over 418.5 uV rms at the output); the stretch row (7) is not met. Not yet measured on this design |
+| R3-3 calibration leaves a systematic error of up to -1 LSB | the IDAC's half-unit cell (two unit sinks in series) lets the kept code carry (c1 + c2 + 1) in half codes: within half a code of the trip point whatever the comparator's offset (chosen by a scratch count over trip points and comparator offsets of +-5.5 LSB, not kept, against the half-LSB step and one more decision) | logic bench (residual within LSB/2 over its grid); project row offset_centre (mean of vos_cal_mv over 30 seeds within +-0.36 mV); the eye bench prints the eye's centre | logic bench: 0 failures with the new bound (the logic without the half bit fails 14 cases). Offset over 30 seeds at tt on the offset loop's branch (before the gain mend and the switched well, schematic): mean +0.015 mV after calibration (first cut -0.20), 12 of 30 negative (22), 3 sigma -0.48 / +0.51 mV. On this design: not yet measured |
+| R3-4 the eye measurement accepts a truncated waveform | eqtia.eye counts every bit of the analysed periods at every instant of its 8-bit delay search and fails on a waveform that does not cover them; the eye run goes on 9 bits past the pattern; every simulation of the eye bench must reach its stop time | tests/test_eye.py: the review's cut 40 bits into the analysed periods, a run stopped 3 bits after the pattern and one that starts late, each failing | tests pass (CI) |
+| R3-5 "no seed saturates" covers only the dark, fast-range case | a range preset in the IDAC (32 units on OUTP in the high-gain range, dumped into VDD in the fast range) moves the high-gain mean-light offset to mid range; bench offset_light (10 uA of mean light, range by parameter) with rows offset_light_margin and offset_light_cal at tt and ss_cold in both ranges (signoff/long/offset_light.toml, `make offset-light`, outside CI) | make offset-light | ss_cold, high gain, 30 seeds on the offset loop's branch: codes 18-38, margin 18 or more (without the preset that case would have reached code 2). The other three cases and this design: not yet run (signoff/pending, offset_light_record) |
+| R3 lesser: power.spice's comment, the power-up rule, the fault caught by 0.19 dB, stale size notes, the idac's VDD pin | power.spice says that the comparator is never clocked in that run; the CAL pin states the power-up rule (hold CAL low for 4 CLK cycles after the supply rises); switch_well_on_vdd (now the well switches' gates swapped) aimed at zt_high; MBD and RH notes say what the netlist has; the idac's VDD pin takes the preset's current in the fast range | reading; the fault through signoff's faults check (CI) | done as stated; switch_well_on_vdd by hand on a patched copy (extracted core): zt_high 71.78 dBohm at ff_cold, 0.72 dB out (zt_fast 61.60 at ss_cold, 0.1 dB out). Its catch through signoff's faults check: not yet run on this design |
+| R2-3 (again) the extracted core held to every row of ac, noise and stb | signoff/core.toml (kind analog) lists the drawn core alone, the other blocks as schematic subcircuits through [spice] include, and holds zt_fast, zt_high, bw_fast, bw_high, noise_fast and the three phase margins at every corner; signoff/eqtia.toml simulates the extracted core in every whole-circuit bench | CI | core.toml: SIGNOFF PASS; zt_fast 58.99-61.07, zt_high 72.81-75.25 dBohm, bw_fast 722.8-1280, bw_high 202.9-252.4 MHz, noise 0.350-0.442 uA, phase margins 58.0 deg or more; DRC 0 errors, LVS match, area 63,395 um2; layout fault switch_full_contacts caught by zt_high |
