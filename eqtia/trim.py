@@ -150,9 +150,11 @@ def edge_tail(t, y, t_edge, t_next, t_from=T_FROM, span=SPAN):
     if rms > FIT_TOL:
         raise MeasureError(f"trim: the fit misses the residual after {t_edge:.6g} s by "
                            f"{100 * rms:.2g}% rms of the edge")
-    # the outer bounds: a fast term at 1 ns or a slow one at 1 us is no fit
-    for amp, tau, bound, name in ((b, tau_f, TAU_F[0], "fast"), (c, tau_s, TAU_S[1], "slow")):
-        if abs(tau / bound - 1) <= BOUND_SLACK and abs(amp) >= MATTERS:
+    # the outer bounds: a term at 1 ns or at 1 us is no fit (the one-term fit
+    # spans both, so each term is checked against each)
+    for amp, tau, name in ((b, tau_f, "fast"), (c, tau_s, "slow")):
+        on_bound = any(abs(tau / bound - 1) <= BOUND_SLACK for bound in (TAU_F[0], TAU_S[1]))
+        if on_bound and abs(amp) >= MATTERS:
             raise MeasureError(f"trim: the {name} term ({100 * amp:.3g}% of the edge) after "
                                f"{t_edge:.6g} s sits on its tau bound ({tau * 1e9:.4g} ns)")
     return float(b + c), float(h), (b, tau_f, c, tau_s, rms)

@@ -145,6 +145,19 @@ def test_a_fit_on_its_bound_fails():
         code_tail(t, y, [E1, E2], END)
 
 
+def test_a_one_term_fit_on_its_bound_fails():
+    # the same fast step with no other residual: the two terms meet, the one
+    # term left runs onto the 1 ns bound, and it matters
+    flat = (0.0, 5e-9, 0.0, 50e-9)
+    t, y = response(flat, flat, ring=0.0)
+    for te, h in ((E1, 0.8), (E2, -0.8)):
+        x = t - te
+        sel = (x >= 20e-9) & (x < HALF)
+        y[sel] += h * 0.3 * np.exp(-(x[sel] - 20e-9) / 0.4e-9)
+    with pytest.raises(MeasureError, match="bound"):
+        code_tail(t, y, [E1, E2], END)
+
+
 def test_one_time_constant_is_fitted_as_one_term():
     # a residual with a single time constant: the two terms would meet at their
     # shared 30 ns bound, so one term is fitted and the tail still reads right
