@@ -168,12 +168,14 @@ kept.
 Tail of each code (%), from the first run of this trim (`signoff sim
 signoff/eqtia.toml eye --corner tt`, schematic, the design before the gain
 mend and the switched well): code 0 -30.6, 1 -25.0, 2 -19.3, 3 -12.9, 4 -6.1,
-5 +0.96, 6 +8.0, 7 +14.9: code 5 kept. On this design, extracted core, the first four
-codes from a CI run on a fresh clone that had not finished when this was
-written (its eye bench's trim runs, read again with eqtia.trim): tt -30.6,
--25.2, -19.7, -13.6; ss_cold -25.2, -18.5, -10.7, -2.5; ss_hot -28.6, -22.2,
--14.9, -7.2; ff_cold -31.9, -28.9, -24.0, -19.5 (codes 0-3; each passed the
-drift, bound and agreement checks). The window's start (20 ns) was chosen
+5 +0.96, 6 +8.0, 7 +14.9: code 5 kept. On this design, extracted core, codes 0-5
+from a CI run on a fresh clone that had not finished when this was written
+(its eye bench's trim runs, read again with eqtia.trim): tt -30.6, -25.2,
+-19.7, -13.6, -7.1, -0.4; ss_cold -25.2, -18.5, -10.7, -2.5, +5.9, +14.2;
+ss_hot -28.6, -22.2, -14.9, -7.2, +0.7, +8.3; ff_cold -31.9, -28.9, -24.0,
+-19.5, -14.6, -9.3 (each passed the drift, bound and agreement checks): the
+picks this points to are 5 (tt), 3 (ss_cold), 4 (ss_hot) and 7 or 6
+(ff_cold, codes 6-7 not yet read). The window's start (20 ns) was chosen
 from scratch trim runs at tt, ss_hot, ff_cold and ss_cold against an eye
 estimated by superposing the measured step responses (docs/design-notes.md,
 "Trim"). The eye against code at every corner (`make eye-vs-code`) was
