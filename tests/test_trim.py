@@ -133,27 +133,28 @@ def test_level_still_drifting_fails():
         code_tail(t, y, [E1, E2], END)
 
 
-def test_a_fit_on_its_bound_fails():
-    # a step of 30% of the edge that decays in 0.4 ns, right at the window's
-    # start: faster than the fast term's 1 ns bound, and it matters there
-    t, y = response(OVER_AND_CREEP, OVER_AND_CREEP)
+def with_fast_step(shape, ring):
+    """response(shape) plus, after each edge, a step of 30% of the edge that
+    decays in 0.4 ns, right at the window's start (20 ns): faster than the
+    fast term's 1 ns bound, and it matters there."""
+    t, y = response(shape, shape, ring=ring)
     for te, h in ((E1, 0.8), (E2, -0.8)):
         x = t - te
         sel = (x >= 20e-9) & (x < HALF)
         y[sel] += h * 0.3 * np.exp(-(x[sel] - 20e-9) / 0.4e-9)
+    return t, y
+
+
+def test_a_fit_on_its_bound_fails():
+    t, y = with_fast_step(OVER_AND_CREEP, ring=0.1)
     with pytest.raises(MeasureError, match="bound"):
         code_tail(t, y, [E1, E2], END)
 
 
 def test_a_one_term_fit_on_its_bound_fails():
-    # the same fast step with no other residual: the two terms meet, the one
-    # term left runs onto the 1 ns bound, and it matters
-    flat = (0.0, 5e-9, 0.0, 50e-9)
-    t, y = response(flat, flat, ring=0.0)
-    for te, h in ((E1, 0.8), (E2, -0.8)):
-        x = t - te
-        sel = (x >= 20e-9) & (x < HALF)
-        y[sel] += h * 0.3 * np.exp(-(x[sel] - 20e-9) / 0.4e-9)
+    # the step with no other residual: the two terms meet, the one term left
+    # runs onto the 1 ns bound, and it matters
+    t, y = with_fast_step((0.0, 5e-9, 0.0, 50e-9), ring=0.0)
     with pytest.raises(MeasureError, match="bound"):
         code_tail(t, y, [E1, E2], END)
 
