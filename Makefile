@@ -44,11 +44,15 @@ build/netlist/%.spice: xschem/%.sch $(SCH) $(SYM) xschem/xschemrc
 
 # The core's layout: layout/core.tcl in batch Magic on the kit's generators
 # (stale .mag files removed first: Magic would draw over them), then
-# EXTBlock over the rppd bodies. Writes build/layout/core.gds.
+# EXTBlock over the rppd bodies. Writes build/layout/core.gds; then Magic's
+# extraction of it (signoff extract, with signoff/core.toml's own netlist entry
+# emptied) and that netlist with each transistor's fingers merged into one
+# device (layout/fingers.py), build/layout/core_ext.spice, which the benches
+# simulate.
 PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/core.gds
+layout: build/layout/core.gds build/layout/core_ext.spice
 
 build/layout/core.gds: layout/core.tcl layout/extblock.py
 	@mkdir -p build/layout
@@ -57,6 +61,10 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py
 	  || { tail -20 magic.log >&2; exit 1; }
 	@test -s build/layout/core_magic.gds || { echo "Magic wrote no GDS (build/layout/magic.log)" >&2; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/layout/core_magic.gds $@
+
+build/layout/core_ext.spice: build/layout/core.gds build/netlist/core.spice layout/fingers.py signoff/core.toml
+	signoff extract -D extracted= --to build/layout/magic --out build/layout/extract signoff/core.toml core
+	python3 layout/fingers.py build/layout/magic/core.spice $@
 
 rtl: build/rtl/sar.vvp
 

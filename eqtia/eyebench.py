@@ -76,6 +76,14 @@ HIGH_GAIN_BIT = 4e-9    # 250 Mb/s in the high-gain range (its bandwidth row is 
 RANGE_SWITCH_CODE = 4  # the plan's typical optimum; the range-switch run does no trim of its own
 TRIM_START = 200e-9     # mean light until the logic has reset (CAL low 4 cycles after its synchroniser) and the IDAC settled
 TRIM_HALF = 500 * BIT   # the slower diffusion part (about 155 ns at 27 C) settles to about 0.5%
+# The trim runs' clock stops low after the logic's reset: with CAL low the
+# comparator's clock is gated off (rtl/sar.sv, cclk), so only the logic's input
+# buffer would toggle, and its edges would only add time points. At tt, code 0,
+# on the extracted core the tail read -30.79% with the clock stopped from the
+# start and -30.65% with it running; a 500 ps largest step read -30.80% against
+# -30.79% at 100 ps, in a fifth of the time.
+TRIM_CLOCK_CYCLES = 8   # 160 ns: CAL low for 4 samples after the synchroniser resets the logic
+TRIM_STEP = 500e-12     # the trim runs' largest time step; the light's PWL corners are time points
 TRIM_EDGES = [TRIM_START + k * TRIM_HALF + EDGE / 2 for k in (0, 1)]
 TRIM_END = TRIM_START + 2 * TRIM_HALF
 MAX_DELAY_BITS = 8      # the eye's latency search (eqtia.eye)
@@ -168,7 +176,9 @@ class Schedule:
 
     def __init__(self, range_switch):
         self.range_switch = range_switch
-        self.bit, self.periods, self.step = (HIGH_GAIN_BIT, 2, 40e-12) if range_switch else (BIT, 3, 20e-12)
+        # largest time step: 20 a bit at 1 Gb/s (at tt on the extracted core the eye read
+        # 83.445% against 83.450% with 50 a bit, in half the time), 40 a bit at 250 Mb/s
+        self.bit, self.periods, self.step = (HIGH_GAIN_BIT, 2, 100e-12) if range_switch else (BIT, 3, 50e-12)
         self.cal = [(0.0, 0), (CAL_RISE, 1)]
         self.hg = [(0.0, 0)]
         self.done_by = [DONE_BY]
@@ -229,10 +239,16 @@ def common(header, netlist, top, root, vdd, code, cal, clk, hg="xhg HG logic_in 
     ])
 
 
-def clock(vdd):
-    """CLK at 50 MHz through 100 ohm, 100 ps edges."""
-    return (f"vclk clks 0 pulse(0 {vdd} 0 100p 100p {CLK_PERIOD / 2 - 100e-12:.6g} {CLK_PERIOD:.6g})\n"
-            "rclk clks CLK 100")
+def clock(vdd, cycles=None):
+    """CLK at 50 MHz through 100 ohm, 100 ps edges; with cycles, that many periods and then low."""
+    if cycles is None:
+        return (f"vclk clks 0 pulse(0 {vdd} 0 100p 100p {CLK_PERIOD / 2 - 100e-12:.6g} {CLK_PERIOD:.6g})\n"
+                "rclk clks CLK 100")
+    points = []
+    for k in range(cycles):
+        t0 = k * CLK_PERIOD
+        points += [(t0, 0.0), (t0 + 100e-12, vdd), (t0 + CLK_PERIOD / 2, vdd), (t0 + CLK_PERIOD / 2 + 100e-12, 0.0)]
+    return source("vclk", "clks", points) + "\nrclk clks CLK 100"
 
 
 def source(name, node, points):
@@ -250,11 +266,11 @@ def deck_trim(header, netlist, top, root, vdd, code):
     light = [(0.0, MEAN_UA), (TRIM_START, MEAN_UA), (TRIM_START + EDGE, light[0][1])] + light[1:]
     return "\n".join([
         f"eqtia trim run, EQ code {code}",
-        common(header, netlist, top, root, vdd, code, "xcal CAL logic_in level=0", clock(vdd)),
+        common(header, netlist, top, root, vdd, code, "xcal CAL logic_in level=0", clock(vdd, TRIM_CLOCK_CYCLES)),
         source("vlight", "light", light),
         ".control",
         "save v(outp) v(outn)",
-        f"tran 20p {TRIM_END:.6g} 0 100p",
+        f"tran 20p {TRIM_END:.6g} 0 {TRIM_STEP:.3g}",
         "let vd = v(outp) - v(outn)",
         "set wr_singlescale", "set wr_vecnames",
         f"wrdata trim{code}.txt vd",

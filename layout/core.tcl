@@ -25,7 +25,7 @@ set TIA_MWO  {2 0.13 1}   ;# well switch to OUT, 2 u (MWO), in a well of net WSP
 set TIA_MWV  {1 0.13 1}   ;# well switch to VDD, 1 u (MWV), in a well on VDD
 set SW_COV   20           ;# switch contacts over 20% of each finger: less OUT-SW coupling (design notes)
 set OB       1.0          ;# OUT bar 1 um higher over the inverter's gate strips: less PD-OUT coupling
-set TIA_RH   {1 17.15}    ;# rppd w l: high-gain feedback RH
+set TIA_RH   {1 16.33}    ;# rppd w l: high-gain feedback RH
 set TIA_RF   {1 3.665}    ;# rppd w l: fast leg RF
 set CD_SIDE  14.14        ;# replica dummy input cap_cmim, 300 fF
 set PAIR     {10 0.5 60}  ;# CTLE pair, each side: 600 u in 60 fingers (M1, M2)

@@ -62,10 +62,31 @@ def trim_light():
     """The trim deck's light PWL as (t, uA) arrays, read back from the deck text."""
     from eqtia.eyebench import deck_trim
     text = deck_trim("h.spice", "n.spice", "top.spice", "/root", VDD, 4)
-    body = text[text.index("vlight light 0 pwl("):text.index("+ )")]
+    return pwl_of(text, "vlight light 0 pwl(")
+
+
+def pwl_of(text, opening):
+    """The points of the PWL source that opens with `opening` in a deck, as (t, value) arrays."""
+    start = text.index(opening)
+    body = text[start:text.index("+ )", start)]
     words = [w for line in body.splitlines()[1:] for w in line.lstrip("+ ").split()]
     pairs = np.array(words, dtype=float).reshape(-1, 2)
     return pairs[:, 0], pairs[:, 1]
+
+
+def test_trim_clock_resets_the_logic_then_stops_low():
+    """The trim runs' clock: 8 full 50 MHz periods with 100 ps edges (the logic's reset
+    needs CAL low for 4 samples), then low before the trim light's first edge."""
+    from eqtia.eyebench import CLK_PERIOD, TRIM_EDGES, deck_trim
+    t, v = pwl_of(deck_trim("h.spice", "n.spice", "top.spice", "/root", VDD, 4), "vclk clks 0 pwl(")
+    assert np.all(np.diff(t) > 0)
+    rises = [t[i] for i in range(1, len(t)) if v[i] > VDD / 2 >= v[i - 1]]
+    falls = [t[i] for i in range(1, len(t)) if v[i] <= VDD / 2 < v[i - 1]]
+    assert len(rises) == 8 and len(falls) == 8
+    assert np.allclose(np.diff(rises), CLK_PERIOD) and np.allclose(np.array(falls) - rises, CLK_PERIOD / 2)
+    assert v[-1] == 0.0 and t[-1] < TRIM_EDGES[0] - 10e-9
+    i = int(np.searchsorted(t, rises[1]))
+    assert t[i] - t[i - 1] == pytest.approx(100e-12)  # a real edge, not a ramp over the low half
 
 
 def test_trim_light_edges_where_the_trim_measures():

@@ -5,8 +5,8 @@ def tia(P):
         s.port(n, d)
     s.mos("MN", "nmos", "OUT", "IN", "VSS", "VSS", P["wn"], "0.13u", P["ngn"], f"inverter NMOS, w {P['wn']} l 0.13u: with MP about 2.5 mA and gm ~48 mS at tt, VM ~0.5 VDD")
     s.mos("MP", "pmos", "OUT", "IN", "VDD", "VDD", P["wp"], "0.13u", P["ngp"], f"inverter PMOS, w {P['wp']}: twice MN for VM ~0.6 V at tt, 0.53 V at ss_cold")
-    s.res("RH", "FB", "OUT", "1e-6", P["lh"], "high-gain feedback, 4.47 kOhm (w 1 l 17.15): with MSP's well on VDD in this range no SW-OUT junction rolls it off, so this length centres zt_high (74 dBohm) on the extracted core over corners and supply and temperature ends (72.7 to 75.2)")
-    s.res("RF", "FB", "SW", "1e-6", P["lf"], "fast leg, 1.01 kOhm (w 1 l 3.665) + Ron(tt) 14 Ohm: RH || (RF + Ron) as before RH was shortened, which centres zt_fast (60 dBohm) over corners and ends (58.9 to 61.1, extracted)")
+    s.res("RH", "FB", "OUT", "1e-6", P["lh"], "high-gain feedback, 4.26 kOhm (w 1 l 16.33): with MSP's well on VDD in this range no SW-OUT junction rolls it off; this length centres zt_high (74 dBohm) on the extracted core (fingers merged) over corners and supply and temperature ends")
+    s.res("RF", "FB", "SW", "1e-6", P["lf"], "fast leg, 1.01 kOhm (w 1 l 3.665) + Ron(tt) 14 Ohm: RH || (RF + Ron) centres zt_fast (60 dBohm) over corners and supply and temperature ends on the extracted core")
     s.mos("MSN", "nmos", "SW", "HGB", "OUT", "VSS", P["wsn"], "0.13u", P["ngsn"], "range switch NMOS at the output end of the fast leg (off-side cap on OUT, not on IN); Ron(ss_cold) <= 8% of the leg")
     s.mos("MSP", "pmos", "SW", "HG", "OUT", "WSP", P["wsp"], "0.13u", P["ngsp"], "range switch PMOS, twice MSN, well on its own net WSP (on OUT in the fast range: no body effect): with MSN Ron ~75 Ohm at ss_cold (7% of the leg), ~13 Ohm at tt")
     # MSP's well follows the range: on OUT when the switch is on, on VDD when it is off,
@@ -19,6 +19,6 @@ def tia(P):
     s.write("""tia: inverter-based shunt-feedback TIA with a switched rppd feedback network.
 HG=1: RH alone (4.47 kOhm), MSP's well WSP on VDD. HG=0, HGB=1: RH in parallel with RF + Ron (0.83 kOhm), WSP on OUT.
 FB is the return end of the feedback network; the level above joins it to IN.""")
-P = dict(wn="96e-6", ngn=16, wp="192e-6", ngp=32, lh="17.15e-6", lf="3.665e-6", wsn="200e-6", ngsn=40, wsp="400e-6", ngsp=80, wwo="2e-6", wwv="1e-6", cf=None)
+P = dict(wn="96e-6", ngn=16, wp="192e-6", ngp=32, lh="16.33e-6", lf="3.665e-6", wsn="200e-6", ngsn=40, wsp="400e-6", ngsp=80, wwo="2e-6", wwv="1e-6", cf=None)
 if __name__ == "__main__":
     tia(P)

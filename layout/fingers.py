@@ -1,0 +1,132 @@
+"""Merge the parallel fingers of the extracted core into one device each.
+
+Magic extracts every finger that the kit's generators draw as a device of its
+own, so the flat netlist of core (signoff extract) holds 581 MOS lines where the
+schematic has 30; each is a PSP evaluation at every time point, and the whole
+circuit's transients run three times slower for it. Fingers of one transistor
+share gate, bulk, the pair of diffusion nets, length and finger width; they
+become one sg13_lv_* line with w the sum, ng the count and each net's junction
+area and perimeter the sum of what the fingers put on that net (a finger's
+drain and source may be either way round), so that the junction capacitance is
+the extraction's, unchanged. Shorted dummies (drain on source) are merged the
+same way. Every other line (wire capacitors, resistors, MIM capacitors) is kept
+as it is.
+
+    python3 layout/fingers.py build/extracted/core.spice build/layout/core_ext.spice
+"""
+import re
+import sys
+
+MOS = re.compile(r"sg13_(lv|hv)_(n|p)mos$")
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+AREAS = ("ad", "as", "pd", "ps")
+
+
+class NetlistError(ValueError):
+    """The extracted netlist is not what this script reads."""
+
+
+def value(text):
+    """A SPICE number with an optional scale letter (5u, 1.9p, 2e-06)."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]?)", text)
+    if not m or m.group(2).lower() not in SCALE:
+        raise NetlistError(f"not a number: {text!r}")
+    return float(m.group(1)) * SCALE[m.group(2).lower()]
+
+
+def logical_lines(text):
+    """Lines with SPICE's '+' continuations joined."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+"):
+            if not lines:
+                raise NetlistError("a continuation line opens the file")
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+def parse_mos(line):
+    """(name, d, g, s, b, model, params) of a kit MOS line, or None for any other line."""
+    fields = line.split()
+    if len(fields) < 6 or not fields[0][:1] in "xX" or not MOS.match(fields[5]):
+        return None
+    params = {}
+    for item in fields[6:]:
+        if "=" not in item:
+            raise NetlistError(f"a MOS parameter without '=': {item!r} in {line!r}")
+        key, val = item.split("=", 1)
+        params[key.lower()] = val
+    for key in ("w", "l") + AREAS:
+        if key not in params:
+            raise NetlistError(f"{key} missing in {line!r}")
+    return fields[0], *fields[1:5], fields[5], params
+
+
+def merge(text):
+    """The netlist text with each transistor's fingers merged; returns (text, fingers, devices)."""
+    lines = logical_lines(text)
+    if not any(l.lower().startswith(".subckt") for l in lines):
+        raise NetlistError("no .subckt in the netlist")
+    if not any(l.lower().startswith(".ends") for l in lines):
+        raise NetlistError("no .ends in the netlist")
+    out, groups, fingers = [], {}, 0
+    for line in lines:
+        mos = parse_mos(line)
+        if mos is None:
+            out.append(line)
+            continue
+        fingers += 1
+        name, d, g, s, b, model, params = mos
+        ng = value(params.get("ng", "1"))
+        rest = tuple(sorted((k, v) for k, v in params.items() if k not in ("w", "ng", "m") + AREAS))
+        key = (model, g, b, frozenset((d, s)), value(params["w"]) / ng, value(params.get("m", "1")), rest)
+        if key not in groups:
+            groups[key] = {"name": name, "d": d, "s": s, "g": g, "b": b, "model": model, "w": 0.0, "ng": 0,
+                           "m": params.get("m"), "rest": rest, "area": {}, "perim": {}}
+            out.append(groups[key])
+        dev = groups[key]
+        dev["w"] += value(params["w"])
+        dev["ng"] += round(ng)
+        for net, area, perim in ((d, "ad", "pd"), (s, "as", "ps")):
+            dev["area"][net] = dev["area"].get(net, 0.0) + value(params[area])
+            dev["perim"][net] = dev["perim"].get(net, 0.0) + value(params[perim])
+    text_out = []
+    for item in out:
+        if isinstance(item, str):
+            text_out.append(item)
+            continue
+        d, s = item["d"], item["s"]
+        if d == s:  # a shorted dummy: its diffusion split evenly between the two names of one net
+            ad = as_ = item["area"][d] / 2
+            pd = ps = item["perim"][d] / 2
+        else:
+            ad, as_, pd, ps = item["area"][d], item["area"][s], item["perim"][d], item["perim"][s]
+        extra = "".join(f" {k}={v}" for k, v in item["rest"])
+        mult = f" m={item['m']}" if item["m"] is not None else ""
+        text_out.append(f"{item['name']} {d} {item['g']} {s} {item['b']} {item['model']} w={item['w']:.6g} "
+                        f"ng={item['ng']}{mult} ad={ad:.6g} pd={pd:.6g} as={as_:.6g} ps={ps:.6g}{extra}")
+    devices = sum(1 for item in out if not isinstance(item, str))
+    return "\n".join(text_out) + "\n", fingers, devices
+
+
+def main(argv):
+    if len(argv) != 3:
+        raise SystemExit("usage: fingers.py EXTRACTED.spice MERGED.spice")
+    with open(argv[1]) as f:
+        text, fingers, devices = merge(f.read())
+    if fingers == 0:
+        raise SystemExit(f"{argv[1]}: no kit MOS device found")
+    head = (f"* Generated by layout/fingers.py from {argv[1]} (Magic's extraction by signoff extract):\n"
+            f"* {fingers} MOS fingers merged into {devices} devices; every other line unchanged.\n")
+    with open(argv[2], "w") as f:
+        f.write(head + text)
+    print(f"{argv[2]}: {fingers} MOS fingers merged into {devices} devices")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except NetlistError as err:
+        raise SystemExit(f"fingers.py: {err}")

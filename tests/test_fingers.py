@@ -1,0 +1,71 @@
+"""layout/fingers.py: the fingers of each transistor of the extracted core merged
+into one device with the junction areas of its nets summed."""
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
+spec = importlib.util.spec_from_file_location("fingers", ROOT / "layout/fingers.py")
+fingers = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(fingers)
+
+
+def devices(text):
+    out = {}
+    for line in fingers.logical_lines(text):
+        mos = fingers.parse_mos(line)
+        if mos:
+            name, d, g, s, b, model, p = mos
+            out[name] = (d, g, s, b, model, {k: fingers.value(v) for k, v in p.items() if k != "pre_layout"})
+    return out
+
+
+def test_known_netlist():
+    text, count, merged = fingers.merge((CASES / "fingers_known.spice").read_text())
+    assert (count, merged) == (6, 3)
+    dev = devices(text)
+    d, g, s, b, model, p = dev["X0"]
+    assert (d, g, s, b, model) == ("A", "G", "B", "VSS", "sg13_lv_nmos")
+    assert p["w"] == pytest.approx(18e-6) and p["ng"] == 3 and p["l"] == pytest.approx(0.13e-6)
+    # net A: 1.14 (X0 drain) + 1.14 (X1 source) + 1.14 (X2 drain); net B: 1.9 + 0.76 + 0.76
+    assert p["ad"] == pytest.approx(3.42e-12) and p["as"] == pytest.approx(3.42e-12)
+    assert p["pd"] == pytest.approx(19.14e-6) and p["ps"] == pytest.approx(19.14e-6)
+    # the PMOS has another length and bulk: a device of its own, unchanged
+    assert dev["X3"][4] == "sg13_lv_pmos" and dev["X3"][5]["ng"] == 1 and dev["X3"][5]["w"] == pytest.approx(6e-6)
+    # two shorted dummies: 3p + 3p of diffusion on VSS, split between the two names
+    dummy = dev["X4"][5]
+    assert dummy["ng"] == 2 and dummy["ad"] == pytest.approx(3e-12) and dummy["as"] == pytest.approx(3e-12)
+    assert "Cw0 A VSS 1.5e-15" in text and "X6 A B VSS rppd l=3.67u w=1u" in text
+    assert text.count(".subckt") == 1 and text.count(".ends") == 1
+
+
+def test_drain_and_source_areas_not_swapped():
+    """A device whose drain holds more diffusion than its source keeps it on the drain's net."""
+    net = (".subckt b D S G VSS\n"
+           "X0 D G S VSS sg13_lv_nmos ad=5p pd=20u as=1p ps=4u w=2u l=1u\n"
+           "X1 S G D VSS sg13_lv_nmos ad=1p pd=4u as=5p ps=20u w=2u l=1u\n.ends\n")
+    p = devices(fingers.merge(net)[0])["X0"]
+    assert p[0] == "D" and p[5]["ad"] == pytest.approx(10e-12) and p[5]["as"] == pytest.approx(2e-12)
+    assert p[5]["pd"] == pytest.approx(40e-6) and p[5]["ps"] == pytest.approx(8e-6)
+
+
+@pytest.mark.parametrize("text, says", [
+    ("", "no .subckt"),
+    (".subckt b A G VSS\nX0 A G VSS VSS sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=1u\n", "no .ends"),
+    (".subckt b A G VSS\nX0 A G VSS VSS sg13_lv_nmos ad=1q pd=4u as=1p ps=4u w=2u l=1u\n.ends\n", "not a number"),
+    (".subckt b A G VSS\nX0 A G VSS VSS sg13_lv_nmos pd=4u as=1p ps=4u w=2u l=1u\n.ends\n", "ad missing"),
+    (".subckt b A G VSS\nX0 A G VSS VSS sg13_lv_nmos ad=1p pd=4u as=1p ps 4u w=2u l=1u\n.ends\n", "without '='"),
+    ("+ w=1u\n.subckt b\n.ends\n", "continuation"),
+])
+def test_garbled_netlist_fails(text, says):
+    with pytest.raises(fingers.NetlistError, match=says):
+        fingers.merge(text)
+
+
+def test_no_transistor_fails(tmp_path):
+    src = tmp_path / "in.spice"
+    src.write_text(".subckt b A B\nC1 A B 1f\n.ends\n")
+    with pytest.raises(SystemExit, match="no kit MOS"):
+        fingers.main(["fingers.py", str(src), str(tmp_path / "out.spice")])

@@ -365,3 +365,33 @@ schematic (`--schematic`).
   device or model name") and the rows ctle_tail_headroom and switch_ron are
   not measured there. Open: those figures need probes by nets, or the bench
   run on the schematic core; the figures above for both rows are schematic.
+
+## Extracted core: one device per transistor (layout/fingers.py)
+Figures from `signoff sim signoff/core.toml ac noise stb` and `signoff sim
+signoff/eqtia.toml ac --at vdd=1.08,1.32 --at temp=0,100` at the four corners.
+- **Whole-circuit transients three times slower on the extracted core.**
+  Cause: Magic extracts each finger that the kit's generators draw as a device
+  of its own: 581 MOS lines in core where the schematic has 30, each a PSP
+  evaluation at every time point. A trim run (1.2 us) took 420 s at tt on a
+  quiet machine; the eye bench's eight of them and its eye run made CI last
+  87 minutes. Fix: `make layout` merges each transistor's fingers into one
+  device with ng fingers and the junction area and perimeter of each net
+  summed (layout/fingers.py, its tests in tests/test_fingers.py); the wire
+  capacitors, resistors and MIMs are kept as extracted, and signoff/eqtia.toml
+  and signoff/core.toml take that netlist through `extracted` (signoff's pex
+  check matches it against the schematic). The same trim run: 146 s.
+- **The finger-by-finger netlist was not the kit's post-layout model.** Cause:
+  the kit's card sets the outer fringe capacitance per width as cfrw =
+  2e-16/ng (sg13g2_moslv_parm.lib), so a transistor netlisted as ng single
+  fingers carries ng times the fringe that the same transistor as one device
+  of ng fingers does; the kit's own form after layout is the latter (its
+  subcircuit takes as/ad from the extractor with ng, pre_layout=0). A test
+  deck of 16 fingers of 6 um against one device of 96 um and 16 fingers (equal
+  junction areas, equal drain current) gave a drain admittance's imaginary
+  part 1.49 times larger at 100 MHz for the separate fingers. With the fingers
+  merged, at tt: bw_fast 1112 -> 1424 MHz, zt_high 73.99 -> 74.42 dBohm; at
+  ss_cold pm_fast 59.7 -> 55.2 deg and pm_replica 58.0 -> 53.5 deg (row 50);
+  zt_high at ss_cold, 1.08 V, 0 C 75.66 dBohm, above its window (75.5).
+  Fix: RH 4.47 -> 4.26 kOhm (l 17.15 -> 16.33 um; RF unchanged), which
+  centres zt_high: 72.73 to 75.28 dBohm over corners and supply and
+  temperature ends on the extracted core, zt_fast 58.87 to 61.00.
