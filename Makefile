@@ -106,26 +106,34 @@ eye-vs-code: all
 
 # The crossings (outside CI): benches/crossings.toml adds corners that pair
 # transistors, supply, temperature and passives the other way round from the
-# locked four. Each block's shortest bench (blk_comp and blk_loop are transients
-# of about 6 minutes each) and the whole circuit's ac, stb and
-# eye (7-12 minutes each here, last, one at a time) at every crossing. A --corner
-# run judges every row (idd_tt reads missed away from tt), so the exit code says
-# nothing: each run must print its figures, which land in build/crossings/.
-# blk_core reads device parameters, so it runs on the schematic core.
+# locked four. Each block's shortest bench and the whole circuit's ac, stb and
+# eye at every crossing, one bench at a time over all the crossings in parallel
+# (the eye bench runs two simulations at a time of its own, so four corners at
+# once). A --corner run judges every row (idd_tt reads missed away from tt), so
+# the exit code says nothing: each corner must print its figures, which land in
+# build/crossings/. blk_core reads device parameters, so it runs on the
+# schematic core.
 CROSS_CONFIG  := benches/crossings.toml
 CROSS_CORNERS := x_ss_cold_tp x_ss_cold_bcs x_ff_hot_lv_tp x_ff_hot_lv_bcs x_ff_cold_wcs \
                  x_ss_cold_hv_wcs x_tt_lv_cold x_tt_lv_hot x_tt_hv_cold x_tt_hv_hot
 CROSS_BENCHES := blk_core blk_bias blk_comp blk_loop ac stb eye
+comma := ,
+empty :=
+space := $(empty) $(empty)
 crossings: all
 	@mkdir -p build/crossings; rm -f build/crossings/figures.txt
-	@for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do \
-	  signoff sim $(CROSS_CONFIG) $$b --corner $$c $$(test $$b = blk_core && echo --schematic) > build/crossings/$$b.$$c.log 2>&1; \
-	  d=build/signoff/crossings.sim.$$b/spec/$$b/$$c; log=$$(ls $$d/run.log $$d/command.log 2>/dev/null | head -1); \
-	  grep -q "^$$b $$c: " build/crossings/$$b.$$c.log && test -s "$$log" || \
-	    { echo "crossings: $$b at $$c printed no figures (build/crossings/$$b.$$c.log)" >&2; exit 1; }; \
-	  grep -E "^[a-z_0-9]+ += +[-+0-9.e]+$$" $$log | grep -v "^raw_" | sed "s/^/$$b $$c /; s/ *= */ = /" >> build/crossings/figures.txt; \
-	  grep "^$$b $$c: " build/crossings/$$b.$$c.log | cut -c1-160; \
-	done; done
+	@for b in $(CROSS_BENCHES); do \
+	  jobs=8; test $$b = eye && jobs=4; \
+	  signoff sim $(CROSS_CONFIG) $$b --corner $(subst $(space),$(comma),$(strip $(CROSS_CORNERS))) -j $$jobs \
+	    $$(test $$b = blk_core && echo --schematic) > build/crossings/$$b.log 2>&1; \
+	  for c in $(CROSS_CORNERS); do \
+	    d=build/signoff/crossings.sim.$$b/spec/$$b/$$c; log=$$(ls $$d/run.log $$d/command.log 2>/dev/null | head -1); \
+	    grep -q "^$$b $$c: " build/crossings/$$b.log && test -s "$$log" || \
+	      { echo "crossings: $$b at $$c printed no figures (build/crossings/$$b.log)" >&2; exit 1; }; \
+	    grep -E "^[a-z_0-9]+ += +[-+0-9.e]+$$" $$log | grep -v "^raw_" | sed "s/^/$$b $$c /; s/ *= */ = /" >> build/crossings/figures.txt; \
+	    grep "^$$b $$c: " build/crossings/$$b.log | cut -c1-160; \
+	  done; \
+	done
 
 # Calibration under 10 uA of mean light in both ranges over 30 fixed-seed
 # mismatch samples at tt and ss_cold (120 transients, about 20 minutes on 8

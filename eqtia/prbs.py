@@ -1,4 +1,4 @@
-"""Light test patterns: PRBS7 and the trim square wave, as PWL points."""
+"""Light test patterns: PRBS7 and a bit stream as PWL points."""
 
 from . import MeasureError
 
@@ -47,11 +47,3 @@ def pwl(bits, bit_period, edge, low, high, t0=0.0):
     points.append((t0 + len(bits) * bit_period, level[bits[-1]]))
     return points
 
-
-def square(n_on, n_off, periods, bit_period, edge, low, high, t0=0.0):
-    """PWL points of a square wave: n_on bits high then n_off bits low, repeated
-    `periods` times (the trim's 64-on/64-off light), edges as in pwl()."""
-    if n_on < 1 or n_off < 1 or periods < 1:
-        raise MeasureError(f"square: need n_on, n_off, periods >= 1, got {n_on}, {n_off}, {periods}")
-    bits = ([1] * int(n_on) + [0] * int(n_off)) * int(periods)
-    return pwl(bits, bit_period, edge, low, high, t0)

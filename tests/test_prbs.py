@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from eqtia import MeasureError
-from eqtia.prbs import prbs7, pwl, square
+from eqtia.prbs import prbs7, pwl
 
 
 def test_prbs7_is_the_x7_x6_sequence():
@@ -54,16 +54,6 @@ def test_pwl_reproduces_the_bits():
     # a rising ramp is half-way edge/2 after its boundary
     i = bits.index(1)
     assert np.interp(i * tb + edge / 2, t, v) == pytest.approx(10.0)
-
-
-def test_square_64_on_64_off():
-    pts = square(64, 64, 2, 1e-9, 100e-12, 0.0, 20e-6)
-    t, v = np.array(pts).T
-    assert t[-1] == pytest.approx(256e-9)
-    # edges at 64, 128, 192 ns, high in the first 64 bits of each period
-    for tm, want in [(32e-9, 20e-6), (96e-9, 0.0), (160e-9, 20e-6), (224e-9, 0.0)]:
-        assert np.interp(tm, t, v) == pytest.approx(want)
-    assert len(pts) == 2 + 2 * 3
 
 
 @pytest.mark.parametrize("args", [([], 1e-9, 1e-10), ([0, 2], 1e-9, 1e-10),
