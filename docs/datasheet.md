@@ -117,16 +117,23 @@ row is referred to Z(100 MHz), while the photodiode delivers about a quarter
 of its DC current at 1 Gb/s (design review R3-2). eye_centre is the slicing
 level the eye is symmetric about.
 
-Offset at tt over 30 fixed-seed mismatch samples (offset, dark): not
-measured on this design yet. On the offset loop's own branch (the same loop
-and logic, before the gain mend and the switched well; schematic; `signoff
-sim signoff/eqtia.toml offset --samples 30`): after calibration mean +0.015
-mV (first cut -0.20), 3 sigma -0.48 / +0.51 mV, 12 of 30 negative; before
-calibration 3 sigma -11.2 / +11.0 mV; code margin 21 or more. Under 10 uA of
-mean light at ss_cold in the high-gain range, 30 seeds (`signoff sim
-signoff/long/offset_light.toml offset_light --samples 30 --corner ss_cold
---at hgv=1`, same branch): codes 18-38, margin 18 or more, 3 sigma after
-calibration -0.53 / +0.46 mV.
+Offset at tt over 30 fixed-seed mismatch samples (offset, dark):
+@@OFFSET_DARK@@
+
+Calibration under 10 uA of mean light, 30 fixed-seed mismatch samples in each
+range at tt and ss_cold (`make offset-light`, signoff/long/offset_light.toml,
+extracted core; 120 transients, 26 minutes on 8 cores), after calibration,
+mean and mean -/+ 3 sigma:
+
+| case | calibrated codes | code margin (row >= 1) | offset after calibration, mean; -3 / +3 sigma, mV (row within +-6) |
+|---|---|---|---|
+| tt, fast range | 5-39 | 5 | +0.012; -0.579 / +0.603 |
+| tt, high gain | 9-44 | 9 | -0.014; -0.507 / +0.479 |
+| ss_cold, fast range | 9-36 | 9 | +0.043; -0.638 / +0.724 |
+| ss_cold, high gain | 9-39 | 9 | -0.011; -0.506 / +0.484 |
+
+No seed saturates the IDAC in either range at either corner; the smallest
+margin, 5 codes, is a fast-range seed at tt.
 
 Start-up (power, schematic): the analog blocks settle 162 (ff_cold) to 312
 ns (ss_hot) after the supply ramp, with no clock; the logic's reset, timed
@@ -165,22 +172,34 @@ drifting by more than 1.5% of the edge over the last 50 ns, a fit on a bound
 or edges that disagree stop the bench. The code with the smallest tail is
 kept.
 
-Tail of each code (%), from the first run of this trim (`signoff sim
-signoff/eqtia.toml eye --corner tt`, schematic, the design before the gain
-mend and the switched well): code 0 -30.6, 1 -25.0, 2 -19.3, 3 -12.9, 4 -6.1,
-5 +0.96, 6 +8.0, 7 +14.9: code 5 kept. On this design, extracted core, codes 0-5
-from a CI run on a fresh clone that had not finished when this was written
-(its eye bench's trim runs, read again with eqtia.trim): tt -30.6, -25.2,
--19.7, -13.6, -7.1, -0.4; ss_cold -25.2, -18.5, -10.7, -2.5, +5.9, +14.2;
-ss_hot -28.6, -22.2, -14.9, -7.2, +0.7, +8.3; ff_cold -31.9, -28.9, -24.0,
--19.5, -14.6, -9.3 (each passed the drift, bound and agreement checks): the
-picks this points to are 5 (tt), 3 (ss_cold), 4 (ss_hot) and 7 or 6
-(ff_cold, codes 6-7 not yet read). The window's start (20 ns) was chosen
-from scratch trim runs at tt, ss_hot, ff_cold and ss_cold against an eye
-estimated by superposing the measured step responses (docs/design-notes.md,
-"Trim"). The eye against code at every corner (`make eye-vs-code`) was
-started on this design and stopped unfinished: the trim's pick is not yet
-shown within one code of the eye's best (signoff/pending).
+Tail and eye of each code on this design, extracted core (`make
+eye-vs-code`: the trim, then the calibrated PRBS7 eye at each of the eight
+codes, at every corner; its run folder build/eye-vs-code):
+
+| corner | tail % at code 0 / 1 / 2 / 3 / 4 / 5 / 6 / 7 | trim's code | eye % at code 0 / 1 / 2 / 3 / 4 / 5 / 6 / 7 | eye's best code | eye at the trim's code |
+|---|---|---|---|---|---|
+| tt | -30.79 / -25.16 / -19.92 / -13.99 / -7.55 / **-0.93** / +5.71 / +12.26 | 5 | 65.73 / 73.73 / 78.95 / 81.66 / 83.35 / 83.45 / **84.00** / 83.57 | 6 | 83.45 (0.55 below the best) |
+| ss_cold | -25.24 / -18.70 / -11.16 / **-2.97** / +5.42 / +13.66 / +21.61 / +29.20 | 3 | 71.42 / 72.77 / 75.49 / 76.07 / **77.75** / 77.74 / 75.72 / 75.84 | 4 | 76.07 (1.68 below) |
+| ss_hot | -28.56 / -22.41 / -15.31 / -7.66 / **+0.15** / +7.77 / +15.10 / +22.07 | 4 | 72.68 / 74.79 / 76.90 / 79.51 / 81.80 / 82.89 / 82.80 / **82.96** | 7 | 81.80 (1.16 below) |
+| ff_cold | -31.99 / -29.09 / -24.00 / -19.70 / -14.89 / -9.71 / -4.28 / **+1.29** | 7 | 62.41 / 69.27 / 74.25 / 77.21 / **78.38** / 78.29 / 78.33 / 78.27 | 4 | 78.27 (0.11 below) |
+
+Every run reached its stop (the bench fails otherwise) and the
+calibration's DONE rose at 410.2-410.3 ns; no code made a bit error at any
+corner (the bench prints only the eyes: the errors were read again from its
+waveforms with eqtia.eye). The trim's code lies within one
+code of the eye's best at tt and ss_cold, and **3 codes from it at ss_hot and
+ff_cold** (signoff/pending, trim_pick_vs_eye): there the PRBS7 eye is flat
+over codes 4-7 (within 1.2 points at ss_hot, 0.11 at ff_cold), so its best
+code is set by differences of a tenth of a point, while the tail still moves
+by 6-8% a code. PRBS7's longest run is 7 bits, 7 ns: its eye hardly sees a
+residual 20 ns after an edge, which is what the trim cancels for longer runs
+of equal bits. No rule on the tails alone could meet both corners: ss_hot's
+best lies above the code with zero tail, ff_cold's three codes below it.
+At every corner the trim's code gives an eye within 1.7 points of the best
+code's (the first cut's trim lost 15.6 points at tt). The window's start
+(20 ns) was chosen from scratch trim runs at tt, ss_hot, ff_cold and ss_cold
+against an eye estimated by superposing the measured step responses
+(docs/design-notes.md, "Trim").
 
 ## Crossings
 

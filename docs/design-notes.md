@@ -127,6 +127,24 @@ done. Figures are from schematic runs (`signoff sim`, the corner named).
   its trims half done. Fix: the bench's limit is 90 minutes; the records
   outside CI do not run beside CI.
 
+- **The trim's code 3 codes from the eye's best at ss_hot and ff_cold**
+  (`make eye-vs-code` on the extracted core with merged fingers; attempt 1).
+  The superposition estimate above put the 20 ns pick within one code of the
+  best at every corner; the transistor eyes are flatter still over codes 4-7
+  at those two corners (within 1.16 points at ss_hot, 0.11 at ff_cold), so
+  their best code is set by a tenth of a point while the tail moves 6-8% a
+  code. Cause: PRBS7's longest run is 7 ns, so its eye barely sees the
+  residual 20 ns after an edge; and the two corners pull opposite ways (ss_hot's
+  best above the zero-tail code, ff_cold's three below it), so no window or
+  pick rule on the tails meets both. Open (signoff/pending,
+  trim_pick_vs_eye); the eye at the trim's code is within 1.7 points of the
+  best at every corner.
+- **The trim runs took 7 minutes each on the extracted core.** Fix: the core's
+  fingers merged (section "Extracted core"), the clock stopped low after 8
+  cycles (the logic has reset; with CAL low the comparator's clock is gated
+  off), and a 500 ps largest step: 50 s each at tt, with the tail at code 0
+  -30.80% against -30.65% before (scratch runs of the same deck).
+
 ## Offset loop
 - **Comparator hysteresis of about +-5 mV.** Cause: the StrongARM outputs drove
   the inputs of a NAND SR latch directly, a load that changes with the latch's

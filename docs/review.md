@@ -46,10 +46,10 @@ table was written.
 
 | finding | fix in the design | covered by | result |
 |---|---|---|---|
-| R3-1 the trim picks its code from fit artefacts | the final level read on the waveform at the end of a 500 ns half period (the light steps from its mean to dark, then to 20 uA); the residual fitted from 20 ns with two exponentials and read at 20 ns, never referred back to the edge; a drifting level, a fit on a bound or disagreeing edges stop the bench | tests/test_trim.py (known overshoot-and-creep answers, both edge orders, disagreeing edges, truncated, missing, garbled and drifting waveforms, a fit on its bound; one listed miss: a creep as slow as the half period); the eye bench prints every code's tail at every corner (CI); `make eye-vs-code` runs the eye at every code at every corner | tests pass. The eye bench's tails on the first cut's circuit at tt: -30.6% (code 0) to +14.9% (code 7), code 5 kept (+0.96%), eye 81.8% against 67.0% with the first trim (`signoff sim signoff/eqtia.toml eye --corner tt`, schematic). Scratch trim runs at tt, ss_hot, ff_cold and ss_cold against a superposition estimate of the eye put the pick within one code of the estimated best at all four (design notes, "Trim"). `make eye-vs-code` on this design: started, stopped unfinished; open (signoff/pending, eye_vs_code_record) |
+| R3-1 the trim picks its code from fit artefacts | the final level read on the waveform at the end of a 500 ns half period (the light steps from its mean to dark, then to 20 uA); the residual fitted from 20 ns with two exponentials and read at 20 ns, never referred back to the edge; a drifting level, a fit on a bound or disagreeing edges stop the bench | tests/test_trim.py (known overshoot-and-creep answers, both edge orders, disagreeing edges, truncated, missing, garbled and drifting waveforms, a fit on its bound; one listed miss: a creep as slow as the half period); the eye bench prints every code's tail at every corner (CI); `make eye-vs-code` runs the eye at every code at every corner | tests pass. `make eye-vs-code` on this design (extracted core): the trim's code is 5, 3, 4, 7 at tt, ss_cold, ss_hot, ff_cold; the eye's best 6, 4, 7, 4. Within one code at tt and ss_cold; **3 codes off at ss_hot and ff_cold**, where the PRBS7 eye is flat over codes 4-7 (within 1.2 and 0.11 points); the eye at the trim's code is within 1.7 points of the best at every corner (the first cut's trim lost 15.6 at tt). Open: signoff/pending, trim_pick_vs_eye (attempt 1 of 3) |
 | R3-2 the clean eye is clean only because devices are silent in transient | the eye bench runs .noise at the eye's operating point (mean light, trimmed code, calibrated DAC code held) in the same run and prints q_eye, the inner half-opening over the output's rms noise; project stretch row q_eye >= 7 | eye bench at every corner (CI) | q_eye 5.40 at tt on the first cut's circuit (inner half-opening over 418.5 uV rms at the output); the stretch row (7) is not met. Not yet measured on this design |
 | R3-3 calibration leaves a systematic error of up to -1 LSB | the IDAC's half-unit cell (two unit sinks in series) lets the kept code carry (c1 + c2 + 1) in half codes: within half a code of the trip point whatever the comparator's offset (chosen by a scratch count over trip points and comparator offsets of +-5.5 LSB, not kept, against the half-LSB step and one more decision) | logic bench (residual within LSB/2 over its grid); project row offset_centre (mean of vos_cal_mv over 30 seeds within +-0.36 mV); the eye bench prints the eye's centre | logic bench: 0 failures with the new bound (the logic without the half bit fails 14 cases). Offset over 30 seeds at tt on the offset loop's branch (before the gain mend and the switched well, schematic): mean +0.015 mV after calibration (first cut -0.20), 12 of 30 negative (22), 3 sigma -0.48 / +0.51 mV. On this design: not yet measured |
 | R3-4 the eye measurement accepts a truncated waveform | eqtia.eye counts every bit of the analysed periods at every instant of its 8-bit delay search and fails on a waveform that does not cover them; the eye run goes on 9 bits past the pattern; every simulation of the eye bench must reach its stop time | tests/test_eye.py: the review's cut 40 bits into the analysed periods, a run stopped 3 bits after the pattern and one that starts late, each failing | tests pass (CI) |
-| R3-5 "no seed saturates" covers only the dark, fast-range case | a range preset in the IDAC (32 units on OUTP in the high-gain range, dumped into VDD in the fast range) moves the high-gain mean-light offset to mid range; bench offset_light (10 uA of mean light, range by parameter) with rows offset_light_margin and offset_light_cal at tt and ss_cold in both ranges (signoff/long/offset_light.toml, `make offset-light`, outside CI) | make offset-light | ss_cold, high gain, 30 seeds on the offset loop's branch: codes 18-38, margin 18 or more (without the preset that case would have reached code 2). The other three cases and this design: not yet run (signoff/pending, offset_light_record) |
+| R3-5 "no seed saturates" covers only the dark, fast-range case | a range preset in the IDAC (32 units on OUTP in the high-gain range, dumped into VDD in the fast range) moves the high-gain mean-light offset to mid range; bench offset_light (10 uA of mean light, range by parameter) with rows offset_light_margin and offset_light_cal at tt and ss_cold in both ranges (signoff/long/offset_light.toml, `make offset-light`, outside CI) | make offset-light | `make offset-light` on this design (extracted core, 30 seeds in each range at tt and ss_cold, 120 transients): met in all four cases; calibrated codes 5-44, code margin 5 or more (a fast-range seed at tt), offset after calibration within -0.638 / +0.724 mV (mean -/+ 3 sigma; row +-6 mV) |
 | R3 lesser: power.spice's comment, the power-up rule, the fault caught by 0.19 dB, stale size notes, the idac's VDD pin | power.spice says that the comparator is never clocked in that run; the CAL pin states the power-up rule (hold CAL low for 4 CLK cycles after the supply rises); switch_well_on_vdd (now the well switches' gates swapped) aimed at zt_high; MBD and RH notes say what the netlist has; the idac's VDD pin takes the preset's current in the fast range | reading; the fault through signoff's faults check (CI) | done as stated; switch_well_on_vdd by hand on a patched copy (extracted core): zt_high 71.78 dBohm at ff_cold, 0.72 dB out (zt_fast 61.60 at ss_cold, 0.1 dB out). Its catch through signoff's faults check: not yet run on this design |
 | R2-3 (again) the extracted core held to every row of ac, noise and stb | signoff/core.toml (kind analog) lists the drawn core alone, the other blocks as schematic subcircuits through [spice] include, and holds zt_fast, zt_high, bw_fast, bw_high, noise_fast and the three phase margins at every corner; signoff/eqtia.toml simulates the extracted core in every whole-circuit bench | CI | core.toml: SIGNOFF PASS; zt_fast 58.99-61.07, zt_high 72.81-75.25 dBohm, bw_fast 722.8-1280, bw_high 202.9-252.4 MHz, noise 0.350-0.442 uA, phase margins 58.0 deg or more; DRC 0 errors, LVS match, area 63,395 um2; layout fault switch_full_contacts caught by zt_high |
