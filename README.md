@@ -25,31 +25,37 @@ SystemVerilog) centres the output.
 
 ## Results
 
-The core (TIAs and CTLE) is drawn and the sign-off simulates its
-**extracted layout**, with the other blocks as **schematics**; no figure
-comes from a model. Each cell below: extracted core (`signoff run
-signoff/core.toml` in the work tree, SIGNOFF PASS) / schematic (`signoff sim
-signoff/eqtia.toml ac noise stb power --corner tt,ss_cold,ss_hot,ff_cold
---schematic`), both on this design. The whole-circuit transients on the
-extracted core (eye, offset, power) had not finished on this design when this
-was written; docs/datasheet.md has every figure with its run, the earlier
-runs of the eye and the offset, and what is not yet measured.
+The core (TIAs and CTLE) is drawn; the sign-off simulates its **extracted
+layout** (Magic's extraction, each transistor's fingers merged into one
+device) with the other blocks as **schematics**; no figure comes from a
+model. Each cell: extracted core (`signoff run signoff/eqtia.toml` in the
+last CI on a fresh clone; `signoff run signoff/core.toml` gives the same ac,
+noise and stb figures, SIGNOFF PASS) / schematic (`signoff sim
+signoff/eqtia.toml ac noise stb power eye --schematic` at the four corners),
+both on this design. docs/datasheet.md has every figure with its run.
 
 | figure (bench) | row | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Z(100 MHz), fast, dBohm (ac) | 58.5-61.5 | 60.13 / 60.09 | 61.07 / 61.03 | 60.82 / 60.78 | 58.99 / 58.95 |
-| Z(100 MHz), high gain, dBohm (ac) | 72.5-75.5 (project) | 73.99 / 74.32 | 75.25 / 75.64 | 74.78 / 75.21 | 72.81 / 73.07 |
-| bandwidth, fast, MHz (ac) | >= 700 | 1112 / 1171 | 722.8 / 774 | 831.4 / 885.9 | 1280 / 1346 |
-| bandwidth, high gain, MHz (ac) | >= 150 | 232.1 / 270 | 206.1 / 239.3 | 202.9 / 238.1 | 252.4 / 288.4 |
-| input noise, fast, uA rms (noise, from .noise) | <= 0.8 | 0.417 / 0.43 | 0.35 / 0.364 | 0.413 / 0.428 | 0.442 / 0.454 |
-| TIA phase margin, fast, deg (stb) | >= 50 | 65.1 / 64.8 | 59.7 / 59.3 | 61.5 / 61 | 70.5 / 70.3 |
-| TIA phase margin, high gain, deg (stb) | >= 50 | 97.8 / 92.1 | 84.1 / 80.4 | 93.2 / 88.5 | 100 / 93.8 |
-| replica phase margin, worse range, deg (stb) | >= 50 | 64.2 / 64.3 | 58 / 58.3 | 59.9 / 60 | 70 / 70.2 |
-| supply current, mA (power, transient; schematic only) | <= 14 at tt | - / 8.91 | - / 3.45 | - / 5.55 | - / 17 |
-| start-up settle after the ramp, ns (power; schematic only) | <= 1000 | - / 221 | - / 262 | - / 312 | - / 162 |
+| Z(100 MHz), fast, dBohm (ac) | 58.5-61.5 | 60.09 / 60.01 | 61.00 / 60.94 | 60.77 / 60.70 | 58.95 / 58.87 |
+| Z(100 MHz), high gain, dBohm (ac) | 72.5-75.5 (project) | 74.05 / 73.95 | 75.28 / 75.26 | 74.92 / 74.85 | 72.82 / 72.70 |
+| bandwidth, fast, MHz (ac) | >= 700 | 1430 / 1176 | 913 / 777 | 1048 / 890 | 1724 / 1353 |
+| bandwidth, high gain, MHz (ac) | >= 150 | 310.5 / 280.9 | 277.0 / 247.6 | 271.5 / 247.2 | 331.1 / 299.4 |
+| input noise, fast, uA rms (noise) | <= 0.8 | 0.460 / 0.434 | 0.389 / 0.368 | 0.455 / 0.432 | 0.484 / 0.458 |
+| TIA phase margin, fast / high, deg (stb) | >= 50 | 59.5 / 64.7; 98.6 / 92.1 | 55.2 / 59.4; 82.7 / 80.1 | 56.3 / 61.0; 93.0 / 88.3 | 64.9 / 70.2; 101.4 / 93.9 |
+| replica phase margin, deg (stb) | >= 50 | 58.5 / 64.2 | 53.5 / 58.3 | 54.7 / 60.0 | 64.5 / 70.1 |
+| eye, PRBS7 1 Gb/s, %, no bit error (eye) | >= 55, 0 | 83.45 / 83.51 | 76.07 / 81.02 | 81.80 / 80.98 | 78.27 / 77.18 |
+| supply current, mA (power) | <= 14 at tt | 8.91 / 8.91 | 3.45 / 3.45 | 5.55 / 5.55 | 17.00 / 17.00 |
+| start-up settle, ns (power) | <= 1000 | 221 / 221 | 262 / 262 | 312 / 312 | 162 / 162 |
 
-Not measured yet (signoff/pending): the model's bandwidth agreement
-(model_bw) and the stretch rows on the model (eye_2g_model, tail_model).
+Offset at tt over 30 seeds after calibration (extracted): mean -0.019 mV,
+-0.539 / +0.502 mV at 3 sigma, code margin 8 or more. CI took 1174 s (19.6
+minutes) on 8 cores, from a fresh clone with an empty HOME.
+
+Open (signoff/pending): the model's bandwidth agreement (model_bw), the model
+and its fault, and the stretch rows on the model (eye_2g_model, tail_model);
+the trim's code within one code of the eye's best at ss_hot and ff_cold
+(3 codes off where the eye is flat over codes 4-7). The stretch row q_eye
+(7) is not met at any corner (4.42-5.12, extracted).
 
 ## Pins
 
@@ -77,7 +83,7 @@ design failures met, with cause and fix, docs/design-notes.md.
 
 `make` alone builds every view from source: `make netlist` (xschem netlists of
 the cells), `make rtl` (the logic, compiled for ngspice's d_cosim), `make layout`
-(the core's GDS from layout/core.tcl). `make
+(the core's GDS from layout/core.tcl, and its extracted netlist with the fingers merged). `make
 schematics` rewrites the cells' schematics from their scripts in xschem/gen
 (CI checks that the committed ones are the same). `bash .ci/run` is the whole
 CI: installs the Python packages, builds, tests, and runs `signoff run` on each
@@ -108,7 +114,7 @@ $PDK_ROOT.
 | folder | what |
 |---|---|
 | xschem/ | leaf cells (tia, ctle, core, postamp, idac, comp, bias) as xschem schematics and symbols; xschem/gen holds the scripts that write them |
-| layout/ | core.tcl, the core drawn on the kit's Magic generators; extblock.py adds the resistors' EXTBlock layer to its GDS (`make layout`, into build/) |
+| layout/ | core.tcl, the core drawn on the kit's Magic generators; extblock.py adds the resistors' EXTBlock layer to its GDS; fingers.py merges each transistor's fingers in Magic's extraction into one device, the netlist the benches simulate (`make layout`, into build/) |
 | spice/ | eqtia.spice (the top level, hand-written) and sar.spice (the logic's d_cosim wrapper with its kit cells) |
 | rtl/ | sar.sv, the calibration logic; rtl/bench/tb_sar.sv, its self-checking bench |
 | flow/ | the logic through the kit's stock OpenROAD flow (run.sh, config.mk, constraint.sdc) |

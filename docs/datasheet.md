@@ -19,7 +19,7 @@ Verilog-A model is not built yet.
 
 Light on the n-well/p-substrate photodiode (cathode on PD) makes a fast drift
 current (about 15% of the light) and a slow diffusion current from the
-substrate (-3 dB near 1.9 MHz). The TIA (inverter with rppd feedback: RH 4.47
+substrate (-3 dB near 1.9 MHz). The TIA (inverter with rppd feedback: RH 4.26
 kOhm alone in the high-gain range, RH in parallel with RF 1.01 kOhm and the
 range switch in the fast range) turns it into a voltage; a replica TIA on a
 300 fF dummy gives the reference. The range switch is a transmission gate at
@@ -57,8 +57,10 @@ about 250 Mb/s (bandwidth row 150 MHz).
 
 Range switch and recalibration (bench eye_range, project row function_range_tt:
 calibrate in the fast range, switch to high gain, calibrate again under the same
-light, PRBS7 at 250 Mb/s): not measured on this design yet; on the first cut
-it gave an eye of 62.7% and no bit error at tt.
+light, PRBS7 at 250 Mb/s): at tt on this design (extracted core, the last
+CI's sign-off run) the recalibrated code is 33 and the eye 62.26%, with no bit
+error. The other corners (`make eye-range-corners`) were not run on this
+design; on the first cut they gave no bit error and eyes of 61.1-66.2%.
 
 ## Logic
 
@@ -77,48 +79,62 @@ branch, the logic as here): 0 routing or antenna violations, worst slack
 
 ## Performance over corners
 
-Each cell: extracted core (core.toml) / schematic. Corners: tt (1.2 V, 27 C),
-ss_cold (ss, 1.08 V, 0 C, wcs passives), ss_hot (ss, 1.08 V, 100 C, wcs),
-ff_cold (ff, 1.32 V, 0 C, bcs).
+Each cell: **extracted core** / **schematic**, on this design. Extracted:
+the sign-off run of the last CI on a fresh clone (`signoff run
+signoff/eqtia.toml`, the core's extracted netlist with the other blocks as
+schematics; the same netlist gives the same ac, noise and stb figures in
+`signoff run signoff/core.toml`, SIGNOFF PASS). Schematic: `signoff sim
+signoff/eqtia.toml ac noise stb --schematic` and `signoff sim
+signoff/eqtia.toml power eye --schematic`, at the four corners. No figure
+comes from a model. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs
+passives), ss_hot (ss, 1.08 V, 100 C, wcs), ff_cold (ff, 1.32 V, 0 C, bcs).
 
 | figure (bench) | row | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Z(100 MHz), fast, dBohm (ac) | 58.5-61.5 | 60.13 / 60.09 | 61.07 / 61.03 | 60.82 / 60.78 | 58.99 / 58.95 |
-| Z(100 MHz), high gain, dBohm (ac) | 72.5-75.5 (project) | 73.99 / 74.32 | 75.25 / 75.64 | 74.78 / 75.21 | 72.81 / 73.07 |
-| bandwidth, fast, MHz (ac) | >= 700 | 1112 / 1171 | 722.8 / 774 | 831.4 / 885.9 | 1280 / 1346 |
-| bandwidth, high gain, MHz (ac) | >= 150 | 232.1 / 270 | 206.1 / 239.3 | 202.9 / 238.1 | 252.4 / 288.4 |
-| input noise, fast, uA rms (noise, from .noise) | <= 0.8 | 0.417 / 0.43 | 0.35 / 0.364 | 0.413 / 0.428 | 0.442 / 0.454 |
-| TIA phase margin, fast, deg (stb) | >= 50 | 65.1 / 64.8 | 59.7 / 59.3 | 61.5 / 61 | 70.5 / 70.3 |
-| TIA phase margin, high gain, deg (stb) | >= 50 | 97.8 / 92.1 | 84.1 / 80.4 | 93.2 / 88.5 | 100 / 93.8 |
-| replica phase margin, worse range, deg (stb) | >= 50 | 64.2 / 64.3 | 58 / 58.3 | 59.9 / 60 | 70 / 70.2 |
-| supply current, mA (power, transient; schematic only) | <= 14 at tt | - / 8.91 | - / 3.45 | - / 5.55 | - / 17 |
-| start-up settle after the ramp, ns (power; schematic only) | <= 1000 | - / 221 | - / 262 | - / 312 | - / 162 |
+| Z(100 MHz), fast, dBohm (ac) | 58.5-61.5 | 60.09 / 60.01 | 61.00 / 60.94 | 60.77 / 60.70 | 58.95 / 58.87 |
+| Z(100 MHz), high gain, dBohm (ac) | 72.5-75.5 (project) | 74.05 / 73.95 | 75.28 / 75.26 | 74.92 / 74.85 | 72.82 / 72.70 |
+| bandwidth, fast, MHz (ac) | >= 700 | 1430 / 1176 | 913 / 777 | 1048 / 890 | 1724 / 1353 |
+| bandwidth, high gain, MHz (ac) | >= 150 | 310.5 / 280.9 | 277.0 / 247.6 | 271.5 / 247.2 | 331.1 / 299.4 |
+| input noise, fast, uA rms (noise, from .noise) | <= 0.8 | 0.460 / 0.434 | 0.389 / 0.368 | 0.455 / 0.432 | 0.484 / 0.458 |
+| TIA phase margin, fast, deg (stb) | >= 50 | 59.5 / 64.7 | 55.2 / 59.4 | 56.3 / 61.0 | 64.9 / 70.2 |
+| TIA phase margin, high gain, deg (stb) | >= 50 | 98.6 / 92.1 | 82.7 / 80.1 | 93.0 / 88.3 | 101.4 / 93.9 |
+| replica phase margin, worse range, deg (stb) | >= 50 | 58.5 / 64.2 | 53.5 / 58.3 | 54.7 / 60.0 | 64.5 / 70.1 |
+| eye, PRBS7 1 Gb/s, % (eye) | >= 55 | 83.45 / 83.51 | 76.07 / 81.02 | 81.80 / 80.98 | 78.27 / 77.18 |
+| bit errors (eye: function_tt, function) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| trim's EQ code, its tail % (eye; tail_trim stretch +-3) | | 5, -0.93 / 5, -1.45 | 3, -2.97 / 3, -3.67 | 4, +0.15 / 4, -0.56 | 7, +1.29 / 7, +0.97 |
+| q_eye (eye; stretch >= 7) | | 5.07 / 5.35 | 5.12 / 6.00 | 5.03 / 4.81 | 4.42 / 4.54 |
+| calibrated code, half bit; DONE, ns (eye) | | 29, 1; 410.2 / 29, 1; 410.2 | 28, 1; 410.3 / 28, 1; 410.3 | 29, 1; 410.3 / 29, 1; 410.3 | 29, 1; 410.2 / 29, 1; 410.2 |
+| supply current, mA (power, transient) | <= 14 at tt | 8.91 / 8.91 | 3.45 / 3.45 | 5.55 / 5.55 | 17.00 / 17.00 |
+| start-up settle after the ramp, ns (power) | <= 1000 | 221 / 221 | 262 / 262 | 312 / 312 | 162 / 162 |
+
+The extracted core is faster than the schematic (bw_fast 913 against 777 MHz
+at ss_cold), and its phase margins are 4-6 deg lower. A reading of the kit's
+card, not a separate run: the schematic's transistors take the kit's
+pre-layout overlap length (pre_layout=1 adds 9 nm to lov), which the
+extracted devices (pre_layout=0) drop for the wire capacitance that Magic
+finds, and the core's wires are short. The power bench's figures are the same on both to the digits shown
+(a DC current and a start-up of the bias). Range switch under the same mean
+light (eye_range, tt, extracted, CI): recalibrated code 33, eye 62.26% at
+250 Mb/s in the high-gain range, no bit error.
 
 Supply and temperature ends (rows zt_fast_ends and zt_high_ends: 1.08 and
-1.32 V by 0 and 100 C at each corner), schematic: zt_fast 58.87-61.03 dBohm,
-zt_high 72.96-75.64 dBohm (two of the sixteen above 75.5, at ss with 1.08 V
-and 0 C, where the schematic reads high; the extracted core's roll-off brings
-the locked corner ss_cold to 75.25). The sign-off holds these rows on the
-extracted core.
-
-Eye, PRBS7 at 1 Gb/s, 0/20 uA, from the mean-light state, trimmed and
-calibrated (bench eye, extracted core): not measured whole on this design
-yet. One run of the eye bench on the schematic of an earlier state of this
-work (the new trim, before the gain mend, the switched well and the half-code
-calibration: `signoff sim signoff/eqtia.toml eye --corner tt`) gave: trim
-code 5 (tail +0.96%), eye 81.76%, no bit error, eye centre -0.57 mV, output
-noise 418.5 uV rms, q_eye 5.40.
+1.32 V by 0 and 100 C at each corner): extracted (CI) zt_fast
+58.87-61.00 dBohm, zt_high 72.73-75.28 dBohm; schematic zt_fast
+58.79-60.94, zt_high 72.60-75.26.
 
 q_eye is the inner half-opening over the output's rms noise from .noise at
 the same operating point in the same run (an estimate; the transient is
 noiseless and the photocurrent's shot noise is not modelled); the project's
-stretch row asks for 7 (bit error ratio 1e-12) and is not met: the 0.8 uA
-row is referred to Z(100 MHz), while the photodiode delivers about a quarter
-of its DC current at 1 Gb/s (design review R3-2). eye_centre is the slicing
-level the eye is symmetric about.
+stretch row asks for 7 (bit error ratio 1e-12) and is not met at any corner:
+the 0.8 uA row is referred to Z(100 MHz), while the photodiode delivers about
+a quarter of its DC current at 1 Gb/s (design review R3-2). eye_centre is the
+slicing level the eye is symmetric about: 0.11 to 0.33 mV (extracted).
 
-Offset at tt over 30 fixed-seed mismatch samples (offset, dark):
-@@OFFSET_DARK@@
+Offset at tt over 30 fixed-seed mismatch samples (offset, dark; extracted,
+CI): before calibration mean +1.55 mV, mean -/+ 3 sigma -15.79 / +18.89 mV;
+after calibration mean -0.019 mV (row offset_centre, +-0.36), -0.539 /
++0.502 mV (row offset_cal, within +-6), 16 of 30 negative; calibrated codes 8-42, code
+margin 8 or more (row offset_code_margin, >= 1).
 
 Calibration under 10 uA of mean light, 30 fixed-seed mismatch samples in each
 range at tt and ss_cold (`make offset-light`, signoff/long/offset_light.toml,
@@ -135,16 +151,18 @@ mean and mean -/+ 3 sigma:
 No seed saturates the IDAC in either range at either corner; the smallest
 margin, 5 codes, is a fast-range seed at tt.
 
-Start-up (power, schematic): the analog blocks settle 162 (ff_cold) to 312
+Start-up (power, extracted in CI and schematic alike): the analog blocks settle 162 (ff_cold) to 312
 ns (ss_hot) after the supply ramp, with no clock; the logic's reset, timed
 apart from CLK's start, takes 110.4-110.6 ns (logic_settle_ns). The supply
 current, from the transient, is in the table above.
 
 ## Stages (blk_core, schematic: signoff/blocks.toml in CI and `signoff sim signoff/eqtia.toml blk_core --schematic`)
 
+On this design (RH 4.26 kOhm), `signoff sim signoff/eqtia.toml blk_core --schematic` at the four corners.
+
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| TIA transimpedance fast / high, ohm | 772 / 3966 | 851 / 4568 | 848 / 4460 | 699 / 3550 |
+| TIA transimpedance fast / high, ohm | 765 / 3805 | 842 / 4375 | 840 / 4279 | 693 / 3405 |
 | CTLE gain DC / 100 MHz, boost | 0.192 / 0.993, 5.17 | 0.188 / 0.986, 5.24 | 0.188 / 0.942, 5.01 | 0.192 / 1.008, 5.25 |
 | post-amp gain | 1.319 | 1.343 | 1.374 | 1.257 |
 | CTLE zero at code 0 / 4 / 7, MHz | 9.90 / 4.66 / 3.34 | 8.10 / 3.82 / 2.74 | 8.24 / 3.89 / 2.79 | 11.9 / 5.62 / 4.02 |
@@ -204,37 +222,41 @@ against an eye estimated by superposing the measured step responses
 ## Crossings
 
 Crossings of process, supply, temperature and passives that the four locked
-corners leave out are the corners of benches/crossings.toml (`make
-crossings`, outside CI). One pass was run on the design **after the gain mend
-and before the switched well and the drawn core** (schematic; RH 5.08 kOhm,
-RF 985 Ohm then, against 4.47 kOhm and 1.01 kOhm now), by that target's own
-commands one at a time (`signoff sim benches/crossings.toml BENCH --corner
-X`): ss_cold_tp = ss 1.08 V 0 C typical passives; ss_cold_bcs; ffhot_tp and
-ffhot_bcs = ff 1.08 V 100 C; ff_cold_wcs = ff 1.32 V 0 C wcs; ss_hv_wcs = ss
-1.32 V 0 C wcs; tt at 1.08/1.32 V and 0/100 C.
+corners leave out are the corners of benches/crossings.toml. `make
+crossings` ran whole on this design (39 minutes on 8 cores): each block's
+shortest bench and the whole circuit's ac, stb and eye at every crossing,
+extracted core except blk_core (schematic: it reads device parameters).
+Supply in V / temperature in C; tp typical passives, bcs and wcs the fast and
+slow passives.
 
-| figure | ss_cold_tp | ss_cold_bcs | ffhot_tp | ffhot_bcs | ff_cold_wcs | ss_hv_wcs | tt 1.08/0 | tt 1.08/100 | tt 1.32/0 | tt 1.32/100 |
+| figure | ss 1.08/0 tp | ss 1.08/0 bcs | ff 1.08/100 tp | ff 1.08/100 bcs | ff 1.32/0 wcs | ss 1.32/0 wcs | tt 1.08/0 | tt 1.08/100 | tt 1.32/0 | tt 1.32/100 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| zt_fast (ac) | 60.13 | 59.07 | 59.96 | 58.95 | 60.53 | 60.79 | 60.19 | 59.94 | 59.90 | 59.91 |
-| zt_high (ac) | 74.25 | 73.48 | 73.66 | 72.96 | 74.03 | 74.35 | 74.18 | 73.69 | 73.71 | 73.55 |
-| bw_fast, MHz | 786 | 804 | 1051 | 1065 | 1328 | 1223 | 985 | 1018 | 1323 | 1222 |
-| bw_high, MHz | 185.2 | 203.2 | 161.8 | 180.5 | 161.2 | 167.0 | 181.0 | 164.9 | 178.9 | 164.4 |
-| pm fast / high, deg (stb) | 59.3 / 96.1 | 59.5 / 94.6 | 67.3 / 113.9 | 66.4 / 113.3 | 72.3 / 114.5 | 64.0 / 113.2 | 61.5 / 105.8 | 63.6 / 111.9 | 67.2 / 114.8 | 68.5 / 117.8 |
-| CTLE HF gain / boost (blk_core) | .969 / 5.20 | .949 / 5.13 | .947 / 5.03 | .930 / 4.97 | 1.040 / 5.39 | 1.030 / 5.35 | .986 / 5.14 | .938 / 5.00 | 1.020 / 5.30 | .970 / 5.20 |
+| zt_fast, dBohm (ac; 58.5-61.5) | 60.06 | 59.00 | 59.96 | 58.95 | 60.54 | 60.78 | 60.16 | 59.92 | 59.89 | 59.91 |
+| zt_high, dBohm (ac; 72.5-75.5) | 74.41 | 73.40 | 73.81 | 72.88 | 74.23 | 74.70 | 74.26 | 73.94 | 73.78 | 73.79 |
+| bw_fast, MHz (ac; >= 700) | 932 | 954 | 1316 | 1348 | 1641 | 1461 | 1190 | 1236 | 1621 | 1514 |
+| bw_high, MHz (ac; >= 150) | 287 | 303 | 270 | 289 | 307 | 332 | 307 | 280 | 326 | 290 |
+| pm fast / high / replica, deg (stb; >= 50) | 55.3 / 81.7 / 54.2 | 55.6 / 80.5 / 55.0 | 62.1 / 100.3 / 61.0 | 61.1 / 99.8 / 60.6 | 67.3 / 101.8 / 66.0 | 58.8 / 98.5 / 57.3 | 56.8 / 91.8 / 55.7 | 58.6 / 97.9 / 57.6 | 61.9 / 100.7 / 61.0 | 63.2 / 102.9 / 62.2 |
+| eye %, bit errors (eye; >= 55, 0) | 78.06, 0 | 79.45, 0 | 79.55, 0 | 76.39, 0 | 83.38, 0 | 84.22, 0 | 84.40, 0 | 84.96, 0 | 82.75, 0 | 83.30, 0 |
+| trim's code, its tail % | 5, +2.34 | 6, -2.43 | 6, +2.77 | 7, -2.88 | 4, +3.92 | 4, +4.08 | 5, +0.71 | 6, +3.12 | 5, +0.65 | 5, -3.08 |
+| calibrated code, q_eye | 28, 5.17 | 29, 5.30 | 29, 4.30 | 29, 3.67 | 28, 5.53 | 28, 5.50 | 28, 5.71 | 29, 4.73 | 28, 5.17 | 29, 4.35 |
+| CTLE HF gain / boost (blk_core) | 0.969 / 5.19 | 0.949 / 5.13 | 0.947 / 5.03 | 0.930 / 4.97 | 1.040 / 5.39 | 1.030 / 5.35 | 0.986 / 5.14 | 0.938 / 5.00 | 1.020 / 5.30 | 0.970 / 5.20 |
 | post-amp gain (blk_core) | 1.346 | 1.347 | 1.369 | 1.372 | 1.210 | 1.252 | 1.346 | 1.375 | 1.253 | 1.315 |
-| CTLE tail headroom, V (blk_core) | 0.056 | 0.051 | 0.114 | 0.104 | 0.242 | 0.160 | 0.096 | 0.080 | 0.196 | 0.172 |
+| CTLE tail headroom, V (blk_core; >= 0.05) | 0.056 | 0.051 | 0.114 | 0.104 | 0.242 | 0.160 | 0.096 | 0.080 | 0.196 | 0.172 |
+| switch Ron, ohm (blk_core; <= 80) | 72.0 | 72.0 | 10.7 | 10.7 | 6.7 | 15.6 | 27.5 | 17.1 | 9.9 | 8.3 |
 | CTLE zero code 0 / 7, MHz (blk_core) | 9.6 / 3.26 | 11.6 / 3.94 | 9.9 / 3.33 | 12.0 / 4.05 | 8.2 / 2.77 | 8.2 / 2.77 | 9.9 / 3.34 | 9.9 / 3.32 | 9.8 / 3.31 | 9.7 / 3.27 |
-| switch Ron, ohm (blk_core) | 72.0 | 72.0 | 10.7 | 10.7 | 6.7 | 15.6 | 27.5 | 17.1 | 9.9 | 8.3 |
-| VBG unit, uA / settle, ns (blk_bias) | 8.8 / 399 | 9.6 / 404 | 14.0 / 460 | 15.4 / 450 | 9.6 / 252 | 9.0 / 238 | 9.9 / 374 | 13.0 / 482 | 10.4 / 258 | 14.4 / 423 |
-| eye % / bit errors (EQ code, first-cut trim) | not run | 63.17 / 0 (0) | not run | 62.31 / 0 (0) | 76.87 / 0 (7) | not run | not run | not run | not run | not run |
+| VBG unit, uA / VBG settle, ns (blk_bias) | 8.8 / 399 | 9.6 / 404 | 14.0 / 460 | 15.4 / 450 | 9.6 / 252 | 9.0 / 238 | 9.9 / 374 | 13.0 / 482 | 10.4 / 258 | 14.4 / 423 |
+| comparator offset, mV / clock to Q, ps (blk_comp) | 0.045 / 780 | 0.045 / 776 | 0.042 / 425 | 0.042 / 417 | 0.041 / 280 | 0.042 / 419 | 0.043 / 575 | 0.043 / 544 | 0.042 / 338 | 0.042 / 351 |
+| loop residual, mV, zero / +10 mV input (blk_loop) | -0.26 / -0.35 | -0.24 / -0.32 | -0.24 / -0.12 | -0.22 / -0.11 | -0.28 / +0.29 | -0.29 / -0.13 | -0.26 / +0.14 | -0.25 / +0.06 | -0.26 / -0.32 | -0.25 / -0.32 |
 
-blk_comp ran at ss_cold_tp only (comparator offset 0.045 mV, clock to Q
-780 ps); blk_loop at none. Every figure held its row there. The gain mend
-itself (the figures it moved) is in docs/design-notes.md, "Gain over supply,
-temperature and passives". On this design the supply and temperature ends of
-each locked corner are CI rows (above); the passives crossings, the eye at
-the crossings and the comparator and loop benches there are not recorded
-yet (signoff/pending, crossings_record).
+Every row held at every crossing: zt_fast 58.95-60.78 dBohm, zt_high
+72.88-74.70 dBohm, phase margins 54.2 deg or more (the replica at slow,
+1.08 V, 0 C), the eye 76.39% or more with no bit error, CTLE tail headroom
+0.051 V or more (row 0.05: the closest margin, slow with bcs passives at
+1.08 V, 0 C), switch Ron 72.0 ohm or less. q_eye is 3.67-5.71 here, under
+its stretch row's 7, as at the locked corners. The supply and temperature
+ends of each locked corner are CI rows (zt_fast_ends, zt_high_ends). The gain
+mend that made the window hold here is in docs/design-notes.md, "Gain over
+supply, temperature and passives".
 
 ## Core layout
 
@@ -243,6 +265,11 @@ common-centroid in two rows (ABBA and BAAB with dummies at both ends), the
 tails in two rows beside it, the loads on either side, the trim bank in one
 row symmetric about its unit C1, the main and replica TIAs alike side by
 side. Zero DRC errors and an LVS match (signoff/core.toml, CI). Area: 63,395 um2 (its bounding box; DR8 budgets 300 x 250 um), core.toml.
+The benches simulate Magic's extraction of it (wire capacitance; no wire
+resistance) with each transistor's fingers merged into one device of ng
+fingers and the junction areas of its nets summed (layout/fingers.py), the
+kit's post-layout form: the finger-by-finger netlist carries ng times the
+kit's outer fringe capacitance (docs/design-notes.md, "Extracted core").
 
 ![core layout](core_layout.png)
 
@@ -250,8 +277,11 @@ side. Zero DRC errors and an LVS match (signoff/core.toml, CI). Area: 63,395 um2
 
 docs/plots.py draws |Z| against frequency, the eye at tt and the tail and
 eye against code from the run folders of a sign-off run and of `make
-eye-vs-code`. The plots below are still the first cut's (schematic, first-cut
-trim): they were not redrawn on this design, since neither run finished.
+eye-vs-code` (`python3 docs/plots.py RUN CODES`; it needs matplotlib, which CI
+does not install). The plots below are of this design, extracted core: |Z|
+and the eye at tt from the sign-off run of the last CI on a fresh clone, the
+tails and eyes against code from `make eye-vs-code` (the squares: the trim's
+pick).
 
 ![|Z| against frequency](ac_response.png)
 ![eye at tt](eye_tt.png)
@@ -260,8 +290,10 @@ trim): they were not redrawn on this design, since neither run finished.
 ## Not yet measured
 
 The Verilog-A model, its bandwidth agreement (model_bw) and its stretch rows
-(eye_2g_model, tail_model): signoff/pending lists them. Records outside CI not yet run whole on this design
-(signoff/pending): the eye at every EQ code (`make eye-vs-code`), the
-calibration under mean light over 30 seeds (`make offset-light`), and the
-crossings (`make crossings`). The mismatch at corners other than tt and the
-eye over the 30 seeds (`make eye-seeds`) were not run on this design either.
+(eye_2g_model, tail_model): signoff/pending lists them. Not run on this
+design: the mismatch at corners other than tt in the dark (make eye-seeds and
+the offset bench at ss_cold/ff_cold), the eye over the 30 seeds (`make
+eye-seeds`), and the range-switch eye at the corners other than tt (`make
+eye-range-corners`). Not met: the trim's code within one code of the eye's
+best at ss_hot and ff_cold (signoff/pending, trim_pick_vs_eye), and the
+stretch row q_eye (7) at every corner.

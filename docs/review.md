@@ -24,7 +24,7 @@ configuration kept out of the repository.
 | DR9 trim from a dark step | 64-on/64-off square wave from mean light, fit 10-60 ns after each edge of the second period | tests/test_trim.py (known tails, both edge signs, bad inputs); the eye bench prints the tail of every code at every corner; datasheet plot | tests pass; every code leaves a tail far above 3% and the fit is erratic for codes 0-2 (design notes, "Trim"): the trim's pick is not a tail-free code, though the eye meets its row at every corner |
 | DR10 CAL glitch dropped the calibration | reset only after CAL is low for 4 CLK cycles | logic bench: 1- and 3-cycle glitches after DONE, a 1-cycle glitch mid-search, 4 cycles low, CAL rising again | 0 failures, 0 unknown outputs after reset; planted fault sar_swap_not_inverted caught (73 failures). Through the kit's OpenROAD flow: 0 violations, worst slack 0.132 ns |
 | DR11 noise target | target 0.45 uA, row 0.8 | noise at every corner with each block's share (eqtia.noiseshare) | 0.354-0.434 uA rms: met; shares at tt: CTLE 0.229, post-amp 0.222, replica 0.187, main TIA with its rppd 0.181 |
-| DR12 CI time | trim runs short, one at a time; only needed nodes saved | CI's wall time in the README | CI 535 s on 8 cores (sign-off 527 s of it), recorded in the README |
+| DR12 CI time | trim runs short, one at a time; only needed nodes saved | CI's wall time in the README | first cut: CI 535 s on 8 cores (sign-off 527 s of it). This design, extracted core: 1174 s (last CI on a fresh clone, README); an earlier CI with the finger-by-finger extraction took 5198 s, which the merged fingers, the trim runs' stopped clock and their 500 ps step brought down (design notes, "Extracted core" and "Trim") |
 
 ## Second review (R2)
 
@@ -39,17 +39,17 @@ the shortest run that shows it.
 
 ## Review of the first cut (R3)
 
-Each result names its run. "core.toml" is `signoff run signoff/core.toml` in
-the work tree on this design (SIGNOFF PASS); the whole-circuit transients on
-this design's extracted core (eye, offset, power) had not finished when this
-table was written.
+Each result names its run. "CI" is the sign-off run of the last CI on a fresh
+clone (`signoff run` on signoff/eqtia.toml, signoff/core.toml and
+signoff/blocks.toml), on this design: the core extracted with its fingers
+merged (layout/fingers.py), the other blocks schematic.
 
 | finding | fix in the design | covered by | result |
 |---|---|---|---|
 | R3-1 the trim picks its code from fit artefacts | the final level read on the waveform at the end of a 500 ns half period (the light steps from its mean to dark, then to 20 uA); the residual fitted from 20 ns with two exponentials and read at 20 ns, never referred back to the edge; a drifting level, a fit on a bound or disagreeing edges stop the bench | tests/test_trim.py (known overshoot-and-creep answers, both edge orders, disagreeing edges, truncated, missing, garbled and drifting waveforms, a fit on its bound; one listed miss: a creep as slow as the half period); the eye bench prints every code's tail at every corner (CI); `make eye-vs-code` runs the eye at every code at every corner | tests pass. `make eye-vs-code` on this design (extracted core): the trim's code is 5, 3, 4, 7 at tt, ss_cold, ss_hot, ff_cold; the eye's best 6, 4, 7, 4. Within one code at tt and ss_cold; **3 codes off at ss_hot and ff_cold**, where the PRBS7 eye is flat over codes 4-7 (within 1.2 and 0.11 points); the eye at the trim's code is within 1.7 points of the best at every corner (the first cut's trim lost 15.6 at tt). Open: signoff/pending, trim_pick_vs_eye (attempt 1 of 3) |
-| R3-2 the clean eye is clean only because devices are silent in transient | the eye bench runs .noise at the eye's operating point (mean light, trimmed code, calibrated DAC code held) in the same run and prints q_eye, the inner half-opening over the output's rms noise; project stretch row q_eye >= 7 | eye bench at every corner (CI) | q_eye 5.40 at tt on the first cut's circuit (inner half-opening over 418.5 uV rms at the output); the stretch row (7) is not met. Not yet measured on this design |
-| R3-3 calibration leaves a systematic error of up to -1 LSB | the IDAC's half-unit cell (two unit sinks in series) lets the kept code carry (c1 + c2 + 1) in half codes: within half a code of the trip point whatever the comparator's offset (chosen by a scratch count over trip points and comparator offsets of +-5.5 LSB, not kept, against the half-LSB step and one more decision) | logic bench (residual within LSB/2 over its grid); project row offset_centre (mean of vos_cal_mv over 30 seeds within +-0.36 mV); the eye bench prints the eye's centre | logic bench: 0 failures with the new bound (the logic without the half bit fails 14 cases). Offset over 30 seeds at tt on the offset loop's branch (before the gain mend and the switched well, schematic): mean +0.015 mV after calibration (first cut -0.20), 12 of 30 negative (22), 3 sigma -0.48 / +0.51 mV. On this design: not yet measured |
+| R3-2 the clean eye is clean only because devices are silent in transient | the eye bench runs .noise at the eye's operating point (mean light, trimmed code, calibrated DAC code held) in the same run and prints q_eye, the inner half-opening over the output's rms noise; project stretch row q_eye >= 7 | eye bench at every corner (CI) | q_eye 4.42-5.12 over the four corners (CI, extracted; 4.54-6.00 on the schematic), the stretch row (7) not met: the inner half-opening is 2.4 mV at tt over 465 uV rms at the output |
+| R3-3 calibration leaves a systematic error of up to -1 LSB | the IDAC's half-unit cell (two unit sinks in series) lets the kept code carry (c1 + c2 + 1) in half codes: within half a code of the trip point whatever the comparator's offset (chosen by a scratch count over trip points and comparator offsets of +-5.5 LSB, not kept, against the half-LSB step and one more decision) | logic bench (residual within LSB/2 over its grid); project row offset_centre (mean of vos_cal_mv over 30 seeds within +-0.36 mV); the eye bench prints the eye's centre | logic bench: 0 failures with the new bound (the logic without the half bit fails 14 cases). Offset over 30 seeds at tt (CI, extracted): mean -0.019 mV after calibration (first cut -0.20), 16 of 30 negative, 3 sigma -0.539 / +0.502 mV, code margin 8 or more; eye centres 0.11-0.33 mV at the four corners (CI) |
 | R3-4 the eye measurement accepts a truncated waveform | eqtia.eye counts every bit of the analysed periods at every instant of its 8-bit delay search and fails on a waveform that does not cover them; the eye run goes on 9 bits past the pattern; every simulation of the eye bench must reach its stop time | tests/test_eye.py: the review's cut 40 bits into the analysed periods, a run stopped 3 bits after the pattern and one that starts late, each failing | tests pass (CI) |
 | R3-5 "no seed saturates" covers only the dark, fast-range case | a range preset in the IDAC (32 units on OUTP in the high-gain range, dumped into VDD in the fast range) moves the high-gain mean-light offset to mid range; bench offset_light (10 uA of mean light, range by parameter) with rows offset_light_margin and offset_light_cal at tt and ss_cold in both ranges (signoff/long/offset_light.toml, `make offset-light`, outside CI) | make offset-light | `make offset-light` on this design (extracted core, 30 seeds in each range at tt and ss_cold, 120 transients): met in all four cases; calibrated codes 5-44, code margin 5 or more (a fast-range seed at tt), offset after calibration within -0.638 / +0.724 mV (mean -/+ 3 sigma; row +-6 mV) |
-| R3 lesser: power.spice's comment, the power-up rule, the fault caught by 0.19 dB, stale size notes, the idac's VDD pin | power.spice says that the comparator is never clocked in that run; the CAL pin states the power-up rule (hold CAL low for 4 CLK cycles after the supply rises); switch_well_on_vdd (now the well switches' gates swapped) aimed at zt_high; MBD and RH notes say what the netlist has; the idac's VDD pin takes the preset's current in the fast range | reading; the fault through signoff's faults check (CI) | done as stated; switch_well_on_vdd by hand on a patched copy (extracted core): zt_high 71.78 dBohm at ff_cold, 0.72 dB out (zt_fast 61.60 at ss_cold, 0.1 dB out). Its catch through signoff's faults check: not yet run on this design |
-| R2-3 (again) the extracted core held to every row of ac, noise and stb | signoff/core.toml (kind analog) lists the drawn core alone, the other blocks as schematic subcircuits through [spice] include, and holds zt_fast, zt_high, bw_fast, bw_high, noise_fast and the three phase margins at every corner; signoff/eqtia.toml simulates the extracted core in every whole-circuit bench | CI | core.toml: SIGNOFF PASS; zt_fast 58.99-61.07, zt_high 72.81-75.25 dBohm, bw_fast 722.8-1280, bw_high 202.9-252.4 MHz, noise 0.350-0.442 uA, phase margins 58.0 deg or more; DRC 0 errors, LVS match, area 63,395 um2; layout fault switch_full_contacts caught by zt_high |
+| R3 lesser: power.spice's comment, the power-up rule, the fault caught by 0.19 dB, stale size notes, the idac's VDD pin | power.spice says that the comparator is never clocked in that run; the CAL pin states the power-up rule (hold CAL low for 4 CLK cycles after the supply rises); switch_well_on_vdd (now the well switches' gates swapped) aimed at zt_high; MBD and RH notes say what the netlist has; the idac's VDD pin takes the preset's current in the fast range | reading; the fault through signoff's faults check (CI) | done as stated; switch_well_on_vdd caught through signoff's faults check (CI); by hand on a patched copy with the merged extraction, zt_high 71.91 dBohm at ff_cold, 0.59 dB out |
+| R2-3 (again) the extracted core held to every row of ac, noise and stb | signoff/core.toml (kind analog) lists the drawn core alone, the other blocks as schematic subcircuits through [spice] include, and holds zt_fast, zt_high, bw_fast, bw_high, noise_fast and the three phase margins at every corner; signoff/eqtia.toml simulates the extracted core in every whole-circuit bench | CI | core.toml (CI): SIGNOFF PASS; zt_fast 58.95-61.00, zt_high 72.82-75.28 dBohm, bw_fast 913-1724, bw_high 271.5-331.1 MHz, noise 0.389-0.484 uA, phase margins 53.5 deg or more; DRC 0 errors, LVS match, area 63,395 um2; layout fault switch_full_contacts caught by zt_high |
