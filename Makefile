@@ -100,7 +100,7 @@ eye-range-corners: all
 
 # The trim, then the eye at each of the eight EQ codes, at every corner (design
 # review R3-1: the trim's code must lie within one code of the eye's best);
-# about 40 minutes on 8 cores; its results are recorded in docs/datasheet.md.
+# 22 minutes on 8 cores on this design; its results are recorded in docs/datasheet.md.
 eye-vs-code: all
 	signoff sim $(CONFIG) eye_codes --corner tt,ss_cold,ss_hot,ff_cold -j 8 --out build/eye-vs-code
 
@@ -136,7 +136,7 @@ crossings: all
 	done
 
 # Calibration under 10 uA of mean light in both ranges over 30 fixed-seed
-# mismatch samples at tt and ss_cold (120 transients, about 20 minutes on 8
+# mismatch samples at tt and ss_cold (120 transients, 26 minutes on 8
 # cores): rows in signoff/long/offset_light.toml, outside CI; its results are
 # recorded in docs/datasheet.md.
 offset-light: all
