@@ -64,7 +64,7 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py
 
 build/layout/core_ext.spice: build/layout/core.gds build/netlist/core.spice layout/fingers.py signoff/core.toml
 	signoff extract -D extracted= --to build/layout/magic --out build/layout/extract signoff/core.toml core
-	python3 layout/fingers.py build/layout/magic/core.spice $@
+	$(PYTHON) layout/fingers.py build/layout/magic/core.spice $@
 
 rtl: build/rtl/sar.vvp
 

@@ -12,7 +12,7 @@ the extraction's, unchanged. Shorted dummies (drain on source) are merged the
 same way. Every other line (wire capacitors, resistors, MIM capacitors) is kept
 as it is.
 
-    python3 layout/fingers.py build/extracted/core.spice build/layout/core_ext.spice
+    python3 layout/fingers.py build/layout/magic/core.spice build/layout/core_ext.spice
 """
 import re
 import sys
