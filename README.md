@@ -54,7 +54,8 @@ minutes) on 8 cores, from a fresh clone with an empty HOME.
 Open (signoff/pending): the model's bandwidth agreement (model_bw), the model
 and its fault, and the stretch rows on the model (eye_2g_model, tail_model);
 the trim's code within one code of the eye's best at ss_hot and ff_cold
-(3 codes off where the eye is flat over codes 4-7). The stretch row q_eye
+(3 codes off where the eye is flat over codes 4-7; open after three
+recorded attempts, docs/design-notes.md "Trim"). The stretch row q_eye
 (7) is not met at any corner (4.42-5.12, extracted).
 
 ## Pins

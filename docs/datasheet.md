@@ -219,6 +219,24 @@ code's (the first cut's trim lost 15.6 points at tt). The window's start
 against an eye estimated by superposing the measured step responses
 (docs/design-notes.md, "Trim").
 
+Two more attempts at the pick, on the trim waveforms of this record (they do
+not depend on the rule; scratch scripts, not kept; docs/design-notes.md,
+"Trim"), did not meet it either:
+- the window's start moved from 10 to 40 ns in 2.5 ns steps with the
+  bench's own fit: at best (27.5 ns) codes 7, 5, 6, 7, within one code at
+  tt, ss_cold and ss_hot, still 3 codes off at ff_cold, whose top code then
+  leaves a -8.94% tail; ff_cold is met only from 15 ns or earlier, where the
+  other three corners pick two or more codes low;
+- four rules on the measured residual (its zero at one time, the smallest
+  mean, the smallest peak, the flattest, over windows from 2-30 ns to
+  10-400 ns): none meets all four corners. ss_hot needs the zero of the
+  residual read at 28 ns or later, ff_cold at 16.5 ns or earlier.
+
+The row stays open after three attempts: a pick on the residual tail of
+this one-zero equalizer cannot follow the PRBS7 eye's best code where the
+eye is flat over four codes. The trim keeps the 20 ns window, whose tail at
+the picked code is within 3% at every corner (tail_trim).
+
 ## Crossings
 
 Crossings of process, supply, temperature and passives that the four locked
@@ -295,5 +313,6 @@ design: the mismatch at corners other than tt in the dark (make eye-seeds and
 the offset bench at ss_cold/ff_cold), the eye over the 30 seeds (`make
 eye-seeds`), and the range-switch eye at the corners other than tt (`make
 eye-range-corners`). Not met: the trim's code within one code of the eye's
-best at ss_hot and ff_cold (signoff/pending, trim_pick_vs_eye), and the
+best at ss_hot and ff_cold (signoff/pending, trim_pick_vs_eye: open after
+three recorded attempts), and the
 stretch row q_eye (7) at every corner.

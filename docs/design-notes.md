@@ -135,10 +135,43 @@ done. Figures are from schematic runs (`signoff sim`, the corner named).
   their best code is set by a tenth of a point while the tail moves 6-8% a
   code. Cause: PRBS7's longest run is 7 ns, so its eye barely sees the
   residual 20 ns after an edge; and the two corners pull opposite ways (ss_hot's
-  best above the zero-tail code, ff_cold's three below it), so no window or
-  pick rule on the tails meets both. Open (signoff/pending,
-  trim_pick_vs_eye); the eye at the trim's code is within 1.7 points of the
-  best at every corner.
+  best above the zero-tail code, ff_cold's three below it).
+- **Attempt 2: the window's start moved.** eqtia.trim.code_tail with the
+  window starting at 10 to 40 ns in 2.5 ns steps, on the trim waveforms of
+  the eye-vs-code record (build/eye-vs-code; the waveforms do not depend on
+  the window, so each pick is the one the bench would print; scratch script,
+  not kept). Only 27.5 ns meets three corners: codes 7, 5, 6, 7 at tt,
+  ss_cold, ss_hot, ff_cold against best codes 6, 4, 7, 4, ff_cold still 3
+  codes off, and its top code leaves -8.94% (tail_trim's +-3% missed). ff_cold
+  is met only from windows of 15 ns or less (code 5 at 15 ns), where tt,
+  ss_cold and ss_hot pick 4, 2, 3 (two or more codes low at all three). At 30
+  and 35 ns a fit at ss_hot stops the bench (edges disagree), and from
+  37.5 ns fits at three corners do. Not
+  adopted: no start meets the row, and every start after 20 ns leaves
+  ff_cold's top code further from zero tail.
+- **Attempt 3: other rules on the residual.** On the same waveforms, the
+  measured residual r(t) (mean of the two edges, read every 0.5 ns) picked by
+  four rules: its zero at one time (5-100 ns), the smallest |mean| over a
+  window, the smallest peak |r| over a window, and the flattest r (smallest
+  peak-to-peak) over a window, for windows from 2, 3, 5, 10, 15, 20 or 30 ns
+  to 10-400 ns (scratch script, not kept). None meets all four corners. The
+  zero of r(T) meets tt for T of 18.5 ns or more, ss_cold for 17-31 ns,
+  ss_hot for 28 ns or more and ff_cold for 9-16.5 ns only: the fitted creep
+  (c of -17% to -30%, tau_s 138-160 ns) barely moves with the code, which
+  moves the equalizer's overshoot (b, tau_f), and at ff_cold the eye is set
+  by short patterns (at codes 4-7 its worst ones and zeros follow runs of
+  one to three bits of the other value), not by the tail. A finer eye search on the
+  recorded eye waveforms (128 and 512 instants a bit, against the bench's 32)
+  leaves the best codes as they are (tt 6, ss_cold 4 or 5, ss_hot 7,
+  ff_cold 4); it reads some eyes higher, by up to 1.63 points (ss_cold,
+  code 3: 77.70% against 76.07%), so the bench's eye is a lower bound by that
+  much (left as it is: it errs on the safe side). Open after three attempts (signoff/pending,
+  trim_pick_vs_eye): out of reach for a pick on the residual tail with this
+  one-zero equalizer. A trim that tracked the eye would need a second
+  equalizer setting (the boost apart from the zero) or a pick on the eye
+  itself, which the specification's procedure (step each code, fit the
+  residual tail, pick a code) does not make. The eye at the trim's code is
+  within 1.7 points of the best at every corner.
 - **The trim runs took 7 minutes each on the extracted core.** Fix: the core's
   fingers merged (section "Extracted core"), the clock stopped low after 8
   cycles (the logic has reset; with CAL low the comparator's clock is gated

@@ -46,7 +46,7 @@ merged (layout/fingers.py), the other blocks schematic.
 
 | finding | fix in the design | covered by | result |
 |---|---|---|---|
-| R3-1 the trim picks its code from fit artefacts | the final level read on the waveform at the end of a 500 ns half period (the light steps from its mean to dark, then to 20 uA); the residual fitted from 20 ns with two exponentials and read at 20 ns, never referred back to the edge; a drifting level, a fit on a bound or disagreeing edges stop the bench | tests/test_trim.py (known overshoot-and-creep answers, both edge orders, disagreeing edges, truncated, missing, garbled and drifting waveforms, a fit on its bound; one listed miss: a creep as slow as the half period); the eye bench prints every code's tail at every corner (CI); `make eye-vs-code` runs the eye at every code at every corner | tests pass. `make eye-vs-code` on this design (extracted core): the trim's code is 5, 3, 4, 7 at tt, ss_cold, ss_hot, ff_cold; the eye's best 6, 4, 7, 4. Within one code at tt and ss_cold; **3 codes off at ss_hot and ff_cold**, where the PRBS7 eye is flat over codes 4-7 (within 1.2 and 0.11 points); the eye at the trim's code is within 1.7 points of the best at every corner (the first cut's trim lost 15.6 at tt). Open: signoff/pending, trim_pick_vs_eye (attempt 1 of 3) |
+| R3-1 the trim picks its code from fit artefacts | the final level read on the waveform at the end of a 500 ns half period (the light steps from its mean to dark, then to 20 uA); the residual fitted from 20 ns with two exponentials and read at 20 ns, never referred back to the edge; a drifting level, a fit on a bound or disagreeing edges stop the bench | tests/test_trim.py (known overshoot-and-creep answers, both edge orders, disagreeing edges, truncated, missing, garbled and drifting waveforms, a fit on its bound; one listed miss: a creep as slow as the half period); the eye bench prints every code's tail at every corner (CI); `make eye-vs-code` runs the eye at every code at every corner | tests pass. `make eye-vs-code` on this design (extracted core): the trim's code is 5, 3, 4, 7 at tt, ss_cold, ss_hot, ff_cold; the eye's best 6, 4, 7, 4. Within one code at tt and ss_cold; **3 codes off at ss_hot and ff_cold**, where the PRBS7 eye is flat over codes 4-7 (within 1.2 and 0.11 points); the eye at the trim's code is within 1.7 points of the best at every corner (the first cut's trim lost 15.6 at tt). Two more attempts on the recorded trim waveforms (the window's start from 10 to 40 ns; four other rules on the residual) met no more than three corners, ff_cold never with the others. Open after three attempts: signoff/pending, trim_pick_vs_eye (docs/design-notes.md, "Trim") |
 | R3-2 the clean eye is clean only because devices are silent in transient | the eye bench runs .noise at the eye's operating point (mean light, trimmed code, calibrated DAC code held) in the same run and prints q_eye, the inner half-opening over the output's rms noise; project stretch row q_eye >= 7 | eye bench at every corner (CI) | q_eye 4.42-5.12 over the four corners (CI, extracted; 4.54-6.00 on the schematic), the stretch row (7) not met: the inner half-opening is 2.4 mV at tt over 465 uV rms at the output |
 | R3-3 calibration leaves a systematic error of up to -1 LSB | the IDAC's half-unit cell (two unit sinks in series) lets the kept code carry (c1 + c2 + 1) in half codes: within half a code of the trip point whatever the comparator's offset (chosen by a scratch count over trip points and comparator offsets of +-5.5 LSB, not kept, against the half-LSB step and one more decision) | logic bench (residual within LSB/2 over its grid); project row offset_centre (mean of vos_cal_mv over 30 seeds within +-0.36 mV); the eye bench prints the eye's centre | logic bench: 0 failures with the new bound (the logic without the half bit fails 14 cases). Offset over 30 seeds at tt (CI, extracted): mean -0.019 mV after calibration (first cut -0.20), 16 of 30 negative, 3 sigma -0.539 / +0.502 mV, code margin 8 or more; eye centres 0.11-0.33 mV at the four corners (CI) |
 | R3-4 the eye measurement accepts a truncated waveform | eqtia.eye counts every bit of the analysed periods at every instant of its 8-bit delay search and fails on a waveform that does not cover them; the eye run goes on 9 bits past the pattern; every simulation of the eye bench must reach its stop time | tests/test_eye.py: the review's cut 40 bits into the analysed periods, a run stopped 3 bits after the pattern and one that starts late, each failing | tests pass (CI) |
