@@ -285,62 +285,62 @@ proc tia {tag tx ty} {
 }
 
 # ---- CTLE rows ----
-# Pair row at yp: tap strip, source lines SA SB (Metal3), units, drain lines
-# OUTN OUTP, gate lines INP INN. A = M1 (OUTN, INP, SA), B = M2 (OUTP, INN, SB).
-proc pair_row {row yp pattern xs} {
-    global PAIR PAIR_U PAIR_COV G
-    lassign $PAIR w l nf
-    set unit [list $w $l [expr {$nf / $PAIR_U}]]
-    set abot [expr {$yp + 2.8}]
-    set d [dummy PD${row}L [list $w $l 2] $xs $abot [expr {$yp+0.1}]]
+# A matched row from x = xs: a dummy at each end (dname L and R), then the
+# units of pattern (A or B) in order (name, letter, count), each drawn by the
+# kit's generator and wired by the proc named in wire ({wire unit c y}); the
+# tap strip under the row. Returns the right end.
+proc matched_row {name dname dev units cov y abot tap pattern xs wire} {
+    global G
+    lassign $dev w l nf
+    set unit [list $w $l [expr {$nf / $units}]]
+    set d [dummy ${dname}L [list $w $l 2] $xs $abot [expr {$y+0.1}]]
     set x [expr {[dict get $d x2] + $G}]
     set i 0
     foreach c [split $pattern ""] {
-        set u [mos P${row}$c[incr i] nmos $unit $x $abot 100 $PAIR_COV]
-        set s [expr {$c eq "A" ? 1.2 : 1.95}]
-        set o [expr {$c eq "A" ? 13.7 : 14.7}]
-        set n [expr {$c eq "A" ? 15.7 : 16.7}]
-        sources $u [expr {$yp+0.95}] [expr {$yp+2.2}]
-        set k [expr {[dict get $u nf] - 1 + [dict get $u nf] % 2}]
-        via 1 [cx $u 1] [expr {$yp+1.1}] [cx $u $k] [expr {$yp+2.05}]
-        via 2 [cx $u 1] [expr {$yp+$s-0.15}] [cx $u $k] [expr {$yp+$s+0.15}]
-        drains $u [expr {$yp+13.4}] [expr {$yp+15.0}]
-        set k [expr {[dict get $u nf] - [dict get $u nf] % 2}]
-        via 2 [cx $u 0] [expr {$yp+$o-0.15}] [cx $u $k] [expr {$yp+$o+0.15}]
-        lassign [gate $u left] xp yg
-        V metal2 $xp $yg [expr {$yp+16.95}] 0.3
-        stack 2 2 $xp [expr {$yp+$n}]
+        set u [mos ${name}$c[incr i] nmos $unit $x $abot 100 $cov]
+        $wire $u $c $y
         set x [expr {[dict get $u x2] + $G}]
     }
-    set d [dummy PD${row}R [list $w $l 2] $x $abot [expr {$yp+0.1}]]
-    ptap $xs [expr {$yp+0.1}] [dict get $d x2] [expr {$yp+0.6}]
+    set d [dummy ${dname}R [list $w $l 2] $x $abot [expr {$y+0.1}]]
+    ptap $xs [expr {$y+0.1}] [dict get $d x2] [expr {$y+$tap}]
     return [dict get $d x2]
 }
-# Tail row at yt: tap strip (the sources' bar), units, drain lines SA SB and
-# the gate line VBT. A = MT1 (SA), B = MT2 (SB).
+# Pair unit in the row at yp: source lines SA SB (Metal3), drain lines OUTN
+# OUTP, gate lines INP INN. A = M1 (OUTN, INP, SA), B = M2 (OUTP, INN, SB).
+proc pair_unit {u c yp} {
+    set s [expr {$c eq "A" ? 1.2 : 1.95}]
+    set o [expr {$c eq "A" ? 13.7 : 14.7}]
+    set n [expr {$c eq "A" ? 15.7 : 16.7}]
+    sources $u [expr {$yp+0.95}] [expr {$yp+2.2}]
+    set k [expr {[dict get $u nf] - 1 + [dict get $u nf] % 2}]
+    via 1 [cx $u 1] [expr {$yp+1.1}] [cx $u $k] [expr {$yp+2.05}]
+    via 2 [cx $u 1] [expr {$yp+$s-0.15}] [cx $u $k] [expr {$yp+$s+0.15}]
+    drains $u [expr {$yp+13.4}] [expr {$yp+15.0}]
+    set k [expr {[dict get $u nf] - [dict get $u nf] % 2}]
+    via 2 [cx $u 0] [expr {$yp+$o-0.15}] [cx $u $k] [expr {$yp+$o+0.15}]
+    lassign [gate $u left] xp yg
+    V metal2 $xp $yg [expr {$yp+16.95}] 0.3
+    stack 2 2 $xp [expr {$yp+$n}]
+}
+proc pair_row {row yp pattern xs} {
+    global PAIR PAIR_U PAIR_COV
+    matched_row P$row PD$row $PAIR $PAIR_U $PAIR_COV $yp [expr {$yp+2.8}] 0.6 $pattern $xs pair_unit
+}
+# Tail unit in the row at yt: sources on the tap strip (the sources' bar),
+# drain lines SA SB and the gate line VBT. A = MT1 (SA), B = MT2 (SB).
+proc tail_unit {u c yt} {
+    set o [expr {$c eq "A" ? 27.55 : 28.55}]
+    sources $u [expr {$yt+0.1}] [expr {$yt+0.9}]
+    drains $u [expr {$yt+27.3}] [expr {$yt+28.9}]
+    set k [expr {[dict get $u nf] - [dict get $u nf] % 2}]
+    via 2 [cx $u 0] [expr {$yt+$o-0.15}] [cx $u $k] [expr {$yt+$o+0.15}]
+    lassign [gate $u left] xp yg
+    V metal2 $xp $yg [expr {$yt+29.7}] 0.3
+    stack 2 2 $xp [expr {$yt+29.45}]
+}
 proc tail_row {row yt pattern xs} {
-    global TAIL TAIL_U TAIL_COV G
-    lassign $TAIL w l nf
-    set unit [list $w $l [expr {$nf / $TAIL_U}]]
-    set abot [expr {$yt + 1.6}]
-    set d [dummy TD${row}L [list $w $l 2] $xs $abot [expr {$yt+0.1}]]
-    set x [expr {[dict get $d x2] + $G}]
-    set i 0
-    foreach c [split $pattern ""] {
-        set u [mos T${row}$c[incr i] nmos $unit $x $abot 100 $TAIL_COV]
-        set o [expr {$c eq "A" ? 27.55 : 28.55}]
-        sources $u [expr {$yt+0.1}] [expr {$yt+0.9}]
-        drains $u [expr {$yt+27.3}] [expr {$yt+28.9}]
-        set k [expr {[dict get $u nf] - [dict get $u nf] % 2}]
-        via 2 [cx $u 0] [expr {$yt+$o-0.15}] [cx $u $k] [expr {$yt+$o+0.15}]
-        lassign [gate $u left] xp yg
-        V metal2 $xp $yg [expr {$yt+29.7}] 0.3
-        stack 2 2 $xp [expr {$yt+29.45}]
-        set x [expr {[dict get $u x2] + $G}]
-    }
-    set d [dummy TD${row}R [list $w $l 2] $x $abot [expr {$yt+0.1}]]
-    ptap $xs [expr {$yt+0.1}] [dict get $d x2] [expr {$yt+0.9}]
-    return [dict get $d x2]
+    global TAIL TAIL_U TAIL_COV
+    matched_row T$row TD$row $TAIL $TAIL_U $TAIL_COV $yt [expr {$yt+1.6}] 0.9 $pattern $xs tail_unit
 }
 
 # ================= Drawing =================
