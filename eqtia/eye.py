@@ -23,6 +23,7 @@ symmetric about (0 V for a centred eye).
 import numpy as np
 
 from . import MeasureError
+from .waves import waveform
 
 
 def eye_metrics(t, v, bits, bit_period, t_first, n_phases=32, max_delay_bits=8):
@@ -30,15 +31,8 @@ def eye_metrics(t, v, bits, bit_period, t_first, n_phases=32, max_delay_bits=8):
     t_sample (offset of the instant from each bit's start, s), delay_bits (whole
     bit periods of latency), mean_one, mean_zero, inner_one (min of ones),
     inner_zero (max of zeros), centre (their mean), n_bits (bits sampled)."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
+    t, v = waveform(t, v, "eye_metrics")
     sent = np.asarray(list(bits))
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise MeasureError("eye_metrics: t and v must be equal 1-D arrays of >= 2 points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError("eye_metrics: NaN or infinite sample in the waveform")
-    if not np.all(np.diff(t) > 0):
-        raise MeasureError("eye_metrics: time does not increase")
     if sent.size == 0 or not np.all((sent == 0) | (sent == 1)):
         raise MeasureError("eye_metrics: bits must be a non-empty list of 0/1")
     if np.count_nonzero(sent == 1) < 2 or np.count_nonzero(sent == 0) < 2:

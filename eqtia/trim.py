@@ -38,6 +38,7 @@ import numpy as np
 from scipy.optimize import curve_fit
 
 from . import MeasureError
+from .waves import waveform
 
 T_FROM = 20e-9          # the fit window's start: after the edge and most of the equalizer's decay
 SPAN = 10e-9            # the settled level: mean over 10 ns ...
@@ -57,18 +58,6 @@ MIN_POINTS = 20
 
 def _model(x, b, tau_f, c, tau_s):
     return b * np.exp(-x / tau_f) + c * np.exp(-x / tau_s)
-
-
-def _check_wave(t, y):
-    t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if t.ndim != 1 or t.shape != y.shape or t.size < 2:
-        raise MeasureError("trim: t and y must be equal 1-D arrays of >= 2 points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
-        raise MeasureError("trim: NaN or infinite sample in the waveform")
-    if not np.all(np.diff(t) > 0):
-        raise MeasureError("trim: time does not increase")
-    return t, y
 
 
 def level(t, y, t_end, span=SPAN):
@@ -127,7 +116,7 @@ def fit_residual(x, r, t_from=T_FROM):
 
 def edge_tail(t, y, t_edge, t_next, t_from=T_FROM, span=SPAN):
     """The tail of one edge (see the module text). Returns (tail, h, fit)."""
-    t, y = _check_wave(t, y)
+    t, y = waveform(t, y, "trim")
     if not (0 <= t_from < t_next - t_edge - GUARD - SETTLE_BACK - span):
         raise MeasureError("trim: need 0 <= t_from, and the level spans after it")
     before = level(t, y, t_edge - GUARD, span)

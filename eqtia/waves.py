@@ -1,4 +1,4 @@
-"""Reading ngspice waveforms.
+"""Reading ngspice waveforms, and the check every measure makes of one.
 
 read_wrdata reads what `wrdata FILE v1 v2 ...` writes. The benches write it with
 `set wr_singlescale` and `set wr_vecnames`: one header line of names, then one row
@@ -13,6 +13,21 @@ import os
 import numpy as np
 
 from . import MeasureError
+
+
+def waveform(t, y, who):
+    """t and y as float arrays, checked as one waveform for the measure named
+    who: equal 1-D arrays of two points or more, every sample finite, time
+    increasing. Raises MeasureError otherwise."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape or t.size < 2:
+        raise MeasureError(f"{who}: time and signal must be equal 1-D arrays of >= 2 points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise MeasureError(f"{who}: NaN or infinite sample in the waveform")
+    if not np.all(np.diff(t) > 0):
+        raise MeasureError(f"{who}: time does not increase")
+    return t, y
 
 
 def _is_number(token):
