@@ -1,4 +1,4 @@
-"""Reading ngspice waveforms, and the check every measure makes of one.
+"""Reading ngspice waveforms, and the check that the eye and trim measures make of one.
 
 read_wrdata reads what `wrdata FILE v1 v2 ...` writes. The benches write it with
 `set wr_singlescale` and `set wr_vecnames`: one header line of names, then one row
