@@ -155,21 +155,21 @@ done. Figures are from schematic runs (`signoff sim`, the corner named).
   window, the smallest peak |r| over a window, and the flattest r (smallest
   peak-to-peak) over a window, for windows from 2, 3, 5, 10, 15, 20 or 30 ns
   to 10-400 ns (scratch script, not kept). None meets all four corners. The
-  zero of r(T) meets tt for T of 18.5 ns or more, ss_cold for 17-31 ns,
-  ss_hot for 28 ns or more and ff_cold for 9-16.5 ns only: the fitted creep
-  (c of -17% to -30%, tau_s 138-160 ns) barely moves with the code, which
-  moves the equalizer's overshoot (b, tau_f), and at ff_cold the eye is set
-  by short patterns (at codes 4-7 its worst ones and zeros follow runs of
-  one to three bits of the other value), not by the tail. A finer eye search on the
+  zero of r(T) meets tt for T of 18.5 ns or more, ss_cold for 17-31 ns, ss_hot
+  for 28 ns or more and ff_cold for 9-16.5 ns only: the fitted creep (c of
+  -17% to -30%, tau_s 138-160 ns) barely moves with the code, which moves the
+  equalizer's overshoot (b, tau_f), and at ff_cold the eye is set by short
+  patterns (at codes 4-7 its worst ones and zeros follow runs of one to three
+  bits of the other value), not by the tail. A finer eye search on the
   recorded eye waveforms (128 and 512 instants a bit, against the bench's 32)
-  leaves the best codes as they are (tt 6, ss_cold 4 or 5, ss_hot 7,
-  ff_cold 4); it reads some eyes higher, by up to 1.63 points (ss_cold,
-  code 3: 77.70% against 76.07%), so the bench's eye is a lower bound by that
-  much (left as it is: it errs on the safe side). Open after three attempts (signoff/pending,
-  trim_pick_vs_eye): out of reach for a pick on the residual tail with this
-  one-zero equalizer. A trim that tracked the eye would need a second
-  equalizer setting (the boost apart from the zero) or a pick on the eye
-  itself, which the specification's procedure (step each code, fit the
+  leaves the best codes as they are (tt 6, ss_cold 4 or 5, ss_hot 7, ff_cold
+  4); it reads some eyes higher, by up to 1.63 points (ss_cold, code 3: 77.70%
+  against 76.07%), so the bench's eye is a lower bound by that much (left as
+  it is: it errs on the safe side). Open after three attempts
+  (signoff/pending, trim_pick_vs_eye): out of reach for a pick on the residual
+  tail with this one-zero equalizer. A trim that tracked the eye would need a
+  second equalizer setting (the boost apart from the zero) or a pick on the
+  eye itself, which the specification's procedure (step each code, fit the
   residual tail, pick a code) does not make. The eye at the trim's code is
   within 1.7 points of the best at every corner.
 - **The trim runs took 7 minutes each on the extracted core.** Fix: the core's
