@@ -17,32 +17,32 @@
 # the MIM bottom plates are Metal5 and the top plates (net X) TopMetal1.
 
 # ---- Sizes (um): a per-finger w, fingers nf, length l ----
-set TIA_MN   {6 0.13 16}  ;# inverter NMOS, 96 u in 16 fingers (schematic MN)
-set TIA_MP   {6 0.13 32}  ;# inverter PMOS, 192 u in 32 fingers (MP)
+set TIA_MN   {6 0.13 20}  ;# inverter NMOS, 120 u in 20 fingers (schematic MN)
+set TIA_MP   {6 0.13 40}  ;# inverter PMOS, 240 u in 40 fingers (MP)
 set TIA_MSN  {5 0.13 40}  ;# range switch NMOS, 200 u in 40 fingers (MSN)
 set TIA_MSP  {5 0.13 80}  ;# range switch PMOS, 400 u in 80 fingers, in its own well WSP (MSP)
 set TIA_MWO  {2 0.13 1}   ;# well switch to OUT, 2 u (MWO), in a well of net WSP
 set TIA_MWV  {1 0.13 1}   ;# well switch to VDD, 1 u (MWV), in a well on VDD
 set SW_COV   20           ;# switch contacts over 20% of each finger: less OUT-SW coupling (design notes)
 set OB       1.0          ;# OUT bar 1 um higher over the inverter's gate strips: less PD-OUT coupling
-set TIA_RH   {1 16.33}    ;# rppd w l: high-gain feedback RH
-set TIA_RF   {1 3.665}    ;# rppd w l: fast leg RF
+set TIA_RH   {1 16.2}     ;# rppd w l: high-gain feedback RH
+set TIA_RF   {1 3.3}      ;# rppd w l: fast leg RF
 set CD_SIDE  14.14        ;# replica dummy input cap_cmim, 300 fF
-set PAIR     {10 0.5 60}  ;# CTLE pair, each side: 600 u in 60 fingers (M1, M2)
+set PAIR     {10 0.5 40}  ;# CTLE pair, each side: 400 u in 40 fingers (M1, M2)
 set PAIR_COV 40           ;# pair contacts over 40% of each finger: less drain-source coupling
-set PAIR_U   4            ;# pair units per side: ABBA in two rows, 15 fingers each
-set TAIL     {25 2 30}    ;# tails MT1, MT2: 750 u in 30 fingers
+set PAIR_U   4            ;# pair units per side: ABBA in two rows, 10 fingers each
+set TAIL     {25 2 20}    ;# tails MT1, MT2: 500 u in 20 fingers
 set TAIL_COV 40           ;# tail contacts over 40%: less SA, SB load
 set TAIL_U   2            ;# tail units per side: D A B D / D B A D
 set MBD      {25 2 2}     ;# tail diode, two fingers of the tails' kind
 set MBN      {2 2 5}      ;# five VBG units, w 2 l 2 each (schematic m=5)
 set MBP      {4 3 12}     ;# PMOS diode and mirror MBP1, MBP2: 48 u l 3 in 12 fingers
-set RL       {2 2.15}     ;# rppd loads RL1, RL2
-set RS       {1 23}       ;# rppd source degeneration RS
-set RC       {2 3.68}     ;# rppd RC in series with the bank
-set CHF      20           ;# cap_cmim across the sources
-set C0       55.1         ;# cap_cmim base of Cs
-set CU       31           ;# cap_cmim trim unit (C1, C2a-b, C3a-d)
+set RL       {2 3.4}      ;# rppd loads RL1, RL2
+set RS       {1 34.6}     ;# rppd source degeneration RS
+set RC       {2 5.55}     ;# rppd RC in series with the bank
+set CHF      23.5         ;# cap_cmim across the sources
+set C0       45.0         ;# cap_cmim base of Cs
+set CU       25.3         ;# cap_cmim trim unit (C1, C2a-b, C3a-d)
 set MS       {{5 0.13 2} {5 0.13 4} {5 0.13 8}} ;# EQ0..EQ2 switches MS0..MS2
 set AX       150          ;# the CTLE's axis
 
@@ -352,7 +352,7 @@ set G 1.6                  ;# gap between units: the gate pad sits in it
 set ty 210.0
 lassign [tia XMAIN_ [expr {$AX - 68.0}] $ty] xpd xfb xvt
 lassign [tia XREP_  [expr {$AX + 7.5}]  $ty] xrin xrfb xvr
-set xcd [expr {$AX + 82.0}]
+set xcd [expr {$AX + 86.0}]
 cap XCD $CD_SIDE $xcd [expr {$ty + 16.0}]
 H metal3 [expr {$ty-1.3}] [expr {$AX-72.0}] [expr {$AX+92.0}] 1.0   ;# VSS rail
 H metal3 [expr {$ty-2.7}] [expr {$AX-72.0}] [expr {$AX+92.0}] 1.0   ;# VDD rail
@@ -473,13 +473,14 @@ pin VBN metal4 $xp [expr {$yg+2.5}]
 
 # ---- RS, RC, CHF on the left of the tails ----
 set xr [expr {$AX - 54.0}]
-lassign [res XRS $RS $xr 113.5] hb ht hr
+lassign [res XRS $RS $xr 119.3] hb ht hr   ;# ring bottom at the first tail row's tap line
 H metal2 $ht $xr $xSA 0.6; stack 2 3 $xSA $ht
 V metal2 $xr 96.5 $hb 0.6; stack 2 2 $xr 96.5
 H metal3 96.5 $xr $xSB; stack 3 3 $xSB 96.5
 V metal1 $xr [expr {$yt1+0.5}] [expr {$hr+0.2}] 0.6
 H metal1 [expr {$yt1+0.55}] $xr $xVSSL 0.9
 lassign [res XRC $RC $xr 90.0] hb ht hr
+set yrc $hb                ;# RC foot (net X), joined to C0's top plate below
 H metal2 $ht $xr $xSA 0.6; stack 2 3 $xSA $ht
 stack 2 4 $xr $hb
 H metal5 $hb $xr [expr {$xr+14.0}] 0.6
@@ -520,7 +521,7 @@ H metal3 14.5 [expr {$AX - 2*$pitch}] [expr {$AX + 2*$pitch}] 1.0   ;# B1
 H metal3 17.5 [expr {$AX - 3*$pitch}] [expr {$AX + 3*$pitch}] 1.0   ;# B2
 set yc0 [expr {$yb + $CU/2.0 + 0.8 + 1.5 + $C0/2.0 + 0.8}]
 cap XC0 $C0 $AX $yc0
-V metal6 $AX $yb $yc0 4.0
+V metal6 $AX $yb $yrc 4.0                                   ;# X: bank, C0 and RC's foot
 set y [expr {$yc0 - $C0/2.0 + 0.5}]
 stack 4 4 [expr {$AX+20.0}] $y
 V metal4 [expr {$AX+20.0}] 8.5 $y 0.6

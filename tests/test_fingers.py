@@ -69,3 +69,16 @@ def test_no_transistor_fails(tmp_path):
     src.write_text(".subckt b A B\nC1 A B 1f\n.ends\n")
     with pytest.raises(SystemExit, match="no kit MOS"):
         fingers.main(["fingers.py", str(src), str(tmp_path / "out.spice")])
+
+
+def test_every_device_at_pre_layout_1():
+    """The extraction's pre_layout=0 (or none) becomes pre_layout=1 on every merged device,
+    and fingers differing only in it still merge."""
+    net = (".subckt b D S G VSS\n"
+           "X0 D G S VSS sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=1u pre_layout=0\n"
+           "X1 S G D VSS sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=1u\n"
+           "X2 D G S VDD sg13_lv_pmos ad=1p pd=4u as=1p ps=4u w=2u l=1u pre_layout=0\n.ends\n")
+    text, count, merged = fingers.merge(net)
+    assert (count, merged) == (3, 2)
+    mos = [l for l in text.splitlines() if l.startswith("X")]
+    assert len(mos) == 2 and all(l.endswith(" pre_layout=1") and l.count("pre_layout") == 1 for l in mos)

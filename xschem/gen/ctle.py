@@ -1,8 +1,8 @@
 from sch import Sch
 # Sizes: pair, tail bias (VBN units, tail w, l, fingers, diode fingers), rppd lengths, peaking cap side.
-P = dict(wp="600e-6", lp="0.5e-6", ngp=60,
-         nu=5, wt="750e-6", lt="2e-6", ngt=30, ngd=2,
-         ls="23e-6", lc="3.68e-6", chf="20e-6", lrl="2.15e-6", c0="55.1e-6", cu="31.0e-6")
+P = dict(wp="400e-6", lp="0.5e-6", ngp=40,
+         nu=5, wt="500e-6", lt="2e-6", ngt=20, ngd=2,
+         ls="34.6e-6", lc="5.55e-6", chf="23.5e-6", lrl="3.4e-6", c0="45.0e-6", cu="25.3e-6")
 def ctle(P=P):
     s = Sch("ctle")
     for n, d in [("INP","in"),("INN","in"),("OUTP","out"),("OUTN","out"),("EQ0","in"),("EQ1","in"),("EQ2","in"),("VBN","in"),("VDD","inout"),("VSS","inout")]:

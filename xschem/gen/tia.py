@@ -19,6 +19,6 @@ def tia(P):
     s.write("""tia: inverter-based shunt-feedback TIA with a switched rppd feedback network.
 HG=1: RH alone (4.26 kOhm), MSP's well WSP on VDD. HG=0, HGB=1: RH in parallel with RF + Ron (0.83 kOhm), WSP on OUT.
 FB is the return end of the feedback network; the level above joins it to IN.""")
-P = dict(wn="96e-6", ngn=16, wp="192e-6", ngp=32, lh="16.33e-6", lf="3.665e-6", wsn="200e-6", ngsn=40, wsp="400e-6", ngsp=80, wwo="2e-6", wwv="1e-6", cf=None)
+P = dict(wn="120e-6", ngn=20, wp="240e-6", ngp=40, lh="16.2e-6", lf="3.3e-6", wsn="200e-6", ngsn=40, wsp="400e-6", ngsp=80, wwo="2e-6", wwv="1e-6", cf=None)
 if __name__ == "__main__":
     tia(P)
