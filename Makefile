@@ -14,7 +14,7 @@ SYM       := $(wildcard xschem/*.sym)
 NETLISTS  := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCH))
 RTL       := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist schematics layout rtl logic-bench test eye eye-seeds eye-range-corners eye-vs-code crossings offset-light signoff clean
+.PHONY: all netlist schematics layout rtl logic-bench test eye eye-seeds eye-range-corners eye-vs-code crossings offset-light device-cap signoff clean
 
 all: netlist rtl layout
 
@@ -141,6 +141,52 @@ crossings: all
 # recorded in docs/datasheet.md.
 offset-light: all
 	signoff sim signoff/long/offset_light.toml offset_light --samples 30
+
+# What Magic's extraction carries of a transistor's gate capacitance (design
+# review R4-1): the TIA inverter's MN and MP drawn on nets of their own
+# (layout/devcap.tcl, with core.tcl's sizes and drawing procs), extracted by
+# signoff, its fingers merged as the core's are (layout/fingers.py), and the
+# netlists simulated side by side with the kit's device at pre_layout=1 and 0
+# (benches/devcap.spice, signoff/long/devcap.toml, outside CI). First the bench
+# on the schematic cell, whose ext rows must read as pre1; then the three
+# corners of that file, two at a time (seconds); prints the tt table.
+DEVCAP := signoff/long/devcap.toml
+build/devcap/devcap.gds: layout/devcap.tcl layout/core.tcl
+	@mkdir -p build/devcap
+	rm -f build/devcap/*.mag build/devcap/devcap.gds
+	cd build/devcap && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/devcap.tcl < /dev/null > magic.log 2>&1 \
+	  || { tail -20 magic.log >&2; exit 1; }
+	@test -s $@ || { echo "Magic wrote no GDS (build/devcap/magic.log)" >&2; exit 1; }
+
+build/devcap/magic/devcap.spice: build/devcap/devcap.gds benches/devcap_sch.spice $(DEVCAP)
+	signoff extract --to build/devcap/magic --out build/devcap/extract $(DEVCAP) devcap
+
+# The merged netlist under the names that the bench instantiates, at
+# pre_layout=0 as extracted and at pre_layout=1.
+build/devcap/devcap_merged.spice build/devcap/devcap_merged_pre1.spice: build/devcap/magic/devcap.spice layout/fingers.py
+	$(PYTHON) layout/fingers.py $< build/devcap/devcap_fingers.spice
+	sed -e '1i * Written by the Makefile (make device-cap): layout/fingers.py'"'"'s netlist, renamed devcap_merged' \
+	    -e 's/^\.subckt devcap /.subckt devcap_merged /' build/devcap/devcap_fingers.spice > build/devcap/devcap_merged.spice
+	sed -e '1i * Written by the Makefile (make device-cap): layout/fingers.py'"'"'s netlist at pre_layout=1, renamed devcap_merged_pre1' \
+	    -e 's/^\.subckt devcap /.subckt devcap_merged_pre1 /' -e 's/ pre_layout=0/ pre_layout=1/' \
+	    build/devcap/devcap_fingers.spice > build/devcap/devcap_merged_pre1.spice
+	@test $$(grep -c '^\.subckt devcap_merged ' build/devcap/devcap_merged.spice) -eq 1 \
+	  && test $$(grep -c '^X.* pre_layout=1$$' build/devcap/devcap_merged_pre1.spice) -eq 2 \
+	  && ! grep -q '^X.*pre_layout=0' build/devcap/devcap_merged_pre1.spice \
+	  || { echo "device-cap: the merged netlists are not two devices under their names" >&2; exit 1; }
+
+device-cap: build/devcap/devcap_merged.spice build/devcap/devcap_merged_pre1.spice
+	signoff sim $(DEVCAP) devcap --corner tt --schematic --out build/devcap/sch > build/devcap/sch.log 2>&1 \
+	  || { tail -5 build/devcap/sch.log >&2; exit 1; }
+	@log=build/devcap/sch/spec/devcap/tt/run.log; for d in MN MP; do \
+	  a=$$(grep "^| $$d | pre1 |" $$log | cut -d'|' -f4-7); b=$$(grep "^| $$d | ext |" $$log | cut -d'|' -f4-7); \
+	  test -n "$$a" && test "$$a" = "$$b" \
+	    || { echo "device-cap: on the schematic, $$d's ext row differs from its pre1 row ($$log)" >&2; exit 1; }; \
+	done; echo "devcap on the schematic at tt: ext reads as pre1 for MN and MP"
+	signoff run $(DEVCAP) --only spec -j 2 --out build/devcap/run
+	@log=build/devcap/run/spec/devcap/tt/run.log; \
+	  test $$(grep -c '^| M[NP] |' $$log 2>/dev/null) -eq 10 || { echo "device-cap: no table in $$log" >&2; exit 1; }; \
+	  echo "devcap at tt (Magic's extraction; benches/devcap.spice; $$log):"; grep '^|' $$log
 
 signoff: all
 	signoff run $(CONFIG)
