@@ -14,7 +14,7 @@ SYM       := $(wildcard xschem/*.sym)
 NETLISTS  := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCH))
 RTL       := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist schematics layout rtl logic-bench test eye eye-seeds eye-range-corners eye-vs-code crossings offset-light signoff clean
+.PHONY: all netlist schematics layout rtl logic-bench test eye eye-seeds eye-range-corners eye-vs-code crossings offset-light rc-extract rc-record signoff clean
 
 all: netlist rtl layout
 
@@ -141,6 +141,47 @@ crossings: all
 # recorded in docs/datasheet.md.
 offset-light: all
 	signoff sim signoff/long/offset_light.toml offset_light --samples 30
+
+# The core on Magic's RC extraction (design review R4-2), outside CI.
+# rc-extract: Magic's RC extraction of the drawn core (signoff extract with
+# signoff/long/core_rc.toml's own netlist entries emptied), each transistor's
+# fingers merged where they share their net pieces (layout/fingers.py), into
+# build/layout/core_rc_ext.spice; the two steps' wall time goes to
+# build/layout/magic_rc/extract_s.txt.
+# rc-record: the mid-code operating point (op_supply, eqtia/opsupply.py) and
+# the ac bench on that netlist, and the same two on the sign-off's
+# capacitance-only extraction (signoff/long/core_op.toml), at tt, ss_cold and
+# ff_cold, two at a time, each command timed; then the table of offset (RC, C
+# and the shift), supply current, IR drop and ac rows, build/rc-record/summary.md
+# (eqtia/rcrecord.py). A --corner run judges core.toml's rows, so a sim's exit
+# code says nothing: the table fails on any figure missing from a corner's log.
+RC_CONFIG  := signoff/long/core_rc.toml
+C_CONFIG   := signoff/long/core_op.toml
+RC_CORNERS := tt,ss_cold,ff_cold
+RC_RECORD  := build/rc-record
+now        = date +%s.%N
+elapsed    = awk -v s=$$start -v e=$$($(now)) 'BEGIN { printf "%.1f", e - s }'
+rc-extract: build/layout/core_rc_ext.spice
+
+build/layout/core_rc_ext.spice: build/layout/core.gds build/netlist/core.spice layout/fingers.py signoff/core.toml $(C_CONFIG) $(RC_CONFIG)
+	@start=$$($(now)); \
+	signoff extract -D rc_extracted= -D extracted= --to build/layout/magic_rc --out build/layout/extract_rc $(RC_CONFIG) core && \
+	$(PYTHON) layout/fingers.py build/layout/magic_rc/core.spice $@ && \
+	echo "rc_extract $$($(elapsed)) signoff extract -D rc_extracted= -D extracted= $(RC_CONFIG) core; layout/fingers.py" \
+	  > build/layout/magic_rc/extract_s.txt
+	@grep -q '__' $@ || { echo "$@: no net pieces: not an RC extraction" >&2; rm -f $@; exit 1; }
+
+rc-record: all
+	rm -rf $(RC_RECORD) build/layout/core_rc_ext.spice
+	@mkdir -p $(RC_RECORD)
+	$(MAKE) --no-print-directory build/layout/core_rc_ext.spice
+	cp build/layout/magic_rc/extract_s.txt $(RC_RECORD)/times.txt
+	@for run in "op_rc $(RC_CONFIG) op_supply" "ac_rc $(RC_CONFIG) ac" "op_c $(C_CONFIG) op_supply" "ac_c $(C_CONFIG) ac"; do \
+	  set -- $$run; cmd="signoff sim $$2 $$3 --corner $(RC_CORNERS) -j 2 --out $(RC_RECORD)/$$1"; \
+	  echo "$$cmd"; start=$$($(now)); $$cmd > $(RC_RECORD)/$$1.log 2>&1; \
+	  echo "$$1 $$($(elapsed)) $$cmd" >> $(RC_RECORD)/times.txt; grep -E "^(op_supply|ac) [a-z_]+: " $(RC_RECORD)/$$1.log | cut -c1-200; \
+	done
+	$(PYTHON) -m eqtia.rcrecord $(RC_RECORD) $(subst $(comma),$(space),$(RC_CORNERS))
 
 signoff: all
 	signoff run $(CONFIG)
