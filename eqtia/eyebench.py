@@ -14,10 +14,17 @@ photodiode (benches/photodiode.spice) and the calibration logic in d_cosim.
    400 ns trim runs at tt), so 500 ns lets the output settle to about 0.5% of
    the edge before the next one. Both edges, the half-height fall from the
    mean-light state and the full rise after it, are measured by eqtia.trim
-   (see there: the residual referred to the settled level, fitted from the
-   window start on, read at the window start as a share of the edge); a level
-   that still drifts, a fit on a bound or edges that disagree fail the bench.
-   The code with the smallest |tail| is kept. CAL is held low and CLK runs
+   (see there), two figures a code, both the residual referred to the settled
+   level as a share of the edge, signed (creep < 0 < overshoot):
+     fit: the two-exponential fit from the window start (20 ns) on, read at
+       the window start; the mean of the two edges. The code with the
+       smallest |fit| is kept.
+     tail: the largest |residual| from 20 to 300 ns after the edge, read on
+       the waveform (no fit), with the sign of that excursion; the worse of
+       the two edges. It shows what the fit's one instant does not: a fast
+       overshoot and a slow creep that cancel at 20 ns.
+   A level that still drifts, a fit on a bound, edges whose fits disagree or
+   a window cut short fail the bench. CAL is held low and CLK runs
    during these runs, so the logic resets to its mid code 100000 by about
    140 ns (its outputs are unknown before, and the bridges drive them at
    VDD/2), with the comparator's clock stopped; the light holds its mean
@@ -35,8 +42,12 @@ photodiode (benches/photodiode.spice) and the calibration logic in d_cosim.
    since the transient is noiseless (the photocurrent's shot noise is not
    modelled).
 
-Prints tail_codeN_pct, eq_code, tail_pct (the kept code's), cal_code, cal_half, eye_pct,
-bit_errors, eye_centre_mv, done_ns, vn_out_uv and q_eye.
+Prints, for each code N, tail_codeN_pct (the largest residual, 20-300 ns) and
+fit_codeN_pct (the fitted residual at 20 ns, which the pick uses); then eq_code
+(the kept code), and at it tail_pct (its largest residual: the tail_trim row),
+tail_at_ns (where that residual lies, ns after its edge), tail_edge (0 the
+fall, 1 the rise) and fit_pct (its fitted residual); then cal_code, cal_half,
+eye_pct, bit_errors, eye_centre_mv, done_ns, vn_out_uv and q_eye.
 
 With --all-codes (the bench eye_codes, outside CI: make eye-vs-code) the
 trim runs as above and then the eye (2) at every code, printing eye_codeN_pct,
@@ -62,7 +73,7 @@ from pathlib import Path
 from eqtia import MeasureError
 from eqtia.eye import eye_metrics
 from eqtia.prbs import prbs7, pwl
-from eqtia.trim import code_tail, pick_code
+from eqtia.trim import code_peak, code_tail, pick_code
 from eqtia.waves import read_wrdata
 
 BIT = 1e-9              # 1 Gb/s
@@ -102,9 +113,13 @@ def main(range_switch=False, all_codes=False):
     if range_switch:
         code = RANGE_SWITCH_CODE
     else:
-        tails = trim(folder, header, netlist, top, root, vdd)
-        code = pick_code(tails)
-        print(f"tail_pct = {100 * tails[code]:.4g}", flush=True)
+        fits, peaks = trim(folder, header, netlist, top, root, vdd)
+        code = pick_code(fits)
+        peak, edge, at = peaks[code]
+        print(f"tail_pct = {100 * peak:.4g}", flush=True)
+        print(f"tail_at_ns = {at * 1e9:.4g}", flush=True)
+        print(f"tail_edge = {edge}", flush=True)
+        print(f"fit_pct = {100 * fits[code]:.4g}", flush=True)
     print(f"eq_code = {code}", flush=True)
 
     plan = Schedule(range_switch)
@@ -140,14 +155,16 @@ def parallel(job, items):
 
 
 def trim(folder, header, netlist, top, root, vdd):
-    """The trim runs of every code; returns {code: tail} and prints each tail."""
+    """The trim runs of every code; prints both figures of each code and returns
+    ({code: fitted tail}, {code: (largest residual, its edge, its time after the edge)})."""
     def one(code):
         t, (y,) = simulate(folder, f"trim{code}", deck_trim(header, netlist, top, root, vdd, code), 1, TRIM_END)
-        return code, code_tail(t, y, TRIM_EDGES, TRIM_END)
-    tails = dict(parallel(one, range(8)))
+        return code, (code_tail(t, y, TRIM_EDGES, TRIM_END), code_peak(t, y, TRIM_EDGES, TRIM_END))
+    got = dict(parallel(one, range(8)))
     for code in range(8):
-        print(f"tail_code{code}_pct = {100 * tails[code]:.4g}", flush=True)
-    return tails
+        print(f"tail_code{code}_pct = {100 * got[code][1][0]:.4g}", flush=True)
+        print(f"fit_code{code}_pct = {100 * got[code][0]:.4g}", flush=True)
+    return {c: got[c][0] for c in got}, {c: got[c][1] for c in got}
 
 
 def receive(folder, header, netlist, top, root, vdd, code, plan, name):

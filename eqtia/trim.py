@@ -27,11 +27,43 @@ Sign: tail > 0 means the output stands beyond its final level over the window
 under-equalized). Dividing by the signed h makes rising and falling edges read
 alike.
 
+Two figures come from the same residual:
+
+- the fitted tail (edge_tail, code_tail), above: what the code pick (pick_code)
+  minimises. It reads the residual at one instant, 20 ns, so a fast overshoot
+  and a slow creep of opposite signs that cross zero there read near zero
+  while the output still stands well off its level later on.
+- the largest residual (edge_peak, code_peak): the largest |r(t)| over the
+  window from t_from (20 ns) to t_to (300 ns) after the edge, read on the
+  waveform itself (the samples inside the window, and r interpolated at both
+  of its ends; no fit), signed by its largest excursion (the sign of r where
+  |r| is largest). 20 ns is where the fitted tail is read; 300 ns spans
+  about two time constants of the diffusion current's slower part (about
+  155 ns at 27 C), past which that part has fallen to an eighth of its size
+  at the edge. The figure reads overshoot and creep alike, wherever they
+  peak, and does not cancel one against the other. The window must lie
+  wholly inside the settled span: it ends before the span where y_after is
+  read starts, t_e + t_to <= t_n - guard - span, or the half period is too
+  short for the figure and the measure fails.
+
+A code's largest residual is the worse of its edges' (the one with the larger
+magnitude, with its sign; on a tie the earlier edge). The two edges are not
+alike: in the trim run the fall is half the rise (from the mean light to dark,
+then from dark to twice the mean), and the data see both (a run of ones ends
+on a fall, a run of zeros on a rise); the eye closes by the worse of the two,
+and a mean would let a small residual on one edge hide a large one on the
+other. Unlike the fitted tails, the edges are not required to agree: a
+difference between them is part of the figure, not a failed measure. Where an
+overshoot at the window's start and a later creep are about equal in size, the
+larger of the two can differ between the edges, and with it the sign: the
+magnitude is the figure, the sign says which excursion is the larger.
+
 The measure refuses, rather than returning a number: a waveform that stops
-before the last level is read; a level that still drifts (the half period was
-too short to settle); a fit that does not converge or does not follow the
-residual; a term that matters whose time constant sits on its bound; and two
-edges whose tails disagree.
+before the last level is read or before the largest residual's window ends; a
+window that reaches into the level's span; a level that still drifts (the half
+period was too short to settle); a fit that does not converge or does not
+follow the residual; a term that matters whose time constant sits on its
+bound; and two edges whose fitted tails disagree.
 """
 
 import numpy as np
@@ -41,6 +73,7 @@ from . import MeasureError
 from .waves import waveform
 
 T_FROM = 20e-9          # the fit window's start: after the edge and most of the equalizer's decay
+T_TO = 300e-9           # the largest residual's window ends 300 ns after the edge (the slower diffusion part's 2 tau)
 SPAN = 10e-9            # the settled level: mean over 10 ns ...
 GUARD = 1e-9            # ... ending 1 ns before the next edge (its light ramp and the output's response)
 TAU_F = (1e-9, 30e-9)   # bounds of the fast term's time constant
@@ -114,11 +147,10 @@ def fit_residual(x, r, t_from=T_FROM):
     return float(b), float(tf * 1e-9), float(c), float(ts * 1e-9), float(rms)
 
 
-def edge_tail(t, y, t_edge, t_next, t_from=T_FROM, span=SPAN):
-    """The tail of one edge (see the module text). Returns (tail, h, fit)."""
-    t, y = waveform(t, y, "trim")
-    if not (0 <= t_from < t_next - t_edge - GUARD - SETTLE_BACK - span):
-        raise MeasureError("trim: need 0 <= t_from, and the level spans after it")
+def settled_levels(t, y, t_edge, t_next, span=SPAN):
+    """The levels before and after one edge and its signed height: (y_before,
+    y_after, h). Raises MeasureError on an edge with no height, or a level
+    after it that still drifts (see the module text)."""
     before = level(t, y, t_edge - GUARD, span)
     after = level(t, y, t_next - GUARD, span)
     h = after - before
@@ -129,6 +161,15 @@ def edge_tail(t, y, t_edge, t_next, t_from=T_FROM, span=SPAN):
         raise MeasureError(f"trim: the level after the edge at {t_edge:.6g} s still drifts by "
                            f"{100 * drift:.2g}% of the edge over its last {SETTLE_BACK * 1e9:g} ns: "
                            "the half period is too short to settle")
+    return before, after, h
+
+
+def edge_tail(t, y, t_edge, t_next, t_from=T_FROM, span=SPAN):
+    """The tail of one edge (see the module text). Returns (tail, h, fit)."""
+    t, y = waveform(t, y, "trim")
+    if not (0 <= t_from < t_next - t_edge - GUARD - SETTLE_BACK - span):
+        raise MeasureError("trim: need 0 <= t_from, and the level spans after it")
+    before, after, h = settled_levels(t, y, t_edge, t_next, span)
     sel = (t >= t_edge + t_from) & (t <= t_next - GUARD - span)
     if np.count_nonzero(sel) < MIN_POINTS:
         raise MeasureError(f"trim: {np.count_nonzero(sel)} samples after the edge at "
@@ -172,6 +213,59 @@ def code_tail(t, y, edge_times, t_end, t_from=T_FROM, span=SPAN):
         raise MeasureError("code_tail: the edges disagree: tails "
                            + ", ".join(f"{100 * v:.3g}%" for v in tails))
     return float(np.mean(tails))
+
+
+def edge_peak(t, y, t_edge, t_next, t_from=T_FROM, t_to=T_TO, span=SPAN):
+    """The largest residual of one edge (see the module text), read on the waveform.
+
+    Returns (peak, at, h): r where |r| is largest over [t_edge + t_from,
+    t_edge + t_to], the time of that sample after the edge (s), and the signed
+    edge height. Raises MeasureError if the window reaches into the span where
+    the level after the edge is read (the half period is too short), if the
+    waveform does not cover the window (a truncated run), or if the window
+    holds fewer than MIN_POINTS samples."""
+    t, y = waveform(t, y, "trim")
+    if not 0 <= t_from < t_to:
+        raise MeasureError(f"trim: the largest residual's window needs 0 <= t_from < t_to, "
+                           f"got {t_from:.4g}-{t_to:.4g} s")
+    start, end = t_edge + t_from, t_edge + t_to
+    if end > t_next - GUARD - span:
+        raise MeasureError(f"trim: the window {t_from * 1e9:g}-{t_to * 1e9:g} ns after the edge at "
+                           f"{t_edge:.6g} s ends after the level span starts at "
+                           f"{t_next - GUARD - span:.6g} s: the half period is too short")
+    if start < t[0] or end > t[-1]:
+        raise MeasureError(f"trim: the waveform ({t[0]:.4g}-{t[-1]:.4g} s) does not cover the window "
+                           f"{start:.6g}-{end:.6g} s after the edge at {t_edge:.6g} s: truncated run?")
+    before, after, h = settled_levels(t, y, t_edge, t_next, span)
+    inside = (t > start) & (t < end)
+    if np.count_nonzero(inside) < MIN_POINTS:
+        raise MeasureError(f"trim: {np.count_nonzero(inside)} samples in the window after the edge at "
+                           f"{t_edge:.6g} s, need {MIN_POINTS}")
+    ts = np.concatenate(([start], t[inside], [end]))
+    r = (np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(end, t, y)])) - after) / h
+    k = int(np.argmax(np.abs(r)))
+    return float(r[k]), float(ts[k] - t_edge), float(h)
+
+
+def code_peak(t, y, edge_times, t_end, t_from=T_FROM, t_to=T_TO, span=SPAN):
+    """The largest residual that represents one code: the worse of its edges'.
+
+    edge_times and t_end as in code_tail. Returns (peak, edge, at): the edge
+    peak of the largest magnitude, with its sign (on a tie, the earlier edge),
+    that edge's index in edge_times, and the time of the peak after it (s).
+    Raises MeasureError as edge_peak does, or if the edges' senses do not
+    alternate."""
+    edges = [float(e) for e in edge_times] + [float(t_end)]
+    if len(edges) < 3:
+        raise MeasureError("code_peak: need two edges or more")
+    if any(b <= a for a, b in zip(edges, edges[1:])):
+        raise MeasureError("code_peak: edge times must increase, and t_end follow them")
+    got = [edge_peak(t, y, e, n, t_from, t_to, span) for e, n in zip(edges, edges[1:])]
+    heights = [g[2] for g in got]
+    if any(a * b >= 0 for a, b in zip(heights, heights[1:])):
+        raise MeasureError(f"code_peak: edge heights {heights} do not alternate in sign")
+    worst = max(range(len(got)), key=lambda k: (abs(got[k][0]), -k))
+    return got[worst][0], worst, got[worst][1]
 
 
 def pick_code(tails):

@@ -9,6 +9,11 @@ E2 + HALF. After each edge y = y_final + h * r(x), with a known residual
 an overshoot (b > 0) decaying into a slower creep (c < 0), plus a 1 GHz ring
 of 1.5 ns decay that the fit window (from 20 ns on) leaves out. The known tail
 is the residual at the window's start, r(20 ns).
+
+The largest residual (edge_peak, code_peak) is tested on a trim light with
+the bench's 500 ns half period, whose residuals are Gaussian bumps of known
+height, place and width on top of a fast overshoot: the known figure is the
+largest bump's height, at its centre.
 """
 
 import math
@@ -17,7 +22,7 @@ import numpy as np
 import pytest
 
 from eqtia import MeasureError
-from eqtia.trim import code_tail, edge_tail, level, pick_code
+from eqtia.trim import code_peak, code_tail, edge_peak, edge_tail, level, pick_code
 from eqtia.waves import read_wrdata
 
 HALF = 300e-9
@@ -215,3 +220,188 @@ def test_pick_code(tails, want):
 def test_pick_code_bad_input_fails(tails):
     with pytest.raises(MeasureError):
         pick_code(tails)
+
+
+# ---- the largest residual, 20-300 ns after each edge ----
+
+PEAK_HALF = 500e-9                 # the eye bench's half period
+P1, P2, P_END = PEAK_HALF, 2 * PEAK_HALF, 3 * PEAK_HALF
+
+
+def bumps(*parts):
+    """A residual r(x): a fast overshoot of 30% (2.5 ns: 0.01% left at 20 ns), a 1 GHz ring
+    of 1.5 ns decay, and Gaussian bumps (height, centre, width) in s."""
+    def r(x):
+        out = 0.3 * np.exp(-x / 2.5e-9) + 0.1 * np.exp(-x / 1.5e-9) * np.cos(2 * np.pi * 1e9 * x)
+        for height, centre, width in parts:
+            out = out + height * np.exp(-((x - centre) / width) ** 2)
+        return out
+    return r
+
+
+def bump_response(rise, fall, half=PEAK_HALF, scale=1.0):
+    """Settled low, a rising edge at half, a falling one at 2 * half, the end at 3 * half;
+    rise and fall are r(x) of each edge, multiplied by scale."""
+    e1, e2, end = half, 2 * half, 3 * half
+    t = np.arange(0.0, end + DT / 2, DT)
+    y = np.full_like(t, Y_LOW)
+    for te, tn, yf, h, r in ((e1, e2, Y_HIGH, 0.8, rise), (e2, end + DT, Y_LOW, -0.8, fall)):
+        sel = (t >= te) & (t < tn)
+        y[sel] = yf + h * scale * r(t[sel] - te)
+    return t, y
+
+
+LATE = bumps((-0.12, 150e-9, 50e-9), (0.06, 25e-9, 5e-9))     # creep at 150 ns, a smaller overshoot early
+EARLY = bumps((0.09, 25e-9, 6e-9), (-0.04, 150e-9, 50e-9))    # overshoot at 25 ns, a smaller creep late
+
+
+@pytest.mark.parametrize("shape,want,at", [(LATE, -0.12, 150e-9), (EARLY, 0.09, 25e-9)])
+def test_largest_residual_of_each_edge(shape, want, at):
+    t, y = bump_response(shape, shape)
+    for te, tn, h in ((P1, P2, 0.8), (P2, P_END, -0.8)):
+        peak, where, height = edge_peak(t, y, te, tn)
+        assert peak == pytest.approx(want, abs=5e-4)
+        assert where == pytest.approx(at, abs=0.5e-9)
+        assert height == pytest.approx(h, rel=1e-3)
+    peak, edge, where = code_peak(t, y, [P1, P2], P_END)
+    assert peak == pytest.approx(want, abs=5e-4) and where == pytest.approx(at, abs=0.5e-9)
+
+
+def test_largest_residual_at_the_window_start():
+    # a plain decaying overshoot: the largest residual is at 20 ns, the fitted tail's instant
+    shape = (0.8, 12e-9, -0.05, 40e-9)
+    t, y = response(shape, shape, half=PEAK_HALF)
+    peak, edge, where = code_peak(t, y, [P1, P2], P_END)
+    assert peak == pytest.approx(known_tail(*shape), abs=5e-4)
+    assert where == pytest.approx(20e-9, abs=1e-12)
+
+
+def test_largest_residual_sees_what_the_fit_cancels():
+    # an overshoot (13 ns) and a creep (80 ns) that cancel at 20 ns: the fitted tail
+    # reads about 0, the largest residual the creep behind it (-9.17% at 48.2 ns)
+    c = -0.2
+    b = -c * math.exp(-20 / 80) / math.exp(-20 / 13)
+    shape = (b, 13e-9, c, 80e-9)
+    assert abs(known_tail(*shape)) < 1e-9
+    t, y = response(shape, shape, half=PEAK_HALF)
+    assert abs(code_tail(t, y, [P1, P2], P_END)) < 2e-3
+    x = np.arange(20e-9, 300e-9, 0.01e-9)
+    r = b * np.exp(-x / 13e-9) + c * np.exp(-x / 80e-9)
+    k = int(np.argmax(np.abs(r)))
+    assert r[k] == pytest.approx(-0.0917, abs=1e-4) and x[k] == pytest.approx(48.2e-9, abs=0.1e-9)
+    peak, edge, where = code_peak(t, y, [P1, P2], P_END)
+    assert peak == pytest.approx(r[k], abs=5e-4) and where == pytest.approx(x[k], abs=0.5e-9)
+
+
+@pytest.mark.parametrize("shape,want", [(LATE, -0.12), (EARLY, 0.09)])
+def test_largest_residual_scales_with_the_residual(shape, want):
+    t, y = bump_response(shape, shape, scale=2.0)
+    assert code_peak(t, y, [P1, P2], P_END)[0] == pytest.approx(2 * want, abs=1e-3)
+    t, y = bump_response(shape, shape, scale=0.5)
+    assert code_peak(t, y, [P1, P2], P_END)[0] == pytest.approx(0.5 * want, abs=5e-4)
+
+
+# the worse edge by magnitude, with its sign, whichever edge it is
+@pytest.mark.parametrize("first,second,want", [
+    (-0.12, -0.08, -0.12),
+    (-0.08, -0.12, -0.12),
+    (0.09, -0.12, -0.12),          # opposite signs: the larger magnitude keeps its sign
+    (-0.12, 0.09, -0.12),
+    (0.13, -0.12, 0.13),
+    (-0.12, 0.13, 0.13),
+])
+def test_code_takes_the_worse_edge_in_both_orders(first, second, want):
+    t, y = bump_response(bumps((first, 150e-9, 50e-9)), bumps((second, 150e-9, 50e-9)))
+    peak, edge, where = code_peak(t, y, [P1, P2], P_END)
+    assert peak == pytest.approx(want, abs=5e-4)
+    assert edge == (0 if want == first else 1)
+    assert where == pytest.approx(150e-9, abs=0.5e-9)
+
+
+def test_equal_edges_of_opposite_sign_keep_the_first():
+    t, y = bump_response(bumps((0.1, 150e-9, 50e-9)), bumps((-0.1, 150e-9, 50e-9)))
+    peak, edge, where = code_peak(t, y, [P1, P2], P_END)
+    assert edge == 0 and peak == pytest.approx(0.1, abs=5e-4)
+
+
+def test_half_period_too_short_for_the_window_fails():
+    # 300 ns half periods: the window's end (300 ns) lies inside the level span (289-299 ns)
+    t, y = bump_response(LATE, LATE, half=300e-9)
+    with pytest.raises(MeasureError, match="too short"):
+        code_peak(t, y, [300e-9, 600e-9], 900e-9)
+    # the window ends just before the span (312 ns half periods), and just inside it (310 ns)
+    t, y = bump_response(LATE, LATE, half=312e-9)
+    assert code_peak(t, y, [312e-9, 624e-9], 936e-9)[0] == pytest.approx(-0.12, abs=1e-3)
+    t, y = bump_response(LATE, LATE, half=310e-9)
+    with pytest.raises(MeasureError, match="too short"):
+        code_peak(t, y, [310e-9, 620e-9], 930e-9)
+
+
+@pytest.mark.parametrize("stop", [P2 + 200e-9, P2 + 400e-9, P_END - 50e-9])
+def test_waveform_cut_short_fails(stop):
+    # within the second edge's window, between it and the level span, within the span
+    t, y = bump_response(LATE, LATE)
+    keep = t < stop
+    with pytest.raises(MeasureError, match="truncated"):
+        code_peak(t[keep], y[keep], [P1, P2], P_END)
+
+
+def test_window_with_too_few_samples_fails():
+    # a sample every 15 ns inside the first edge's window (19 samples), 0.1 ns elsewhere
+    t, y = bump_response(LATE, LATE)
+    inside = (t > P1 + 20e-9) & (t < P1 + 300e-9)
+    keep = ~inside | (np.arange(t.size) % 150 == 0)
+    assert np.count_nonzero(keep & inside) == 19
+    with pytest.raises(MeasureError, match="19 samples"):
+        code_peak(t[keep], y[keep], [P1, P2], P_END)
+    keep = ~inside | (np.arange(t.size) % 140 == 0)   # 20 samples: enough
+    assert code_peak(t[keep], y[keep], [P1, P2], P_END)[0] == pytest.approx(-0.12, abs=2e-3)
+
+
+@pytest.mark.parametrize("where", [P1 + 150e-9, P2 + 30e-9, P_END - 5e-9])
+def test_nan_in_the_waveform_fails(where):
+    # in a window, where it would be the largest |residual|, and in a level span
+    t, y = bump_response(LATE, LATE)
+    y[int(round(where / DT))] = math.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        code_peak(t, y, [P1, P2], P_END)
+
+
+def test_garbled_input_fails():
+    t, y = bump_response(LATE, LATE)
+    with pytest.raises(MeasureError):
+        code_peak(t, y[:-1], [P1, P2], P_END)        # unequal lengths
+    with pytest.raises(MeasureError):
+        code_peak(t[::-1], y, [P1, P2], P_END)       # time running back
+    with pytest.raises(MeasureError):
+        code_peak([], [], [P1, P2], P_END)           # nothing
+    with pytest.raises(MeasureError):
+        code_peak(t, y, [P1], P_END)                 # one edge
+    with pytest.raises(MeasureError):
+        code_peak(t, y, [P2, P1], P_END)             # edges out of order
+    with pytest.raises(MeasureError):
+        edge_peak(t, y, P1, P2, t_from=40e-9, t_to=20e-9)   # an empty window
+
+
+def test_largest_residual_through_a_written_waveform(tmp_path):
+    t, y = bump_response(LATE, LATE)
+    path = tmp_path / "trim.txt"
+    with open(path, "w") as fh:
+        fh.write(" time vd\n")
+        for ti, yi in zip(t, y):
+            fh.write(f" {ti:.8e} {yi:.8e}\n")
+    tt, (yy,) = read_wrdata(path, 1)
+    assert code_peak(tt, yy, [P1, P2], P_END)[0] == pytest.approx(-0.12, abs=5e-4)
+
+
+def test_largest_residual_edges_of_one_sense_fail():
+    t, y = bump_response(LATE, LATE)
+    y = np.where(t >= P2, y + 1.6, y)              # the second edge rises too
+    with pytest.raises(MeasureError, match="alternate|drifts"):
+        code_peak(t, y, [P1, P2], P_END)
+
+
+def test_largest_residual_level_still_drifting_fails():
+    t, y = bump_response(bumps((-0.3, 450e-9, 60e-9)), LATE)  # a bump that reaches the level span
+    with pytest.raises(MeasureError, match="drifts"):
+        code_peak(t, y, [P1, P2], P_END)
