@@ -46,6 +46,22 @@ set CU       25.3         ;# cap_cmim trim unit (C1, C2a-b, C3a-d)
 set MS       {{5 0.13 2} {5 0.13 4} {5 0.13 8}} ;# EQ0..EQ2 switches MS0..MS2
 set AX       150          ;# the CTLE's axis
 
+# ---- Supply: a power net, not signal wiring (docs/design-notes.md, "Supply") ----
+# VSS and VDD are straps 5 um wide under the two TIAs across the whole core,
+# each of TopMetal1 and TopMetal2 joined along its length by TopVia2, with pins
+# at both ends; VSS comes down to the CTLE's tails on TopMetal2 straps at
+# either side (passing under the VDD strap on Metal5), VDD to the loads on
+# one TopMetal1 strap on the axis. Project rule, from the kit's
+# process specification (SG13G2_os_process_spec, rev. 1.2, section 2.15,
+# 11 years at 105 C): at most 2 mA per um of Metal2 to Metal5, 1 mA per um of
+# Metal1, 15 mA per um of TopMetal1, 0.4 mA per Via1 to Via4 cut, 1.4 mA per
+# TopVia1 cut, held at ff_cold's current (the largest: 8 mA in each inverter
+# device, 0.65 mA in each CTLE tail and load). Each inverter device reaches
+# its strap through a source bar, a Metal2 block and via arrays of 50 cuts or
+# more at every level (0.16 mA a cut or less); a drop of 5 mV at a source is
+# the target (make rc-record).
+set SUPPLY_W 5.0          ;# strap width: VSS and VDD, each TopMetal1 and TopMetal2 joined by TopVia2
+
 # ---- Drawing helpers ----
 proc r5 {v} { return [expr {round($v * 200.0) / 200.0}] }
 proc R {layer x1 y1 x2 y2} {
@@ -56,14 +72,27 @@ proc R {layer x1 y1 x2 y2} {
 # A horizontal or vertical wire of width w centred on a line.
 proc H {layer y x1 x2 {w 0.5}} { R $layer $x1 [expr {$y-$w/2.0}] $x2 [expr {$y+$w/2.0}] }
 proc V {layer x y1 y2 {w 0.5}} { R $layer [expr {$x-$w/2.0}] $y1 [expr {$x+$w/2.0}] $y2 }
-# Via n (1..4: Via1..Via3, 5: TopVia1) over a box, with its metals around it.
+# Via n (1..4: Via1..Via4, 5: TopVia1, 6: TopVia2) over a box, with its
+# metals around it; Magic cuts a box wider than one via into an array.
 proc via {n x1 y1 x2 y2} {
-    set lo [lindex {- metal1 metal2 metal3 metal4 metal5} $n]
-    set hi [lindex {- metal2 metal3 metal4 metal5 metal6} $n]
-    set e [expr {$n == 5 ? 0.5 : 0.06}]
-    R $lo [expr {$x1-0.1}] [expr {$y1-0.1}] [expr {$x2+0.1}] [expr {$y2+0.1}]
+    set lo [lindex {- metal1 metal2 metal3 metal4 metal5 metal6} $n]
+    set hi [lindex {- metal2 metal3 metal4 metal5 metal6 metal7} $n]
+    set e [expr {$n >= 5 ? 0.5 : 0.06}]
+    set b [expr {$n == 6 ? 0.5 : 0.1}]
+    if {$n == 6} {
+        # a TopVia2 cut (0.9 um) needs 0.5 um of its box around it: 1.9 um at least
+        foreach {lo hi} {x1 x2 y1 y2} {
+            set g [expr {max(0.0, (2.0 - ([set $hi] - [set $lo])) / 2.0)}]
+            set $lo [expr {[set $lo] - $g}]; set $hi [expr {[set $hi] + $g}]
+        }
+    }
+    R $lo [expr {$x1-$b}] [expr {$y1-$b}] [expr {$x2+$b}] [expr {$y2+$b}]
     R $hi [expr {$x1-$e}] [expr {$y1-$e}] [expr {$x2+$e}] [expr {$y2+$e}]
-    R [lindex {- via1 via2 via3 via4 via5} $n] $x1 $y1 $x2 $y2
+    R [lindex {- via1 via2 via3 via4 via5 via6} $n] $x1 $y1 $x2 $y2
+}
+# Via arrays n1..n2 stacked over one box: a supply's way between its layers.
+proc vstack {n1 n2 x1 y1 x2 y2} {
+    for {set n $n1} {$n <= $n2} {incr n} { via $n $x1 $y1 $x2 $y2 }
 }
 # Vias n1..n2 stacked at a point (0.3 um cuts; TopVia1 0.7 um).
 proc stack {n1 n2 x y} {
@@ -93,13 +122,13 @@ proc pin {name layer x y} {
 # A MOS of the kit's generator: left edge xl, active from abot up, gates joined
 # by the top poly contact strip; drains (even contact columns) on Metal2 strips,
 # sources (odd columns) on Metal1. Returns what the wiring procs need.
-proc mos {name type wlnf xl abot {drn 100} {cov 100}} {
+proc mos {name type wlnf xl abot {drn 100} {cov 100} {src 0}} {
     lassign $wlnf w l nf
     set dy [expr {$type eq "nmos" ? 0.18 : 0.31}]
     box [r5 $xl]um [r5 [expr {$abot-$dy}]]um [r5 $xl]um [r5 [expr {$abot-$dy}]]um
     if {$cov < 100} { set drn -$cov }
     magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf guard 0 \
-        topc 1 botc 0 conn_gates 1 viagate 0 viasrc 0 viadrn $drn diffcov $cov
+        topc 1 botc 0 conn_gates 1 viagate 0 viasrc $src viadrn $drn diffcov $cov
     select cell $name; lassign [box values] x1 y1 x2 y2; select clear
     set ab [expr {$y1 + $dy}]
     set d [dict create ox [expr {($x1+$x2)/2.0}] p [expr {$l+0.38}] nf $nf \
@@ -126,6 +155,21 @@ proc sources {d y1 y2} {
     for {set k 1} {$k <= $nf} {incr k 2} { V metal1 [cx $d $k] $y1 [dict get $d cbot] 0.26 }
     R metal1 [expr {[cx $d 1]-0.13}] $y1 [expr {[cx $d [expr {$nf - 1 + $nf % 2}]]+0.13}] $y2
 }
+# A source bar (y1..y2) to its supply strap (ys1..ys2, below it) as power: a
+# Via1 array along the bar, a Metal2 block from under the active down into the
+# strap, joined to each source column's Metal2 strip (a device drawn with
+# viasrc), Via2 to Via4 arrays over the whole block from the strap up to the
+# bar (Metal3 to Metal5 blocks beside it), and TopVia1 (and TopVia2, n2 = 6)
+# arrays over the strap.
+proc supply {d y1 y2 ys1 ys2 n2} {
+    set nf [dict get $d nf]; set ab [dict get $d abot]
+    set xa [expr {[cx $d 1]-0.13}]; set xb [expr {[cx $d [expr {$nf - 1 + $nf % 2}]]+0.13}]
+    via 1 [expr {$xa+0.1}] $y1 [expr {$xb-0.1}] $y2
+    R metal2 $xa [expr {$ys1+0.3}] $xb [expr {$ab-0.25}]
+    for {set k 1} {$k <= $nf} {incr k 2} { V metal2 [cx $d $k] [expr {$ab-0.3}] [expr {$ab+0.5}] 0.2 }
+    vstack 2 4 [expr {$xa+0.2}] [expr {$ys1+0.6}] [expr {$xb-0.2}] [expr {$y1-0.1}]
+    vstack 5 $n2 [expr {$xa+0.2}] [expr {$ys1+0.6}] [expr {$xb-0.2}] [expr {$ys2-0.6}]
+}
 # Gate pad at the left (or right) end of the gate strip, Via1 to Metal2;
 # returns the pad's centre.
 proc gate {d {side left}} {
@@ -139,6 +183,14 @@ proc gate {d {side left}} {
     R metal1 [expr {$xp-0.2}] [expr {$yg-0.2}] [expr {$xp+0.2}] [expr {$yg+0.2}]
     stack 1 1 $xp $yg
     return [list $xp $yg]
+}
+# The CTLE's source nodes SA and SB (the degeneration, in series with 2/gm)
+# run on 2 um Metal4 verticals, inward of xSA and of xSB; a line joins one
+# through a row of vias n1..n2 along it (single cuts are 9 ohm each).
+proc tie {n1 n2 x y} {
+    global xSA
+    if {$x == $xSA} { vstack $n1 $n2 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+1.55}] [expr {$y+0.15}]
+    } else { vstack $n1 $n2 [expr {$x-1.55}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}] }
 }
 # A dummy: every contact on one Metal1 plate with its gate, carried down to y1.
 proc dummy {name wlnf xl abot y1} {
@@ -175,27 +227,31 @@ proc cap {name side x y} {
 # RF's on the SW bar. Returns the x of
 # the input (IN), feedback (FB) and output (OUT, Metal4 down) wires.
 proc tia {tag tx ty} {
-    global TIA_MN TIA_MP TIA_MSN TIA_MSP TIA_MWO TIA_MWV TIA_RH TIA_RF SW_COV OB
+    global TIA_MN TIA_MP TIA_MSN TIA_MSP TIA_MWO TIA_MWV TIA_RH TIA_RF SW_COV OB yS1 yS2 yV1 yV2
     set a1 [expr {$ty + 3.0}]
-    set mn  [mos ${tag}MN  nmos $TIA_MN  [expr {$tx + 1.5}] $a1]
-    set mp  [mos ${tag}MP  pmos $TIA_MP  [expr {[dict get $mn x2] + 1.2}] $a1]
+    # the inverter's sources carry Metal2 strips on Via1 (viasrc) beside
+    # their Metal1, as the drains do: 0.8 mA a column at ff_cold
+    set mn  [mos ${tag}MN  nmos $TIA_MN  [expr {$tx + 1.5}] $a1 100 100 100]
+    set mp  [mos ${tag}MP  pmos $TIA_MP  [expr {[dict get $mn x2] + 1.2}] $a1 100 100 100]
     set msn [mos ${tag}MSN nmos $TIA_MSN [expr {[dict get $mp x2] + 1.5}] $a1 100 $SW_COV]
     set msp [mos ${tag}MSP pmos $TIA_MSP [expr {$tx + 1.5}] [expr {$ty + 11.7 + $OB}] 100 $SW_COV]
     set mnx1 [dict get $mn x1]; set mpx1 [dict get $mp x1]; set mpx2 [dict get $mp x2]
     set msx1 [dict get $msn x1]; set msx2 [dict get $msn x2]
-    # supplies: VSS taps under MN and MSN, VDD tap in MP's well; to the rails
-    sources $mn [expr {$ty+0.4}] [expr {$ty+1.2}]
+    # supplies: VSS taps under MN and MSN, VDD tap in MP's well. MN's and
+    # MP's sources, 8 mA each at ff_cold, reach their straps as power: source
+    # bar, Via1 array, a Metal2 block down to the strap, via arrays up to it
+    sources $mn [expr {$ty-0.2}] [expr {$ty+1.2}]
     ptap $mnx1 [expr {$ty+0.4}] [dict get $mn x2] [expr {$ty+1.0}]
     ptap $msx1 [expr {$ty+0.4}] $msx2 [expr {$ty+1.0}]
-    sources $mp [expr {$ty+0.4}] [expr {$ty+1.2}]
+    sources $mp [expr {$ty-0.2}] [expr {$ty+1.2}]
     ntap [expr {$mpx1+0.4}] [expr {$ty+0.4}] [expr {$mpx2-0.4}] [expr {$ty+1.0}]
     R nwell $mpx1 [expr {$ty+0.1}] $mpx2 [expr {$ty+3.0}]
-    foreach x [list [expr {$mnx1+0.75}] [expr {$msx1+0.75}]] {
-        V metal1 $x [expr {$ty-1.6}] [expr {$ty+0.5}] 1.0
-        stack 1 2 $x [expr {$ty-1.3}]
-    }
-    V metal1 [expr {$mpx1+1.5}] [expr {$ty-3.0}] [expr {$ty+0.5}] 1.0
-    stack 1 2 [expr {$mpx1+1.5}] [expr {$ty-2.7}]
+    supply $mn [expr {$ty-0.1}] [expr {$ty+1.1}] $yS1 $yS2 6
+    supply $mp [expr {$ty-0.1}] [expr {$ty+1.1}] $yV1 $yV2 5
+    # MSN's tap: Metal1 down to the VSS strap
+    set x [expr {$msx1+0.75}]
+    V metal1 $x [expr {$yS2-1.6}] [expr {$ty+0.5}] 1.0
+    vstack 1 6 [expr {$x-0.45}] [expr {$yS1+0.9}] [expr {$x+0.45}] [expr {$yS2-0.9}]
     # inverter: gates joined on Metal1, drains on the OUT bar
     set g [gate $mn left]
     H metal1 [lindex $g 1] [cx $mn [dict get $mn nf]] [cx $mp 0] 0.16
@@ -237,11 +293,13 @@ proc tia {tag tx ty} {
     # OUT: MWO's drain down on Metal3 to the OUT bar
     V metal3 [cx $mwo 0] [expr {$ty+10.2+$OB}] [expr {[dict get $mwo atop]+0.85}] 0.4
     stack 2 2 [cx $mwo 0] [expr {$ty+10.2+$OB}]
-    # VDD: MWV's tap (its source) down on Metal4 to the VDD rail
+    # VDD: MWV's tap (its source) over on Metal5 into MP's column and down
+    # it to MP's own way to the VDD strap
     set xv [cx $mwv 1]
-    stack 1 3 $xv $yt
-    V metal4 $xv [expr {$ty-2.7}] $yt 0.6
-    stack 3 3 $xv [expr {$ty-2.7}]
+    set xm [expr {$mpx1+2.0}]
+    stack 1 4 $xv $yt
+    H metal5 $yt $xv $xm 0.6
+    V metal5 $xm [expr {$yV2-1.0}] $yt 0.6
     # gates: MWO to HG, MWV to HGB
     foreach d [list $mwo $mwv] yl [list 31.3 32.3] {
         set gw [gate $d right]
@@ -276,8 +334,8 @@ proc tia {tag tx ty} {
     V metal3 $xrh $rht [expr {$ty+34.0}] 0.4
     # resistor rings (substrate taps) to VSS
     H metal1 [expr {$ty+19.0+$OB}] [expr {$xrf+1.0}] [expr {$xrh-1.0}] 0.5
-    V metal1 $xrh [expr {$ty-1.6}] [expr {$rhr+0.2}] 0.6
-    stack 1 2 $xrh [expr {$ty-1.3}]
+    V metal1 $xrh [expr {$yS2-1.6}] [expr {$rhr+0.2}] 0.6
+    vstack 1 6 [expr {$xrh-0.45}] [expr {$yS1+0.9}] [expr {$xrh+0.45}] [expr {$yS2-0.9}]
     # OUT leaves on Metal4, down to the CTLE
     set xout [expr {$msx2 + 1.4}]
     stack 2 3 $xout [expr {$ty+10.35+$OB}]
@@ -305,21 +363,24 @@ proc matched_row {name dname dev units cov y abot tap pattern xs wire} {
     ptap $xs [expr {$y+0.1}] [dict get $d x2] [expr {$y+$tap}]
     return [dict get $d x2]
 }
-# Pair unit in the row at yp: source lines SA SB (Metal3), drain lines OUTN
-# OUTP, gate lines INP INN. A = M1 (OUTN, INP, SA), B = M2 (OUTP, INN, SB).
+# Pair unit in the row at yp: source lines SA SB (Metal3); over the drains,
+# from the bottom, lines INP OUTP OUTN INN, so that each gate line lies beside
+# the drain line that moves with it (vt with VEP, vr with VEN: little Miller
+# charge, and the two sides alike). A = M1 (OUTN, INP, SA), B = M2 (OUTP,
+# INN, SB).
 proc pair_unit {u c yp} {
     set s [expr {$c eq "A" ? 1.2 : 1.95}]
-    set o [expr {$c eq "A" ? 13.7 : 14.7}]
-    set n [expr {$c eq "A" ? 15.7 : 16.7}]
+    set o [expr {$c eq "A" ? 15.7 : 14.7}]
+    set n [expr {$c eq "A" ? 13.7 : 16.7}]
     sources $u [expr {$yp+0.95}] [expr {$yp+2.2}]
     set k [expr {[dict get $u nf] - 1 + [dict get $u nf] % 2}]
     via 1 [cx $u 1] [expr {$yp+1.1}] [cx $u $k] [expr {$yp+2.05}]
     via 2 [cx $u 1] [expr {$yp+$s-0.15}] [cx $u $k] [expr {$yp+$s+0.15}]
-    drains $u [expr {$yp+13.4}] [expr {$yp+15.0}]
+    drains $u [expr {$yp+14.4}] [expr {$yp+16.0}]
     set k [expr {[dict get $u nf] - [dict get $u nf] % 2}]
     via 2 [cx $u 0] [expr {$yp+$o-0.15}] [cx $u $k] [expr {$yp+$o+0.15}]
     lassign [gate $u left] xp yg
-    V metal2 $xp $yg [expr {$yp+16.95}] 0.3
+    V metal2 $xp $yg [expr {$yp+$n+0.25}] 0.3
     stack 2 2 $xp [expr {$yp+$n}]
 }
 proc pair_row {row yp pattern xs} {
@@ -349,23 +410,43 @@ load core
 set G 1.6                  ;# gap between units: the gate pad sits in it
 
 # ---- the two TIAs and CD ----
-set ty 210.0
-lassign [tia XMAIN_ [expr {$AX - 68.0}] $ty] xpd xfb xvt
-lassign [tia XREP_  [expr {$AX + 7.5}]  $ty] xrin xrfb xvr
-set xcd [expr {$AX + 86.0}]
-cap XCD $CD_SIDE $xcd [expr {$ty + 16.0}]
-H metal3 [expr {$ty-1.3}] [expr {$AX-72.0}] [expr {$AX+92.0}] 1.0   ;# VSS rail
-H metal3 [expr {$ty-2.7}] [expr {$AX-72.0}] [expr {$AX+92.0}] 1.0   ;# VDD rail
-H metal4 [expr {$ty+31.3}] [expr {$AX-72.0}] [expr {$AX+72.0}] 0.6  ;# HG
-H metal4 [expr {$ty+32.3}] [expr {$AX-72.0}] [expr {$AX+72.0}] 0.6  ;# HGB
-# CD: top plate to RIN over Metal5 and TopMetal1, bottom plate to the VSS rail
-stack 3 4 $xrin [expr {$ty+33.5}]
-H metal5 [expr {$ty+33.5}] $xrin $xcd 0.6
-stack 5 5 $xcd [expr {$ty+33.5}]
-V metal6 $xcd [expr {$ty+16.0}] [expr {$ty+33.5}] 2.0
-stack 4 4 $xcd [expr {$ty+9.5}]
-V metal4 $xcd [expr {$ty-1.3}] [expr {$ty+9.5}] 0.6
-stack 3 3 $xcd [expr {$ty-1.3}]
+set ty 212.0
+# supply straps under the TIAs: VSS (TopMetal2) yS1..yS2, VDD (TopMetal1) yV1..yV2
+set yS1 [expr {$ty-0.6-$SUPPLY_W}]; set yS2 [expr {$ty-0.6}]
+set yV1 [expr {$yS1-2.0-$SUPPLY_W}]; set yV2 [expr {$yS1-2.0}]
+set yX  [expr {$yV1-0.7}]   ;# vt and vr cross to the pair's gate verticals here
+# the two TIAs 75.5 um apart, placed so that vt lands 13.65 um right of xINP
+# and vr 13.65 um left of xINN
+set txm [expr {$AX - 92.37}]; set txr [expr {$txm + 75.5}]
+lassign [tia XMAIN_ $txm $ty] xpd xfb xvt
+lassign [tia XREP_  $txr $ty] xrin xrfb xvr
+set xL [expr {$AX-100.0}]; set xR [expr {$AX+100.0}]
+foreach {y1 y2} [list $yS1 $yS2 $yV1 $yV2] {            ;# VSS strap, VDD strap
+    R metal6 $xL $y1 $xR $y2
+    via 6 [expr {$xL+1.0}] [expr {$y1+1.0}] [expr {$xR-1.0}] [expr {$y2-1.0}]
+    R metal7 $xL $y1 $xR $y2
+}
+H metal4 [expr {$ty+31.3}] [expr {$txm-4.0}] [expr {$txr+68.0}] 0.6  ;# HG
+H metal4 [expr {$ty+32.3}] [expr {$txm-4.0}] [expr {$txr+68.0}] 0.6  ;# HGB
+# CD above the replica's input: top plate to RIN up through TopVia1,
+# bottom plate (Metal5) down to the VSS strap on a Metal5 line left of the
+# replica
+set ycd [expr {$ty + 45.0}]
+cap XCD $CD_SIDE $xrin $ycd
+stack 3 5 $xrin [expr {$ty+33.6}]
+V metal6 $xrin [expr {$ty+33.6}] $ycd 2.0
+set xcv [expr {$txr - 2.5}]
+H metal5 [expr {$ycd - $CD_SIDE/2.0 + 0.5}] $xcv $xrin 1.0
+V metal5 $xcv [expr {$yS1+0.6}] [expr {$ycd - $CD_SIDE/2.0 + 0.5}] 1.0
+vstack 5 6 [expr {$xcv-0.45}] [expr {$yS1+0.9}] [expr {$xcv+0.45}] [expr {$yS2-0.9}]
+
+# PD carries the same way up as RIN into a TopMetal1 plate of CD's top-plate
+# size (the generator's: 0.2 um inside the MIM), with no MIM under it: the two
+# inputs' wiring alike (PD and RIN to VSS 10.25 and 10.75 fF in the extraction)
+stack 3 5 $xpd [expr {$ty+33.6}]
+V metal6 $xpd [expr {$ty+33.6}] $ycd 2.0
+set h [expr {$CD_SIDE/2.0 - 0.2}]
+R metal6 [expr {$xpd-$h}] [expr {$ycd-$h}] [expr {$xpd+$h}] [expr {$ycd+$h}]
 
 # ---- CTLE: verticals (Metal4) beside the rows ----
 set xVSSL [expr {$AX-49.1}]; set xINP [expr {$AX-47.9}]; set xOUTN [expr {$AX-46.7}]; set xSA [expr {$AX-45.5}]
@@ -381,11 +462,13 @@ pair_row 2 $yp2 BAAB $xs
 foreach yp [list $yp1 $yp2] {
     H metal3 [expr {$yp+1.2}]  $xSA $xe            ;# SA
     H metal3 [expr {$yp+1.95}] $xs $xSB            ;# SB
-    H metal3 [expr {$yp+13.7}] $xOUTN $xe          ;# OUTN
+    H metal3 [expr {$yp+13.7}] $xINP $xe           ;# INP
     H metal3 [expr {$yp+14.7}] $xs $xOUTP          ;# OUTP
-    H metal3 [expr {$yp+15.7}] $xINP $xe           ;# INP
+    H metal3 [expr {$yp+15.7}] $xOUTN $xe          ;# OUTN
     H metal3 [expr {$yp+16.7}] $xs $xINN           ;# INN
-    foreach {x y} [list $xSA 1.2 $xSB 1.95 $xOUTN 13.7 $xOUTP 14.7 $xINP 15.7 $xINN 16.7] {
+    tie 3 3 $xSA [expr {$yp+1.2}]
+    tie 3 3 $xSB [expr {$yp+1.95}]
+    foreach {x y} [list $xINP 13.7 $xOUTP 14.7 $xOUTN 15.7 $xINN 16.7] {
         stack 3 3 $x [expr {$yp+$y}]
     }
     H metal1 [expr {$yp+0.35}] $xVSSL $xVSSR 0.5   ;# tap strip to both VSS verticals
@@ -393,22 +476,31 @@ foreach yp [list $yp1 $yp2] {
     stack 1 3 $xVSSR [expr {$yp+0.35}]
 }
 foreach x [list $xOUTN $xOUTP] { V metal4 $x [expr {$yp1+6.0}] [expr {$yp2+16.0}] 0.6 }
-foreach x [list $xINP $xINN] { V metal4 $x [expr {$yp1+15.7}] 200.0 0.6 }
+V metal4 $xINP [expr {$yp1+13.7}] $yX 0.6
+V metal4 $xINN [expr {$yp1+16.7}] $yX 0.6
 # TIA outputs to the pair's gates
-V metal4 $xvt 200.0 [expr {$ty+10.35+$OB}] 0.6
-V metal4 $xvr 200.0 [expr {$ty+10.35+$OB}] 0.6
-stack 3 3 $xvt 200.0; H metal3 200.0 $xINP $xvt; stack 3 3 $xINP 200.0
-stack 3 3 $xvr 200.0; H metal3 200.0 $xINN $xvr; stack 3 3 $xINN 200.0
+# (the TIAs stand so that vt runs left to xINP as far as vr runs right to xINN)
+V metal4 $xvt $yX [expr {$ty+10.35+$OB}] 0.6
+V metal4 $xvr $yX [expr {$ty+10.35+$OB}] 0.6
+stack 3 3 $xvt $yX; H metal3 $yX $xINP $xvt; stack 3 3 $xINP $yX
+stack 3 3 $xvr $yX; H metal3 $yX $xvr $xINN; stack 3 3 $xINN $yX
 
-# loads RL1 | RL2 beside the pair, foot on OUTN / OUTP, head on the VDD rail
-foreach {name x xo} [list XRL1 [expr {$AX-39.5}] $xOUTN XRL2 [expr {$AX+39.5}] $xOUTP] {
+# loads RL1 | RL2 beside the pair: the upper head straight up onto the first
+# pair row's OUTN / OUTP line (no vias in series with the load but one row),
+# the lower heads on one Metal3 line fed at the axis from the VDD strap
+# (TopMetal1 down the axis): both loads see one supply point and equal wiring
+set yRL [expr {$yp1+4.0}]
+foreach {name x yo} [list XRL1 [expr {$AX-39.5}] [expr {$yp1+15.7}] XRL2 [expr {$AX+39.5}] [expr {$yp1+14.7}]] {
     lassign [res $name $RL $x [expr {$yp1+8.0}]] hb ht hr
-    H metal2 $hb $x $xo 0.6
-    stack 2 3 $xo $hb
-    V metal2 $x $ht [expr {$ty-2.7}] 0.6
-    stack 2 2 $x [expr {$ty-2.7}]
+    V metal2 $x $ht [expr {$yo+0.15}] 1.0
+    via 2 [expr {$x-0.45}] [expr {$yo-0.15}] [expr {$x+0.45}] [expr {$yo+0.15}]
+    V metal2 $x [expr {$yRL-0.6}] $hb 1.0
+    via 2 [expr {$x-0.45}] [expr {$yRL-0.6}] [expr {$x+0.45}] [expr {$yRL+0.6}]
     V metal1 $x [expr {$yp1+0.35}] [expr {$hr+0.2}] 0.6
 }
+H metal3 $yRL [expr {$AX-39.8}] [expr {$AX+39.8}] 2.0
+vstack 3 5 [expr {$AX-1.0}] [expr {$yRL-0.6}] [expr {$AX+1.0}] [expr {$yRL+0.6}]
+R metal6 [expr {$AX-1.2}] [expr {$yRL-1.1}] [expr {$AX+1.2}] [expr {$yV1+1.0}]
 
 # tails: two rows, AB and BA, dummies at both ends; the tail diode after row 2
 lassign $TAIL w l nf
@@ -429,12 +521,15 @@ foreach yt [list $yt1 $yt2] {
     H metal3 [expr {$yt+27.55}] $xSA [expr {$xt+$tw}]   ;# SA
     H metal3 [expr {$yt+28.55}] $xt $xSB                ;# SB
     H metal3 [expr {$yt+29.45}] $xt $xVBT               ;# VBT
-    stack 3 3 $xSA [expr {$yt+27.55}]
-    stack 3 3 $xSB [expr {$yt+28.55}]
+    tie 3 3 $xSA [expr {$yt+27.55}]
+    tie 3 3 $xSB [expr {$yt+28.55}]
     stack 3 3 $xVBT [expr {$yt+29.45}]
+    # the tails' sources (0.65 mA each at ff_cold) on the tap line, with
+    # Metal2 and Metal3 bars over it on via arrays, to both VSS verticals
     H metal1 [expr {$yt+0.5}] $xVSSL $xVSSR 0.8
-    stack 1 3 $xVSSL [expr {$yt+0.5}]
-    stack 1 3 $xVSSR [expr {$yt+0.5}]
+    vstack 1 2 [expr {$xVSSL-0.2}] [expr {$yt+0.25}] [expr {$xVSSR+0.2}] [expr {$yt+0.75}]
+    vstack 3 3 [expr {$xVSSL-0.2}] [expr {$yt+0.25}] [expr {$xVSSL+0.2}] [expr {$yt+0.75}]
+    vstack 3 3 [expr {$xVSSR-0.2}] [expr {$yt+0.25}] [expr {$xVSSR+0.2}] [expr {$yt+0.75}]
 }
 
 # bias mirror: VBG units MBN into the PMOS diode MBP1, mirrored by MBP2 to VBT
@@ -449,9 +544,9 @@ set mbp2 [mos XMBP2 pmos $MBP [expr {[dict get $mbp1 x2] + 1.6}] 196.0]
 R nwell [dict get $mbp1 x1] 194.2 [dict get $mbp2 x2] 196.5
 foreach d [list $mbp1 $mbp2] { sources $d 194.5 195.1 }
 ntap [expr {[dict get $mbp1 x1]+0.4}] 194.5 [expr {[dict get $mbp2 x2]-0.4}] 194.9
-stack 1 3 [expr {$xb+1.0}] 194.8
-V metal4 [expr {$xb+1.0}] 194.8 [expr {$ty-2.7}] 0.6
-stack 3 3 [expr {$xb+1.0}] [expr {$ty-2.7}]
+vstack 1 3 [expr {$xb+0.8}] 194.55 [expr {$xb+6.0}] 195.05      ;# VDD of the mirror: arrays to a Metal4 block
+R metal4 [expr {$xb+0.7}] 194.45 [expr {$xb+6.1}] [expr {$yV1+2.0}]
+vstack 4 5 [expr {$xb+0.8}] [expr {$yV1+0.6}] [expr {$xb+6.0}] [expr {$yV2-0.6}]
 lassign [gate $mbp1 left] xp yg
 H metal1 $yg [cx $mbp1 [dict get $mbp1 nf]] [cx $mbp2 0] 0.16
 drains $mbp1 [expr {[dict get $mbp1 atop]+0.6}] [expr {[dict get $mbp1 atop]+1.1}]
@@ -474,14 +569,14 @@ pin VBN metal4 $xp [expr {$yg+2.5}]
 # ---- RS, RC, CHF on the left of the tails ----
 set xr [expr {$AX - 54.0}]
 lassign [res XRS $RS $xr 119.3] hb ht hr   ;# ring bottom at the first tail row's tap line
-H metal2 $ht $xr $xSA 0.6; stack 2 3 $xSA $ht
+H metal2 $ht $xr $xSA 0.6; tie 2 3 $xSA $ht
 V metal2 $xr 96.5 $hb 0.6; stack 2 2 $xr 96.5
-H metal3 96.5 $xr $xSB; stack 3 3 $xSB 96.5
+H metal3 96.5 $xr $xSB; tie 3 3 $xSB 96.5
 V metal1 $xr [expr {$yt1+0.5}] [expr {$hr+0.2}] 0.6
 H metal1 [expr {$yt1+0.55}] $xr $xVSSL 0.9
 lassign [res XRC $RC $xr 90.0] hb ht hr
 set yrc $hb                ;# RC foot (net X), joined to C0's top plate below
-H metal2 $ht $xr $xSA 0.6; stack 2 3 $xSA $ht
+H metal2 $ht $xr $xSA 0.6; tie 2 3 $xSA $ht
 stack 2 4 $xr $hb
 H metal5 $hb $xr [expr {$xr+14.0}] 0.6
 stack 5 5 [expr {$xr+14.0}] $hb
@@ -489,14 +584,32 @@ H metal6 $hb [expr {$xr+14.0}] $AX 2.0
 H metal1 [expr {$hr+0.15}] $xr $xVSSL 0.3; stack 1 3 $xVSSL [expr {$hr+0.15}]
 set xc [expr {$AX - 70.0}]
 cap XCHF $CHF $xc 70.0
-H metal6 70.0 $xc $xSA 2.0
-stack 4 5 $xSA 70.0
-V metal4 $xSA 70.0 [expr {$yp2+1.2}] 0.6
-V metal4 $xSB 8.5 [expr {$yp2+1.95}] 0.6
-V metal4 $xVSSL [expr {$hr+0.15}] [expr {$ty-1.3}] 0.6
-stack 3 3 $xVSSL [expr {$ty-1.3}]
-V metal4 $xVSSR 43.0 [expr {$ty-1.3}] 0.6
-stack 3 3 $xVSSR [expr {$ty-1.3}]
+H metal6 70.0 $xc [expr {$xSA+1.7}] 2.0
+vstack 4 5 [expr {$xSA-0.1}] 69.4 [expr {$xSA+1.5}] 70.6
+R metal4 [expr {$xSA-0.3}] 68.8 [expr {$xSA+1.7}] [expr {$yp2+1.5}]
+R metal4 [expr {$xSB-1.7}] 8.0 [expr {$xSB+0.3}] [expr {$yp2+2.25}]
+V metal4 $xVSSL [expr {$hr+0.15}] [expr {$yp2+0.8}] 0.6
+V metal4 $xVSSR 43.0 185.5 0.6
+# VSS down to the CTLE: a TopMetal2 strap over each VSS vertical, from below
+# the VDD strap to the first tail row, joined to the vertical at each tail row
+# (the tails' current) and at the pair rows' taps; it passes under the VDD
+# strap on Metal5 into the VSS strap
+foreach x [list $xVSSL $xVSSR] {
+    set yb [expr {$yV1-2.0}]
+    R metal7 [expr {$x-1.5}] [expr {$yt1-1.0}] [expr {$x+1.5}] $yb
+    R metal5 [expr {$x-2.15}] [expr {$yb-4.8}] [expr {$x+2.15}] [expr {$yS2-0.6}]
+    vstack 5 6 [expr {$x-2.05}] [expr {$yb-4.6}] [expr {$x+2.05}] [expr {$yb-0.5}]
+    vstack 5 6 [expr {$x-2.05}] [expr {$yS1+0.6}] [expr {$x+2.05}] [expr {$yS2-0.6}]
+    # at each tail row a via stack from the tap line up to it, outward of
+    # the vertical (inward lie the signal verticals)
+    set xo [expr {$x == $xVSSL ? $x-2.6 : $x+2.6}]
+    set x4 [expr {$x == $xVSSL ? $x-3.6 : $x+3.6}]; set x5 [expr {$x == $xVSSL ? $x+0.5 : $x-0.5}]
+    foreach y [list [expr {$yt1+0.5}] [expr {$yt2+0.5}]] {
+        vstack 1 3 [expr {min($x,$xo)-0.2}] [expr {$y-1.1}] [expr {max($x,$xo)+0.2}] [expr {$y+1.1}]
+        vstack 4 6 [expr {min($x4,$x5)}] [expr {$y-2.1}] [expr {max($x4,$x5)}] [expr {$y+2.1}]
+    }
+    vstack 4 6 [expr {$x-0.45}] [expr {$yp1-0.1}] [expr {$x+0.45}] [expr {$yp1+0.8}]
+}
 stack 4 4 $xc [expr {70.0 - $CHF/2.0 + 0.5}]
 V metal4 $xc 8.5 [expr {70.0 - $CHF/2.0 + 0.5}] 0.6
 stack 3 3 $xc 8.5
@@ -515,7 +628,7 @@ foreach {name line} {XC3a 17.5 XC2a 14.5 XC3b 17.5 XC1 11.5 XC3c 17.5 XC2b 14.5 
 }
 H metal6 $yb [expr {$AX - 3*$pitch}] [expr {$AX + 3*$pitch}] 4.0
 H metal3 8.5  $xc $xSB 1.0                                  ;# SB
-stack 3 3 $xSB 8.5
+tie 3 3 $xSB 8.5
 H metal3 11.5 $AX [expr {$AX + 40.0}] 1.0                   ;# B0
 H metal3 14.5 [expr {$AX - 2*$pitch}] [expr {$AX + 2*$pitch}] 1.0   ;# B1
 H metal3 17.5 [expr {$AX - 3*$pitch}] [expr {$AX + 3*$pitch}] 1.0   ;# B2
@@ -548,7 +661,7 @@ foreach sz $MS line {11.5 14.5 17.5} {
     incr i
 }
 H metal1 44.25 [expr {$AX+36.0}] $xSB 0.5
-stack 1 3 $xSB 44.25
+tie 1 3 $xSB 44.25
 ptap [expr {$AX+35.5}] 42.8 [expr {$xVSSR+0.3}] 43.3
 stack 1 3 $xVSSR 43.05
 
@@ -557,12 +670,14 @@ pin PD  metal3 $xpd  [expr {$ty+33.8}]
 pin FB  metal3 $xfb  [expr {$ty+33.8}]
 pin RIN metal3 $xrin [expr {$ty+33.0}]
 pin RFB metal3 $xrfb [expr {$ty+33.8}]
-pin HG  metal4 [expr {$AX-71.7}] [expr {$ty+31.3}]
-pin HGB metal4 [expr {$AX-71.7}] [expr {$ty+32.3}]
+pin HG  metal4 [expr {$txm-3.7}] [expr {$ty+31.3}]
+pin HGB metal4 [expr {$txm-3.7}] [expr {$ty+32.3}]
 pin VEN metal4 $xOUTN [expr {$yp2+15.8}]
 pin VEP metal4 $xOUTP [expr {$yp2+15.8}]
-pin VDD metal3 [expr {$AX-71.5}] [expr {$ty-2.7}]
-pin VSS metal3 [expr {$AX-71.5}] [expr {$ty-1.3}]
+foreach x [list [expr {$xL+1.0}] [expr {$xR-1.0}]] {
+    pin VDD metal6 $x [expr {($yV1+$yV2)/2.0}]
+    pin VSS metal7 $x [expr {($yS1+$yS2)/2.0}]
+}
 
 select top cell
 writeall force

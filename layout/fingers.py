@@ -12,6 +12,14 @@ the extraction's, unchanged. Shorted dummies (drain on source) are merged the
 same way. Every other line (wire capacitors, resistors, MIM capacitors) is kept
 as it is.
 
+In an RC extraction a net comes in pieces (NET__piece): fingers of one
+transistor whose sources or drains sit on different pieces cannot be merged,
+and written alone each would carry the card's outer fringe of a whole device
+(cfrw/ng). Each such part (k of the transistor's NG fingers) is written as its
+share of the NG-finger device instead: w and ng of the whole transistor, m =
+k/NG, and its junction areas and perimeters times NG/k (m scales them back).
+The shares add up to the device that the capacitance-only extraction merges.
+
 Every merged device is written with pre_layout=1, whatever the extraction
 said. signoff writes pre_layout=0 on each MOS that Magic extracts; in the kit's
 PSP card that takes 9 nm off the overlap length and 20-30 nm off dlq, on the
@@ -31,6 +39,7 @@ MOS = re.compile(r"sg13_(lv|hv)_(n|p)mos$")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 AREAS = ("ad", "as", "pd", "ps")
 PRE_LAYOUT = "1"        # the card's own overlap and gate-to-contact capacitance (see above)
+PIECE = "__"            # Magic's RC extraction names a net's pieces NET__piece
 
 
 class NetlistError(ValueError):
@@ -75,6 +84,13 @@ def parse_mos(line):
     return fields[0], *fields[1:5], fields[5], params
 
 
+def transistor(item):
+    """A merged part's transistor: model, finger width, length and the rest, and its nets less their pieces."""
+    base = lambda net: net.split(PIECE)[0]
+    return (item["model"], base(item["g"]), base(item["b"]), frozenset((base(item["d"]), base(item["s"]))),
+            item["w"] / item["ng"], item["m"], item["rest"])
+
+
 def merge(text):
     """The netlist text with each transistor's fingers merged; returns (text, fingers, devices)."""
     lines = logical_lines(text)
@@ -103,6 +119,12 @@ def merge(text):
         for net, area, perim in ((d, "ad", "pd"), (s, "as", "ps")):
             dev["area"][net] = dev["area"].get(net, 0.0) + value(params[area])
             dev["perim"][net] = dev["perim"].get(net, 0.0) + value(params[perim])
+    # the whole transistor of each merged part: its nets without their pieces
+    whole = {}
+    for item in out:
+        if not isinstance(item, str):
+            tkey = transistor(item)
+            whole[tkey] = whole.get(tkey, 0) + item["ng"]
     text_out = []
     for item in out:
         if isinstance(item, str):
@@ -115,9 +137,15 @@ def merge(text):
         else:
             ad, as_, pd, ps = item["area"][d], item["area"][s], item["perim"][d], item["perim"][s]
         extra = "".join(f" {k}={v}" for k, v in item["rest"]) + f" pre_layout={PRE_LAYOUT}"
-        mult = f" m={item['m']}" if item["m"] is not None else ""
-        text_out.append(f"{item['name']} {d} {item['g']} {s} {item['b']} {item['model']} w={item['w']:.6g} "
-                        f"ng={item['ng']}{mult} ad={ad:.6g} pd={pd:.6g} as={as_:.6g} ps={ps:.6g}{extra}")
+        w, ng, mult = item["w"], item["ng"], f" m={item['m']}" if item["m"] is not None else ""
+        total = whole[transistor(item)]
+        if total > ng and item["m"] is None:  # a part of a transistor split over pieces: its share
+            scale = total / ng
+            w, mult = w * scale, f" m={ng / total:.12g}"
+            ad, as_, pd, ps = ad * scale, as_ * scale, pd * scale, ps * scale
+            ng = total
+        text_out.append(f"{item['name']} {d} {item['g']} {s} {item['b']} {item['model']} w={w:.6g} "
+                        f"ng={ng}{mult} ad={ad:.6g} pd={pd:.6g} as={as_:.6g} ps={ps:.6g}{extra}")
     devices = sum(1 for item in out if not isinstance(item, str))
     return "\n".join(text_out) + "\n", fingers, devices
 

@@ -82,3 +82,27 @@ def test_every_device_at_pre_layout_1():
     assert (count, merged) == (3, 2)
     mos = [l for l in text.splitlines() if l.startswith("X")]
     assert len(mos) == 2 and all(l.endswith(" pre_layout=1") and l.count("pre_layout") == 1 for l in mos)
+
+
+def test_fingers_on_net_pieces_written_as_shares():
+    """An RC extraction: three fingers of one transistor, two on one source piece and one on
+    another, become two parts, each the 3-finger device scaled by its share (m = 2/3 and 1/3),
+    junctions scaled back up by 3/2 and 3; a transistor on one piece stays as merged."""
+    net = (".subckt b D S G VSS\n"
+           "X0 D__1 G S__a VSS sg13_lv_nmos ad=1p pd=4u as=2p ps=6u w=2u l=1u pre_layout=0\n"
+           "X1 D__1 G S__a VSS sg13_lv_nmos ad=1p pd=4u as=2p ps=6u w=2u l=1u pre_layout=0\n"
+           "X2 D__1 G S__b VSS sg13_lv_nmos ad=3p pd=8u as=5p ps=9u w=2u l=1u pre_layout=0\n"
+           "X3 D__2 G2 S__b VSS sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=1u pre_layout=0\n"
+           "R0 S__a S__b 0.5\n.ends\n")
+    text, count, merged = fingers.merge(net)
+    assert (count, merged) == (4, 3)
+    dev = devices(text)
+    p0, p2, p3 = dev["X0"][5], dev["X2"][5], dev["X3"][5]
+    assert p0["ng"] == 3 and p0["w"] == pytest.approx(6e-6) and p0["m"] == pytest.approx(2 / 3)
+    assert p0["ad"] == pytest.approx(2e-12 * 1.5) and p0["as"] == pytest.approx(4e-12 * 1.5)
+    assert p2["ng"] == 3 and p2["w"] == pytest.approx(6e-6) and p2["m"] == pytest.approx(1 / 3)
+    assert p2["ad"] == pytest.approx(3e-12 * 3) and p2["ps"] == pytest.approx(9e-6 * 3)
+    # the shares add up to the merged transistor: m-weighted widths and areas
+    assert p0["m"] * p0["w"] + p2["m"] * p2["w"] == pytest.approx(6e-6)
+    assert p0["m"] * p0["as"] + p2["m"] * p2["as"] == pytest.approx(9e-12)
+    assert "m" not in p3 and p3["ng"] == 1
