@@ -21,7 +21,8 @@ LAYERS = [
     ("50/0", 0x20A0A0, False),  # Metal4
     ("67/0", 0x707070, False),  # Metal5 (MIM bottom plates)
     ("36/0", 0xC0A000, True),   # MIM
-    ("126/0", 0x905020, False), # TopMetal1 (MIM top plates)
+    ("126/0", 0x905020, False), # TopMetal1 (MIM top plates, VDD and VSS straps)
+    ("134/0", 0x2a9d2a, False), # TopMetal2 (VDD and VSS straps, VSS down to the CTLE)
 ]
 
 view = lay.LayoutView()

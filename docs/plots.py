@@ -82,8 +82,12 @@ def tails(codes):
             continue
         log = path.read_text()
         tail = dict((int(c), float(v)) for c, v in re.findall(r"tail_code(\d)_pct = (\S+)", log))
+        fit = dict((int(c), float(v)) for c, v in re.findall(r"fit_code(\d)_pct = (\S+)", log))
         eye = dict((int(c), float(v)) for c, v in re.findall(r"eye_code(\d)_pct = (\S+)", log))
         pick = int(re.search(r"eq_code = (\d)", log)[1])
+        if fit:
+            order = sorted(fit)
+            top.plot(order, [fit[c] for c in order], ".--", color=f"C{k}", lw=0.8)
         for ax, values in ((top, tail), (bottom, eye)):
             if values:
                 order = sorted(values)
@@ -91,7 +95,7 @@ def tails(codes):
                 if pick in values:
                     ax.plot([pick], [values[pick]], "s", ms=9, mfc="none", color=f"C{k}")
     top.axhline(0, color="k", lw=0.6)
-    top.set_ylabel("residual tail at 20 ns (%)")
+    top.set_ylabel("largest residual 20-300 ns (%)\ndashed: the fit at 20 ns", fontsize=8)
     top.set_title("Trim: tail and eye against code (squares: the pick)")
     bottom.set_ylabel("eye, PRBS7 1 Gb/s (%)")
     bottom.set_xlabel("EQ code")
