@@ -95,14 +95,19 @@ def test_edges_that_disagree_fail(rise, fall):
         code_tail(t, y, [E1, E2], END)
 
 
-def test_tails_through_a_written_waveform(tmp_path):
-    t, y = response(OVER_AND_CREEP, OVER_AND_CREEP)
+def written(tmp_path, t, y):
+    """The waveform written as ngspice's wrdata writes it, and read back."""
     path = tmp_path / "trim.txt"
     with open(path, "w") as fh:
         fh.write(" time vd\n")
         for ti, yi in zip(t, y):
             fh.write(f" {ti:.8e} {yi:.8e}\n")
     tt, (yy,) = read_wrdata(path, 1)
+    return tt, yy
+
+
+def test_tails_through_a_written_waveform(tmp_path):
+    tt, yy = written(tmp_path, *response(OVER_AND_CREEP, OVER_AND_CREEP))
     assert code_tail(tt, yy, [E1, E2], END) == pytest.approx(known_tail(*OVER_AND_CREEP), abs=2e-3)
 
 
@@ -384,13 +389,7 @@ def test_garbled_input_fails():
 
 
 def test_largest_residual_through_a_written_waveform(tmp_path):
-    t, y = bump_response(LATE, LATE)
-    path = tmp_path / "trim.txt"
-    with open(path, "w") as fh:
-        fh.write(" time vd\n")
-        for ti, yi in zip(t, y):
-            fh.write(f" {ti:.8e} {yi:.8e}\n")
-    tt, (yy,) = read_wrdata(path, 1)
+    tt, yy = written(tmp_path, *bump_response(LATE, LATE))
     assert code_peak(tt, yy, [P1, P2], P_END)[0] == pytest.approx(-0.12, abs=5e-4)
 
 

@@ -26,37 +26,40 @@ SystemVerilog) centres the output.
 ## Results
 
 The core (TIAs and CTLE) is drawn; the sign-off simulates its **extracted
-layout** (Magic's extraction, each transistor's fingers merged into one
-device) with the other blocks as **schematics**; no figure comes from a
-model. Each cell: extracted core (`signoff run signoff/eqtia.toml` in the
-last CI on a fresh clone; `signoff run signoff/core.toml` gives the same ac,
-noise and stb figures, SIGNOFF PASS) / schematic (`signoff sim
-signoff/eqtia.toml ac noise stb power eye --schematic` at the four corners),
-both on this design. docs/datasheet.md has every figure with its run.
+layout** (Magic's capacitance extraction, each transistor's fingers merged
+into one device at the kit's pre_layout=1, layout/fingers.py) with the other
+blocks as **schematics**; no figure comes from a model. signoff labels these
+rows "on the schematic" because every cell but core is one. Each cell below:
+extracted core, from the last CI on a fresh clone with an empty HOME (`bash
+.ci/run`, 498 s on 8 cores: `signoff run` on signoff/eqtia.toml, SIGNOFF OPEN
+with only the model's row open; signoff/core.toml and signoff/blocks.toml,
+SIGNOFF PASS). docs/datasheet.md has every figure with its run, the schematic's
+beside it, the crossings and the record on Magic's RC extraction.
 
 | figure (bench) | row | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Z(100 MHz), fast, dBohm (ac) | 58.5-61.5 | 60.09 / 60.01 | 61.00 / 60.94 | 60.77 / 60.70 | 58.95 / 58.87 |
-| Z(100 MHz), high gain, dBohm (ac) | 72.5-75.5 (project) | 74.05 / 73.95 | 75.28 / 75.26 | 74.92 / 74.85 | 72.82 / 72.70 |
-| bandwidth, fast, MHz (ac) | >= 700 | 1430 / 1176 | 913 / 777 | 1048 / 890 | 1724 / 1353 |
-| bandwidth, high gain, MHz (ac) | >= 150 | 310.5 / 280.9 | 277.0 / 247.6 | 271.5 / 247.2 | 331.1 / 299.4 |
-| input noise, fast, uA rms (noise) | <= 0.8 | 0.460 / 0.434 | 0.389 / 0.368 | 0.455 / 0.432 | 0.484 / 0.458 |
-| TIA phase margin, fast / high, deg (stb) | >= 50 | 59.5 / 64.7; 98.6 / 92.1 | 55.2 / 59.4; 82.7 / 80.1 | 56.3 / 61.0; 93.0 / 88.3 | 64.9 / 70.2; 101.4 / 93.9 |
-| replica phase margin, deg (stb) | >= 50 | 58.5 / 64.2 | 53.5 / 58.3 | 54.7 / 60.0 | 64.5 / 70.1 |
-| eye, PRBS7 1 Gb/s, %, no bit error (eye) | >= 55, 0 | 83.45 / 83.51 | 76.07 / 81.02 | 81.80 / 80.98 | 78.27 / 77.18 |
-| supply current, mA (power) | <= 14 at tt | 8.91 / 8.91 | 3.45 / 3.45 | 5.55 / 5.55 | 17.00 / 17.00 |
-| start-up settle, ns (power) | <= 1000 | 221 / 221 | 262 / 262 | 312 / 312 | 162 / 162 |
+| Z(100 MHz), fast, dBohm (ac) | 58.5-61.5 | 60.11 | 61.24 | 60.94 | 58.87 |
+| Z(100 MHz), high gain, dBohm (ac) | 72.5-75.5 (project) | 73.94 | 75.15 | 74.77 | 72.71 |
+| bandwidth, fast, MHz (ac) | >= 700 | 1112 | 799 | 878 | 1219 |
+| bandwidth, high gain, MHz (ac) | >= 150 | 233.3 | 228.2 | 212.9 | 244.8 |
+| input noise, fast, uA rms (noise) | <= 0.8 | 0.438 | 0.375 | 0.435 | 0.463 |
+| TIA phase margin, fast / high, deg (stb) | >= 50 | 69.5 / 99.2 | 61.3 / 90.0 | 64.3 / 96.9 | 75.4 / 100.1 |
+| replica phase margin, deg (stb) | >= 50 | 68.9 | 60.2 | 63.4 | 75.1 |
+| eye, PRBS7 1 Gb/s, %, no bit error (eye) | >= 55, 0 | 84.05 | 83.34 | 84.57 | 81.26 |
+| supply current, mA (power) | <= 14 at tt | 9.62 | 3.29 | 5.54 | 19.53 |
+| start-up settle, ns (power) | <= 1000 | 221 | 262 | 312 | 162 |
 
-Offset at tt over 30 seeds after calibration (extracted): mean -0.019 mV,
--0.539 / +0.502 mV at 3 sigma, code margin 8 or more. CI took 1174 s (19.6
-minutes) on 8 cores, from a fresh clone with an empty HOME.
+Offset at tt over 30 seeds after calibration (extracted, CI): mean -0.0008
+mV, -0.414 / +0.412 mV at 3 sigma, code margin 19 or more.
 
 Open (signoff/pending): the model's bandwidth agreement (model_bw), the model
 and its fault, and the stretch rows on the model (eye_2g_model, tail_model);
-the trim's code within one code of the eye's best at ss_hot and ff_cold
-(3 codes off where the eye is flat over codes 4-7; open after three
-recorded attempts, docs/design-notes.md "Trim"). The stretch row q_eye
-(7) is not met at any corner (4.42-5.12, extracted).
+the trim's code within one code of the eye's best (open after three recorded
+attempts on the earlier design); the core's supply drop of 5 mV or less at
+ff_cold on Magic's RC extraction (7.56 mV, open after three recorded
+attempts; met at tt and ss_cold). Stretch rows not met at any corner: q_eye
+(7; 4.80-6.24) and tail_trim (+-3%; the largest residual 20-300 ns after an
+edge is -15.5 to -17.1% at the trim's code).
 
 ## Pins
 
@@ -91,7 +94,10 @@ CI: installs the Python packages, builds, tests, and runs `signoff run` on each
 configuration in signoff/. Records too long for CI are make targets, with their
 results in the datasheet: `make eye-vs-code` (the eye at every EQ code),
 `make crossings`, `make offset-light` (calibration under mean light over 30
-seeds), `make eye-seeds`, `make eye-range-corners`.
+seeds), `make eye-seeds`, `make eye-range-corners`, `make device-cap` (what
+Magic's extraction carries of one drawn device's gate capacitance), `make
+rc-record` (the core on Magic's RC extraction: supply drop, offset shift, ac
+rows).
 
 ## Sign-off
 
@@ -115,12 +121,12 @@ $PDK_ROOT.
 | folder | what |
 |---|---|
 | xschem/ | leaf cells (tia, ctle, core, postamp, idac, comp, bias) as xschem schematics and symbols; xschem/gen holds the scripts that write them |
-| layout/ | core.tcl, the core drawn on the kit's Magic generators; extblock.py adds the resistors' EXTBlock layer to its GDS; fingers.py merges each transistor's fingers in Magic's extraction into one device, the netlist the benches simulate (`make layout`, into build/) |
+| layout/ | core.tcl, the core drawn on the kit's Magic generators; extblock.py adds the resistors' EXTBlock layer to its GDS; fingers.py merges each transistor's fingers in Magic's extraction into one device at pre_layout=1, the netlist the benches simulate (`make layout`, into build/); devcap.tcl draws one inverter NMOS and PMOS with core.tcl's procs (`make device-cap`) |
 | spice/ | eqtia.spice (the top level, hand-written) and sar.spice (the logic's d_cosim wrapper with its kit cells) |
 | rtl/ | sar.sv, the calibration logic; rtl/bench/tb_sar.sv, its self-checking bench |
 | flow/ | the logic through the kit's stock OpenROAD flow (run.sh, config.mk, constraint.sdc) |
-| benches/ | the ngspice decks of signoff's benches, the bench photodiode, block benches; crossings.toml, the crossing corners (`make crossings`, outside CI) |
-| eqtia/ | Python: waveform reading, PRBS7, eye, trim tail fit, noise shares, the eye bench |
+| benches/ | the ngspice decks of signoff's benches, the bench photodiode, block benches, devcap.spice (`make device-cap`); crossings.toml, the crossing corners (`make crossings`, outside CI) |
+| eqtia/ | Python: waveform reading, PRBS7, eye, trim tail (fit and largest residual), noise shares, the eye bench, the supply's operating-point bench (opsupply) and the RC record's table (rcrecord) |
 | tests/ | pytest; tests/cases holds the inputs the tests use |
-| signoff/ | eqtia.toml (the whole circuit, extracted core), eqtia.limits.toml (locked copy), core.toml (the drawn core, kind analog), blocks.toml (block rows read from device parameters, schematic), pending; long/ holds offset_light.toml (`make offset-light`, outside CI) |
+| signoff/ | eqtia.toml (the whole circuit, extracted core), eqtia.limits.toml (locked copy), core.toml (the drawn core, kind analog), blocks.toml (block rows read from device parameters, schematic), pending; long/ holds offset_light.toml (`make offset-light`), core_op.toml and core_rc.toml (`make rc-record`) and devcap.toml (`make device-cap`), all outside CI |
 | docs/ | datasheet, design notes, design review table, plots (docs/plots.py draws them from a sign-off run; layout_png.py draws the core's layout from its GDS) |

@@ -446,3 +446,138 @@ signoff/eqtia.toml ac --at vdd=1.08,1.32 --at temp=0,100` at the four corners.
   Fix: RH 4.47 -> 4.26 kOhm (l 17.15 -> 16.33 um; RF unchanged), which
   centres zt_high: 72.73 to 75.28 dBohm over corners and supply and
   temperature ends on the extracted core, zt_fast 58.87 to 61.00.
+
+## Device capacitance in the extraction (layout/fingers.py, make device-cap)
+- **The extracted core was faster than its schematic only because its
+  devices had lost capacitance** (design review R4-1). Cause: signoff writes
+  pre_layout=0 on every MOS that Magic extracts, which takes 9 nm of overlap
+  length (lov) and 20-30 nm of dlq out of the kit's card on the promise that
+  the extractor adds the gate-to-contact and fringe capacitance back; Magic's
+  capacitance extraction does not. `make device-cap` (layout/devcap.tcl draws
+  the TIA inverter's NMOS and PMOS with core.tcl's own procs;
+  benches/devcap.spice; signoff/long/devcap.toml), extracted layout, tt:
+  Magic adds 5.2 fF to the NMOS's gate and 10.4 fF to the PMOS's against 37.3
+  and 95.3 fF that pre_layout=0 removes; Cgg of the merged netlist at
+  pre_layout=0 is -26.9% (NMOS) and -36.8% (PMOS) against the kit's device at
+  pre_layout=1, and at pre_layout=1 +4.4% and +4.5% (the device plus its
+  wiring). Magic's finger-by-finger netlist reads +3.2% and -20.6%, because
+  the card divides the fringe cfrw by ng. Fix: layout/fingers.py writes
+  pre_layout=1 on every device of the project's extracted netlist.
+- **With pre_layout=1 the fast range missed its margin.** `signoff sim
+  signoff/core.toml ac stb` on the extracted core as it was (600 um CTLE pair,
+  96/192 um inverter): bw_fast 1110, 722, 830, 1304 MHz at tt, ss_cold,
+  ss_hot, ff_cold (row 700; margin wanted at ss_cold 770), zt_high 72.45 dBohm
+  at ff_cold (row 72.5). Scratch runs of the ac deck with stage measures on
+  that netlist: the TIA alone (vt - vr) was down 3 dB at 711 MHz at ss_cold
+  and the chain after it added +0.3 dB at 700 MHz, so the TIA set the
+  bandwidth; its output node carried the CTLE pair's gates (600 um x 0.5 um):
+  the pair halved in the netlist alone lifted the TIA to 793 MHz, the wires on
+  vt and vr halved lifted it by 10 MHz. Tried: the pair at l 0.35 um (same
+  W/L): 823 MHz, but the halo raised its VGS by about 30 mV and the CTLE tail
+  headroom fell to 0.030 / 0.022 V at ss_cold / ss_hot (row 0.05): not kept.
+  Fix, at the cause: the CTLE at two thirds of its current at the same
+  current density (pair 400 um l 0.5 in 40 fingers, tails 500 um in 20, tail
+  current ten times the diode's instead of fifteen), its resistors 1.5 times
+  (Rs 34.6 um, Rc 5.55 um) and its capacitors two thirds (C0 45 um, trim unit
+  25.3 um), so that gains, boost and zeros stay; the inverters 1.25 times
+  (120 / 240 um) for gm at ss_cold; RF 3.3 um (10% lower, the TIA's gain
+  moved into the CTLE's loads, RL 3.4 um); Chf 23.5 um for the CTLE's output
+  pole, which the larger loads lowered. Tail headroom unchanged (0.061 /
+  0.052 V, `signoff sim signoff/blocks.toml blk_core`, schematic). Every row
+  and the crossings on the new core: datasheet.
+
+## Supply (layout/core.tcl, make rc-record)
+- **The core's supply was drawn as signal wiring** (design review R4-2): 1 um
+  Metal3 rails with pins at one end and single via cuts at each inverter's
+  source. `make rc-record` on that layout (Magic's RC extraction through
+  signoff/long/core_rc.toml; eqtia/opsupply.py at mid code, dark, fast range),
+  tt / ss_cold / ff_cold: the mid-code output offset moved by -18.05 / -7.70 /
+  -27.39 mV against the capacitance-only netlist (the IDAC spans +-23.7 mV),
+  the supply current fell 8.97 -> 6.76 mA at tt and 17.18 -> 10.24 mA at
+  ff_cold, and a device source sat 51.7 / 16.8 / 95.4 mV off its rail.
+  Fix: the supply drawn as a power net. Project rule (layout/core.tcl, beside
+  the straps), from the kit's process specification (SG13G2_os_process_spec
+  rev. 1.2, section 2.15, 11 years at 105 C): Metal1 1 mA per um, Metal2 to
+  Metal5 2 mA per um, TopMetal1 15 mA per um, Via1 to Via4 0.4 mA a cut,
+  TopVia1 1.4 mA a cut, held at ff_cold's current (8 mA in each inverter
+  device). VSS and VDD are straps 5 um wide under the two TIAs, each of
+  TopMetal1 and TopMetal2 joined along its length, pins at both ends; each
+  inverter device reaches its strap through its source bar, a Metal2 block
+  and via arrays over the whole block, and Metal2 strips on its source
+  columns (viasrc); the CTLE's VSS comes down on TopMetal2 straps at both
+  sides, passing under the VDD strap on Metal5; RL1 and RL2 hang on one
+  Metal3 line fed at the axis from the VDD strap.
+- **Three attempts at the drop target at ff_cold.** (1) First drawing of the
+  straps (TopMetal2 VSS, TopMetal1 VDD, small via stacks): 6.05 / 3.30 /
+  14.09 mV at tt / ss_cold / ff_cold. (2) Both straps of both top metals
+  joined by TopVia2 along their length, arrays over whole blocks, TopVia2
+  boxes of 1.9 um or more, larger arrays at the CTLE's tail rows and the
+  bias mirror: 3.35 / 1.87 / 7.56 mV, kept. The worst source is the main
+  TIA's NMOS fingers; a DC solve of the VSS resistor network of that
+  extraction with 8 mA spread over those fingers (scratch script) put about
+  1 mV in the straps, 1 mV in the via arrays and 4 mV between the fingers'
+  source pieces and the source bar, inside the device. (3) The inverter in
+  4 um fingers (30 / 60) for shorter, lighter source columns: 6.91 mV at
+  ff_cold, and bw_fast at ss_cold 798 -> 778 MHz (capacitance extraction),
+  700 MHz on the RC one: not kept. The target stays open at ff_cold
+  (signoff/pending, supply_drop_ff_cold); the offset shift it leaves is
+  0.28 mV or less, the current shift 0.79 mA at ff_cold.
+- **LVS could not see a VSS strap that was not there.** A TopVia2 box under
+  1.9 um makes no cut in Magic's GDS (a 0.9 um cut needs 0.5 um of box round
+  it), so the first CTLE VSS straps were open; LVS still matched, because the
+  substrate taps join every VSS piece through the substrate node. Found by
+  counting the TopVia2 cuts in the GDS. Fix: `via 6` grows its box to 2 um.
+- **Magic's RC extraction keeps one of a net's two pin labels as the port**
+  and the other as a piece, so the record feeds each supply from one end; the
+  drops above are of that feeding, with both ends drawn for the user.
+
+## RC extraction: fingers on net pieces (layout/fingers.py)
+- **The RC netlist lost a quarter of the bandwidth that the capacitance
+  netlist has.** `make rc-record`: bw_fast 798 -> 584 MHz at ss_cold, zt_high
+  72.71 -> 71.81 dBohm at ff_cold. Cause, mostly: the fingers of a transistor
+  sit on different pieces of their nets, so fingers.py could not merge them
+  and each single finger carried the card's fringe of a whole device (cfrw /
+  ng, as in "Extracted core" below). Scratch run: the same netlist with each
+  finger written as its share of its transistor gave 705 MHz. Fix:
+  fingers.py writes each part of a transistor split over pieces with the
+  whole transistor's w and ng, m = its share of the fingers and its junctions
+  scaled back (test in tests/test_fingers.py); the capacitance netlist, fully
+  merged, is unchanged.
+- **The CTLE's source and load wiring cost gain and bandwidth on the RC
+  netlist.** Scratch runs with one net's pieces joined at a time (ff_cold):
+  SA and SB's wiring took 0.66 dB of gain (extra degeneration) and 95 MHz;
+  VEP and VEN's added 0.46 dB (resistance in series with the loads). Fix: SA
+  and SB on 2 um Metal4 verticals joined by rows of vias (tie) instead of
+  single cuts; each load's upper head straight onto the first pair row's
+  drain line. RC against capacitance-only: zt_fast +0.02 to +0.10 dB, zt_high
+  -0.09 to -0.17 dB, bw_fast 723 MHz at ss_cold.
+
+## Matched wiring of the inputs and the CTLE (layout/core.tcl)
+- **The CTLE's input wiring was not symmetric** (design review, lesser): vt
+  to VEP 11.7 fF against vr to VEN 1.24 fF, because the gate lines lay over
+  the drain lines in the order OUTN OUTP INP INN, and vt ran 38 um across to
+  the pair where vr ran 11 um. Fix: the lines in the order INP OUTP OUTN INN
+  (each gate line beside the drain line that moves with it) and the TIAs
+  placed so that vt and vr each run 13.65 um to the pair: vt-VEP 9.53 fF,
+  vr-VEN 8.81 fF; vt-VEN 14.99, vr-VEP 14.66 fF (extracted netlist).
+- **The replica's input carried more wiring than the main one** (RIN to VSS
+  14.2 fF against PD 5.5 fF): CD sat 70 um away on Metal5. Fix: CD stands
+  over the replica's input, reached through TopVia1, and PD rises the same
+  way into a TopMetal1 plate of CD's top-plate size with no MIM under it:
+  RIN and PD to VSS 10.75 and 10.25 fF. A Metal5 frame round the dummy plate
+  (to copy CD's edge) gave 12.25 to 13.26 fF: not kept.
+
+## Trim: the residual tail read on the waveform (eqtia/trim.py)
+- **The printed tail read one zero crossing, not a cancelled tail** (design
+  review R4-3). The fitted residual at 20 ns (the figure that picks the
+  code) read -0.93% at tt while the output stood -16.9% of the edge off its
+  level 51 ns after the fall (`signoff sim signoff/eqtia.toml eye --corner
+  tt`, the earlier core). Fix: for each code the trim also prints the largest
+  |residual| from 20 to 300 ns after each edge, read on the waveform and
+  signed by that excursion, the worse of the two edges (tail_codeN_pct); the
+  fit that picks the code is printed beside it (fit_codeN_pct); tail_pct,
+  which the stretch row tail_trim judges, is the former at the picked code.
+  On the re-sized core (`signoff sim signoff/eqtia.toml eye --corner
+  tt,ss_cold,ss_hot,ff_cold`, extracted core): -16.39, -16.39, -17.11,
+  -15.49% at codes 5, 3, 4, 7, where the fit reads +0.80, -0.91, +2.34,
+  +2.59%. The equalizer's shape, not the measure, leaves this tail.

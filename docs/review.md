@@ -4,8 +4,10 @@ Every finding of the design review of the plan (DR1-DR12), of its second
 review (R2-1 to R2-3) and of the review of the first cut (R3-1 to R3-5), with
 the test or run that covers it and its result. The tables of the first two
 reviews were written for the first cut, on the schematic netlists: their
-results are that cut's sign-off run inside CI unless a row says otherwise, and
-the section R3 below says what has changed since. No figure here is from the
+results are that cut's sign-off run inside CI unless a row says otherwise
+(rows DR2, DR6, DR7, DR8 and R2-2 now give this design's figures, CI on a
+fresh clone, extracted core), and the sections R3 and R4 below say what has
+changed since. No figure here is from the
 model; "development run" means `signoff sim` of a block bench in a
 configuration kept out of the repository.
 
@@ -14,13 +16,13 @@ configuration kept out of the repository.
 | finding | fix in the design | covered by | result |
 |---|---|---|---|
 | DR1 stage gains from gm x RL | every gain but the TIA's set by rppd ratios: CTLE 2RL/(Rs par Rc), post-amp 2RL/Rdeg | blk_core prints each stage's gain at every corner; ac holds zt_fast at every corner | CTLE 0.93-1.00 at 100 MHz, post-amp 1.30-1.39, TIA 695-846 ohm fast; zt_fast 59.52-61.16 dBohm, met at every corner (schematic). The rule gm x R/2 >= 3 is missed (about 1.5-2): the gains still lean on gm, within the row |
-| DR2 TIA current set by the supply | inverter sized for gm at ss_cold and for phase margin at ff_cold; trip point near VDD/2 | blk_core prints each TIA's current; stb and ac in both ranges at every corner; power prints the supply current at every corner | TIA current 0.41 (ss_cold) to 6.36 mA (ff_cold), 2.55 at tt; loop gain 24-25 dB everywhere; phase margins 58.2-113.6 deg; supply 3.28-16.54 mA (8.36 at tt) |
+| DR2 TIA current set by the supply | inverter sized for gm at ss_cold and for phase margin at ff_cold; trip point near VDD/2 | blk_core prints each TIA's current; stb and ac in both ranges at every corner; power prints the supply current at every corner | this design: each TIA 3.19 mA at tt, 0.52 at ss_cold, 7.95 at ff_cold (blk_core, schematic); phase margins 60.2 deg or more (CI, extracted); supply 3.29 (ss_cold) to 19.53 mA (ff_cold), 9.62 at tt (CI) |
 | DR3 CTLE tails without headroom | pair w 600 l 0.5 in weak-moderate inversion; tails on a local low-overdrive bias (5 VBN units into a w 50 l 2 diode, tails W/L 375) | blk_core prints the tail's VDS - VDsat; project row ctle_tail_headroom >= 0.05 V at every corner | 0.062 V at ss_cold, 0.062 at ss_hot, 0.149 at tt, 0.233 at ff_cold: met. The slow-cold crossing with bcs passives gave 0.052 V on the block bench (development run); the crossings as a whole are pending |
 | DR4 range switch at mid-rail | transmission gate 200/400 um at the inverter-output end of the fast leg, PMOS well on its source | blk_core prints Ron; project row switch_ron <= 80 ohm (8% of the leg) at every corner; ac and stb in both ranges at every corner; planted fault switch_well_on_vdd | Ron 72 ohm at ss_cold (7.2%), 14 at tt: met; the planted fault (well on VDD) is caught by zt_fast at ss_cold (61.69 dBohm) |
 | DR5 offset loop cannot centre a 4 mV eye | second search with the comparator's inputs swapped by its chopper, mean code kept; LSB 0.72-0.76 mV; comparator clock stopped after DONE | offset row over 30 seeds; logic bench (residual within 1 LSB over a grid of offsets and comparator offsets); make target running the eye over the 30 seeds | after calibration -0.88 / +0.49 mV (3 sigma, tt): met; logic bench 0 failures; the eye over 30 seeds (make eye-seeds, outside CI): no bit error in any sample, eye 65.8-67.7% |
-| DR6 gain and boost did not track rppd | ratio-set gains and a constant-gm bias started by IBIAS | crossings ss with bcs passives and ff with wcs passives for ac and eye | boost 5.14-5.49 over seven conditions on the block bench (development runs, three of them crossings); ac and eye at the crossings not run: pending (crossings) |
-| DR7 IDAC range | +-24 mV at the post-amp's loads | offset_raw printed; project row offset_code_margin >= 1 in every seed | raw offset -11.0 / +11.2 mV (3 sigma); the calibrated code stays 20 or more codes from either end in all 30 seeds: met |
-| DR8 trim bank area | 15,000 um2 budgeted | core area printed once drawn | not drawn: pending (core_layout). The bank drawn in the schematic holds 4.55 pF plus 7 x 1.44 pF of cap_cmim, about 9,800 um2 at 1.5 fF/um2 |
+| DR6 gain and boost did not track rppd | ratio-set gains and a constant-gm bias started by IBIAS | crossings ss with bcs passives and ff with wcs passives for ac and eye | this design, `make crossings` (datasheet, "Crossings"): every row held at the ten crossings |
+| DR7 IDAC range | +-24 mV at the post-amp's loads | offset_raw printed; project row offset_code_margin >= 1 in every seed | this design (CI, tt, 30 seeds): raw offset -12.16 / +12.77 mV (3 sigma); calibrated codes 22-44, code margin 19 or more: met |
+| DR8 trim bank area | 15,000 um2 budgeted | core area printed once drawn | drawn: the whole core 63,568 um2 in its bounding box (CI, core.toml); the bank of 3.04 pF plus 7 x 0.96 pF of cap_cmim is about 6,500 um2 of MIM |
 | DR9 trim from a dark step | 64-on/64-off square wave from mean light, fit 10-60 ns after each edge of the second period | tests/test_trim.py (known tails, both edge signs, bad inputs); the eye bench prints the tail of every code at every corner; datasheet plot | tests pass; every code leaves a tail far above 3% and the fit is erratic for codes 0-2 (design notes, "Trim"): the trim's pick is not a tail-free code, though the eye meets its row at every corner |
 | DR10 CAL glitch dropped the calibration | reset only after CAL is low for 4 CLK cycles | logic bench: 1- and 3-cycle glitches after DONE, a 1-cycle glitch mid-search, 4 cycles low, CAL rising again | 0 failures, 0 unknown outputs after reset; planted fault sar_swap_not_inverted caught (73 failures). Through the kit's OpenROAD flow: 0 violations, worst slack 0.132 ns |
 | DR11 noise target | target 0.45 uA, row 0.8 | noise at every corner with each block's share (eqtia.noiseshare) | 0.354-0.434 uA rms: met; shares at tt: CTLE 0.229, post-amp 0.222, replica 0.187, main TIA with its rppd 0.181 |
@@ -34,7 +36,7 @@ the shortest run that shows it.
 | case | held for the plan? | what was done | result |
 |---|---|---|---|
 | R2-1 calibration is right only at steady mean light in the same range, and the user is never told | yes: the offset that the mean light makes scales with the range (under 10 uA the calibrated code is 28 in the fast range and 16 in high gain, 9 mV apart at the output; eye_range, tt) | the CAL pin now states the condition (README, datasheet: hold the light at the data's mean from CAL's rise until DONE; calibrate again after any change of HG or mean light); bench eye_range calibrates in the fast range, switches HG, recalibrates under the same light and receives PRBS7 in the high-gain range; project row function_range_tt | met at tt in CI: no bit error, eye 62.7%; at the other corners (make eye-range-corners, outside CI) no bit error, eye 61.1-66.2%. The high-gain range carries 250 Mb/s, not 1 Gb/s (bandwidth 167-205 MHz), so that run uses 250 Mb/s |
-| R2-2 the high-gain bandwidth row passes with a 50 MHz pole, and nothing measures 74 dBohm | yes: the plan's definition takes Z(100 MHz) as its reference | ac now takes the largest magnitude of Z at or below 100 MHz as the reference, so a response already 3 dB down at 100 MHz reports a bandwidth below 100 MHz; it prints zt_high_dbohm, held by the project row zt_high (72.5-75.5) at every corner | met: 73.09-74.55 dBohm; bw_high 166.7-205.4 MHz |
+| R2-2 the high-gain bandwidth row passes with a 50 MHz pole, and nothing measures 74 dBohm | yes: the plan's definition takes Z(100 MHz) as its reference | ac takes the largest magnitude of Z at or below 100 MHz as the reference, so a response already 3 dB down at 100 MHz reports a bandwidth below 100 MHz; it prints zt_high_dbohm, held by the project row zt_high (72.5-75.5) at every corner | this design (CI, extracted): zt_high 72.71-75.15 dBohm, bw_high 212.9-244.8 MHz: met |
 | R2-3 the extracted core is held to one row | yes, for the plan's one-row analog configuration | not built yet: the core is not drawn; the pending row core_layout states the rule (ac, noise and stb on the extracted core with the post-amp as schematic, all their rows at every corner) | open, listed |
 
 ## Review of the first cut (R3)
@@ -53,3 +55,18 @@ merged (layout/fingers.py), the other blocks schematic.
 | R3-5 "no seed saturates" covers only the dark, fast-range case | a range preset in the IDAC (32 units on OUTP in the high-gain range, dumped into VDD in the fast range) moves the high-gain mean-light offset to mid range; bench offset_light (10 uA of mean light, range by parameter) with rows offset_light_margin and offset_light_cal at tt and ss_cold in both ranges (signoff/long/offset_light.toml, `make offset-light`, outside CI) | make offset-light | `make offset-light` on this design (extracted core, 30 seeds in each range at tt and ss_cold, 120 transients): met in all four cases; calibrated codes 5-44, code margin 5 or more (a fast-range seed at tt), offset after calibration within -0.638 / +0.724 mV (mean -/+ 3 sigma; row +-6 mV) |
 | R3 lesser: power.spice's comment, the power-up rule, the fault caught by 0.19 dB, stale size notes, the idac's VDD pin | power.spice says that the comparator is never clocked in that run; the CAL pin states the power-up rule (hold CAL low for 4 CLK cycles after the supply rises); switch_well_on_vdd (now the well switches' gates swapped) aimed at zt_high; MBD and RH notes say what the netlist has; the idac's VDD pin takes the preset's current in the fast range | reading; the fault through signoff's faults check (CI) | done as stated; switch_well_on_vdd caught through signoff's faults check (CI); by hand on a patched copy with the merged extraction, zt_high 71.91 dBohm at ff_cold, 0.59 dB out |
 | R2-3 (again) the extracted core held to every row of ac, noise and stb | signoff/core.toml (kind analog) lists the drawn core alone, the other blocks as schematic subcircuits through [spice] include, and holds zt_fast, zt_high, bw_fast, bw_high, noise_fast and the three phase margins at every corner; signoff/eqtia.toml simulates the extracted core in every whole-circuit bench | CI | core.toml (CI): SIGNOFF PASS; zt_fast 58.95-61.00, zt_high 72.82-75.28 dBohm, bw_fast 913-1724, bw_high 271.5-331.1 MHz, noise 0.389-0.484 uA, phase margins 53.5 deg or more; DRC 0 errors, LVS match, area 63,395 um2; layout fault switch_full_contacts caught by zt_high |
+
+## Third review: the drawn core and the equalizer against long patterns (R4)
+
+"CI" is the last CI on a fresh clone (498 s on 8 cores), this design,
+extracted core.
+
+| finding | fix in the design | covered by | result |
+|---|---|---|---|
+| R4-1 the extracted figures lack the devices' gate-to-contact capacitance | layout/fingers.py writes pre_layout=1 on every device of the project's extracted netlist; the core re-sized at the cause (the CTLE at two thirds of its current at the same density, the inverters 1.25 times, RF 10% lower, RL, Chf; design notes, "Device capacitance in the extraction") | `make device-cap` (one drawn inverter NMOS and PMOS against the kit's device); tests/test_fingers.py; every row at every corner (CI); `make crossings` | device-cap: Magic adds 5.2 / 10.4 fF where pre_layout=0 removes 37.3 / 95.3 fF; merged netlist at pre_layout=1 +4.4% / +4.5% in Cgg. CI: bw_fast 799 MHz at ss_cold (at least 770 wanted), 878-1219 elsewhere; phase margins 60.2 deg or more; crossings: datasheet |
+| R4-2 the core's supply is drawn as signal wiring | VSS and VDD straps of TopMetal1 and TopMetal2 under the TIAs with pins at both ends, via arrays over each inverter device's Metal2 block, the CTLE's VSS on TopMetal2 straps, RL1 and RL2 fed from one point; project current rule from the kit's process specification (layout/core.tcl) | `make rc-record` (Magic's RC extraction, op at mid code and ac, against the capacitance netlist, tt / ss_cold / ff_cold) | drop at a device source 3.35 / 1.87 / **7.56 mV** (target 5: missed at ff_cold after three attempts, signoff/pending supply_drop_ff_cold); offset shift -0.24 / -0.16 / -0.28 mV (target 1: met); ac rows within their limits on the RC netlist (bw_fast 723 MHz at ss_cold, zt_high 72.54 dBohm at ff_cold). No CI row: the target is missed at ff_cold, so a planted strap fault could not be told apart from the design by it |
+| R4-3 the printed tail measures one zero crossing | the trim prints for each code the largest residual 20-300 ns after each edge, read on the waveform (tail_codeN_pct, the worse edge), beside the fit it picks by (fit_codeN_pct); tail_trim judges the former | tests/test_trim.py (a late and an early largest residual, a factor of 2, unequal edges in both orders, windows cut short, garbled waveforms); the eye bench at every corner (CI) | tests pass; tail at the trim's code -16.39, -16.39, -17.11, -15.49% at tt, ss_cold, ss_hot, ff_cold (CI) where the fit reads +0.80, -0.91, +2.34, +2.59%: the stretch row tail_trim (+-3) is missed at every corner |
+| R4-4 the equalizer's shape was chosen on PRBS7 alone | not yet done: the equalizer is to be re-chosen against PRBS7 and a long pattern together | not yet built (a long-pattern eye on transistors) | open |
+| R4-5 the trim's range ends where the fast corners need it | not yet done: the range to be centred once R4-4 has set the shape | the eye bench's trim at every corner (CI) | open: ff_cold still keeps code 7 (CI) |
+| R4 lesser: CI time quoted wrong, false first-cut rows, the datasheet's unfinished-transients sentence, "on the schematic" unexplained, asymmetric CTLE input routing, the replica's input carrying more wiring, keys of `make eye` unexplained | docs name the CI run and its time; DR2, DR6, DR7, DR8 and R2-2 give this design's figures; the sentence goes; README and datasheet say why signoff labels the rows so; gate lines beside the drain lines that move with them and the TIAs placed for equal vt and vr runs; CD over the replica's input and PD wired the same way; the datasheet explains each key | reading; the extracted netlist | vt-VEP 9.53 fF against vr-VEN 8.81 fF (within 2 fF); RIN and PD to VSS 10.75 and 10.25 fF (within 2 fF) |
+
