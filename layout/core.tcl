@@ -4,8 +4,10 @@
 # core_magic.gds there, to which layout/extblock.py adds EXTBlock. Units: um.
 #
 # Floor plan (x across, y up; the CTLE's axis is x = AX):
-#   top     main TIA | replica TIA | CD, same orientation; VDD and VSS rails
-#           (Metal3) under them, HG and HGB lines (Metal4) over them
+#   top     main TIA | replica TIA, same orientation, CD over the replica's
+#           input (and a plate of its size on PD over the main one's); the VSS
+#           and VDD straps (TopMetal1 and TopMetal2) under them, HG and HGB
+#           lines (Metal4) over them
 #   middle  CTLE pair in two rows D A B B A D / D B A A B D (A = M1, B = M2,
 #           D = dummy with drain, gate and source on VSS), loads RL1 | RL2
 #           on either side, bias mirror on the right
@@ -14,7 +16,8 @@
 #   bottom  C0 on the axis with the switches beside it; the trim bank in one
 #           row C3a C2a C3b C1 C3c C2b C3d, symmetric about C1 under C0
 # Metal1 and Metal2 wire the devices, Metal3 runs across, Metal4 up and down;
-# the MIM bottom plates are Metal5 and the top plates (net X) TopMetal1.
+# the MIM bottom plates are Metal5 and the top plates (net X) TopMetal1;
+# TopMetal1 and TopMetal2 also carry the supply.
 
 # ---- Sizes (um): a per-finger w, fingers nf, length l ----
 set TIA_MN   {6 0.13 20}  ;# inverter NMOS, 120 u in 20 fingers (schematic MN)
@@ -222,10 +225,11 @@ proc cap {name side x y} {
 # Row 1: MN | MP | MSN on one active line; their drains meet on the OUT bar
 # (Metal2). Row 2: MSP in its own well WSP, tapped along its foot. Row 3, over
 # the SW bar: MWO (WSP to OUT, gate HG) in a WSP well and MWV (WSP to VDD,
-# gate HGB) in a VDD well, each with its n-tap under it; VDD comes up on Metal4
-# from the rail. RF and RH stand on the right, RH's foot on the OUT bar and
-# RF's on the SW bar. Returns the x of
-# the input (IN), feedback (FB) and output (OUT, Metal4 down) wires.
+# gate HGB) in a VDD well, each with its n-tap under it; MWV's VDD comes over
+# on Metal5 into MP's column. MN and MP reach the straps below the TIA
+# (supply). RF and RH stand on the right, RH's foot on the OUT bar and RF's on
+# the SW bar. Returns the x of the input (IN), feedback (FB) and output (OUT,
+# Metal4 down) wires.
 proc tia {tag tx ty} {
     global TIA_MN TIA_MP TIA_MSN TIA_MSP TIA_MWO TIA_MWV TIA_RH TIA_RF SW_COV OB yS1 yS2 yV1 yV2
     set a1 [expr {$ty + 3.0}]

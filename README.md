@@ -54,8 +54,9 @@ mV, -0.414 / +0.412 mV at 3 sigma, code margin 19 or more.
 
 Open (signoff/pending): the model's bandwidth agreement (model_bw), the model
 and its fault, and the stretch rows on the model (eye_2g_model, tail_model);
-the trim's code within one code of the eye's best (open after three recorded
-attempts on the earlier design); the core's supply drop of 5 mV or less at
+the trim's code within one code of the eye's best (2 codes off at tt on this
+design, `make eye-vs-code`; open after three recorded attempts on the earlier
+design); the core's supply drop of 5 mV or less at
 ff_cold on Magic's RC extraction (7.56 mV, open after three recorded
 attempts; met at tt and ss_cold). Stretch rows not met at any corner: q_eye
 (7; 4.80-6.24) and tail_trim (+-3%; the largest residual 20-300 ns after an

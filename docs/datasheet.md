@@ -212,21 +212,31 @@ leaves less than 14% (ss_cold, code 4): with one zero the equalizer cancels
 the diffusion tail's early part or its late part, not both (design review
 R4-3, R4-4). ff_cold keeps the top code, 7, with no code to spare (R4-5).
 
-The eye at every code (`make eye-vs-code`) was **not run on this design**. On
-the design before the core was re-sized for its device capacitance it gave
-the trim's code 5, 3, 4, 7 against the PRBS7 eye's best 6, 4, 7, 4: 3 codes
-off at ss_hot and ff_cold, where that eye was flat within 1.2 and 0.11
-points over codes 4-7; the eye at the trim's code was within 1.7 points of
-the best at every corner. Two more attempts on those trim waveforms (the
-window's start from 10 to 40 ns; four other rules on the residual) met no
-more than three corners (signoff/pending, trim_pick_vs_eye; design notes,
-"Trim").
+The eye at every code on this design (`make eye-vs-code`: the trim, then the
+calibrated PRBS7 eye at each of the eight codes, at every corner; 9.8
+minutes on 8 cores; extracted core; run folder build/eye-vs-code):
+
+| corner | eye % at code 0 / 1 / 2 / 3 / 4 / 5 / 6 / 7 | trim's code | eye's best code | eye at the trim's code |
+|---|---|---|---|---|
+| tt | 65.12 / 71.49 / 76.54 / 80.67 / 83.17 / **84.05** / 85.25 / 85.76 | 5 | 7 | 84.05 (1.71 below the best) |
+| ss_cold | 68.49 / 75.04 / 80.39 / **83.34** / 84.84 / 84.55 / 83.17 / 83.20 | 3 | 4 | 83.34 (1.50 below) |
+| ss_hot | 69.40 / 76.08 / 80.64 / 83.58 / **84.57** / 85.55 / 85.10 / 83.95 | 4 | 5 | 84.57 (0.98 below) |
+| ff_cold | 60.80 / 66.77 / 72.21 / 76.10 / 79.10 / 80.93 / 81.21 / **81.26** | 7 | 7 | 81.26 (the best) |
+
+The trim's code lies within one code of the eye's best at ss_cold, ss_hot and
+ff_cold, and **2 codes from it at tt** (signoff/pending, trim_pick_vs_eye),
+where the eye still rises by 1.7 points from code 5 to 7. On the design
+before the core was re-sized the same record gave 3 codes off at ss_hot and
+ff_cold, and two more attempts on its trim waveforms (the window's start from
+10 to 40 ns; four other rules on the residual) met no more than three
+corners (design notes, "Trim"). The plot "tail against code" below is this
+record.
 
 ## Crossings
 
 Crossings of process, supply, temperature and passives that the four locked
 corners leave out are the corners of benches/crossings.toml. `make
-crossings` ran whole on this design (39 minutes on 8 cores): each block's
+crossings` ran whole on this design (21 minutes on 8 cores): each block's
 shortest bench and the whole circuit's ac, stb and eye at every crossing,
 extracted core except blk_core (schematic: it reads device parameters).
 Supply in V / temperature in C; tp typical passives, bcs and wcs the fast and
@@ -234,32 +244,30 @@ slow passives.
 
 | figure | ss 1.08/0 tp | ss 1.08/0 bcs | ff 1.08/100 tp | ff 1.08/100 bcs | ff 1.32/0 wcs | ss 1.32/0 wcs | tt 1.08/0 | tt 1.08/100 | tt 1.32/0 | tt 1.32/100 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| zt_fast, dBohm (ac; 58.5-61.5) | 60.06 | 59.00 | 59.96 | 58.95 | 60.54 | 60.78 | 60.16 | 59.92 | 59.89 | 59.91 |
-| zt_high, dBohm (ac; 72.5-75.5) | 74.41 | 73.40 | 73.81 | 72.88 | 74.23 | 74.70 | 74.26 | 73.94 | 73.78 | 73.79 |
-| bw_fast, MHz (ac; >= 700) | 932 | 954 | 1316 | 1348 | 1641 | 1461 | 1190 | 1236 | 1621 | 1514 |
-| bw_high, MHz (ac; >= 150) | 287 | 303 | 270 | 289 | 307 | 332 | 307 | 280 | 326 | 290 |
-| pm fast / high / replica, deg (stb; >= 50) | 55.3 / 81.7 / 54.2 | 55.6 / 80.5 / 55.0 | 62.1 / 100.3 / 61.0 | 61.1 / 99.8 / 60.6 | 67.3 / 101.8 / 66.0 | 58.8 / 98.5 / 57.3 | 56.8 / 91.8 / 55.7 | 58.6 / 97.9 / 57.6 | 61.9 / 100.7 / 61.0 | 63.2 / 102.9 / 62.2 |
-| eye %, bit errors (eye; >= 55, 0) | 78.06, 0 | 79.45, 0 | 79.55, 0 | 76.39, 0 | 83.38, 0 | 84.22, 0 | 84.40, 0 | 84.96, 0 | 82.75, 0 | 83.30, 0 |
-| trim's code, its tail % | 5, +2.34 | 6, -2.43 | 6, +2.77 | 7, -2.88 | 4, +3.92 | 4, +4.08 | 5, +0.71 | 6, +3.12 | 5, +0.65 | 5, -3.08 |
-| calibrated code, q_eye | 28, 5.17 | 29, 5.30 | 29, 4.30 | 29, 3.67 | 28, 5.53 | 28, 5.50 | 28, 5.71 | 29, 4.73 | 28, 5.17 | 29, 4.35 |
-| CTLE HF gain / boost (blk_core) | 0.969 / 5.19 | 0.949 / 5.13 | 0.947 / 5.03 | 0.930 / 4.97 | 1.040 / 5.39 | 1.030 / 5.35 | 0.986 / 5.14 | 0.938 / 5.00 | 1.020 / 5.30 | 0.970 / 5.20 |
-| post-amp gain (blk_core) | 1.346 | 1.347 | 1.369 | 1.372 | 1.210 | 1.252 | 1.346 | 1.375 | 1.253 | 1.315 |
-| CTLE tail headroom, V (blk_core; >= 0.05) | 0.056 | 0.051 | 0.114 | 0.104 | 0.242 | 0.160 | 0.096 | 0.080 | 0.196 | 0.172 |
+| zt_fast, dBohm (ac; 58.5-61.5) | 60.21 | 59.08 | 59.96 | 58.87 | 60.65 | 60.93 | 60.22 | 59.95 | 59.91 | 59.92 |
+| zt_high, dBohm (ac; 72.5-75.5) | 74.30 | 73.31 | 73.61 | 72.72 | 74.10 | 74.67 | 74.13 | 73.78 | 73.69 | 73.67 |
+| bw_fast, MHz (ac; >= 700, 770 wanted) | 822 | 848 | 975 | 996 | 1165 | 1151 | 987 | 981 | 1213 | 1100 |
+| bw_high, MHz (ac; >= 150) | 236 | 248 | 204 | 218 | 226 | 250 | 234 | 213 | 243 | 220 |
+| pm fast / high / replica, deg (stb; >= 50, 55 wanted) | 60.9 / 89.3 / 60.2 | 60.6 / 88.5 / 60.3 | 72.2 / 100.2 / 71.7 | 71.1 / 100.1 / 70.8 | 77.5 / 100.1 / 76.8 | 69.0 / 99.0 / 68.1 | 65.0 / 95.9 / 64.4 | 67.9 / 99.4 / 67.4 | 72.4 / 99.9 / 71.9 | 73.8 / 101.2 / 73.2 |
+| eye %, bit errors (eye; >= 55, 0) | 81.89, 0 | 80.44, 0 | 83.33, 0 | 80.22, 0 | 82.31, 0 | 81.74, 0 | 82.78, 0 | 84.54, 0 | 84.02, 0 | 84.73, 0 |
+| trim's code; tail, %; fit at 20 ns, % | 4; -16.97; -2.88 | 6; -16.52; -1.03 | 5; -18.16; -1.96 | 7; -18.09; -1.65 | 3; -16.61; -2.32 | 3; -16.57; -2.11 | 5; -15.59; +2.44 | 5; -18.08; -1.57 | 5; -15.52; +2.39 | 5; -17.90; -1.33 |
+| calibrated code, q_eye | 28, 5.53 | 29, 5.02 | 29, 4.66 | 29, 4.01 | 29, 5.79 | 28, 5.77 | 28, 5.70 | 29, 4.78 | 29, 5.57 | 29, 4.64 |
+| CTLE HF gain / boost (blk_core) | 1.053 / 5.59 | 1.020 / 5.48 | 1.028 / 5.38 | 0.999 / 5.28 | 1.146 / 5.86 | 1.137 / 5.82 | 1.071 / 5.52 | 1.019 / 5.36 | 1.109 / 5.70 | 1.055 / 5.57 |
+| post-amp gain (blk_core) | 1.347 | 1.347 | 1.371 | 1.374 | 1.211 | 1.253 | 1.347 | 1.376 | 1.253 | 1.317 |
+| CTLE tail headroom, V (blk_core; >= 0.05) | 0.056 | 0.051 | 0.113 | 0.104 | 0.242 | 0.160 | 0.096 | 0.080 | 0.196 | 0.171 |
 | switch Ron, ohm (blk_core; <= 80) | 72.0 | 72.0 | 10.7 | 10.7 | 6.7 | 15.6 | 27.5 | 17.1 | 9.9 | 8.3 |
-| CTLE zero code 0 / 7, MHz (blk_core) | 9.6 / 3.26 | 11.6 / 3.94 | 9.9 / 3.33 | 12.0 / 4.05 | 8.2 / 2.77 | 8.2 / 2.77 | 9.9 / 3.34 | 9.9 / 3.32 | 9.8 / 3.31 | 9.7 / 3.27 |
-| VBG unit, uA / VBG settle, ns (blk_bias) | 8.8 / 399 | 9.6 / 404 | 14.0 / 460 | 15.4 / 450 | 9.6 / 252 | 9.0 / 238 | 9.9 / 374 | 13.0 / 482 | 10.4 / 258 | 14.4 / 423 |
+| CTLE zero code 0 / 7, MHz (blk_core) | 8.73 / 3.16 | 10.5 / 3.82 | 9.00 / 3.24 | 10.9 / 3.93 | 7.46 / 2.68 | 7.43 / 2.68 | 8.99 / 3.24 | 8.95 / 3.23 | 8.91 / 3.21 | 8.80 / 3.17 |
 | comparator offset, mV / clock to Q, ps (blk_comp) | 0.045 / 780 | 0.045 / 776 | 0.042 / 425 | 0.042 / 417 | 0.041 / 280 | 0.042 / 419 | 0.043 / 575 | 0.043 / 544 | 0.042 / 338 | 0.042 / 351 |
-| loop residual, mV, zero / +10 mV input (blk_loop) | -0.26 / -0.35 | -0.24 / -0.32 | -0.24 / -0.12 | -0.22 / -0.11 | -0.28 / +0.29 | -0.29 / -0.13 | -0.26 / +0.14 | -0.25 / +0.06 | -0.26 / -0.32 | -0.25 / -0.32 |
 
-Every row held at every crossing: zt_fast 58.95-60.78 dBohm, zt_high
-72.88-74.70 dBohm, phase margins 54.2 deg or more (the replica at slow,
-1.08 V, 0 C), the eye 76.39% or more with no bit error, CTLE tail headroom
-0.051 V or more (row 0.05: the closest margin, slow with bcs passives at
-1.08 V, 0 C), switch Ron 72.0 ohm or less. q_eye is 3.67-5.71 here, under
-its stretch row's 7, as at the locked corners. The supply and temperature
-ends of each locked corner are CI rows (zt_fast_ends, zt_high_ends). The gain
-mend that made the window hold here is in docs/design-notes.md, "Gain over
-supply, temperature and passives".
+Every row held at every crossing (figures in build/crossings/figures.txt of
+the run): bw_fast 822 MHz or more (the 770 MHz wanted for margin met),
+phase margins 60.2 deg or more (55 wanted), zt_fast 58.87-60.93 and zt_high
+72.72-74.67 dBohm at the crossings themselves (58.62-61.24 and 72.58-75.15
+with their supply and temperature ends), the eye 80.22% or more with no bit
+error, CTLE tail headroom 0.051 V or more (the closest margin, slow with bcs
+passives at 1.08 V, 0 C), switch Ron 72.0 ohm or less. The trim keeps code 7,
+the top of its range, at ff, 1.08 V, 100 C, bcs (R4-5). blk_bias and blk_loop
+(blocks this design did not change) ran at every crossing too.
 
 ## Core layout
 
@@ -292,9 +300,9 @@ pre_layout=1 reads Cgg +4.4% and +4.5% against the schematic device, at
 pre_layout=0 -26.9% and -36.8%. So the extraction keeps the card's own
 device capacitance (pre_layout=1) and adds only the wiring's.
 
-**On Magic's RC extraction** (`make rc-record`: the same core with its wire
-resistance, the mid-code operating point and the ac bench, against the
-capacitance-only netlist; three corners):
+**On Magic's RC extraction** (`make rc-record` on this design, 59 s: the
+same core with its wire resistance, the mid-code operating point and the ac
+bench, against the capacitance-only netlist; three corners):
 
 | figure | tt | ss_cold | ff_cold | target |
 |---|---|---|---|---|
@@ -302,7 +310,7 @@ capacitance-only netlist; three corners):
 | of it on VDD / on VSS, mV | 2.50 / 3.35 | 0.53 / 1.87 | 5.80 / 7.56 | |
 | output offset at mid code, mV, C / RC | +0.241 / -0.001 | +0.230 / +0.069 | +0.230 / -0.048 | |
 | offset shift, RC - C, mV | -0.242 | -0.160 | -0.279 | 1 |
-| supply current, mA, C / RC | 9.68 / 9.47 | 3.30 / 3.26 | 19.71 / 18.93 | |
+| supply current, mA, C / RC | 9.68 / 9.48 | 3.30 / 3.27 | 19.71 / 18.93 | |
 | zt_fast, dBohm, C / RC | 60.11 / 60.18 | 61.24 / 61.33 | 58.87 / 58.91 | 58.5-61.5 |
 | zt_high, dBohm, C / RC | 73.94 / 73.82 | 75.15 / 75.06 | 72.71 / 72.54 | 72.5-75.5 |
 | bw_fast, MHz, C / RC | 1112 / 930 | 799 / 723 | 1219 / 998 | 700 |
@@ -324,9 +332,9 @@ docs/plots.py draws |Z| against frequency, the eye at tt and the tail and
 eye against code from the run folders of a sign-off run and of `make
 eye-vs-code` (`PYTHONPATH=. python3 docs/plots.py RUN CODES`; it needs
 matplotlib, which CI does not install). |Z| and the eye at tt below are of
-this design, extracted core, from the CI's sign-off run; the tails and eyes
-against code are from `make eye-vs-code` on the design before the core was
-re-sized (its tails are the fitted figure at 20 ns), not re-run on this one.
+this design, extracted core, from the CI's sign-off run; the tails (solid:
+the largest residual 20-300 ns; dashed: the fit at 20 ns) and eyes against
+code are from `make eye-vs-code` on this design.
 The core's layout is drawn from its GDS by docs/layout_png.py.
 
 ![|Z| against frequency](ac_response.png)
@@ -337,12 +345,11 @@ The core's layout is drawn from its GDS by docs/layout_png.py.
 
 The Verilog-A model, its bandwidth agreement (model_bw) and its stretch rows
 (eye_2g_model, tail_model): signoff/pending lists them. Not run on this
-design: the eye at every code (`make eye-vs-code`), calibration under mean
-light (`make offset-light`), the mismatch at corners other than tt in the
+design: calibration under mean light (`make offset-light`), the mismatch at corners other than tt in the
 dark, the eye over the 30 seeds (`make eye-seeds`), and the range-switch eye
 at the corners other than tt (`make eye-range-corners`). Not met: the core's
 supply drop at ff_cold on the RC extraction (signoff/pending,
 supply_drop_ff_cold, after three recorded attempts); the trim's code within
-one code of the eye's best (trim_pick_vs_eye, after three attempts on the
-earlier design); the stretch rows q_eye (7) and tail_trim (+-3%) at every
+one code of the eye's best at tt (trim_pick_vs_eye: 2 codes off on this
+design, after three attempts on the earlier one); the stretch rows q_eye (7) and tail_trim (+-3%) at every
 corner.

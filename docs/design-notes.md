@@ -581,3 +581,8 @@ signoff/eqtia.toml ac --at vdd=1.08,1.32 --at temp=0,100` at the four corners.
   tt,ss_cold,ss_hot,ff_cold`, extracted core): -16.39, -16.39, -17.11,
   -15.49% at codes 5, 3, 4, 7, where the fit reads +0.80, -0.91, +2.34,
   +2.59%. The equalizer's shape, not the measure, leaves this tail.
+- **The pick against the eye on the re-sized core.** `make eye-vs-code` on
+  this design: the trim keeps 5, 3, 4, 7 at tt, ss_cold, ss_hot, ff_cold, the
+  PRBS7 eye is best at 7, 4, 5, 7: within one code except at tt (2 codes,
+  84.05% against 85.76%). The pick rule was not changed; it stays open
+  (signoff/pending, trim_pick_vs_eye).

@@ -67,6 +67,7 @@ extracted core.
 | R4-2 the core's supply is drawn as signal wiring | VSS and VDD straps of TopMetal1 and TopMetal2 under the TIAs with pins at both ends, via arrays over each inverter device's Metal2 block, the CTLE's VSS on TopMetal2 straps, RL1 and RL2 fed from one point; project current rule from the kit's process specification (layout/core.tcl) | `make rc-record` (Magic's RC extraction, op at mid code and ac, against the capacitance netlist, tt / ss_cold / ff_cold) | drop at a device source 3.35 / 1.87 / **7.56 mV** (target 5: missed at ff_cold after three attempts, signoff/pending supply_drop_ff_cold); offset shift -0.24 / -0.16 / -0.28 mV (target 1: met); ac rows within their limits on the RC netlist (bw_fast 723 MHz at ss_cold, zt_high 72.54 dBohm at ff_cold). No CI row: the target is missed at ff_cold, so a planted strap fault could not be told apart from the design by it |
 | R4-3 the printed tail measures one zero crossing | the trim prints for each code the largest residual 20-300 ns after each edge, read on the waveform (tail_codeN_pct, the worse edge), beside the fit it picks by (fit_codeN_pct); tail_trim judges the former | tests/test_trim.py (a late and an early largest residual, a factor of 2, unequal edges in both orders, windows cut short, garbled waveforms); the eye bench at every corner (CI) | tests pass; tail at the trim's code -16.39, -16.39, -17.11, -15.49% at tt, ss_cold, ss_hot, ff_cold (CI) where the fit reads +0.80, -0.91, +2.34, +2.59%: the stretch row tail_trim (+-3) is missed at every corner |
 | R4-4 the equalizer's shape was chosen on PRBS7 alone | not yet done: the equalizer is to be re-chosen against PRBS7 and a long pattern together | not yet built (a long-pattern eye on transistors) | open |
+| R3-1 (again, this design) the trim's code against the eye's best | unchanged pick rule (the fit at 20 ns) | `make eye-vs-code` on this design | trim's code 5, 3, 4, 7 against the best 7, 4, 5, 7: within one code at ss_cold, ss_hot and ff_cold, 2 codes off at tt (84.05% against 85.76%); still open (signoff/pending) |
 | R4-5 the trim's range ends where the fast corners need it | not yet done: the range to be centred once R4-4 has set the shape | the eye bench's trim at every corner (CI) | open: ff_cold still keeps code 7 (CI) |
 | R4 lesser: CI time quoted wrong, false first-cut rows, the datasheet's unfinished-transients sentence, "on the schematic" unexplained, asymmetric CTLE input routing, the replica's input carrying more wiring, keys of `make eye` unexplained | docs name the CI run and its time; DR2, DR6, DR7, DR8 and R2-2 give this design's figures; the sentence goes; README and datasheet say why signoff labels the rows so; gate lines beside the drain lines that move with them and the TIAs placed for equal vt and vr runs; CD over the replica's input and PD wired the same way; the datasheet explains each key | reading; the extracted netlist | vt-VEP 9.53 fF against vr-VEN 8.81 fF (within 2 fF); RIN and PD to VSS 10.75 and 10.25 fF (within 2 fF) |
 
