@@ -58,7 +58,7 @@ merged (layout/fingers.py), the other blocks schematic.
 
 ## Third review: the drawn core and the equalizer against long patterns (R4)
 
-"CI" is the last CI on a fresh clone (498 s on 8 cores), this design,
+"CI" is the last CI on a fresh clone (566 s on 8 cores), this design,
 extracted core.
 
 | finding | fix in the design | covered by | result |
