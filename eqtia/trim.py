@@ -190,6 +190,24 @@ def edge_tail(t, y, t_edge, t_next, t_from=T_FROM, span=SPAN):
     return float(b + c), float(h), (b, tau_f, c, tau_s, rms)
 
 
+def edge_spans(edge_times, t_end, who):
+    """[(edge, next edge or t_end), ...] of a code's analysed edges; raises
+    MeasureError (its message opened by who) on fewer than two edges or times
+    that do not increase."""
+    edges = [float(e) for e in edge_times] + [float(t_end)]
+    if len(edges) < 3:
+        raise MeasureError(f"{who}: need two edges or more")
+    if any(b <= a for a, b in zip(edges, edges[1:])):
+        raise MeasureError(f"{who}: edge times must increase, and t_end follow them")
+    return list(zip(edges, edges[1:]))
+
+
+def alternate(heights, who):
+    """Raises MeasureError (opened by who) unless the edges' heights alternate in sign."""
+    if any(a * b >= 0 for a, b in zip(heights, heights[1:])):
+        raise MeasureError(f"{who}: edge heights {heights} do not alternate in sign")
+
+
 def code_tail(t, y, edge_times, t_end, t_from=T_FROM, span=SPAN):
     """The tail that represents one code: the mean of its edges' tails.
 
@@ -198,16 +216,9 @@ def code_tail(t, y, edge_times, t_end, t_from=T_FROM, span=SPAN):
     one's just before t_end (the end of the run). Raises MeasureError if the
     edges' tails disagree (by more than AGREE_ABS, or AGREE_REL of the larger)
     or their senses do not alternate."""
-    edges = [float(e) for e in edge_times] + [float(t_end)]
-    if len(edges) < 3:
-        raise MeasureError("code_tail: need two edges or more")
-    if any(b <= a for a, b in zip(edges, edges[1:])):
-        raise MeasureError("code_tail: edge times must increase, and t_end follow them")
-    got = [edge_tail(t, y, e, n, t_from, span) for e, n in zip(edges, edges[1:])]
+    got = [edge_tail(t, y, e, n, t_from, span) for e, n in edge_spans(edge_times, t_end, "code_tail")]
     tails = [g[0] for g in got]
-    heights = [g[1] for g in got]
-    if any(a * b >= 0 for a, b in zip(heights, heights[1:])):
-        raise MeasureError(f"code_tail: edge heights {heights} do not alternate in sign")
+    alternate([g[1] for g in got], "code_tail")
     worst = max(abs(v) for v in tails)
     if max(tails) - min(tails) > max(AGREE_ABS, AGREE_REL * worst):
         raise MeasureError("code_tail: the edges disagree: tails "
@@ -255,15 +266,8 @@ def code_peak(t, y, edge_times, t_end, t_from=T_FROM, t_to=T_TO, span=SPAN):
     that edge's index in edge_times, and the time of the peak after it (s).
     Raises MeasureError as edge_peak does, or if the edges' senses do not
     alternate."""
-    edges = [float(e) for e in edge_times] + [float(t_end)]
-    if len(edges) < 3:
-        raise MeasureError("code_peak: need two edges or more")
-    if any(b <= a for a, b in zip(edges, edges[1:])):
-        raise MeasureError("code_peak: edge times must increase, and t_end follow them")
-    got = [edge_peak(t, y, e, n, t_from, t_to, span) for e, n in zip(edges, edges[1:])]
-    heights = [g[2] for g in got]
-    if any(a * b >= 0 for a, b in zip(heights, heights[1:])):
-        raise MeasureError(f"code_peak: edge heights {heights} do not alternate in sign")
+    got = [edge_peak(t, y, e, n, t_from, t_to, span) for e, n in edge_spans(edge_times, t_end, "code_peak")]
+    alternate([g[2] for g in got], "code_peak")
     worst = max(range(len(got)), key=lambda k: (abs(got[k][0]), -k))
     return got[worst][0], worst, got[worst][1]
 
