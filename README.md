@@ -31,7 +31,7 @@ into one device at the kit's pre_layout=1, layout/fingers.py) with the other
 blocks as **schematics**; no figure comes from a model. signoff labels these
 rows "on the schematic" because every cell but core is one. Each cell below:
 extracted core, from the last CI on a fresh clone with an empty HOME (`bash
-.ci/run`, 566 s on 8 cores: `signoff run` on signoff/eqtia.toml, SIGNOFF OPEN
+.ci/run`, 596 s on 8 cores: `signoff run` on signoff/eqtia.toml, SIGNOFF OPEN
 with only the model's row open; signoff/core.toml and signoff/blocks.toml,
 SIGNOFF PASS). docs/datasheet.md has every figure with its run, the schematic's
 beside it, the crossings and the record on Magic's RC extraction.

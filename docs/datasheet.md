@@ -6,7 +6,7 @@ the CTLE with its trim bank) is drawn (layout/core.tcl), and the sign-off
 simulates the **extracted core** with the other blocks (post-amp, IDAC,
 comparator, bias, kit cells) as **schematics**; signoff labels those rows "on
 the schematic" because the other cells are. Each figure names its run. "CI"
-is the last CI on a fresh clone with an empty HOME (`bash .ci/run`, 566 s on 8
+is the last CI on a fresh clone with an empty HOME (`bash .ci/run`, 596 s on 8
 cores): `signoff run` on signoff/eqtia.toml (SIGNOFF OPEN, only the model's
 row open), signoff/core.toml (SIGNOFF PASS: DRC, LVS, extraction, every ac,
 noise and stb row at every corner on the extracted core, the layout fault
