@@ -1,4 +1,4 @@
-"""Light test patterns: PRBS7 and a bit stream as PWL points."""
+"""Light test patterns: PRBS7, PRBS15 and a bit stream as PWL points."""
 
 from . import MeasureError
 
@@ -10,13 +10,25 @@ def prbs7(seed=0x7F):
     register's 7 bits start at `seed` (bit 0 the newest, bit 6 the oldest).
     The list is the 127 new bits, one full period.
     """
-    state = int(seed) & 0x7F
+    return _prbs(7, seed)
+
+
+def prbs15(seed=0x7FFF):
+    """The 32767-bit PRBS15 of x^15 + x^14 + 1, as a list of 0/1: b[n] =
+    b[n-15] xor b[n-14], the register as in prbs7."""
+    return _prbs(15, seed)
+
+
+def _prbs(order, seed):
+    """One period of the PRBS of x^order + x^(order-1) + 1 (order 7 or 15)."""
+    mask = (1 << order) - 1
+    state = int(seed) & mask
     if state == 0 or int(seed) != state:
-        raise MeasureError(f"prbs7: seed must be 1..0x7F, got {seed!r}")
+        raise MeasureError(f"prbs{order}: seed must be 1..{mask:#x}, got {seed!r}")
     bits = []
-    for _ in range(127):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
+    for _ in range(mask):
+        new = ((state >> (order - 1)) ^ (state >> (order - 2))) & 1
+        state = ((state << 1) | new) & mask
         bits.append(new)
     return bits
 
