@@ -13,8 +13,10 @@
 #           on either side, bias mirror on the right
 #           tails below in two rows D A B D / D B A D (A = MT1, B = MT2), the
 #           tail diode MBD at the end of the second row
-#   bottom  C0 on the axis with the switches beside it; the trim bank in one
-#           row C3a C2a C3b C1 C3c C2b C3d, symmetric about C1 under C0
+#   bottom  RS, RSL, RF and CHF on the left; the fast bank (4 x 3 units)
+#           on the axis under the tails, the slow bank (4 x 3 units) under
+#           it, each row mirrored about the axis; the six trim switches
+#           at the left of the slow bank
 # Metal1 and Metal2 wire the devices, Metal3 runs across, Metal4 up and down;
 # the MIM bottom plates are Metal5 and the top plates (net X) TopMetal1;
 # TopMetal1 and TopMetal2 also carry the supply.
@@ -40,13 +42,15 @@ set TAIL_U   2            ;# tail units per side: D A B D / D B A D
 set MBD      {25 2 2}     ;# tail diode, two fingers of the tails' kind
 set MBN      {2 2 5}      ;# five VBG units, w 2 l 2 each (schematic m=5)
 set MBP      {4 3 12}     ;# PMOS diode and mirror MBP1, MBP2: 48 u l 3 in 12 fingers
-set RL       {2 3.4}      ;# rppd loads RL1, RL2
-set RS       {1 34.6}     ;# rppd source degeneration RS
-set RC       {2 5.55}     ;# rppd RC in series with the bank
+set RL       {2 3.6}      ;# rppd loads RL1, RL2
+set RS       {1 21}       ;# rppd source degeneration RS
+set RSL      {1 14}       ;# rppd of the slow branch, in series with the slow bank
+set RF       {2 8.4}      ;# rppd of the fast branch, in series with the fast bank
 set CHF      23.5         ;# cap_cmim across the sources
-set C0       45.0         ;# cap_cmim base of Cs
-set CU       25.3         ;# cap_cmim trim unit (C1, C2a-b, C3a-d)
-set MS       {{5 0.13 2} {5 0.13 4} {5 0.13 8}} ;# EQ0..EQ2 switches MS0..MS2
+set CUL      39.1         ;# cap_cmim unit of the slow bank (CL0a-e base, CL1a, CL2a-b, CL3a-d)
+set CUF      17.3         ;# cap_cmim unit of the fast bank (CF0a-e, CF1a, CF2a-b, CF3a-d)
+set MLS      {{5 0.13 2} {5 0.13 4} {5 0.13 8}}       ;# EQ0..EQ2 switches of the slow bank
+set MFS      {{2.5 0.13 2} {2.5 0.13 4} {2.5 0.13 8}} ;# EQ0..EQ2 switches of the fast bank
 set AX       150          ;# the CTLE's axis
 
 # ---- Supply: a power net, not signal wiring (docs/design-notes.md, "Supply") ----
@@ -570,30 +574,40 @@ stack 2 3 $xp $yg
 V metal4 $xp $yg [expr {$yg+3.0}] 0.6
 pin VBN metal4 $xp [expr {$yg+2.5}]
 
-# ---- RS, RC, CHF on the left of the tails ----
+# ---- RS, RSL, RF, CHF on the left of the tails ----
 set xr [expr {$AX - 54.0}]
-lassign [res XRS $RS $xr 119.3] hb ht hr   ;# ring bottom at the first tail row's tap line
+lassign [res XRS $RS $xr [expr {$yt1 + 2.0 + [lindex $RS 1]/2.0}]] hb ht hr   ;# ring bottom at the first tail row's tap line
 H metal2 $ht $xr $xSA 0.6; tie 2 3 $xSA $ht
 V metal2 $xr 96.5 $hb 0.6; stack 2 2 $xr 96.5
 H metal3 96.5 $xr $xSB; tie 3 3 $xSB 96.5
 V metal1 $xr [expr {$yt1+0.5}] [expr {$hr+0.2}] 0.6
 H metal1 [expr {$yt1+0.55}] $xr $xVSSL 0.9
-lassign [res XRC $RC $xr 90.0] hb ht hr
-set yrc $hb                ;# RC foot (net X), joined to C0's top plate below
+# RSL: top head on SA, foot X up to TopMetal2 and down to the slow bank
+lassign [res XRSL $RSL $xr 84.0] hb ht hr
 H metal2 $ht $xr $xSA 0.6; tie 2 3 $xSA $ht
-stack 2 4 $xr $hb
-H metal5 $hb $xr [expr {$xr+14.0}] 0.6
-stack 5 5 [expr {$xr+14.0}] $hb
-H metal6 $hb [expr {$xr+14.0}] $AX 2.0
 H metal1 [expr {$hr+0.15}] $xr $xVSSL 0.3; stack 1 3 $xVSSL [expr {$hr+0.15}]
+stack 2 5 $xr $hb
+via 6 [expr {$xr-1.0}] [expr {$hb-1.0}] [expr {$xr+1.0}] [expr {$hb+1.0}]
+set yxl 8.0                ;# X lands on the slow bank's first row here
+V metal7 $xr $yxl $hb 2.0
+via 6 [expr {$xr-1.0}] [expr {$yxl-1.0}] [expr {$xr+1.0}] [expr {$yxl+1.0}]
+# RF: top head on SA, foot Y on Metal5 and TopMetal1 into the fast bank
+lassign [res XRF $RF $xr 64.0] hb ht hr
+set yrf $hr                ;# the lowest ring: VSS comes down to it
+H metal2 $ht $xr $xSA 0.6; tie 2 3 $xSA $ht
+H metal1 [expr {$hr+0.15}] $xr $xVSSL 0.3; stack 1 3 $xVSSL [expr {$hr+0.15}]
+set yy $hb
+stack 2 4 $xr $yy
+H metal5 $yy $xr [expr {$xr+13.0}] 0.6
+stack 5 5 [expr {$xr+13.0}] $yy
 set xc [expr {$AX - 70.0}]
 cap XCHF $CHF $xc 70.0
 H metal6 70.0 $xc [expr {$xSA+1.7}] 2.0
 vstack 4 5 [expr {$xSA-0.1}] 69.4 [expr {$xSA+1.5}] 70.6
-R metal4 [expr {$xSA-0.3}] 68.8 [expr {$xSA+1.7}] [expr {$yp2+1.5}]
+R metal4 [expr {$xSA-0.3}] 67.5 [expr {$xSA+1.7}] [expr {$yp2+1.5}]
 R metal4 [expr {$xSB-1.7}] 8.0 [expr {$xSB+0.3}] [expr {$yp2+2.25}]
-V metal4 $xVSSL [expr {$hr+0.15}] [expr {$yp2+0.8}] 0.6
-V metal4 $xVSSR 43.0 185.5 0.6
+V metal4 $xVSSL 57.3 [expr {$yp2+0.8}] 0.6
+V metal4 $xVSSR [expr {$yt1-0.5}] 185.5 0.6
 # VSS down to the CTLE: a TopMetal2 strap over each VSS vertical, from below
 # the VDD strap to the first tail row, joined to the vertical at each tail row
 # (the tails' current) and at the pair rows' taps; it passes under the VDD
@@ -618,56 +632,114 @@ stack 4 4 $xc [expr {70.0 - $CHF/2.0 + 0.5}]
 V metal4 $xc 8.5 [expr {70.0 - $CHF/2.0 + 0.5}] 0.6
 stack 3 3 $xc 8.5
 
-# ---- trim bank: C3a C2a C3b C1 C3c C2b C3d about the axis, C0 over C1 ----
-# Bottom plates meet their lines SB B0 B1 B2 (Metal3) under the row; the top
-# plates (X) are joined on TopMetal1.
-set yb 20.1
-set pitch [expr {$CU + 1.6 + 1.1}]
-set i 0
-foreach {name line} {XC3a 17.5 XC2a 14.5 XC3b 17.5 XC1 11.5 XC3c 17.5 XC2b 14.5 XC3d 17.5} {
-    set x [expr {$AX + ($i - 3) * $pitch}]
-    cap $name $CU $x $yb
-    stack 3 4 $x $line
-    incr i
+# ---- the two trim banks, each 4 x 3 units, every row mirrored about the axis ----
+# Units by row, top to bottom: K E E K / B K K B / E K A E, with K the five
+# base units (on SB), A the EQ0 unit, B the two EQ1 units, E the four EQ2
+# units. Bottom plates (Metal5) meet their lines (Metal3) under the row; the
+# top plates are joined on TopMetal1. The lines of SB run right to xSB (fast
+# bank) or to the SB vertical at xSBL left of the slow bank (slow bank);
+# the switch lines run left to the switches' drains.
+set rows {{K E E K} {B K K B} {E K A E}}
+set xSBL [expr {$AX - 86.0}]
+proc bank {tag side pitch xc0 ytop lines top} {
+    # lines: for each row, {net y-offset} pairs, the offset from the row's centre
+    global AX rows
+    upvar $top tops
+    set r 0
+    foreach row $rows {
+        set y [expr {$ytop - $r * $pitch}]
+        set c 0
+        foreach u $row {
+            set x [expr {$AX + ($c - 1.5) * $pitch}]
+            cap X$tag[incr ::unit_$tag] $side $x $y
+            stack 3 4 $x [expr {$y + [dict get [lindex $lines $r] $u]}]
+            incr c
+        }
+        H metal6 $y [expr {$AX - 1.5*$pitch}] [expr {$AX + 1.5*$pitch}] 4.0
+        lappend tops $y
+        incr r
+    }
 }
-H metal6 $yb [expr {$AX - 3*$pitch}] [expr {$AX + 3*$pitch}] 4.0
-H metal3 8.5  $xc $xSB 1.0                                  ;# SB
+set unit_CF 0; set unit_CL 0
+# fast bank: rows at 70, 50, 30; lines SB, F2 / F1, SB / F2, SB, F0
+set fy {70.0 50.0 30.0}
+set flines [list {K -6.0 E -3.5} {B -7.0 K -4.5} {E -6.0 K -3.5 A -1.0}]
+set ftops {}
+bank CF $CUF 20.0 $AX 70.0 $flines ftops
+V metal6 [expr {$AX - 30.0}] 30.0 70.0 4.0
+R metal6 [expr {$xr+12.0}] [expr {$yy-1.8}] [expr {$AX - 28.0}] [expr {$yy+2.9}]   ;# Y from RF's foot, over the gap between the rows
+# slow bank: rows at -2, -43.8, -85.6; lines SB, B2 / B1, SB / B2, SB, B0
+set sp [expr {$CUL + 2.7}]
+set sy [list -2.0 [expr {-2.0 - $sp}] [expr {-2.0 - 2*$sp}]]
+set slines [list {K -14.0 E -11.0} {B -14.0 K -11.0} {E -14.0 K -11.0 A -8.0}]
+set stops {}
+bank CL $CUL $sp $AX -2.0 $slines stops
+V metal6 $xr [lindex $sy 2] $yxl 4.0                      ;# X: the rows and RSL's foot
+# the lines: SB right (fast) or left (slow); switch lines left to xsw
+set fxr [expr {$AX + 1.5*20.0}]; set fxl [expr {$AX - 1.5*20.0}]
+set sxr [expr {$AX + 1.5*$sp}]; set sxl [expr {$AX - 1.5*$sp}]
+foreach r {0 1 2} {
+    set y [lindex $fy $r]
+    dict for {u dy} [lindex $flines $r] {
+        if {$u eq "K"} { H metal3 [expr {$y+$dy}] $fxl $xSB 1.0; tie 3 3 $xSB [expr {$y+$dy}]
+        } else { lappend fline($u) [expr {$y+$dy}] }
+    }
+    set y [lindex $sy $r]
+    dict for {u dy} [lindex $slines $r] {
+        if {$u eq "K"} { H metal3 [expr {$y+$dy}] $xSBL $sxr 1.0; vstack 3 3 [expr {$xSBL-0.25}] [expr {$y+$dy-0.25}] [expr {$xSBL+0.25}] [expr {$y+$dy+0.25}]
+        } else { lappend sline($u) [expr {$y+$dy}] }
+    }
+}
+# SB on the left: a Metal4 vertical from the slow bank's lowest SB line to the
+# SB line at 8.5 (Metal3, 2 um, over to xSB and CHF's bottom plate)
+set ysbl [expr {[lindex $sy 2] - 11.0}]
+V metal4 $xSBL [expr {$ysbl-0.6}] 9.2 1.0
+H metal3 8.5 $xSBL $xSB 2.0
 tie 3 3 $xSB 8.5
-H metal3 11.5 $AX [expr {$AX + 40.0}] 1.0                   ;# B0
-H metal3 14.5 [expr {$AX - 2*$pitch}] [expr {$AX + 2*$pitch}] 1.0   ;# B1
-H metal3 17.5 [expr {$AX - 3*$pitch}] [expr {$AX + 3*$pitch}] 1.0   ;# B2
-set yc0 [expr {$yb + $CU/2.0 + 0.8 + 1.5 + $C0/2.0 + 0.8}]
-cap XC0 $C0 $AX $yc0
-V metal6 $AX $yb $yrc 4.0                                   ;# X: bank, C0 and RC's foot
-set y [expr {$yc0 - $C0/2.0 + 0.5}]
-stack 4 4 [expr {$AX+20.0}] $y
-V metal4 [expr {$AX+20.0}] 8.5 $y 0.6
-stack 3 3 [expr {$AX+20.0}] 8.5
+vstack 3 3 [expr {$xSBL-0.25}] 8.25 [expr {$xSBL+0.25}] 8.75
 
-# switches MS0..MS2 beside C0: drains B0..B2 down to their lines, sources on
-# SB, gates EQ0..EQ2 to their pins; one tap strip under them
-set x [expr {$AX + 36.0}]
+# switches: per bit the slow bank's then the fast bank's, drains to their
+# lines (slow down, fast up), sources on SB (left to xSBL), gates of a bit
+# joined on Metal3 over them and brought out as EQ0..EQ2; one tap strip under
+# them, to VSS at RF's ring
+set x [expr {$AX - 116.0}]
+set xsw0 $x
 set i 0
-foreach sz $MS line {11.5 14.5 17.5} {
-    set m [mos XMS$i nmos $sz $x 45.0]
-    sources $m 44.0 44.5
-    drains $m [expr {[dict get $m atop]+0.6}] [expr {[dict get $m atop]+1.1}]
-    set yd [expr {[dict get $m atop]+0.85}]
-    set xd [cx $m [dict get $m nf]]
-    stack 2 3 $xd $yd
-    V metal4 $xd $line $yd 0.6
-    stack 3 3 $xd $line
-    lassign [gate $m left] xp yg
-    stack 2 3 $xp $yg
-    V metal4 $xp $yg [expr {$yg+3.0}] 0.6
-    pin EQ$i metal4 $xp [expr {$yg+2.5}]
-    set x [expr {[dict get $m x2] + 2.0}]
+foreach szl $MLS szf $MFS a {A B E} {
+    set gates {}
+    foreach sz [list $szl $szf] bank {L F} {
+        set m [mos XM${bank}S$i nmos $sz $x 0.0]
+        sources $m -1.0 -0.5
+        drains $m [expr {[dict get $m atop]+0.6}] [expr {[dict get $m atop]+1.1}]
+        set yd [expr {[dict get $m atop]+0.85}]
+        set xd [cx $m [dict get $m nf]]
+        stack 2 3 $xd $yd
+        if {$bank eq "L"} { set ys $sline($a) } else { set ys $fline($a) }
+        set y2 [expr {$bank eq "L" ? min(0.0, [tcl::mathfunc::min {*}$ys]) : [tcl::mathfunc::max {*}$ys]}]
+        V metal4 $xd $y2 $yd 0.6
+        foreach y $ys {
+            stack 3 3 $xd $y
+            H metal3 $y $xd [expr {$bank eq "L" ? $sxr : $fxr}] 1.0
+        }
+        lassign [gate $m left] xp yg
+        stack 2 3 $xp $yg
+        V metal4 $xp $yg 10.5 0.6
+        stack 3 3 $xp 10.5
+        lappend gates $xp
+        set x [expr {[dict get $m x2] + 2.0}]
+    }
+    H metal3 10.5 {*}$gates 0.5
+    pin EQ$i metal4 [lindex $gates 0] 10.0
     incr i
 }
-H metal1 44.25 [expr {$AX+36.0}] $xSB 0.5
-tie 1 3 $xSB 44.25
-ptap [expr {$AX+35.5}] 42.8 [expr {$xVSSR+0.3}] 43.3
-stack 1 3 $xVSSR 43.05
+H metal1 -0.75 $xsw0 $xSBL 0.5
+tie 1 3 $xSBL -0.75
+set xt0 [expr {$xsw0 - 2.0}]
+ptap [expr {$xt0-0.3}] -2.2 [expr {$x-1.5}] -1.7
+V metal2 $xt0 -2.2 57.5 0.4
+stack 1 1 $xt0 -1.95
+H metal2 57.5 $xt0 $xVSSL 0.4
+stack 2 3 $xVSSL 57.5
 
 # ---- ports ----
 pin PD  metal3 $xpd  [expr {$ty+33.8}]
