@@ -2,36 +2,58 @@
 
 A step run records the output y(t) from dark (light 0) to the light of a one
 and back: the light rises at t_rise (the start of its ramp), holds for several
-diffusion time constants, falls at t_fall and holds again until t_end. With
+diffusion time constants, falls at t_fall and holds again until t_end.
 
-    y_dark  = the settled level before t_rise
-    y_light = the settled level before t_fall          R = y_light - y_dark
-    r(x)    = y(t_rise + x) - y_dark     the rise's response, x >= 0
-    f(x)    = y(t_fall + x) - y_light    the fall's response
-
-a periodic pattern b (one value a bit period T; the light ramps at the start
+A periodic pattern b (one value a bit period T; the light ramps at the start
 of each bit that differs from the one before, as eqtia.prbs.pwl draws it) gives
 
     y(t) = y_dark + R b(t) + sum over rises k of hr(t - kT)
                            + sum over falls k of hf(t - kT)
-    hr(x) = r(x) - R,   hf(x) = f(x) + R       (x >= 0; both decay to zero)
 
-where b(t) is the pattern as an ideal square wave. For a linear circuit this
-is the circuit's own response to the pattern; each rise carries the rise's
-response and each fall the fall's, so a circuit whose edges differ keeps that
-difference. hr and hf are taken from the record up to `usable` after their
-edge (the hold less the span where the next level is read) and as zero
-beyond: the record must have settled there. The sums run over every edge of
-the periodic pattern (the responses folded onto one period) by FFT.
+where b(t) is the pattern as an ideal square wave, R the rise's height and hr,
+hf the rise's and the fall's responses less their final values (both decay
+to zero). For a linear circuit this is the circuit's own response to the
+pattern; each rise carries the rise's response and each fall the fall's, so a
+circuit whose edges differ keeps that difference.
+
+The final values are where the levels go, not where they stand when the hold
+ends. Over a long pattern every edge of the last microseconds adds its tail:
+a rise referred to a level 0.1% short of its end, and a fall that still
+carries the rise's last 0.1%, each add 0.1% of the edge for as long as they
+are read, and the sum follows the pattern's density of edges. Read so, a
+linear circuit with a tenth of its step in a 0.84 us tail, held 3 us, gives
+PRBS15's eye as 41% against its 67%. So at the end of each hold
+three levels 500 ns apart (each the mean over 20 ns) give the approach as one
+decaying exponential (Aitken's extrapolation): the final value, what is left
+of it, its time constant. With
+
+    y_dark  = the level before t_rise (the run starts there at rest)
+    y_light = the rise's final value                  R = y_light - y_dark
+    c(t)    = what is left of the rise's approach at t (after t_fall the rise
+              goes on under the fall)
+    y_back  = the final value of y + c at the end of the record
+
+the responses are
+
+    hr(x) = y(t_rise + x) - y_light
+    hf(x) = y(t_fall + x) + c(t_fall + x) - y_back
+
+read on the record up to `usable` after their edge (the hold less the span
+where the last level is read) and beyond it the approaches' exponentials. The
+sums run over every edge of the periodic pattern (the responses folded onto
+one period; a tail's periods past the first summed as a geometric series) by
+FFT.
 
 The waveform is built at n_phases samples a bit over one period plus the eye's
 delay search, and its eye is eqtia.eye.eye_metrics's, the same definition as
 the transient eye: every bit of the period counts.
 
 The measure refuses a record that does not cover its spans, a level that still
-drifts at the end of a hold, a fall that does not return to the dark level, a
-hold shorter than the pattern's longest run plus the delay search, an edge
-with no height, and a pattern that is not 0/1 with both values.
+moves by more than 0.5% of the edge over the last 500 ns of a hold, an
+approach that is not one decaying exponential (moves that change sign or do
+not shrink, or a time constant over 5 us), a fall that does not return to the
+dark level, a hold shorter than the pattern's longest run plus the delay
+search, an edge with no height, and a pattern that is not 0/1 with both values.
 """
 
 import numpy as np
@@ -42,8 +64,10 @@ from .waves import waveform
 
 SPAN = 20e-9            # a settled level: the mean over 20 ns ...
 GUARD = 1e-9            # ... ending 1 ns before the next edge or the record's end
-SETTLE_BACK = 500e-9    # a level must not move against the one read 500 ns earlier ...
-SETTLE_TOL = 0.005      # ... by more than 0.5% of the edge
+SETTLE_BACK = 500e-9    # three levels 500 ns apart end each hold: the last two ...
+SETTLE_TOL = 0.005      # ... must not differ by more than 0.5% of the edge ...
+SETTLE_FLOOR = 1e-5     # ... and below 0.001% of it the level has arrived: nothing is left to extrapolate
+TAU_MAX = 5e-6          # the longest time constant of an approach that is taken
 RETURN_TOL = 0.01       # the fall returns to the dark level within 1% of the edge
 
 
@@ -54,13 +78,34 @@ def _level(t, y, t_end, span=SPAN):
     return float(np.mean(np.interp(np.linspace(t_end - span, t_end, 201), t, y)))
 
 
-def _settled(t, y, t_end, height, what):
-    now = _level(t, y, t_end)
-    drift = (now - _level(t, y, t_end - SETTLE_BACK)) / height
-    if abs(drift) > SETTLE_TOL:
-        raise MeasureError(f"stepeye: the level {what} still moves by {100 * drift:.2g}% of the edge over "
-                           f"{SETTLE_BACK * 1e9:g} ns: the hold is too short for the diffusion tail")
-    return now
+class _Approach:
+    """How a level approaches its final value at the end of a hold: three levels
+    SETTLE_BACK apart ending at t_end (on y + extra(t), extra a known part to
+    add), one decaying exponential through them (Aitken's extrapolation):
+    final = the last level + left, and y + extra = final - left exp(-(t - centre)/tau)
+    after the last level's centre."""
+
+    def __init__(self, t, y, t_end, height, what, extra=lambda time: 0.0):
+        ends = [t_end - k * SETTLE_BACK for k in (2, 1, 0)]
+        l0, l1, l2 = (_level(t, y, e) + extra(e - SPAN / 2) for e in ends)
+        d1, d2 = l1 - l0, l2 - l1
+        if abs(d2) > SETTLE_TOL * abs(height):
+            raise MeasureError(f"stepeye: the level {what} still moves by {100 * d2 / height:.2g}% of the edge over "
+                               f"{SETTLE_BACK * 1e9:g} ns: the hold is too short for the diffusion tail")
+        self.centre, self.level, self.left, self.tau = ends[2] - SPAN / 2, l2, 0.0, 0.0
+        if abs(d2) > SETTLE_FLOOR * abs(height):
+            q = d2 / d1 if d1 else np.inf
+            if not 0 < q < np.exp(-SETTLE_BACK / TAU_MAX):
+                raise MeasureError(f"stepeye: the level {what} does not approach its end as one decaying exponential "
+                                   f"(moves of {100 * d1 / height:.2g}% then {100 * d2 / height:.2g}% of the edge)")
+            self.left, self.tau = d2 * q / (1 - q), -SETTLE_BACK / np.log(q)
+        self.final = self.level + self.left
+
+    def rest(self, time):
+        """What is left of the approach at `time` (after the centre): left exp(-(time - centre)/tau)."""
+        if self.tau == 0.0:
+            return 0.0 * np.asarray(time, dtype=float)
+        return self.left * np.exp(-(np.asarray(time, dtype=float) - self.centre) / self.tau)
 
 
 class StepResponse:
@@ -75,37 +120,40 @@ class StepResponse:
             raise MeasureError(f"stepeye: need record start < t_rise < t_fall < t_end <= record end, got "
                                f"{t[0]:.4g}, {t_rise:.4g}, {t_fall:.4g}, {t_end:.4g}, {t[-1]:.4g} s")
         self.usable = min(t_fall - t_rise, t_end - t_fall) - GUARD - SPAN
-        if self.usable <= SETTLE_BACK + SPAN:
+        if self.usable <= 2 * SETTLE_BACK + SPAN:
             raise MeasureError(f"stepeye: holds of {(t_fall - t_rise) * 1e9:.4g} and {(t_end - t_fall) * 1e9:.4g} ns "
                                "are too short to read a settled level")
         dark = _level(t, y, t_rise - GUARD)
-        light = _level(t, y, t_fall - GUARD)
-        self.height = light - dark
-        if not abs(self.height) > 1e-9 * max(abs(light), abs(dark), 1e-30):
+        step = _level(t, y, t_fall - GUARD) - dark
+        if not abs(step) > 1e-9 * max(abs(step + dark), abs(dark), 1e-30):
             raise MeasureError("stepeye: the step has no height")
-        light = _settled(t, y, t_fall - GUARD, self.height, "before the fall")
-        back = _settled(t, y, t_end - GUARD, self.height, "at the end of the record")
-        if abs(back - dark) > RETURN_TOL * abs(self.height):
-            raise MeasureError(f"stepeye: after the fall the level returns to {100 * (back - dark) / self.height:.2g}% "
-                               "of the edge off the dark level")
-        self.dark, self.light = dark, light
+        self.rise = _Approach(t, y, t_fall - GUARD, step, "before the fall")
+        self.height = self.rise.final - dark
+        # after t_fall the rise's approach goes on under the fall: added back, the fall is its own
+        self.fall = _Approach(t, y, t_end - GUARD, self.height, "at the end of the record", self.rise.rest)
+        if abs(self.fall.final - dark) > RETURN_TOL * abs(self.height):
+            raise MeasureError(f"stepeye: after the fall the level returns to "
+                               f"{100 * (self.fall.final - dark) / self.height:.2g}% of the edge off the dark level")
+        self.dark, self.light = dark, self.rise.final
         self._t, self._y = t, y
         self.t_rise, self.t_fall = t_rise, t_fall
 
     def sampled(self, dx):
         """(hr, hf) at x = 0, dx, 2 dx, ... up to `usable` (see the module text)."""
         x = np.arange(int(self.usable / dx) + 1) * dx
-        r = np.interp(self.t_rise + x, self._t, self._y) - self.dark
-        f = np.interp(self.t_fall + x, self._t, self._y) - self.light
-        return r - self.height, f + self.height
+        hr = np.interp(self.t_rise + x, self._t, self._y) - self.rise.final
+        hf = np.interp(self.t_fall + x, self._t, self._y) + self.rise.rest(self.t_fall + x) - self.fall.final
+        return hr, hf
+
+    def tails(self, x):
+        """(hr, hf) at x past `usable`: the approaches' exponentials."""
+        return -self.rise.rest(self.t_rise + x), -self.fall.rest(self.t_fall + x)
 
     def asymmetry(self):
-        """The largest |r(x) + f(x)| over the usable span, a share of the edge:
+        """The largest |hr(x) + hf(x)| over the usable span, a share of the edge:
         how far the fall differs from the rise turned over (0 for a linear circuit)."""
-        x = np.linspace(0.0, self.usable, 20001)
-        r = np.interp(self.t_rise + x, self._t, self._y) - self.dark
-        f = np.interp(self.t_fall + x, self._t, self._y) - self.light
-        return float(np.max(np.abs(r + f)) / abs(self.height))
+        hr, hf = self.sampled(self.usable / 20000)
+        return float(np.max(np.abs(hr + hf)) / abs(self.height))
 
 
 def longest_run(bits):
@@ -138,9 +186,13 @@ def superpose(step, bits, bit_period, n_phases=32, max_delay_bits=8):
     m = b.size * n_phases
     dx = bit_period / n_phases
     hr, hf = step.sampled(dx)
+    # past `usable`, one period of each tail, the periods after it summed (geometric series)
+    x = (hr.size + np.arange(m)) * dx
+    wrap = [1 / (1 - np.exp(-m * dx / a.tau)) if a.tau > 0 else 0.0 for a in (step.rise, step.fall)]
+    tr, tf = (wrap[k] * tail for k, tail in enumerate(step.tails(x)))
     prev = np.roll(b, 1)
     out = np.full(m, step.dark) + step.height * np.repeat(b, n_phases).astype(float)
-    for h, edges in ((hr, (b == 1) & (prev == 0)), (hf, (b == 0) & (prev == 1))):
+    for h, edges in ((np.concatenate([hr, tr]), (b == 1) & (prev == 0)), (np.concatenate([hf, tf]), (b == 0) & (prev == 1))):
         folded = np.zeros(m)
         np.add.at(folded, np.arange(h.size) % m, h)
         train = np.zeros(m)
