@@ -1,10 +1,10 @@
-"""eqtia.prbs: the PRBS7 sequence and the PWL points of the light patterns."""
+"""eqtia.prbs: the PRBS7 and PRBS15 sequences and the PWL points of the light patterns."""
 
 import numpy as np
 import pytest
 
 from eqtia import MeasureError
-from eqtia.prbs import prbs7, pwl
+from eqtia.prbs import prbs7, prbs15, pwl
 
 
 def test_prbs7_is_the_x7_x6_sequence():
@@ -32,6 +32,36 @@ def test_prbs7_seed_rotates_the_period():
 def test_prbs7_bad_seed_fails(seed):
     with pytest.raises(MeasureError):
         prbs7(seed)
+
+
+def test_prbs15_is_the_x15_x14_sequence():
+    b = prbs15()
+    assert len(b) == 32767 and set(b) == {0, 1}
+    assert sum(b) == 16384                    # maximal length: 16384 ones, 16383 zeros
+    # x^15 + x^14 + 1: b[n] = b[n-15] xor b[n-14], across the period's wrap too
+    bb = b + b
+    assert all(bb[n] == bb[n - 15] ^ bb[n - 14] for n in range(15, len(bb)))
+    # runs: the longest is 15 ones and 14 zeros
+    s = "".join(map(str, b + b[:40]))
+    assert "1" * 15 in s and "1" * 16 not in s
+    assert "0" * 14 in s and "0" * 15 not in s
+    # all-ones seed: the register shifts in fourteen zeros first
+    assert b[:15] == [0] * 14 + [1]
+    # not PRBS7 repeated: every 15-bit window of the period differs
+    assert len({s[i:i + 15] for i in range(32767)}) == 32767
+
+
+def test_prbs15_seed_rotates_the_period():
+    a, b = prbs15(), prbs15(0x0001)
+    assert a != b
+    k = "".join(map(str, a + a)).find("".join(map(str, b)))
+    assert 0 < k < 32767
+
+
+@pytest.mark.parametrize("seed", [0, 0x8000, -1])
+def test_prbs15_bad_seed_fails(seed):
+    with pytest.raises(MeasureError):
+        prbs15(seed)
 
 
 def test_pwl_points():
