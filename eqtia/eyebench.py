@@ -1,4 +1,4 @@
-"""The eye bench of eqtia: the production trim, then calibration and a PRBS7 eye.
+"""The eye bench of eqtia: the production trim, calibration and a PRBS7 eye, and PRBS15's eye.
 
 Run by signoff as a command bench (`python3 -m eqtia.eyebench`) once for each
 corner, in the project's root, with SIGNOFF_HEADER (models, temperature, vdd),
@@ -41,18 +41,40 @@ photodiode (benches/photodiode.spice) and the calibration logic in d_cosim.
    the eye's inner half-opening over that noise: an estimate from .noise,
    since the transient is noiseless (the photocurrent's shot noise is not
    modelled).
+4. Long patterns. Beside the eye run, a step run at the same code: the whole
+   IP as the trim runs build it (CAL low, the clock for 8 cycles, the logic
+   reset to its mid code 100000), dark until 200 ns, then the light ramps
+   (100 ps) to 20 uA, holds 4 us, ramps back to dark and holds 4 us again.
+   The photodiode's slowest time constant is about 0.84 us at 27 C; at tt the
+   levels then stand 0.03% of the edge short of their final values, which
+   eqtia.stepeye extrapolates. The light source has a point every 50 ps over
+   the first 250 ns after each edge (its corners are time points: the step
+   there is at most the eye run's 50 ps), and the record must hold them; 500
+   ps is the largest step elsewhere. From the rise's and the fall's responses,
+   by superposition (eqtia.stepeye), the eyes of PRBS15 and of PRBS7 at 1
+   Gb/s, every bit of the period counted, with the eye of eqtia.eye. The PRBS7
+   one must lie within 1 point of the transient eye (2), or the bench fails:
+   the check that the circuit is linear enough for the method.
 
 Prints, for each code N, tail_codeN_pct (the largest residual, 20-300 ns) and
 fit_codeN_pct (the fitted residual at 20 ns, which the pick uses); then eq_code
 (the kept code), and at it tail_pct (its largest residual: the tail_trim row),
 tail_at_ns (where that residual lies, ns after its edge), tail_edge (0 the
 fall, 1 the rise) and fit_pct (its fitted residual); then cal_code, cal_half,
-eye_pct, bit_errors, eye_centre_mv, done_ns, vn_out_uv and q_eye.
+eye_pct, bit_errors, eye_centre_mv, done_ns, vn_out_uv and q_eye; then
+eye_prbs15_pct (PRBS15 by superposition), eye_prbs7_sup_pct (PRBS7 by
+superposition), step_asym_pct (the largest difference of the fall's response
+from the rise's turned over, a share of the edge), step_hold_us and
+step_run_s (the step run's wall time).
 
 With --all-codes (the bench eye_codes, outside CI: make eye-vs-code) the
-trim runs as above and then the eye (2) at every code, printing eye_codeN_pct,
-eye_best_code (the code of the largest eye) and pick_off_codes (how far the
-trim's code lies from it).
+trim runs as above and then the eye (2) and the step run (4) at every code,
+printing eye_codeN_pct, eye15_codeN_pct (PRBS15) and eye7sup_codeN_pct (PRBS7
+by superposition, within 1 point of eye_codeN_pct at every code or the bench
+fails), eye_best_code and eye15_best_code (the code of the largest eye of
+each pattern, the lowest on a tie), pick_off_codes (how far the trim's code
+lies from eye_best_code), and eye_loss_pct and eye15_loss_pct (the best
+code's eye less the trim's code's, points, for each pattern).
 
 With --range-switch (the bench eye_range) there is no trim: EQ code 4; the
 logic calibrates in the fast range, then HG rises, CAL is held low for 6
@@ -67,12 +89,16 @@ Any failed simulation or measurement exits non-zero.
 import os
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from eqtia import MeasureError
 from eqtia.eye import eye_metrics
-from eqtia.prbs import prbs7, pwl
+from eqtia.prbs import prbs7, prbs15, pwl
+from eqtia.stepeye import StepResponse, pattern_eye
 from eqtia.trim import code_peak, code_tail, pick_code
 from eqtia.waves import read_wrdata
 
@@ -97,6 +123,17 @@ TRIM_CLOCK_CYCLES = 8   # 160 ns: CAL low for 4 samples after the synchroniser r
 TRIM_STEP = 500e-12     # the trim runs' largest time step; the light's PWL corners are time points
 TRIM_EDGES = [TRIM_START + k * TRIM_HALF + EDGE / 2 for k in (0, 1)]
 TRIM_END = TRIM_START + 2 * TRIM_HALF
+STEP_RISE = TRIM_START  # the step run: dark until the logic has reset and the IDAC settled ...
+# Each hold of the step run. At tt, code 5, on the extracted core the holds read PRBS15's eye
+# (stepeye's final values extrapolated) 65.14% at 2 us, 64.35% at 3 us, 64.18% at 4 us, and
+# PRBS7's 84.47, 84.52, 84.53%: 4 us, the levels' approach then at 0.03% of the edge.
+STEP_HOLD = 4e-6
+STEP_FINE = 250e-9      # after each edge, a light-source point every 50 ps for 250 ns ...
+STEP_FINE_DT = 50e-12   # ... so that the time step there is at most the eye run's
+STEP_STEP = 500e-12     # the largest time step elsewhere, as the trim runs'
+STEP_EDGES = [STEP_RISE, STEP_RISE + STEP_HOLD]   # the starts of the light's ramps
+STEP_END = STEP_RISE + 2 * STEP_HOLD
+SUP_AGREE = 1.0         # the superposed PRBS7 eye within 1 point of the transient one
 MAX_DELAY_BITS = 8      # the eye's latency search (eqtia.eye)
 JOBS = 2                # simulations at a time inside one corner's run
 VVP = "sarlogic.vvp"    # the compiled logic, linked into the run folder
@@ -124,16 +161,36 @@ def main(range_switch=False, all_codes=False):
 
     plan = Schedule(range_switch)
     if all_codes:
-        eyes = dict(parallel(lambda c: (c, receive(folder, header, netlist, top, root, vdd, c, plan, f"eye{c}")[0]),
-                             range(8)))
+        def one(job):
+            kind, c = job
+            if kind == "eye":
+                return receive(folder, header, netlist, top, root, vdd, c, plan, f"eye{c}")[0]["eye_pct"]
+            return step_eyes(folder, header, netlist, top, root, vdd, c, f"step{c}")
+        jobs = [(kind, c) for c in range(8) for kind in ("eye", "step")]
+        got = dict(zip(jobs, parallel(one, jobs)))
+        eyes = {c: got["eye", c] for c in range(8)}
+        eyes15 = {c: got["step", c]["eye15"] for c in range(8)}
         for c in range(8):
-            print(f"eye_code{c}_pct = {eyes[c]['eye_pct']:.4g}")
-        best = max(range(8), key=lambda c: (eyes[c]["eye_pct"], -c))
+            print(f"eye_code{c}_pct = {eyes[c]:.4g}")
+            print(f"eye15_code{c}_pct = {eyes15[c]:.4g}")
+            print(f"eye7sup_code{c}_pct = {got['step', c]['eye7']:.4g}")
+        best, loss = best_code(eyes, code)
+        best15, loss15 = best_code(eyes15, code)
         print(f"eye_best_code = {best}")
+        print(f"eye15_best_code = {best15}")
         print(f"pick_off_codes = {abs(code - best)}")
+        print(f"eye_loss_pct = {loss:.4g}")
+        print(f"eye15_loss_pct = {loss15:.4g}")
+        for c in range(8):
+            agree(eyes[c], got["step", c]["eye7"], f" at code {c}")
         return
 
-    eye, cal_code, cal_half = receive(folder, header, netlist, top, root, vdd, code, plan, "eye")
+    if range_switch:
+        eye, cal_code, cal_half = receive(folder, header, netlist, top, root, vdd, code, plan, "eye")
+    else:   # the transient eye and the step run side by side
+        (eye, cal_code, cal_half), step = parallel(lambda run: run(), [
+            lambda: receive(folder, header, netlist, top, root, vdd, code, plan, "eye"),
+            lambda: step_eyes(folder, header, netlist, top, root, vdd, code, "step")])
     tag = "_high" if range_switch else ""
     print(f"cal_code{tag} = {cal_code}")
     print(f"cal_half{tag} = {cal_half}")
@@ -146,6 +203,28 @@ def main(range_switch=False, all_codes=False):
         vn = output_noise(folder, header, netlist, top, root, vdd, code, cal_code, cal_half)
         print(f"vn_out_uv = {vn * 1e6:.4g}")
         print(f"q_eye = {0.5 * (eye['inner_one'] - eye['inner_zero']) / vn:.4g}")
+        print(f"eye_prbs15_pct = {step['eye15']:.4g}")
+        print(f"eye_prbs7_sup_pct = {step['eye7']:.4g}")
+        print(f"step_asym_pct = {100 * step['asym']:.4g}")
+        print(f"step_hold_us = {STEP_HOLD * 1e6:.4g}")
+        print(f"step_run_s = {step['seconds']:.4g}")
+        agree(eye["eye_pct"], step["eye7"])
+
+
+def best_code(eyes, pick):
+    """(the code of the largest eye, the lowest code on a tie; how far the eye at
+    `pick` lies below it, points) of {code: eye_pct}."""
+    best = max(sorted(eyes), key=lambda c: (eyes[c], -c))
+    return best, eyes[best] - eyes[pick]
+
+
+def agree(eye_pct, sup_pct, where=""):
+    """The superposed PRBS7 eye must lie within SUP_AGREE points of the transient one:
+    the check that the circuit is linear enough for the superposition."""
+    if not abs(sup_pct - eye_pct) <= SUP_AGREE:
+        raise MeasureError(f"the PRBS7 eye by superposition of the step responses, {sup_pct:.4g}%, differs from "
+                           f"the transient eye, {eye_pct:.4g}%, by more than {SUP_AGREE:g} point{where}: the "
+                           "circuit is not linear enough for the eyes by superposition")
 
 
 def parallel(job, items):
@@ -165,6 +244,29 @@ def trim(folder, header, netlist, top, root, vdd):
         print(f"tail_code{code}_pct = {100 * got[code][1][0]:.4g}", flush=True)
         print(f"fit_code{code}_pct = {100 * got[code][0]:.4g}", flush=True)
     return {c: got[c][0] for c in got}, {c: got[c][1] for c in got}
+
+
+def step_eyes(folder, header, netlist, top, root, vdd, code, name):
+    """The step run at one code, and from it by superposition (eqtia.stepeye) the
+    PRBS15 and PRBS7 eyes at BIT: returns {eye15, eye7 (eye_pct), asym (the
+    rise against the fall turned over, a share of the edge), seconds (the run's)}."""
+    start = time.monotonic()
+    t, (y,) = simulate(folder, name, deck_step(header, netlist, top, root, vdd, code, name), 1, STEP_END)
+    seconds = time.monotonic() - start
+    check_fine(t, STEP_EDGES, STEP_FINE, STEP_FINE_DT)
+    step = StepResponse(t, y, *STEP_EDGES, STEP_END)
+    eyes = [pattern_eye(step, bits, BIT, max_delay_bits=MAX_DELAY_BITS)["eye_pct"] for bits in (prbs15(), prbs7())]
+    return {"eye15": eyes[0], "eye7": eyes[1], "asym": step.asymmetry(), "seconds": seconds}
+
+
+def check_fine(t, edges, span, dt):
+    """The record must hold a time point at least every dt over `span` after each edge."""
+    for e in edges:
+        inside = t[(t > e) & (t < e + span)]
+        gap = np.diff(np.concatenate(([e], inside, [e + span]))).max()
+        if not gap <= dt * (1 + 1e-6):
+            raise MeasureError(f"the step record has a gap of {gap * 1e12:.4g} ps within {span * 1e9:g} ns after "
+                               f"the edge at {e * 1e9:g} ns: more than {dt * 1e12:g} ps")
 
 
 def receive(folder, header, netlist, top, root, vdd, code, plan, name):
@@ -270,9 +372,26 @@ def clock(vdd, cycles=None):
 
 def source(name, node, points):
     """A PWL voltage source, eight points a line."""
-    pairs = [f"{t:.6g} {v:.6g}" for t, v in points]
+    pairs = [f"{t:.9g} {v:.6g}" for t, v in points]
     lines = [f"{name} {node} 0 pwl("] + ["+ " + " ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)]
     return "\n".join(lines) + "\n+ )"
+
+
+def deck_light(header, netlist, top, root, vdd, code, title, name, light, stop, largest_step):
+    """A run of the whole IP with CAL low and the clock for TRIM_CLOCK_CYCLES (the
+    logic resets to its mid code), under the light PWL points `light`; writes
+    NAME.txt, the output vd = v(outp) - v(outn)."""
+    return "\n".join([
+        title,
+        common(header, netlist, top, root, vdd, code, "xcal CAL logic_in level=0", clock(vdd, TRIM_CLOCK_CYCLES)),
+        source("vlight", "light", light),
+        ".control",
+        "save v(outp) v(outn)",
+        f"tran 20p {stop:.6g} 0 {largest_step:.3g}",
+        "let vd = v(outp) - v(outn)",
+        "set wr_singlescale", "set wr_vecnames",
+        f"wrdata {name}.txt vd",
+        ".endc", ".end", ""])
 
 
 def deck_trim(header, netlist, top, root, vdd, code):
@@ -281,17 +400,23 @@ def deck_trim(header, netlist, top, root, vdd, code):
     # mean light until TRIM_START, then down to dark over EDGE, as pwl's own edges
     light = pwl(bits, BIT, EDGE, 0.0, HIGH_UA, t0=TRIM_START)
     light = [(0.0, MEAN_UA), (TRIM_START, MEAN_UA), (TRIM_START + EDGE, light[0][1])] + light[1:]
-    return "\n".join([
-        f"eqtia trim run, EQ code {code}",
-        common(header, netlist, top, root, vdd, code, "xcal CAL logic_in level=0", clock(vdd, TRIM_CLOCK_CYCLES)),
-        source("vlight", "light", light),
-        ".control",
-        "save v(outp) v(outn)",
-        f"tran 20p {TRIM_END:.6g} 0 {TRIM_STEP:.3g}",
-        "let vd = v(outp) - v(outn)",
-        "set wr_singlescale", "set wr_vecnames",
-        f"wrdata trim{code}.txt vd",
-        ".endc", ".end", ""])
+    return deck_light(header, netlist, top, root, vdd, code, f"eqtia trim run, EQ code {code}", f"trim{code}",
+                      light, TRIM_END, TRIM_STEP)
+
+
+def deck_step(header, netlist, top, root, vdd, code, name="step"):
+    """The step run: dark until STEP_RISE, the light ramps over EDGE to HIGH_UA,
+    holds STEP_HOLD, ramps back to dark and holds STEP_HOLD again; a light point
+    every STEP_FINE_DT over STEP_FINE from the start of each ramp (the PWL's
+    corners are time points), STEP_STEP the largest time step elsewhere. Writes
+    NAME.txt."""
+    light = [(0.0, 0.0)]
+    for e, (a, b) in zip(STEP_EDGES, ((0.0, HIGH_UA), (HIGH_UA, 0.0))):
+        times = e + np.arange(round(STEP_FINE / STEP_FINE_DT) + 1) * STEP_FINE_DT
+        light += [(x, float(np.interp(x, [e, e + EDGE], [a, b]))) for x in times]
+    light.append((STEP_END, 0.0))
+    return deck_light(header, netlist, top, root, vdd, code, f"eqtia step run, EQ code {code}", name,
+                      light, STEP_END, STEP_STEP)
 
 
 def deck_noise(header, netlist, top, root, vdd, code, cal_code, cal_half):

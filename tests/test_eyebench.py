@@ -104,3 +104,65 @@ def test_trim_light_edges_where_the_trim_measures():
     assert e1 - 11e-9 > 0 and at(e1 - 11e-9) == pytest.approx(MEAN_UA)
     assert e2 - e1 == pytest.approx(TRIM_HALF)
     assert TRIM_END - e2 == pytest.approx(TRIM_HALF, abs=1e-9)
+
+
+def test_step_deck_is_the_trim_deck_with_the_step_light():
+    """The step run builds the IP as the trim runs do (the same lines up to the light
+    source: CAL low, the clock's 8 cycles), with its own light, stop and step."""
+    from eqtia.eyebench import STEP_END, STEP_STEP, deck_step, deck_trim
+    trim = deck_trim("h.spice", "n.spice", "top.spice", "/root", VDD, 3).splitlines()
+    step = deck_step("h.spice", "n.spice", "top.spice", "/root", VDD, 3, "step3").splitlines()
+    i, j = trim.index("vlight light 0 pwl("), step.index("vlight light 0 pwl(")
+    assert trim[1:i] == step[1:j] and "xcal CAL logic_in level=0" in step
+    assert f"tran 20p {STEP_END:.6g} 0 {STEP_STEP:.3g}" in step and "wrdata step3.txt vd" in step
+
+
+def test_step_light_points():
+    """Dark until the rise, 20 uA between the edges, dark after; each edge's 50%
+    point EDGE/2 after its start; a point every 50 ps over 250 ns from each edge."""
+    from eqtia.eyebench import EDGE, HIGH_UA, STEP_EDGES, STEP_END, STEP_FINE, STEP_FINE_DT, deck_step
+    t, light = pwl_of(deck_step("h.spice", "n.spice", "top.spice", "/root", VDD, 3), "vlight light 0 pwl(")
+    assert np.all(np.diff(t) > 0) and t[0] == 0.0 and t[-1] == pytest.approx(STEP_END)
+    at = lambda x: float(np.interp(x, t, light))
+    rise, fall = STEP_EDGES
+    assert at(rise - 1e-9) == 0.0 and at(rise + EDGE / 2) == pytest.approx(HIGH_UA / 2)
+    assert at(rise + EDGE) == pytest.approx(HIGH_UA) and at(fall - 1e-9) == pytest.approx(HIGH_UA)
+    assert at(fall + EDGE / 2) == pytest.approx(HIGH_UA / 2) and at(fall + EDGE) == 0.0 and light[-1] == 0.0
+    for e in STEP_EDGES:
+        inside = t[(t >= e - 1e-15) & (t <= e + STEP_FINE + 1e-15)]
+        assert inside.size == round(STEP_FINE / STEP_FINE_DT) + 1
+        assert np.allclose(np.diff(inside), STEP_FINE_DT, rtol=1e-6)
+
+
+def test_check_fine_finds_a_gap_after_either_edge():
+    from eqtia.eyebench import check_fine
+    edges, span, dt = [200e-9, 4.2e-6], 250e-9, 50e-12
+    fine = [e + np.arange(5001) * dt for e in edges]
+    coarse = np.arange(0.0, 8.2e-6, 500e-12)
+    coarse = coarse[~np.any([(coarse >= e) & (coarse <= e + span) for e in edges], axis=0)]
+    t = np.sort(np.concatenate([coarse] + fine))
+    check_fine(t, edges, span, dt)                        # every point there: taken
+    for k in (0, 1):                                      # one point missing after either edge
+        gap = np.setdiff1d(t, [fine[k][2500]])
+        with pytest.raises(MeasureError, match="gap of 100 ps"):
+            check_fine(gap, edges, span, dt)
+    with pytest.raises(MeasureError):                     # a record that stops inside the window
+        check_fine(t[t < edges[1] + 100e-9], edges, span, dt)
+
+
+def test_agree_within_one_point_either_way():
+    from eqtia.eyebench import agree
+    agree(84.05, 84.95)
+    agree(84.95, 84.05)
+    for eye, sup in ((84.05, 85.10), (85.10, 84.05), (84.05, float("nan"))):
+        with pytest.raises(MeasureError, match="differs from the transient eye"):
+            agree(eye, sup)
+
+
+def test_best_code_and_the_loss_at_the_pick():
+    from eqtia.eyebench import best_code
+    eyes = {0: 60.0, 1: 70.0, 2: 85.5, 3: 80.0, 4: 85.5, 5: 84.0, 6: 50.0, 7: 10.0}
+    assert best_code(eyes, 5) == (2, pytest.approx(1.5))    # a tie: the lower code
+    assert best_code(eyes, 2) == (2, 0.0)
+    rev = {7 - c: v for c, v in eyes.items()}               # the same eyes in the other order
+    assert best_code(rev, 2) == (3, pytest.approx(1.5))
