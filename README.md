@@ -46,6 +46,7 @@ beside it, the crossings and the record on Magic's RC extraction.
 | TIA phase margin, fast / high, deg (stb) | >= 50 | 69.5 / 99.2 | 61.3 / 90.0 | 64.3 / 96.9 | 75.4 / 100.1 |
 | replica phase margin, deg (stb) | >= 50 | 68.9 | 60.2 | 63.4 | 75.1 |
 | eye, PRBS7 1 Gb/s, %, no bit error (eye) | >= 55, 0 | 84.05 | 83.34 | 84.57 | 81.26 |
+| eye, PRBS15 1 Gb/s, % (eye, by superposition; not from that CI) | >= 70 (project) | **64.18** | not run | not run | not run |
 | supply current, mA (power) | <= 14 at tt | 9.62 | 3.29 | 5.54 | 19.53 |
 | start-up settle, ns (power) | <= 1000 | 221 | 262 | 312 | 162 |
 

@@ -129,7 +129,24 @@ prints, besides the rows' figures: cal_half (the IDAC's half-unit bit after
 calibration), eye_delay_bits (the latency, in bits, at which the pattern is
 found in the output), eye_swing_mv (mean one minus mean zero), vn_out_uv (the
 output's rms noise from .noise at the eye's operating point), done_ns (when
-DONE rose), and per EQ code tail_codeN_pct and fit_codeN_pct ("Trim").
+DONE rose), and per EQ code tail_codeN_pct and fit_codeN_pct ("Trim"). From
+the step run at the kept code (dark, 20 uA for 4 us, dark for 4 us; whole IP
+as in the trim runs): eye_prbs15_pct (the row eye_prbs15) and
+eye_prbs7_sup_pct, the eyes of PRBS15 and PRBS7 at 1 Gb/s by superposition
+of the rise's and the fall's responses (eqtia.stepeye), every bit of the
+period counted; step_asym_pct (the largest difference of the fall's
+response from the rise's turned over, a share of the edge); step_hold_us and
+step_run_s (the step run's wall time). The bench fails if eye_prbs7_sup_pct
+lies more than 1 point from eye_pct: the check that the circuit is linear
+enough for the superposition.
+
+PRBS15 at tt (`signoff sim signoff/eqtia.toml eye --corner tt`, extracted
+core, trim's code 5): eye_prbs15_pct 64.18% (row eye_prbs15, at least 70:
+**missed**), eye_prbs7_sup_pct 84.53% against the transient eye_pct 84.05%,
+step_asym_pct 0.30%; the step run took 252 s, the bench 5.3 minutes. The
+other corners are not yet run. The equalizer's one zero leaves the
+diffusion tail's slow part, which PRBS15's long runs reach and PRBS7's
+127-bit period averages out.
 
 Offset at tt over 30 fixed-seed mismatch samples (offset, dark; extracted,
 CI): before calibration -12.16 / +12.77 mV (mean -/+ 3 sigma); after

@@ -586,3 +586,21 @@ signoff/eqtia.toml ac --at vdd=1.08,1.32 --at temp=0,100` at the four corners.
   PRBS7 eye is best at 7, 4, 5, 7: within one code except at tt (2 codes,
   84.05% against 85.76%). The pick rule was not changed; it stays open
   (signoff/pending, trim_pick_vs_eye).
+
+## Long patterns by superposition (eqtia/stepeye.py)
+- **The PRBS15 eye followed the hold, not the circuit.** The responses were
+  referred to the levels where the holds ended, and the fall to the dark
+  level. Over a long pattern each edge of the last microseconds adds its
+  tail: a rise referred to a level still short of its end, and a fall that
+  still carries the rise's last part, each add that shortfall for as long as
+  they are read, with the same sign, so the sum follows the pattern's
+  density of edges. Both settled checks passed, yet on the extracted core
+  at tt the eye read 59.08, 63.83 and 63.95% at holds of 2, 3 and 4 us; a
+  linear circuit with a tenth of its step in a 0.84 us tail, held 3 us, read
+  41% against its 67%. Fix: at the end of each hold three levels 500 ns
+  apart give the approach as one exponential (Aitken's extrapolation); each
+  response is referred to its final value, the fall's with the rise's
+  remaining approach added back, and the tails past the record continue as
+  those exponentials. The linear circuit now reads its own eye within 0.001
+  point at 2.5 and 4 us (tests/test_stepeye.py); the core at tt 65.14,
+  64.35 and 64.18% at 2, 3 and 4 us, so the bench holds 4 us.
