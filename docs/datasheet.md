@@ -249,6 +249,16 @@ ff_cold, and two more attempts on its trim waveforms (the window's start from
 corners (design notes, "Trim"). The plot "tail against code" below is this
 record.
 
+PRBS15 at every code at tt, by superposition of each code's step run (`signoff
+sim signoff/eqtia.toml eye_codes --corner tt`, 26.4 minutes, two simulations
+at a time; the other corners not yet run):
+
+| corner | PRBS15 eye % at code 0 / 1 / 2 / 3 / 4 / 5 / 6 / 7 | PRBS7 by superposition, % (against the transient eye above) | trim's code | PRBS15's best code | PRBS15 at the trim's code |
+|---|---|---|---|---|---|
+| tt | 43.73 / 47.99 / 52.44 / 57.00 / 61.51 / **64.18** / 65.15 / 66.08 | 65.09 / 71.51 / 76.94 / 80.65 / 83.46 / **84.53** / 85.53 / 85.72 (within 0.48 point at every code) | 5 | 7 | 64.18 (1.89 below the best) |
+
+No code reaches the row's 70% at tt.
+
 ## Crossings
 
 Crossings of process, supply, temperature and passives that the four locked
