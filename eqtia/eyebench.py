@@ -6,29 +6,18 @@ SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR (this run's folder) set.
 Everything is simulated on the transistors of the whole IP, with the bench
 photodiode (benches/photodiode.spice) and the calibration logic in d_cosim.
 
-1. Trim. For each EQ code 0..7, from the operating point with the light at its
-   mean (10 uA: the diffusion ladder at its mean-light state), the light steps
-   to dark for 500 bits, then to 20 uA for 500 (1 Gb/s bits, 100 ps edges).
-   The photodiode's diffusion current has a spread of time constants: besides
-   the main one (about 83 ns at 27 C) a slower part of about 155 ns (fitted on
-   400 ns trim runs at tt), so 500 ns lets the output settle to about 0.5% of
-   the edge before the next one. Both edges, the half-height fall from the
-   mean-light state and the full rise after it, are measured by eqtia.trim
-   (see there), two figures a code, both the residual referred to the settled
-   level as a share of the edge, signed (creep < 0 < overshoot):
-     fit: the two-exponential fit from the window start (20 ns) on, read at
-       the window start; the mean of the two edges. The code with the
-       smallest |fit| is kept.
-     tail: the largest |residual| from 20 to 300 ns after the edge, read on
-       the waveform (no fit), with the sign of that excursion; the worse of
-       the two edges. It shows what the fit's one instant does not: a fast
-       overshoot and a slow creep that cancel at 20 ns.
-   A level that still drifts, a fit on a bound, edges whose fits disagree or
-   a window cut short fail the bench. CAL is held low and CLK runs
-   during these runs, so the logic resets to its mid code 100000 by about
+1. Trim. For each EQ code 0..7, a trim run: the step run of (4) with 2 us
+   holds, no fine points, 500 ps the largest step. CAL is held low and CLK
+   runs for 8 cycles, so the logic resets to its mid code 100000 by about
    140 ns (its outputs are unknown before, and the bridges drive them at
-   VDD/2), with the comparator's clock stopped; the light holds its mean
-   until 200 ns. Two runs at a time.
+   VDD/2), with the comparator's clock stopped; the light is dark until
+   200 ns, then steps to 20 uA and back. eqtia.trim reads each code's tail:
+   the largest |residual| from 20 to 300 ns after each edge, referred to the
+   final level that eqtia.stepeye fits at the end of each hold, a share of
+   the edge, signed (creep < 0 < overshoot), the worse of the two edges. The
+   code with the smallest |tail| is kept. A level still moving, an approach
+   that is not one decaying exponential or a record cut short fail the bench.
+   Two runs at a time.
 2. Eye. With that code, from the mean-light operating point: CLK at 50 MHz,
    CAL low for 6 cycles, then high; the logic calibrates under mean light;
    after DONE, PRBS7 at 1 Gb/s, 0/20 uA, 100 ps edges, for three periods.
@@ -56,11 +45,10 @@ photodiode (benches/photodiode.spice) and the calibration logic in d_cosim.
    one must lie within 1 point of the transient eye (2), or the bench fails:
    the check that the circuit is linear enough for the method.
 
-Prints, for each code N, tail_codeN_pct (the largest residual, 20-300 ns) and
-fit_codeN_pct (the fitted residual at 20 ns, which the pick uses); then eq_code
-(the kept code), and at it tail_pct (its largest residual: the tail_trim row),
-tail_at_ns (where that residual lies, ns after its edge), tail_edge (0 the
-fall, 1 the rise) and fit_pct (its fitted residual); then cal_code, cal_half,
+Prints, for each code N, tail_codeN_pct (its tail, which the pick uses); then
+eq_code (the kept code), and at it tail_pct (its tail: the tail_trim row),
+tail_at_ns (where that residual lies, ns after its edge) and tail_edge (0 the
+rise, 1 the fall); then cal_code, cal_half,
 eye_pct, bit_errors, eye_centre_mv, done_ns, vn_out_uv and q_eye; then
 eye_prbs15_pct (PRBS15 by superposition), eye_prbs7_sup_pct (PRBS7 by
 superposition), step_asym_pct (the largest difference of the fall's response
@@ -99,7 +87,7 @@ from eqtia import MeasureError
 from eqtia.eye import eye_metrics
 from eqtia.prbs import prbs7, prbs15, pwl
 from eqtia.stepeye import StepResponse, pattern_eye
-from eqtia.trim import code_peak, code_tail, pick_code
+from eqtia.trim import pick_code, step_tail
 from eqtia.waves import read_wrdata
 
 BIT = 1e-9              # 1 Gb/s
@@ -111,8 +99,10 @@ CAL_RISE = 120e-9       # CAL low for 6 clock cycles first
 DONE_BY = CAL_RISE + 20 * CLK_PERIOD
 HIGH_GAIN_BIT = 4e-9    # 250 Mb/s in the high-gain range (its bandwidth row is 150 MHz)
 RANGE_SWITCH_CODE = 4  # the plan's typical optimum; the range-switch run does no trim of its own
-TRIM_START = 200e-9     # mean light until the logic has reset (CAL low 4 cycles after its synchroniser) and the IDAC settled
-TRIM_HALF = 500 * BIT   # the slower diffusion part (about 155 ns at 27 C) settles to about 0.5%
+TRIM_START = 200e-9     # dark until the logic has reset (CAL low 4 cycles after its synchroniser) and the IDAC settled
+# Each hold of a trim run: long enough for stepeye's fitted final levels (three
+# levels 500 ns apart); the tail's window ends 300 ns after the edge.
+TRIM_HOLD = 2e-6
 # The trim runs' clock stops low after the logic's reset: with CAL low the
 # comparator's clock is gated off (rtl/sar.sv, cclk), so only the logic's input
 # buffer would toggle, and its edges would only add time points. At tt, code 0,
@@ -121,8 +111,8 @@ TRIM_HALF = 500 * BIT   # the slower diffusion part (about 155 ns at 27 C) settl
 # -30.79% at 100 ps, in a fifth of the time.
 TRIM_CLOCK_CYCLES = 8   # 160 ns: CAL low for 4 samples after the synchroniser resets the logic
 TRIM_STEP = 500e-12     # the trim runs' largest time step; the light's PWL corners are time points
-TRIM_EDGES = [TRIM_START + k * TRIM_HALF + EDGE / 2 for k in (0, 1)]
-TRIM_END = TRIM_START + 2 * TRIM_HALF
+TRIM_EDGES = [TRIM_START, TRIM_START + TRIM_HOLD]   # the starts of the light's ramps
+TRIM_END = TRIM_START + 2 * TRIM_HOLD
 STEP_RISE = TRIM_START  # the step run: dark until the logic has reset and the IDAC settled ...
 # Each hold of the step run. At tt, code 5, on the extracted core the holds read PRBS15's eye
 # (stepeye's final values extrapolated) 65.14% at 2 us, 64.35% at 3 us, 64.18% at 4 us, and
@@ -150,13 +140,12 @@ def main(range_switch=False, all_codes=False):
     if range_switch:
         code = RANGE_SWITCH_CODE
     else:
-        fits, peaks = trim(folder, header, netlist, top, root, vdd)
-        code = pick_code(fits)
-        peak, edge, at = peaks[code]
+        tails = trim(folder, header, netlist, top, root, vdd)
+        code = pick_code({c: tails[c][0] for c in tails})
+        peak, edge, at = tails[code]
         print(f"tail_pct = {100 * peak:.4g}", flush=True)
         print(f"tail_at_ns = {at * 1e9:.4g}", flush=True)
         print(f"tail_edge = {edge}", flush=True)
-        print(f"fit_pct = {100 * fits[code]:.4g}", flush=True)
     print(f"eq_code = {code}", flush=True)
 
     plan = Schedule(range_switch)
@@ -234,16 +223,15 @@ def parallel(job, items):
 
 
 def trim(folder, header, netlist, top, root, vdd):
-    """The trim runs of every code; prints both figures of each code and returns
-    ({code: fitted tail}, {code: (largest residual, its edge, its time after the edge)})."""
+    """The trim runs of every code; prints each code's tail and returns
+    {code: (tail, its edge, its time after the edge)} (eqtia.trim.step_tail)."""
     def one(code):
         t, (y,) = simulate(folder, f"trim{code}", deck_trim(header, netlist, top, root, vdd, code), 1, TRIM_END)
-        return code, (code_tail(t, y, TRIM_EDGES, TRIM_END), code_peak(t, y, TRIM_EDGES, TRIM_END))
+        return code, step_tail(StepResponse(t, y, *TRIM_EDGES, TRIM_END))
     got = dict(parallel(one, range(8)))
     for code in range(8):
-        print(f"tail_code{code}_pct = {100 * got[code][1][0]:.4g}", flush=True)
-        print(f"fit_code{code}_pct = {100 * got[code][0]:.4g}", flush=True)
-    return {c: got[c][0] for c in got}, {c: got[c][1] for c in got}
+        print(f"tail_code{code}_pct = {100 * got[code][0]:.4g}", flush=True)
+    return got
 
 
 def step_eyes(folder, header, netlist, top, root, vdd, code, name):
@@ -395,13 +383,10 @@ def deck_light(header, netlist, top, root, vdd, code, title, name, light, stop, 
 
 
 def deck_trim(header, netlist, top, root, vdd, code):
-    half = round(TRIM_HALF / BIT)
-    bits = [0] * half + [1] * half
-    # mean light until TRIM_START, then down to dark over EDGE, as pwl's own edges
-    light = pwl(bits, BIT, EDGE, 0.0, HIGH_UA, t0=TRIM_START)
-    light = [(0.0, MEAN_UA), (TRIM_START, MEAN_UA), (TRIM_START + EDGE, light[0][1])] + light[1:]
+    """The trim run: the step run's light with TRIM_HOLD holds, no fine points,
+    TRIM_STEP the largest time step. Writes trimCODE.txt."""
     return deck_light(header, netlist, top, root, vdd, code, f"eqtia trim run, EQ code {code}", f"trim{code}",
-                      light, TRIM_END, TRIM_STEP)
+                      step_light(TRIM_EDGES, TRIM_END, 0.0), TRIM_END, TRIM_STEP)
 
 
 def deck_step(header, netlist, top, root, vdd, code, name="step"):
@@ -410,13 +395,20 @@ def deck_step(header, netlist, top, root, vdd, code, name="step"):
     every STEP_FINE_DT over STEP_FINE from the start of each ramp (the PWL's
     corners are time points), STEP_STEP the largest time step elsewhere. Writes
     NAME.txt."""
-    light = [(0.0, 0.0)]
-    for e, (a, b) in zip(STEP_EDGES, ((0.0, HIGH_UA), (HIGH_UA, 0.0))):
-        times = e + np.arange(round(STEP_FINE / STEP_FINE_DT) + 1) * STEP_FINE_DT
-        light += [(x, float(np.interp(x, [e, e + EDGE], [a, b]))) for x in times]
-    light.append((STEP_END, 0.0))
     return deck_light(header, netlist, top, root, vdd, code, f"eqtia step run, EQ code {code}", name,
-                      light, STEP_END, STEP_STEP)
+                      step_light(STEP_EDGES, STEP_END, STEP_FINE), STEP_END, STEP_STEP)
+
+
+def step_light(edges, end, fine):
+    """Light PWL points: dark, up to HIGH_UA over EDGE at edges[0], back to dark at
+    edges[1], held until end; with fine > 0 a point every STEP_FINE_DT over fine
+    from the start of each ramp."""
+    light = [(0.0, 0.0)]
+    for e, (a, b) in zip(edges, ((0.0, HIGH_UA), (HIGH_UA, 0.0))):
+        times = e + np.arange(round(max(fine, EDGE) / STEP_FINE_DT) + 1) * STEP_FINE_DT if fine else [e, e + EDGE]
+        light += [(x, float(np.interp(x, [e, e + EDGE], [a, b]))) for x in times]
+    light.append((end, 0.0))
+    return light
 
 
 def deck_noise(header, netlist, top, root, vdd, code, cal_code, cal_half):

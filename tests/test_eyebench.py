@@ -90,20 +90,19 @@ def test_trim_clock_resets_the_logic_then_stops_low():
 
 
 def test_trim_light_edges_where_the_trim_measures():
-    from eqtia.eyebench import MEAN_UA, TRIM_EDGES, TRIM_END, TRIM_HALF
+    from eqtia.eyebench import EDGE, HIGH_UA, TRIM_EDGES, TRIM_END, TRIM_HOLD
     t, light = trim_light()
-    assert light[0] == pytest.approx(MEAN_UA)          # starts at the mean-light state
+    assert light[0] == pytest.approx(0.0)               # starts dark
     assert t[-1] == pytest.approx(TRIM_END)
-    # each measured edge at its 50% point: mean light down to dark, then dark up to 20 uA
+    # each edge's ramp starts at its time: dark up to 20 uA, then back to dark
     at = lambda x: float(np.interp(x, t, light))
     e1, e2 = TRIM_EDGES
-    assert at(e1) == pytest.approx(5.0, abs=1e-6) and at(e2) == pytest.approx(10.0, abs=1e-6)
-    assert at(e1 - 1e-9) == pytest.approx(MEAN_UA) and at(e1 + 1e-9) == pytest.approx(0.0)
-    assert at(e2 - 1e-9) == pytest.approx(0.0) and at(e2 + 1e-9) == pytest.approx(20.0)
-    # the level before the first edge (10 ns, 1 ns before it) lies in the steady mean light
-    assert e1 - 11e-9 > 0 and at(e1 - 11e-9) == pytest.approx(MEAN_UA)
-    assert e2 - e1 == pytest.approx(TRIM_HALF)
-    assert TRIM_END - e2 == pytest.approx(TRIM_HALF, abs=1e-9)
+    assert at(e1) == pytest.approx(0.0) and at(e1 + EDGE / 2) == pytest.approx(HIGH_UA / 2)
+    assert at(e2) == pytest.approx(HIGH_UA) and at(e2 + EDGE / 2) == pytest.approx(HIGH_UA / 2)
+    assert at(e1 - 1e-9) == pytest.approx(0.0) and at(e1 + 1e-9) == pytest.approx(HIGH_UA)
+    assert at(e2 - 1e-9) == pytest.approx(HIGH_UA) and at(e2 + 1e-9) == pytest.approx(0.0)
+    assert e2 - e1 == pytest.approx(TRIM_HOLD)
+    assert TRIM_END - e2 == pytest.approx(TRIM_HOLD, abs=1e-9)
 
 
 def test_step_deck_is_the_trim_deck_with_the_step_light():
