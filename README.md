@@ -4,8 +4,9 @@ Hard IP: a two-range optical receiver front end on IHP SG13G2 at 1.2 V (1.08 to
 1.32 V, 0 to 100 C) for 850 nm short-reach links at 1 Gb/s. An on-chip
 n-well/p-substrate photodiode feeds an inverter TIA with a switched rppd feedback
 resistor (60 dBohm fast range, 74 dBohm high-gain range); a replica TIA on a
-300 fF dummy sets the reference; a CTLE whose cap_cmim-trimmed zero cancels the
-photodiode's slow substrate-diffusion pole takes their difference; a resistive
+300 fF dummy sets the reference; a CTLE with two cap_cmim-trimmed zeros (a slow
+and a fast RC branch across its pair's sources) that cancel the photodiode's
+substrate-diffusion tail takes their difference; a resistive
 post-amplifier drives the differential output; an offset loop (6-bit current
 DAC, preamplified latch comparator, successive-approximation logic in
 SystemVerilog) centres the output.
@@ -14,9 +15,9 @@ SystemVerilog) centres the output.
              +-----------+  vt   +------------------+  ve   +-----------+
  PD  o-------| TIA       |------>| CTLE             |------>| post-amp  |---+--o OUTP
  (300 fF)    | inverter, |       | NMOS pair, Rs||  |       | resistive |---|-+o OUTN
-             | rppd RF,  |  vr   | (Rc+Cs) between  |       | loads     |   | |
- dummy 300fF-| replica   |------>| sources, 3-bit   |       +-----^-----+   | |
-             +-----^-----+       | cap_cmim bank    |             |idac    | |
+             | rppd RF,  |  vr   | slow RC||fast RC |       | loads     |   | |
+ dummy 300fF-| replica   |------>| between sources, |       +-----^-----+   | |
+             +-----^-----+       | 3-bit trim, both |             |idac    | |
                    |HG           +------^-----------+      +------+-----+  | |
  IBIAS o--[bias]--all blocks            |EQ[2:0]           | 6-bit IDAC |<-+-+-[comp]--+
  CLK o-------------------------------------------------------------------------|--------+
@@ -128,7 +129,7 @@ $PDK_ROOT.
 | rtl/ | sar.sv, the calibration logic; rtl/bench/tb_sar.sv, its self-checking bench |
 | flow/ | the logic through the kit's stock OpenROAD flow (run.sh, config.mk, constraint.sdc) |
 | benches/ | the ngspice decks of signoff's benches, the bench photodiode, block benches, devcap.spice (`make device-cap`); crossings.toml, the crossing corners (`make crossings`, outside CI) |
-| eqtia/ | Python: waveform reading, PRBS7, eye, trim tail (fit and largest residual), noise shares, the eye bench, the supply's operating-point bench (opsupply) and the RC record's table (rcrecord) |
+| eqtia/ | Python: waveform reading, PRBS7 and PRBS15, eye, long-pattern eye by superposition of step responses (stepeye), trim tail (largest residual against fitted final levels), noise shares, the eye bench, the supply's operating-point bench (opsupply) and the RC record's table (rcrecord) |
 | tests/ | pytest; tests/cases holds the inputs the tests use |
 | signoff/ | eqtia.toml (the whole circuit, extracted core), eqtia.limits.toml (locked copy), core.toml (the drawn core, kind analog), blocks.toml (block rows read from device parameters, schematic), pending; long/ holds offset_light.toml (`make offset-light`), core_op.toml and core_rc.toml (`make rc-record`) and devcap.toml (`make device-cap`), all outside CI |
 | docs/ | datasheet, design notes, design review table, plots (docs/plots.py draws them from a sign-off run; layout_png.py draws the core's layout from its GDS) |

@@ -604,3 +604,69 @@ signoff/eqtia.toml ac --at vdd=1.08,1.32 --at temp=0,100` at the four corners.
   those exponentials. The linear circuit now reads its own eye within 0.001
   point at 2.5 and 4 us (tests/test_stepeye.py); the core at tt 65.14,
   64.35 and 64.18% at 2, 3 and 4 us, so the bench holds 4 us.
+
+## Equalizer with two zeros (xschem/gen/ctle.py, layout/core.tcl)
+- **One zero with boost 5 closed long patterns** (design review R4-4). On the
+  one-zero CTLE, PRBS15 by superposition read 64.18% at tt at the trim's
+  code (`signoff sim signoff/eqtia.toml eye --corner tt`, extracted core),
+  20 points under PRBS7, and no code reached 70%. Cause: the photodiode's
+  diffusion current arrives partly within 3-30 ns and partly over hundreds
+  of ns; one zero with boost 5 over-equalizes the first part and leaves a
+  3-20 ns droop that long runs see.
+- **Ideal chain first** (a scratch script, not kept: the bench photodiode's
+  ladder solved by its eigenvalues at 27 C, ideal zero-pole pairs, a 1.2 GHz
+  second-order Butterworth amplifier; eyes by eqtia.stepeye; tail = largest
+  |residual| 20-300 ns against the final value): no equalizer 47.2 / -5.7 /
+  -45.1 (PRBS7 % / PRBS15 % / tail %); one zero boost 5 at 4.5 MHz 80.0 /
+  58.3 / -23.0; one zero boost 2.25 at 15 MHz 88.5 / 75.9 / -39.6; two zeros
+  20 MHz x2 and 1 MHz x2 90.5 / 85.8 / 8.7; 30 MHz x1.75 and 2 MHz x2 93.1 /
+  90.9 / -11.1. Over a grid of 256 two-zero shapes the tail follows the
+  slow zero (about 1.2-1.5 MHz x2 for 6-8%); with both zeros scaled by one
+  factor the tail's best scale hardly moves between 0 and 100 C, while the
+  eyes' best scale lies above it for a weak fast zero (x1.75) and at it for
+  x2.
+- **Chosen on the extracted core's AC** (scratch: the extracted netlist with
+  the branches edited in, AC from light current to output at each code and
+  corner, times the photodiode's own response, step by FFT, eyes by
+  superposition). The first cut (fast branch w 2 l 8.4 with 14.1 um units,
+  slow branch l 11.6) peaked PRBS7 at code 7 while the tail was smallest at
+  code 3: picking by the tail lost up to 5 points. Larger fast units (17.3
+  um) and a weaker slow branch (l 14) brought the tail's and the eyes' best
+  codes together: worst loss of the pick 0.8 point over the four corners on
+  the drawn core. The slow branch took 0.4 dB of gain at 100 MHz (zt_fast
+  58.40 at ff_cold); RL 3.4 -> 3.6 um gave it back (58.82). Both banks are
+  5 base units and 1, 2, 4 units, switched by the same bit: the code scales
+  both zeros alike, x2.4 over the range; the tail's best codes were 4, 2, 4,
+  5 at tt, ss_cold, ss_hot, ff_cold.
+- **The two-exponential fit of the trim no longer followed the residual.**
+  On the two-zero core the trim failed at tt: "the fit misses the residual
+  after 200 ns by 1.4% rms of the edge" (`signoff sim signoff/eqtia.toml eye
+  --corner tt,ff_cold`). The residual now has an early overshoot, a hump
+  near 50 ns and a dip near 200 ns. And read against the level at the end
+  of a 500 ns half period, the slowest diffusion part (0.84 us) still
+  arriving there made every code look under-equalized late: the largest
+  residual was smallest at code 1 at tt where the AC figures put the best
+  code at 4. Fix (eqtia/trim.py): each trim run is a step record from dark
+  with 2 us holds (500 ps steps, about 40 s a code at tt), its tail the
+  largest |residual| 20-300 ns referred to the final levels that stepeye
+  fits at the end of each hold, and the code with the smallest |tail| is
+  kept. On the same runs the trim then picked 4 at tt and 5 at ff_cold, as
+  the AC figures did; the fit and its pick went. The listed miss of the old
+  measure (a creep as slow as the half period, read against the level at
+  its end) is the case the fitted final level settles; its test is
+  tests/test_trim.py::test_a_tail_still_arriving_at_the_end_of_the_hold.
+- **Area.** The slow bank is 12 units of 39.1 um (2.29 pF each, 27.5 pF in
+  all), the fast bank 12 of 17.3 um: the core grew from 63,568 to 98,109
+  um2 (signoff run signoff/core.toml, drc and lvs). A larger impedance in
+  the source network would shrink the banks but lower the pair's gain at
+  100 MHz, which sets zt_fast.
+- **PRBS7 by superposition against the transient eye at ss_cold.** The two
+  read 92.86% and 91.89% at ss_cold, code 2 (`signoff sim
+  signoff/eqtia.toml eye --corner ss_cold,ss_hot`): 0.97 point, inside the
+  bench's 1-point check by 0.03 (0.61 at tt, 0.20 at ff_cold, 0.36 at
+  ss_hot). The step run holds the logic's mid code while the eye run is
+  calibrated (code 27 with the half bit); a step run of the front end with
+  the calibrated code held and the comparator idle read 92.861% against
+  92.861% at mid code (its rise and fall then differ by 0.008% of the edge
+  against 0.19%), so the DAC's code is not the cause. Not found; the check
+  is left at 1 point.
