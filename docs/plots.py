@@ -7,7 +7,7 @@
 Reads, at each corner found: RUN/spec/ac/CORNER/ac_fast.txt and ac_high.txt
 (|Z| in dBohm against frequency, written by benches/ac.spice) and
 RUN/spec/eye/CORNER/eye.txt (the eye run of eqtia.eyebench); and the tail and
-the eye of each EQ code from CODES/spec/eye_codes/CORNER/command.log. The runs
+both eyes of each EQ code from CODES/spec/eye_codes/CORNER/command.log. The runs
 simulate the extracted core with the other blocks as schematics. Writes
 docs/ac_response.png, docs/eye_tt.png and docs/tail_vs_code.png.
 """
@@ -74,30 +74,27 @@ def eye(run, corner="tt"):
 
 
 def tails(codes):
-    """Residual tail and eye against EQ code at each corner, with the trim's pick."""
-    fig, (top, bottom) = plt.subplots(2, 1, figsize=(5, 5.4), sharex=True)
+    """Residual tail and both eyes against EQ code at each corner, with the trim's pick."""
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(5, 5.6), sharex=True)
     for k, corner in enumerate(CORNERS):
         path = codes / "spec" / "eye_codes" / corner / "command.log"
         if not path.exists():
             continue
         log = path.read_text()
-        tail = dict((int(c), float(v)) for c, v in re.findall(r"tail_code(\d)_pct = (\S+)", log))
-        fit = dict((int(c), float(v)) for c, v in re.findall(r"fit_code(\d)_pct = (\S+)", log))
-        eye = dict((int(c), float(v)) for c, v in re.findall(r"eye_code(\d)_pct = (\S+)", log))
+        read = lambda key: dict((int(c), float(v)) for c, v in re.findall(key + r"(\d)_pct = (\S+)", log))
+        tail, eye7, eye15 = read("tail_code"), read("eye_code"), read("eye15_code")
         pick = int(re.search(r"eq_code = (\d)", log)[1])
-        if fit:
-            order = sorted(fit)
-            top.plot(order, [fit[c] for c in order], ".--", color=f"C{k}", lw=0.8)
-        for ax, values in ((top, tail), (bottom, eye)):
+        for ax, values, style, label in ((top, tail, "o-", corner), (bottom, eye7, "o-", corner),
+                                         (bottom, eye15, ".--", None)):
             if values:
                 order = sorted(values)
-                ax.plot(order, [values[c] for c in order], "o-", color=f"C{k}", label=corner)
+                ax.plot(order, [values[c] for c in order], style, color=f"C{k}", label=label)
                 if pick in values:
                     ax.plot([pick], [values[pick]], "s", ms=9, mfc="none", color=f"C{k}")
     top.axhline(0, color="k", lw=0.6)
-    top.set_ylabel("largest residual 20-300 ns (%)\ndashed: the fit at 20 ns", fontsize=8)
-    top.set_title("Trim: tail and eye against code (squares: the pick)")
-    bottom.set_ylabel("eye, PRBS7 1 Gb/s (%)")
+    top.set_ylabel("tail: largest residual\n20-300 ns (%)", fontsize=8)
+    top.set_title("Trim: tail and eyes against code (squares: the pick)")
+    bottom.set_ylabel("eye, 1 Gb/s (%)\nsolid PRBS7, dashed PRBS15", fontsize=8)
     bottom.set_xlabel("EQ code")
     for ax in (top, bottom):
         ax.grid(True, alpha=0.3)

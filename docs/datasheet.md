@@ -81,42 +81,52 @@ branch, the logic as here): 0 routing or antenna violations, worst slack
 
 ## Performance over corners
 
-Each cell: **extracted core** (CI) / **schematic** (ac, noise, stb only; the
-transients were not run on the schematic of this design). Corners: tt (1.2 V,
-27 C), ss_cold (ss, 1.08 V, 0 C, wcs passives), ss_hot (ss, 1.08 V, 100 C,
-wcs), ff_cold (ff, 1.32 V, 0 C, bcs). The extracted figures of ac, noise and
-stb are the same in signoff/core.toml's run (CI).
+Each cell: **extracted core** / **schematic** (ac, noise, stb only; the
+transients were not run on the schematic of this design). The extracted
+figures come from `signoff sim signoff/eqtia.toml ac stb noise --corner
+tt,ss_cold,ss_hot,ff_cold` (the same in signoff/core.toml's run), `eye --corner
+tt,ff_cold`, `eye power --corner ss_cold,ss_hot` and `power --corner tt,ff_cold`
+on this design; the schematic's from the same ac, noise and stb benches with
+`--schematic`. CI runs the same benches on the same netlists. Corners: tt (1.2
+V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs passives), ss_hot (ss, 1.08 V, 100 C,
+wcs), ff_cold (ff, 1.32 V, 0 C, bcs).
 
 | figure (bench) | row | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Z(100 MHz), fast, dBohm (ac) | 58.5-61.5 | 60.11 / 60.05 | 61.24 / 61.16 | 60.94 / 60.87 | 58.87 / 58.81 |
-| Z(100 MHz), high gain, dBohm (ac) | 72.5-75.5 (project) | 73.94 / 74.26 | 75.15 / 75.49 | 74.77 / 75.15 | 72.71 / 72.98 |
-| bandwidth, fast, MHz (ac) | >= 700 | 1112 / 1201 | 799 / 877 | 878 / 958 | 1219 / 1302 |
-| bandwidth, high gain, MHz (ac) | >= 150 | 233.3 / 270.9 | 228.2 / 264.4 | 212.9 / 247.7 | 244.8 / 280.8 |
-| input noise, fast, uA rms (noise, from .noise) | <= 0.8 | 0.438 / 0.451 | 0.375 / 0.389 | 0.435 / 0.449 | 0.463 / 0.474 |
-| TIA phase margin, fast, deg (stb) | >= 50 | 69.5 / 71.1 | 61.3 / 62.7 | 64.3 / 65.9 | 75.4 / 76.8 |
+| Z(100 MHz), fast, dBohm (ac) | 58.5-61.5 | 60.09 / 60.03 | 61.25 / 61.17 | 60.96 / 60.90 | 58.81 / 58.75 |
+| Z(100 MHz), high gain, dBohm (ac) | 72.5-75.5 (project) | 73.90 / 74.23 | 75.14 / 75.50 | 74.77 / 75.18 | 72.64 / 72.92 |
+| bandwidth, fast, MHz (ac) | >= 700 | 1105 / 1207 | 792 / 878 | 871 / 959 | 1216 / 1316 |
+| bandwidth, high gain, MHz (ac) | >= 150 | 239.5 / 278.6 | 234.1 / 270.1 | 218.7 / 254.3 | 250.3 / 288.1 |
+| input noise, fast, uA rms (noise, from .noise) | <= 0.8 | 0.450 / 0.458 | 0.384 / 0.394 | 0.444 / 0.454 | 0.478 / 0.484 |
+| TIA phase margin, fast, deg (stb) | >= 50 | 69.4 / 71.0 | 61.2 / 62.7 | 64.3 / 65.9 | 75.3 / 76.8 |
 | TIA phase margin, high gain, deg (stb) | >= 50 | 99.2 / 94.1 | 90.0 / 86.7 | 96.9 / 92.6 | 100.1 / 94.6 |
-| replica phase margin, worse range, deg (stb) | >= 50 | 68.9 / 70.7 | 60.2 / 61.8 | 63.4 / 65.1 | 75.1 / 76.8 |
-| eye, PRBS7 1 Gb/s, % (eye) | >= 55 | 84.05 | 83.34 | 84.57 | 81.26 |
+| replica phase margin, worse range, deg (stb) | >= 50 | 68.4 / 70.6 | 59.6 / 61.7 | 62.9 / 65.0 | 74.7 / 76.7 |
+| eye, PRBS7 1 Gb/s, % (eye) | >= 55 | 92.73 | 91.89 | 92.90 | 90.80 |
 | bit errors (eye: function_tt, function) | 0 | 0 | 0 | 0 | 0 |
-| trim's EQ code; tail, largest residual 20-300 ns, % (eye; tail_trim stretch +-3); the fit at 20 ns that picks the code, % | | 5; -16.39; +0.80 | 3; -16.39; -0.91 | 4; -17.11; +2.34 | 7; -15.49; +2.59 |
-| q_eye (eye; stretch >= 7) | | 5.30 | 6.24 | 5.15 | 4.80 |
-| calibrated code, half bit; DONE, ns (eye) | | 29, 1; 410.2 | 28, 1; 410.3 | 29, 1; 410.3 | 29, 1; 410.2 |
-| supply current, mA (power, transient) | <= 14 at tt | 9.62 | 3.29 | 5.54 | 19.53 |
+| eye, PRBS15 1 Gb/s, %, by superposition (eye) | >= 70 (project) | 88.33 | 85.70 | 85.85 | 84.28 |
+| eye, PRBS7 by superposition, % (eye; within 1 point of the eye) | | 93.34 | 92.86 | 93.26 | 91.00 |
+| trim's EQ code; tail, largest residual 20-300 ns, % (eye; tail_trim stretch +-3) | | 4; +4.66 | 2; +5.48 | 3; -4.35 | 5; +4.75 |
+| q_eye (eye; stretch >= 7) | | 5.81 | 6.69 | 5.52 | 5.28 |
+| output noise at the eye's point, uV rms (eye, .noise) | | 455.1 | 443.6 | 496.5 | 416.7 |
+| calibrated code, half bit; DONE, ns (eye) | | 28, 1; 410.2 | 27, 1; 410.3 | 28, 1; 410.3 | 28, 1; 410.2 |
+| supply current, mA (power, transient) | <= 14 at tt | 9.61 | 3.29 | 5.53 | 19.53 |
 | start-up settle after the ramp, ns (power) | <= 1000 | 221 | 262 | 312 | 162 |
+
+The schematic's zt_high at ss_cold, 75.501 dBohm, lies 0.001 dB over the
+project row's 75.5; the rows judge the extracted core (75.14).
 
 With the devices at pre_layout=1 the extracted core is slower than the
 schematic, as it should be: it carries the same devices and its real wires
-(bw_fast 799 against 877 MHz at ss_cold). The first extraction at pre_layout=0
+(bw_fast 792 against 878 MHz at ss_cold). The first extraction at pre_layout=0
 read faster than the schematic (913 against 777 MHz at ss_cold on the
 earlier core) because its devices had lost their overlap capacitance
 (docs/design-notes.md, "Device capacitance in the extraction"). The peaking of
 the fast range at ss_cold is about 2.5 dB near 450 MHz (plot below).
 
 Supply and temperature ends (rows zt_fast_ends and zt_high_ends: 1.08 and
-1.32 V by 0 and 100 C at each corner; CI, extracted): zt_fast 58.79-61.24
-dBohm, zt_high 72.58-75.15 dBohm. The closest margin is zt_high at ff_cold,
-1.32 V, 100 C: 0.08 dB.
+1.32 V by 0 and 100 C at each corner; the ac run above, extracted): zt_fast
+58.75-61.25 dBohm, zt_high 72.53-75.14 dBohm. The closest margin is zt_high
+at ff_cold, 1.32 V, 100 C: 0.03 dB.
 
 q_eye is the inner half-opening over the output's rms noise from .noise at
 the same operating point in the same run (an estimate; the transient is
@@ -140,94 +150,91 @@ step_run_s (the step run's wall time). The bench fails if eye_prbs7_sup_pct
 lies more than 1 point from eye_pct: the check that the circuit is linear
 enough for the superposition.
 
-PRBS15 at tt (`signoff sim signoff/eqtia.toml eye --corner tt`, extracted
-core, trim's code 5): eye_prbs15_pct 64.18% (row eye_prbs15, at least 70:
-**missed**), eye_prbs7_sup_pct 84.53% against the transient eye_pct 84.05%,
-step_asym_pct 0.30%; the step run took 252 s, the bench 5.3 minutes. The
-other corners are not yet run. The equalizer's one zero leaves the
-diffusion tail's slow part, which PRBS15's long runs reach and PRBS7's
-127-bit period averages out.
+PRBS15 and PRBS7 by superposition are in the table above: PRBS15 lies 4.4
+to 6.5 points under the transient PRBS7 eye, and PRBS7 by superposition
+0.20 to 0.97 point above it (0.97 at ss_cold: the bench's 1-point check
+holds by 0.03; design notes, "Equalizer with two zeros"). step_asym_pct
+0.19-0.82%; the step run took 227-234 s at tt and ff_cold (the ss corners
+ran beside other work: 824-836 s). On the one-zero equalizer before it the
+same bench read PRBS15 64.18% at tt.
 
 Offset at tt over 30 fixed-seed mismatch samples (offset, dark; extracted,
-CI): before calibration -12.16 / +12.77 mV (mean -/+ 3 sigma); after
-calibration mean -0.0008 mV (row offset_centre, +-0.36), -0.414 / +0.412 mV
-(row offset_cal, within +-6); calibrated codes 22-44, code margin 19 or more
-(row offset_code_margin, >= 1).
+`signoff sim signoff/eqtia.toml offset power --corner tt`): before
+calibration -14.26 / +12.66 mV (mean -/+ 3 sigma: the two-zero CTLE's DC
+gain is a third higher than the one-zero one's); after calibration mean
+-0.044 mV (row offset_centre, +-0.36), -0.442 / +0.353 mV (row offset_cal,
+within +-6); code margin 17 or more (row offset_code_margin, >= 1).
 
 Calibration under 10 uA of mean light, 30 fixed-seed mismatch samples in each
 range at tt and ss_cold (`make offset-light`, signoff/long/offset_light.toml,
-extracted core): **not run on this design**; on the design before the core
-was re-sized for its device capacitance (120 transients, 26 minutes on 8
-cores), after calibration, mean and mean -/+ 3 sigma:
+extracted core, this design; 120 transients, 40.8 minutes beside other runs
+on 8 cores; both rows met), after calibration, mean and mean -/+ 3 sigma:
 
 | case | calibrated codes | code margin (row >= 1) | offset after calibration, mean; -3 / +3 sigma, mV (row within +-6) |
 |---|---|---|---|
-| tt, fast range | 5-39 | 5 | +0.012; -0.579 / +0.603 |
-| tt, high gain | 9-44 | 9 | -0.014; -0.507 / +0.479 |
-| ss_cold, fast range | 9-36 | 9 | +0.043; -0.638 / +0.724 |
-| ss_cold, high gain | 9-39 | 9 | -0.011; -0.506 / +0.484 |
+| tt, fast range | 15-42 | 15 | +0.029; -0.492 / +0.551 |
+| tt, high gain | 15-41 | 15 | +0.041; -0.337 / +0.418 |
+| ss_cold, fast range | 15-39 | 15 | +0.017; -0.464 / +0.499 |
+| ss_cold, high gain | 11-33 | 11 | +0.025; -0.624 / +0.674 |
 
-Start-up (power, extracted, CI): the analog blocks settle 162 (ff_cold) to 312
+Start-up (power, extracted, the runs above): the analog blocks settle 162 (ff_cold) to 312
 ns (ss_hot) after the supply ramp, with no clock; the logic's reset, timed
 apart from CLK's start, takes 110.4-110.6 ns (logic_settle_ns). The supply
 current, from the transient, is in the table above.
 
 ## Stages (blk_core, schematic: signoff/blocks.toml in CI and `signoff sim signoff/blocks.toml blk_core`)
 
-On this design, `signoff sim signoff/blocks.toml blk_core --corner tt,ss_cold,ss_hot,ff_cold` (schematic).
+On this design, `signoff sim signoff/eqtia.toml blk_core --schematic --corner tt,ss_cold,ss_hot,ff_cold` (schematic; the same bench that signoff/blocks.toml runs).
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| TIA transimpedance fast / high, ohm | 707 / 3627 | 785 / 4081 | 777 / 4024 | 640 / 3271 |
-| CTLE gain DC / 100 MHz, boost | 0.194 / 1.079, 5.55 | 0.191 / 1.086, 5.70 | 0.192 / 1.038, 5.42 | 0.193 / 1.083, 5.61 |
-| post-amp gain | 1.319 | 1.343 | 1.375 | 1.258 |
-| CTLE zero at code 0 / 4 / 7, MHz | 8.99 / 4.47 / 3.24 | 7.35 / 3.66 / 2.66 | 7.48 / 3.72 / 2.70 | 10.8 / 5.38 / 3.91 |
+| TIA transimpedance fast / high, ohm | 707 / 3627 | 785 / 4079 | 777 / 4022 | 640 / 3271 |
+| CTLE gain DC / 100 MHz, boost | 0.261 / 1.074, 4.11 | 0.257 / 1.087, 4.23 | 0.256 / 1.038, 4.06 | 0.261 / 1.074, 4.11 |
+| post-amp gain | 1.322 | 1.345 | 1.380 | 1.260 |
+| CTLE first zero at code 0 / 4 / 7, MHz | 2.80 / 1.59 / 1.20 | 2.31 / 1.31 / 0.99 | 2.36 / 1.34 / 1.01 | 3.37 / 1.91 / 1.45 |
 | each TIA's current, mA (.op) | 3.19 | 0.52 | 1.26 | 7.95 |
 | TIA trip point, V | 0.599 | 0.532 | 0.534 | 0.661 |
-| CTLE tail VDS - VDsat, V (row >= 0.05) | 0.140 | 0.061 | 0.053 | 0.227 |
+| CTLE tail VDS - VDsat, V (row >= 0.05) | 0.140 | 0.061 | 0.052 | 0.227 |
 | range switch Ron, ohm (row <= 80) | 14.0 | 72.0 | 31.9 | 6.7 |
-| core, post-amp and bias current, mA (.op) | 9.45 | 3.16 | 5.38 | 19.34 |
+| core, post-amp and bias current, mA (.op) | 9.44 | 3.16 | 5.37 | 19.33 |
 
-The zero figure is where the CTLE's gain reaches sqrt(2) times its DC gain, a
-little above the true zero.
+The zero figure is where the CTLE's gain reaches sqrt(2) times its DC gain:
+with two zeros it lies above the slow branch's zero (1.1 MHz at code 4, tt,
+by the network's values), where the fast branch has begun to lift the gain.
 
 ## Trim
 
-The trim steps each EQ code from the mean-light state: the light falls to
-dark for 500 ns and rises to 20 uA for 500 ns. For each edge the output's
-residual r(t), referred to the level it settles at (read on the waveform at
-the end of the half period), as a share of the edge and signed (creep < 0 <
-overshoot), gives two figures (eqtia.trim):
-- **fit_codeN_pct**: r fitted from 20 ns after the edge with two exponentials
-  (the equalizer's own decay and the diffusion creep) and read at 20 ns,
-  averaged over the two edges. The code with the smallest |fit| is kept;
-  fit_pct is its value.
-- **tail_codeN_pct**: the largest |r| from 20 to 300 ns after the edge, read
-  on the waveform without a fit, signed by that excursion; a code takes the
-  worse of its two edges. tail_pct is that figure at the kept code, the one
-  the stretch row tail_trim (+-3%) judges; tail_at_ns and tail_edge say when
-  after which edge (0: the half-height fall from the mean light, 1: the rise)
-  it lies.
+The trim runs each EQ code once: from dark the light steps to 20 uA for 2 us
+and back to dark for 2 us (the whole IP, CAL low, the logic at its mid code).
+For each edge the output's residual r(t) is referred to the final level that
+the edge approaches, fitted at the end of its hold as one decaying
+exponential through three levels 500 ns apart (the photodiode's slowest
+diffusion part, about 0.84 us at 27 C, is still arriving there), as a share
+of the edge and signed (creep < 0 < overshoot). eqtia.trim prints for each
+code **tail_codeN_pct**: the largest |r| from 20 to 300 ns after the edge,
+signed by that excursion, the worse of the two edges. The code with the
+smallest |tail| is kept; tail_pct is its tail (the stretch row tail_trim,
++-3%), tail_at_ns and tail_edge say when after which edge (0: the rise, 1:
+the fall) it lies. A level still moving by more than 0.5% of the edge over
+the last 500 ns, an approach that is not one decaying exponential, or a
+record cut short stop the bench.
 
-A level still drifting by more than 1.5% of the edge over the last 50 ns, a
-fit on a bound, edges that disagree, or a window that does not fit inside the
-half period stop the bench.
+The tail of each code (the eye runs above, extracted core):
 
-Both figures of each code on this design (CI, extracted core):
+| corner | tail % at code 0 / 1 / 2 / 3 / 4 / 5 / 6 / 7 | trim's code | tail at the code, % (when, edge) |
+|---|---|---|---|
+| tt | -10.14 / -8.07 / -6.50 / -5.27 / **+4.66** / +6.72 / +9.28 / +11.79 | 4 | +4.66 (52.0 ns, rise) |
+| ss_cold | -7.32 / -5.61 / **+5.48** / +8.65 / +11.95 / +15.07 / +18.15 / +21.04 | 2 | +5.48 (46.0 ns, rise) |
+| ss_hot | -9.40 / -7.29 / -5.70 / **-4.35** / +4.90 / +7.42 / +10.24 / +12.88 | 3 | -4.35 (300 ns, fall) |
+| ff_cold | -11.89 / -9.73 / -8.04 / -6.70 / -5.61 / **+4.75** / +6.66 / +8.57 | 5 | +4.75 (45.2 ns, rise) |
 
-| corner | tail % at code 0 / 1 / 2 / 3 / 4 / 5 / 6 / 7 | fit at 20 ns, % at code 0 / 1 / 2 / 3 / 4 / 5 / 6 / 7 | trim's code | tail at the code, % (when, edge) |
-|---|---|---|---|---|
-| tt | -29.22 / -25.62 / -22.70 / -20.26 / -18.18 / **-16.39** / -14.84 / +15.92 | -29.48 / -23.74 / -18.44 / -12.41 / -5.88 / **+0.80** / +7.48 / +14.07 | 5 | -16.39 (52.8 ns, fall) |
-| ss_cold | -25.11 / -21.56 / -18.72 / **-16.39** / -14.42 / +17.88 / +25.85 / +33.40 | -23.34 / -16.81 / -9.13 / **-0.91** / +7.67 / +15.98 / +23.98 / +31.62 | 3 | -16.39 (50.4 ns, fall) |
-| ss_hot | -28.40 / -24.72 / -21.74 / -19.24 / **-17.11** / -15.29 / +19.54 / +26.46 | -26.80 / -20.60 / -13.35 / -5.58 / **+2.34** / +10.02 / +17.38 / +24.38 | 4 | -17.11 (56.0 ns, fall) |
-| ff_cold | -30.90 / -27.64 / -24.76 / -22.33 / -20.24 / -18.45 / -16.89 / **-15.49** | -30.93 / -28.03 / -22.85 / -18.54 / -13.68 / -8.46 / -3.00 / **+2.59** | 7 | -15.49 (53.8 ns, fall) |
-
-The fit reads one instant, 20 ns after the edge: a fast overshoot and the
-slow creep cross near zero there at the kept code, while 50 ns after the
-edge the output still stands 15-17% of the edge short of its level. No code
-leaves less than 14% (ss_cold, code 4): with one zero the equalizer cancels
-the diffusion tail's early part or its late part, not both (design review
-R4-3, R4-4). ff_cold keeps the top code, 7, with no code to spare (R4-5).
+Below its best code the tail is a creep (the slow zero too high), above it
+an overshoot near 50 ns (the fast branch's boost over too long a time): the
+smallest |tail| sits where the two meet, 4.4-5.5% of the edge. The typical
+corner keeps code 4 and every corner lies two codes or more from either end
+(R4-5). The stretch row's 3% is not met at any corner: with two zeros the
+residual keeps a hump near 50 ns and a dip near 200 ns (design notes,
+"Equalizer with two zeros").
 
 The eye at every code on this design (`make eye-vs-code`: the trim, then the
 calibrated PRBS7 eye at each of the eight codes, at every corner; 9.8
@@ -301,11 +308,14 @@ the top of its range, at ff, 1.08 V, 100 C, bcs (R4-5). blk_bias and blk_loop
 layout/core.tcl draws the core on the kit's Magic generators: the CTLE pair
 common-centroid in two rows (ABBA and BAAB with dummies at both ends), the
 tails in two rows below it, the loads on either side fed from one point, the
-trim bank in one row symmetric about its unit C1, the main and replica TIAs
+two trim banks (fast: 12 units of 17.3 um; slow: 12 units of 39.1 um) each in
+three rows of four mirrored about the axis, with their switches at the left,
+the main and replica TIAs
 alike side by side, so placed that vt and vr run equal lengths to the pair,
 the replica's dummy CD over its input and PD wired the same way into a plate
-of CD's top-plate size. Zero DRC errors and an LVS match (signoff/core.toml,
-CI). Area: 63,568 um2 (its bounding box, CI; DR8 budgets 300 x 250 um).
+of CD's top-plate size. Zero DRC errors and an LVS match (`signoff run
+signoff/core.toml`: SIGNOFF PASS, this design). Area: 98,109 um2 (its bounding
+box; 63,568 um2 with the one-zero equalizer's bank; DR8 budgeted 300 x 250 um).
 
 **Supply.** VSS and VDD are straps 5 um wide under the two TIAs across the
 core, each of TopMetal1 and TopMetal2 joined along its length by TopVia2,
@@ -327,27 +337,29 @@ pre_layout=1 reads Cgg +4.4% and +4.5% against the schematic device, at
 pre_layout=0 -26.9% and -36.8%. So the extraction keeps the card's own
 device capacitance (pre_layout=1) and adds only the wiring's.
 
-**On Magic's RC extraction** (`make rc-record` on this design, 59 s: the
-same core with its wire resistance, the mid-code operating point and the ac
-bench, against the capacitance-only netlist; three corners):
+**On Magic's RC extraction** (`make rc-record` on this design, 4.4 minutes
+beside other runs: the same core with its wire resistance, the mid-code
+operating point and the ac bench, against the capacitance-only netlist;
+three corners):
 
 | figure | tt | ss_cold | ff_cold | target |
 |---|---|---|---|---|
-| largest drop at a device source, mV (RC) | 3.35 | 1.87 | **7.56** | 5 |
-| of it on VDD / on VSS, mV | 2.50 / 3.35 | 0.53 / 1.87 | 5.80 / 7.56 | |
-| output offset at mid code, mV, C / RC | +0.241 / -0.001 | +0.230 / +0.069 | +0.230 / -0.048 | |
-| offset shift, RC - C, mV | -0.242 | -0.160 | -0.279 | 1 |
-| supply current, mA, C / RC | 9.68 / 9.48 | 3.30 / 3.27 | 19.71 / 18.93 | |
-| zt_fast, dBohm, C / RC | 60.11 / 60.18 | 61.24 / 61.33 | 58.87 / 58.91 | 58.5-61.5 |
-| zt_high, dBohm, C / RC | 73.94 / 73.82 | 75.15 / 75.06 | 72.71 / 72.54 | 72.5-75.5 |
-| bw_fast, MHz, C / RC | 1112 / 930 | 799 / 723 | 1219 / 998 | 700 |
-| bw_high, MHz, C / RC | 233.3 / 236.7 | 228.2 / 226.0 | 244.8 / 248.9 | 150 |
+| largest drop at a device source, mV (RC) | 3.49 | 1.98 | **7.57** | 5 |
+| of it on VDD / on VSS, mV | 2.50 / 3.49 | 0.53 / 1.98 | 5.80 / 7.57 | |
+| output offset at mid code, mV, C / RC | +0.241 / +0.021 | +0.231 / +0.085 | +0.231 / -0.026 | |
+| offset shift, RC - C, mV | -0.220 | -0.146 | -0.256 | 1 |
+| supply current, mA, C / RC | 9.68 / 9.47 | 3.29 / 3.27 | 19.71 / 18.74 | |
+| zt_fast, dBohm, C / RC | 60.09 / 60.29 | 61.25 / 61.44 | 58.81 / 59.01 | 58.5-61.5 |
+| zt_high, dBohm, C / RC | 73.90 / 73.91 | 75.14 / 75.16 | 72.64 / 72.63 | 72.5-75.5 |
+| bw_fast, MHz, C / RC | 1105 / 913 | 792 / 713 | 1216 / 975 | 700 |
+| bw_high, MHz, C / RC | 239.5 / 237.9 | 234.1 / 227.0 | 250.3 / 249.7 | 150 |
 
 The drop target is missed at ff_cold (signoff/pending, supply_drop_ff_cold;
 three attempts in docs/design-notes.md, "Supply"), where each inverter device
-carries 8 mA; most of the 7.56 mV lies inside the main TIA's NMOS, between
+carries 8 mA; most of the 7.57 mV lies inside the main TIA's NMOS, between
 its fingers' source pieces and its source bar. The record feeds each supply
-from the one pin that Magic's extraction keeps as the port. On the core as
+from the one pin that Magic's extraction keeps as the port. On the RC
+netlist bw_fast at ss_cold is 713 MHz, 13 MHz over the row. On the core as
 first drawn (1 um rails, single vias) the same record gave drops of 51.7 /
 16.8 / 95.4 mV and offset shifts of -18.05 / -7.70 / -27.39 mV.
 
@@ -359,9 +371,10 @@ docs/plots.py draws |Z| against frequency, the eye at tt and the tail and
 eye against code from the run folders of a sign-off run and of `make
 eye-vs-code` (`PYTHONPATH=. python3 docs/plots.py RUN CODES`; it needs
 matplotlib, which CI does not install). |Z| and the eye at tt below are of
-this design, extracted core, from the CI's sign-off run; the tails (solid:
-the largest residual 20-300 ns; dashed: the fit at 20 ns) and eyes against
-code are from `make eye-vs-code` on this design.
+this design, extracted core, from `signoff sim signoff/eqtia.toml ac stb
+noise --corner tt,ss_cold,ss_hot,ff_cold` and `eye --corner tt,ff_cold`; the
+tails and eyes against code (solid PRBS7, dashed PRBS15) are from `make
+eye-vs-code` on this design.
 The core's layout is drawn from its GDS by docs/layout_png.py.
 
 ![|Z| against frequency](ac_response.png)
