@@ -16,13 +16,13 @@ configuration kept out of the repository.
 | finding | fix in the design | covered by | result |
 |---|---|---|---|
 | DR1 stage gains from gm x RL | every gain but the TIA's set by rppd ratios: CTLE 2RL/(Rs par Rc), post-amp 2RL/Rdeg | blk_core prints each stage's gain at every corner; ac holds zt_fast at every corner | CTLE 0.93-1.00 at 100 MHz, post-amp 1.30-1.39, TIA 695-846 ohm fast; zt_fast 59.52-61.16 dBohm, met at every corner (schematic). The rule gm x R/2 >= 3 is missed (about 1.5-2): the gains still lean on gm, within the row |
-| DR2 TIA current set by the supply | inverter sized for gm at ss_cold and for phase margin at ff_cold; trip point near VDD/2 | blk_core prints each TIA's current; stb and ac in both ranges at every corner; power prints the supply current at every corner | this design: each TIA 3.19 mA at tt, 0.52 at ss_cold, 7.95 at ff_cold (blk_core, schematic); phase margins 60.2 deg or more (CI, extracted); supply 3.29 (ss_cold) to 19.53 mA (ff_cold), 9.62 at tt (CI) |
+| DR2 TIA current set by the supply | inverter sized for gm at ss_cold and for phase margin at ff_cold; trip point near VDD/2 | blk_core prints each TIA's current; stb and ac in both ranges at every corner; power prints the supply current at every corner | this design: each TIA 3.19 mA at tt, 0.52 at ss_cold, 7.95 at ff_cold (blk_core, schematic); phase margins 59.6 deg or more (`signoff sim ... stb`, extracted); supply 3.29 (ss_cold) to 19.53 mA (ff_cold), 9.61 at tt (power, extracted) |
 | DR3 CTLE tails without headroom | pair w 600 l 0.5 in weak-moderate inversion; tails on a local low-overdrive bias (5 VBN units into a w 50 l 2 diode, tails W/L 375) | blk_core prints the tail's VDS - VDsat; project row ctle_tail_headroom >= 0.05 V at every corner | 0.062 V at ss_cold, 0.062 at ss_hot, 0.149 at tt, 0.233 at ff_cold: met. The slow-cold crossing with bcs passives gave 0.052 V on the block bench (development run); the crossings as a whole are pending |
 | DR4 range switch at mid-rail | transmission gate 200/400 um at the inverter-output end of the fast leg, PMOS well on its source | blk_core prints Ron; project row switch_ron <= 80 ohm (8% of the leg) at every corner; ac and stb in both ranges at every corner; planted fault switch_well_on_vdd | Ron 72 ohm at ss_cold (7.2%), 14 at tt: met; the planted fault (well on VDD) is caught by zt_fast at ss_cold (61.69 dBohm) |
 | DR5 offset loop cannot centre a 4 mV eye | second search with the comparator's inputs swapped by its chopper, mean code kept; LSB 0.72-0.76 mV; comparator clock stopped after DONE | offset row over 30 seeds; logic bench (residual within 1 LSB over a grid of offsets and comparator offsets); make target running the eye over the 30 seeds | after calibration -0.88 / +0.49 mV (3 sigma, tt): met; logic bench 0 failures; the eye over 30 seeds (make eye-seeds, outside CI): no bit error in any sample, eye 65.8-67.7% |
 | DR6 gain and boost did not track rppd | ratio-set gains and a constant-gm bias started by IBIAS | crossings ss with bcs passives and ff with wcs passives for ac and eye | this design, `make crossings` (datasheet, "Crossings"): every row held at the ten crossings |
-| DR7 IDAC range | +-24 mV at the post-amp's loads | offset_raw printed; project row offset_code_margin >= 1 in every seed | this design (CI, tt, 30 seeds): raw offset -12.16 / +12.77 mV (3 sigma); calibrated codes 22-44, code margin 19 or more: met |
-| DR8 trim bank area | 15,000 um2 budgeted | core area printed once drawn | drawn: the whole core 63,568 um2 in its bounding box (CI, core.toml); the bank of 3.04 pF plus 7 x 0.96 pF of cap_cmim is about 6,500 um2 of MIM |
+| DR7 IDAC range | +-24 mV at the post-amp's loads | offset_raw printed; project row offset_code_margin >= 1 in every seed | this design (`signoff sim signoff/eqtia.toml offset --corner tt`, 30 seeds, extracted): raw offset -14.26 / +12.66 mV (3 sigma); code margin 17 or more: met |
+| DR8 trim bank area | 15,000 um2 budgeted | core area printed once drawn | drawn: the whole core 98,109 um2 in its bounding box (`signoff run signoff/core.toml`, this design); the two banks (12 units of 39.1 um and 12 of 17.3 um) are about 21,900 um2 of MIM, over the budget: the two-zero equalizer's slow zero needs 11.5-27.5 pF at the source network's impedance (design notes, "Equalizer with two zeros") |
 | DR9 trim from a dark step | 64-on/64-off square wave from mean light, fit 10-60 ns after each edge of the second period | tests/test_trim.py (known tails, both edge signs, bad inputs); the eye bench prints the tail of every code at every corner; datasheet plot | tests pass; every code leaves a tail far above 3% and the fit is erratic for codes 0-2 (design notes, "Trim"): the trim's pick is not a tail-free code, though the eye meets its row at every corner |
 | DR10 CAL glitch dropped the calibration | reset only after CAL is low for 4 CLK cycles | logic bench: 1- and 3-cycle glitches after DONE, a 1-cycle glitch mid-search, 4 cycles low, CAL rising again | 0 failures, 0 unknown outputs after reset; planted fault sar_swap_not_inverted caught (73 failures). Through the kit's OpenROAD flow: 0 violations, worst slack 0.132 ns |
 | DR11 noise target | target 0.45 uA, row 0.8 | noise at every corner with each block's share (eqtia.noiseshare) | 0.354-0.434 uA rms: met; shares at tt: CTLE 0.229, post-amp 0.222, replica 0.187, main TIA with its rppd 0.181 |
@@ -36,7 +36,7 @@ the shortest run that shows it.
 | case | held for the plan? | what was done | result |
 |---|---|---|---|
 | R2-1 calibration is right only at steady mean light in the same range, and the user is never told | yes: the offset that the mean light makes scales with the range (under 10 uA the calibrated code is 28 in the fast range and 16 in high gain, 9 mV apart at the output; eye_range, tt) | the CAL pin now states the condition (README, datasheet: hold the light at the data's mean from CAL's rise until DONE; calibrate again after any change of HG or mean light); bench eye_range calibrates in the fast range, switches HG, recalibrates under the same light and receives PRBS7 in the high-gain range; project row function_range_tt | met at tt in CI: no bit error, eye 62.7%; at the other corners (make eye-range-corners, outside CI) no bit error, eye 61.1-66.2%. The high-gain range carries 250 Mb/s, not 1 Gb/s (bandwidth 167-205 MHz), so that run uses 250 Mb/s |
-| R2-2 the high-gain bandwidth row passes with a 50 MHz pole, and nothing measures 74 dBohm | yes: the plan's definition takes Z(100 MHz) as its reference | ac takes the largest magnitude of Z at or below 100 MHz as the reference, so a response already 3 dB down at 100 MHz reports a bandwidth below 100 MHz; it prints zt_high_dbohm, held by the project row zt_high (72.5-75.5) at every corner | this design (CI, extracted): zt_high 72.71-75.15 dBohm, bw_high 212.9-244.8 MHz: met |
+| R2-2 the high-gain bandwidth row passes with a 50 MHz pole, and nothing measures 74 dBohm | yes: the plan's definition takes Z(100 MHz) as its reference | ac takes the largest magnitude of Z at or below 100 MHz as the reference, so a response already 3 dB down at 100 MHz reports a bandwidth below 100 MHz; it prints zt_high_dbohm, held by the project row zt_high (72.5-75.5) at every corner | this design (`signoff sim ... ac`, extracted): zt_high 72.64-75.14 dBohm, bw_high 218.7-250.3 MHz: met |
 | R2-3 the extracted core is held to one row | yes, for the plan's one-row analog configuration | not built yet: the core is not drawn; the pending row core_layout states the rule (ac, noise and stb on the extracted core with the post-amp as schematic, all their rows at every corner) | open, listed |
 
 ## Review of the first cut (R3)
