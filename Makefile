@@ -99,10 +99,10 @@ eye-range-corners: all
 	@for corner in ss_cold ss_hot ff_cold; do signoff sim $(CONFIG) eye_range --corner $$corner || exit 1; done
 
 # The trim, then the eye and the step run (PRBS15 by superposition) at each of
-# the eight EQ codes, at every corner (design review R3-1: the trim's code must
-# lie within one code of the eye's best); 22 minutes on 8 cores on this design
-# before the step runs, 26.4 minutes for tt alone with them (two simulations at
-# a time); its results are recorded in docs/datasheet.md.
+# the eight EQ codes, at every corner (the trim's code within 1.5 points of
+# both eyes' best); 76.6 minutes on 8 cores beside other runs on the two-zero
+# design (two simulations at a time a corner); its results are recorded in
+# docs/datasheet.md.
 eye-vs-code: all
 	signoff sim $(CONFIG) eye_codes --corner tt,ss_cold,ss_hot,ff_cold -j 8 --out build/eye-vs-code
 
