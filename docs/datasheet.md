@@ -270,38 +270,42 @@ at its best. The plot "tail and eyes against code" below is this record.
 
 Crossings of process, supply, temperature and passives that the four locked
 corners leave out are the corners of benches/crossings.toml. `make
-crossings` ran whole on this design (21 minutes on 8 cores): each block's
-shortest bench and the whole circuit's ac, stb and eye at every crossing,
-extracted core except blk_core (schematic: it reads device parameters).
-Supply in V / temperature in C; tp typical passives, bcs and wcs the fast and
-slow passives.
+crossings` ran whole on this design (76.7 minutes on 8 cores beside other
+runs): each block's shortest bench and the whole circuit's ac, stb and eye
+at every crossing, extracted core except blk_core (schematic: it reads
+device parameters). Supply in V / temperature in C; tp typical passives, bcs
+and wcs the fast and slow passives.
 
 | figure | ss 1.08/0 tp | ss 1.08/0 bcs | ff 1.08/100 tp | ff 1.08/100 bcs | ff 1.32/0 wcs | ss 1.32/0 wcs | tt 1.08/0 | tt 1.08/100 | tt 1.32/0 | tt 1.32/100 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| zt_fast, dBohm (ac; 58.5-61.5) | 60.21 | 59.08 | 59.96 | 58.87 | 60.65 | 60.93 | 60.22 | 59.95 | 59.91 | 59.92 |
-| zt_high, dBohm (ac; 72.5-75.5) | 74.30 | 73.31 | 73.61 | 72.72 | 74.10 | 74.67 | 74.13 | 73.78 | 73.69 | 73.67 |
-| bw_fast, MHz (ac; >= 700, 770 wanted) | 822 | 848 | 975 | 996 | 1165 | 1151 | 987 | 981 | 1213 | 1100 |
-| bw_high, MHz (ac; >= 150) | 236 | 248 | 204 | 218 | 226 | 250 | 234 | 213 | 243 | 220 |
-| pm fast / high / replica, deg (stb; >= 50, 55 wanted) | 60.9 / 89.3 / 60.2 | 60.6 / 88.5 / 60.3 | 72.2 / 100.2 / 71.7 | 71.1 / 100.1 / 70.8 | 77.5 / 100.1 / 76.8 | 69.0 / 99.0 / 68.1 | 65.0 / 95.9 / 64.4 | 67.9 / 99.4 / 67.4 | 72.4 / 99.9 / 71.9 | 73.8 / 101.2 / 73.2 |
-| eye %, bit errors (eye; >= 55, 0) | 81.89, 0 | 80.44, 0 | 83.33, 0 | 80.22, 0 | 82.31, 0 | 81.74, 0 | 82.78, 0 | 84.54, 0 | 84.02, 0 | 84.73, 0 |
-| trim's code; tail, %; fit at 20 ns, % | 4; -16.97; -2.88 | 6; -16.52; -1.03 | 5; -18.16; -1.96 | 7; -18.09; -1.65 | 3; -16.61; -2.32 | 3; -16.57; -2.11 | 5; -15.59; +2.44 | 5; -18.08; -1.57 | 5; -15.52; +2.39 | 5; -17.90; -1.33 |
-| calibrated code, q_eye | 28, 5.53 | 29, 5.02 | 29, 4.66 | 29, 4.01 | 29, 5.79 | 28, 5.77 | 28, 5.70 | 29, 4.78 | 29, 5.57 | 29, 4.64 |
-| CTLE HF gain / boost (blk_core) | 1.053 / 5.59 | 1.020 / 5.48 | 1.028 / 5.38 | 0.999 / 5.28 | 1.146 / 5.86 | 1.137 / 5.82 | 1.071 / 5.52 | 1.019 / 5.36 | 1.109 / 5.70 | 1.055 / 5.57 |
-| post-amp gain (blk_core) | 1.347 | 1.347 | 1.371 | 1.374 | 1.211 | 1.253 | 1.347 | 1.376 | 1.253 | 1.317 |
-| CTLE tail headroom, V (blk_core; >= 0.05) | 0.056 | 0.051 | 0.113 | 0.104 | 0.242 | 0.160 | 0.096 | 0.080 | 0.196 | 0.171 |
+| zt_fast, dBohm (ac; 58.5-61.5) | 60.20 | 59.04 | 59.97 | 58.87 | 60.65 | 60.94 | 60.20 | 59.95 | 59.89 | 59.90 |
+| zt_high, dBohm (ac; 72.5-75.5) | 74.27 | 73.25 | 73.62 | 72.72 | 74.08 | 74.66 | 74.09 | 73.77 | 73.65 | 73.63 |
+| bw_fast, MHz (ac; >= 700, 770 wanted) | 817 | 845 | 974 | 1001 | 1154 | 1140 | 981 | 976 | 1205 | 1095 |
+| bw_high, MHz (ac; >= 150) | 241 | 253 | 208 | 222 | 234 | 259 | 240 | 218 | 250 | 225 |
+| pm fast / high / replica, deg (stb; >= 50, 55 wanted) | 60.8 / 89.4 / 59.6 | 60.5 / 88.6 / 59.7 | 72.2 / 100.2 / 71.1 | 71.0 / 100.1 / 70.3 | 77.4 / 100.1 / 76.3 | 68.9 / 99.0 / 67.6 | 65.0 / 95.9 / 63.9 | 67.9 / 99.4 / 66.8 | 72.4 / 99.9 / 71.4 | 73.7 / 101.2 / 72.8 |
+| eye PRBS7 %, bit errors (eye; >= 55, 0) | 90.37, 0 | 88.78, 0 | 91.14, 0 | 87.94, 0 | 92.39, 0 | 92.65, 0 | 91.47, 0 | 93.14, 0 | 92.38, 0 | 93.17, 0 |
+| eye PRBS15 % by superposition (eye; >= 70) | 84.85 | 84.19 | 84.82 | 81.65 | 85.71 | 86.25 | 86.57 | 88.29 | 86.98 | 87.23 |
+| trim's code; tail, % | 3; -4.77 | 5; +5.06 | 5; -3.96 | **7**; -4.24 | 2; +5.46 | 2; +5.29 | 3; -4.89 | 5; -3.94 | 3; -4.86 | 5; +4.01 |
+| calibrated code, q_eye | 27, 6.15 | 28, 5.56 | 29, 5.04 | 29, 4.35 | 28, 6.47 | 27, 6.36 | 27, 6.15 | 28, 5.24 | 28, 5.98 | 29, 5.00 |
+| CTLE HF gain / boost (blk_core) | 1.051 / 4.13 | 1.015 / 4.02 | 1.022 / 4.00 | 0.992 / 3.90 | 1.143 / 4.34 | 1.136 / 4.32 | 1.067 / 4.09 | 1.015 / 3.98 | 1.104 / 4.21 | 1.049 / 4.12 |
+| post-amp gain (blk_core) | 1.348 | 1.349 | 1.380 | 1.384 | 1.214 | 1.255 | 1.349 | 1.382 | 1.256 | 1.322 |
+| CTLE tail headroom, V (blk_core; >= 0.05) | 0.056 | 0.051 | 0.113 | 0.103 | 0.241 | 0.159 | 0.095 | 0.079 | 0.195 | 0.171 |
 | switch Ron, ohm (blk_core; <= 80) | 72.0 | 72.0 | 10.7 | 10.7 | 6.7 | 15.6 | 27.5 | 17.1 | 9.9 | 8.3 |
-| CTLE zero code 0 / 7, MHz (blk_core) | 8.73 / 3.16 | 10.5 / 3.82 | 9.00 / 3.24 | 10.9 / 3.93 | 7.46 / 2.68 | 7.43 / 2.68 | 8.99 / 3.24 | 8.95 / 3.23 | 8.91 / 3.21 | 8.80 / 3.17 |
-| comparator offset, mV / clock to Q, ps (blk_comp) | 0.045 / 780 | 0.045 / 776 | 0.042 / 425 | 0.042 / 417 | 0.041 / 280 | 0.042 / 419 | 0.043 / 575 | 0.043 / 544 | 0.042 / 338 | 0.042 / 351 |
+| CTLE first zero code 0 / 7, MHz (blk_core) | 2.75 / 1.18 | 3.34 / 1.43 | 2.80 / 1.20 | 3.42 / 1.47 | 2.31 / 0.99 | 2.32 / 0.99 | 2.81 / 1.21 | 2.80 / 1.20 | 2.77 / 1.19 | 2.75 / 1.18 |
+| comparator clock to Q, ps (blk_comp) | 780 | 776 | 425 | 417 | 280 | 419 | 575 | 544 | 338 | 351 |
 
 Every row held at every crossing (figures in build/crossings/figures.txt of
-the run): bw_fast 822 MHz or more (the 770 MHz wanted for margin met),
-phase margins 60.2 deg or more (55 wanted), zt_fast 58.87-60.93 and zt_high
-72.72-74.67 dBohm at the crossings themselves (58.62-61.24 and 72.58-75.15
-with their supply and temperature ends), the eye 80.22% or more with no bit
-error, CTLE tail headroom 0.051 V or more (the closest margin, slow with bcs
-passives at 1.08 V, 0 C), switch Ron 72.0 ohm or less. The trim keeps code 7,
-the top of its range, at ff, 1.08 V, 100 C, bcs (R4-5). blk_bias and blk_loop
-(blocks this design did not change) ran at every crossing too.
+the run): bw_fast 817 MHz or more (the 770 MHz wanted for margin met),
+phase margins 59.6 deg or more, zt_fast 58.87-60.94 and zt_high 72.72-74.66
+dBohm at the crossings themselves, PRBS7 87.94% or more with no bit error,
+PRBS15 81.65% or more, the tail 3.9-5.5%, CTLE tail headroom 0.051 V or more
+(the closest margin, slow with bcs passives at 1.08 V, 0 C), switch Ron 72.0
+ohm or less. **The trim keeps code 7, the top of its range, at ff, 1.08 V,
+100 C, bcs** with a creep (-4.24%): that crossing would take a larger code,
+so the range is not yet centred with a code to spare at every crossing
+(signoff/pending, trim_range_centre; one more base unit in each bank moves
+every pick down about one code). blk_bias and blk_loop (blocks this design
+did not change) ran at every crossing too.
 
 ## Core layout
 

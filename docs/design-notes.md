@@ -670,3 +670,11 @@ signoff/eqtia.toml ac --at vdd=1.08,1.32 --at temp=0,100` at the four corners.
   92.861% at mid code (its rise and fall then differ by 0.008% of the edge
   against 0.19%), so the DAC's code is not the cause. Not found; the check
   is left at 1 point.
+- **The trim's range at the crossings.** `make crossings` on the two-zero
+  design: the crossings keep codes 2 to 7; ff, 1.08 V, 100 C with bcs
+  passives keeps 7 with a -4.24% creep (its best code lies past the range).
+  The corners keep 4, 2, 3, 5. Cause: the range was sized on the four
+  corners' AC figures (codes 4, 2, 4, 5), with two codes to spare there but
+  not at that crossing. Fix in view, not drawn: one more base unit in each
+  bank, which moves every pick down about one code. Open
+  (signoff/pending, trim_range_centre).
