@@ -139,7 +139,8 @@ noiseless and the photocurrent's shot noise is not modelled); the project's
 stretch row asks for 7 (bit error ratio 1e-12) and is not met at any corner:
 the 0.8 uA row is referred to Z(100 MHz), while the photodiode delivers about
 a quarter of its DC current at 1 Gb/s (design review R3-2). eye_centre is the
-slicing level the eye is symmetric about: 0.03 to 0.22 mV (CI). The eye bench
+slicing level the eye is symmetric about: -0.13 to +0.14 mV (the eye runs
+above). The eye bench
 prints, besides the rows' figures: cal_half (the IDAC's half-unit bit after
 calibration), eye_delay_bits (the latency, in bits, at which the pattern is
 found in the output), eye_swing_mv (mean one minus mean zero), vn_out_uv (the
@@ -389,11 +390,13 @@ The core's layout is drawn from its GDS by docs/layout_png.py.
 
 The Verilog-A model, its bandwidth agreement (model_bw) and its stretch rows
 (eye_2g_model, tail_model): signoff/pending lists them. Not run on this
-design: calibration under mean light (`make offset-light`), the mismatch at corners other than tt in the
-dark, the eye over the 30 seeds (`make eye-seeds`), and the range-switch eye
-at the corners other than tt (`make eye-range-corners`). Not met: the core's
-supply drop at ff_cold on the RC extraction (signoff/pending,
-supply_drop_ff_cold, after three recorded attempts); the trim's code within
-one code of the eye's best at tt (trim_pick_vs_eye: 2 codes off on this
-design, after three attempts on the earlier one); the stretch rows q_eye (7) and tail_trim (+-3%) at every
-corner.
+design: the mismatch at corners other than tt in the dark, the eye over the
+30 seeds (`make eye-seeds`), the range-switch eye at the corners other than
+tt (`make eye-range-corners`), the noise and stb benches on the RC
+extraction, and the one-base-unit-larger banks that would centre the trim's
+range. Not met: the core's supply drop at ff_cold on the RC extraction
+(signoff/pending, supply_drop_ff_cold, after three recorded attempts); the
+trim's code within 1.5 points of both eyes' best (trim_pick_vs_eye: PRBS15
+at ss_cold, 2.72 points); a code to spare at every crossing
+(trim_range_centre: code 7 at ff, 1.08 V, 100 C, bcs); the stretch rows q_eye
+(7) and tail_trim (+-3%) at every corner.
