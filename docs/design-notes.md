@@ -678,3 +678,10 @@ signoff/eqtia.toml ac --at vdd=1.08,1.32 --at temp=0,100` at the four corners.
   not at that crossing. Fix in view, not drawn: one more base unit in each
   bank, which moves every pick down about one code. Open
   (signoff/pending, trim_range_centre).
+- **The first planted fault in the new part could not be built.** RF drawn
+  at l 4.8 for 8.4 (digits swapped) moved its top head below the SA
+  vertical's end: the patched layout lost its SA connection and LVS failed,
+  so signoff's faults check saw a failed build, which catches nothing (CI on
+  a fresh clone). Fix: the fault is RF drawn at RSL's l 14 (a length copied
+  from the line above), whose heads land on the same wires; the patched core
+  is DRC and LVS clean and zt_fast falls to 57.28 dBohm at ff_cold.

@@ -66,7 +66,7 @@ of the benches that CI runs, on the extracted core.
 | R4-1 the extracted figures lack the devices' gate-to-contact capacitance | layout/fingers.py writes pre_layout=1 on every device of the project's extracted netlist; the core re-sized at the cause (the CTLE at two thirds of its current at the same density, the inverters 1.25 times, RF 10% lower, RL, Chf; design notes, "Device capacitance in the extraction") | `make device-cap` (one drawn inverter NMOS and PMOS against the kit's device); tests/test_fingers.py; every row at every corner (CI); `make crossings` | device-cap: Magic adds 5.2 / 10.4 fF where pre_layout=0 removes 37.3 / 95.3 fF; merged netlist at pre_layout=1 +4.4% / +4.5% in Cgg. two-zero design (`signoff sim ... ac stb`, extracted): bw_fast 792 MHz at ss_cold (770 wanted), 871-1216 elsewhere; phase margins 59.6 deg or more; crossings: datasheet |
 | R4-2 the core's supply is drawn as signal wiring | VSS and VDD straps of TopMetal1 and TopMetal2 under the TIAs with pins at both ends, via arrays over each inverter device's Metal2 block, the CTLE's VSS on TopMetal2 straps, RL1 and RL2 fed from one point; project current rule from the kit's process specification (layout/core.tcl) | `make rc-record` (Magic's RC extraction, op at mid code and ac, against the capacitance netlist, tt / ss_cold / ff_cold) | two-zero design: drop at a device source 3.49 / 1.98 / **7.57 mV** (target 5: missed at ff_cold after three attempts, signoff/pending supply_drop_ff_cold); offset shift -0.22 / -0.15 / -0.26 mV (target 1: met); ac rows within their limits on the RC netlist (bw_fast 713 MHz at ss_cold, zt_high 72.63 dBohm at ff_cold). No CI row: the target is missed at ff_cold, so a planted strap fault could not be told apart from the design by it |
 | R4-3 the printed tail measures one zero crossing | the trim's tail is the largest residual 20-300 ns after each edge, the worse edge, read on the waveform and referred to the final level fitted at the end of each 2 us hold (eqtia/trim.py); the trim keeps the code with the smallest tail; tail_trim judges it | tests/test_trim.py (known overshoot and creep with their signs, a late bump, a tail still arriving at the end of the hold, unequal edges in both orders, a window outside the hold, too few samples, NaN, a record cut short, a missing file); the eye bench at every corner | tests pass; tail at the trim's code +4.66, +5.48, -4.35, +4.75% at tt, ss_cold, ss_hot, ff_cold (`signoff sim ... eye`, extracted): the stretch row tail_trim (+-3) is missed at every corner; the done-when's 12% is met |
-| R4-4 the equalizer's shape was chosen on PRBS7 alone | a second RC branch across the pair's sources: two zeros (1.1 MHz and about 15 MHz at code 4, tt), both banks trimmed alike; chosen on an ideal chain, then on the extracted core's AC with the photodiode's response (design notes, "Equalizer with two zeros"); a step run at the kept code gives PRBS15 and PRBS7 by superposition (eqtia/stepeye.py), PRBS7 within 1 point of the transient eye; project row eye_prbs15 >= 70; planted fault fast_branch_r_swapped (the fast branch's rppd at l 4.8 for 8.4, schematic and layout) | tests/test_stepeye.py, tests/test_prbs.py; the eye bench at every corner; `make eye-vs-code` (both eyes at every code); the fault through signoff's faults check | PRBS15 88.33, 85.70, 85.85, 84.28% and PRBS7 92.73, 91.89, 92.90, 90.80% (no bit error) at tt, ss_cold, ss_hot, ff_cold (`signoff sim ... eye`, extracted; 64.18 and 84.05% at tt on the one-zero CTLE); every code at every corner keeps PRBS15 at 77.47% or more; the fault raises zt_fast to 61.84 dBohm at tt and 62.98 at ss_cold (scratch ac run on the patched extraction) |
+| R4-4 the equalizer's shape was chosen on PRBS7 alone | a second RC branch across the pair's sources: two zeros (1.1 MHz and about 15 MHz at code 4, tt), both banks trimmed alike; chosen on an ideal chain, then on the extracted core's AC with the photodiode's response (design notes, "Equalizer with two zeros"); a step run at the kept code gives PRBS15 and PRBS7 by superposition (eqtia/stepeye.py), PRBS7 within 1 point of the transient eye; project row eye_prbs15 >= 70; planted fault fast_branch_r_copied (the fast branch's rppd drawn at the slow branch's l 14 for its own 8.4, schematic and layout) | tests/test_stepeye.py, tests/test_prbs.py; the eye bench at every corner; `make eye-vs-code` (both eyes at every code); the fault through signoff's faults check | PRBS15 88.33, 85.70, 85.85, 84.28% and PRBS7 92.73, 91.89, 92.90, 90.80% (no bit error) at tt, ss_cold, ss_hot, ff_cold (`signoff sim ... eye`, extracted; 64.18 and 84.05% at tt on the one-zero CTLE); every code at every corner keeps PRBS15 at 77.47% or more; with the fault the core stays DRC and LVS clean and zt_fast falls to 57.28 dBohm at ff_cold (`signoff sim ... ac` on a patched clone), caught through signoff's faults check |
 | R3-1 (again, this design) the trim's code against the eyes' best | the pick by the largest residual against fitted final levels (R4-3) | `make eye-vs-code` on this design | trim's code 4, 2, 3, 5; PRBS7 0.29, 0.17, 0, 0 points under its best, PRBS15 0.52, **2.72**, 0.98, 0.59: met but for PRBS15 at ss_cold (signoff/pending, trim_pick_vs_eye) |
 | R4-5 the trim's range ends where the fast corners need it | both banks 5 base units and 1, 2, 4 units (x2.4 over the range), sized so that the typical corner keeps code 4 | the eye bench's trim at every corner; `make crossings` | codes 4, 2, 3, 5 at tt, ss_cold, ss_hot, ff_cold: two codes or more from either end; crossings (`make crossings`) 2-7: **ff, 1.08 V, 100 C, bcs keeps code 7** with a creep, no code to spare (signoff/pending, trim_range_centre) |
 | R4 lesser: CI time quoted wrong, false first-cut rows, the datasheet's unfinished-transients sentence, "on the schematic" unexplained, asymmetric CTLE input routing, the replica's input carrying more wiring, keys of `make eye` unexplained | docs name the CI run and its time; DR2, DR6, DR7, DR8 and R2-2 give this design's figures; the sentence goes; README and datasheet say why signoff labels the rows so; gate lines beside the drain lines that move with them and the TIAs placed for equal vt and vr runs; CD over the replica's input and PD wired the same way; the datasheet explains each key | reading; the extracted netlist | vt-VEP 9.53 fF against vr-VEN 8.81 fF (within 2 fF); RIN and PD to VSS 10.75 and 10.25 fF (within 2 fF) |
