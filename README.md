@@ -33,7 +33,10 @@ blocks as **schematics**; no figure comes from a model. signoff labels these
 rows "on the schematic" because every cell but core is one. Each cell below:
 extracted core, this design, from `signoff sim signoff/eqtia.toml BENCH
 --corner ...` runs of the benches that `signoff run` (and so CI) runs on the
-same netlists. docs/datasheet.md has every figure with its run, the
+same netlists; the last CI on a fresh clone with an empty HOME (`bash
+.ci/run`, 832 s on 8 cores) printed the same eye figures and ended SIGNOFF
+OPEN on signoff/eqtia.toml with only model_bw open (signoff/core.toml and
+signoff/blocks.toml SIGNOFF PASS). docs/datasheet.md has every figure with its run, the
 schematic's beside it, the trim and both eyes at every code, the crossings and
 the record on Magic's RC extraction.
 

@@ -7,7 +7,10 @@ simulates the **extracted core** with the other blocks (post-amp, IDAC,
 comparator, bias, kit cells) as **schematics**; signoff labels those rows "on
 the schematic" because the other cells are. Each figure names its run: on
 this design the `signoff sim` runs of the benches that `signoff run` (and so
-CI, `bash .ci/run`) runs on the same netlists, and `signoff run
+CI, `bash .ci/run`) runs on the same netlists (the last CI on a fresh clone
+with an empty HOME, 832 s on 8 cores, printed the same eye figures; SIGNOFF
+OPEN on signoff/eqtia.toml with only model_bw open, all three faults caught),
+and `signoff run
 signoff/core.toml` (SIGNOFF PASS: DRC, LVS, extraction, every ac, noise and
 stb row at every corner on the extracted core, the layout fault caught) and
 signoff/blocks.toml (SIGNOFF PASS). "schematic" is `signoff sim
@@ -64,10 +67,11 @@ about 250 Mb/s (bandwidth row 150 MHz).
 
 Range switch and recalibration (bench eye_range, project row function_range_tt:
 calibrate in the fast range, switch to high gain, calibrate again under the same
-light, PRBS7 at 250 Mb/s): at tt on this design (extracted core, CI) the
-recalibrated code is 33 and the eye 61.07%, with no bit error. The other
-corners (`make eye-range-corners`) were not run on this design; on the first
-cut they gave no bit error and eyes of 61.1-66.2%.
+light, PRBS7 at 250 Mb/s, EQ code 4): at tt on this design (extracted core,
+the sign-off run of the last CI on a fresh clone, 832 s) the recalibrated
+code is 28 and the eye 89.96%, with no bit error. The other corners (`make
+eye-range-corners`) were not run on this design; on the first cut they gave
+no bit error and eyes of 61.1-66.2%.
 
 ## Logic
 
