@@ -135,15 +135,21 @@ class StepResponse:
             raise MeasureError(f"stepeye: after the fall the level returns to "
                                f"{100 * (self.fall.final - dark) / self.height:.2g}% of the edge off the dark level")
         self.dark, self.light = dark, self.rise.final
-        self._t, self._y = t, y
+        self.t, self.y = t, y      # the record
         self.t_rise, self.t_fall = t_rise, t_fall
+
+    def deviation(self, edge, x):
+        """hr (edge 0) or hf (edge 1) at x after that edge, read on the record
+        (linear interpolation): the output's distance from the level the edge
+        approaches, the fall's with the rise's remaining approach added back."""
+        if edge == 0:
+            return np.interp(self.t_rise + x, self.t, self.y) - self.rise.final
+        return np.interp(self.t_fall + x, self.t, self.y) + self.rise.rest(self.t_fall + x) - self.fall.final
 
     def sampled(self, dx):
         """(hr, hf) at x = 0, dx, 2 dx, ... up to `usable` (see the module text)."""
         x = np.arange(int(self.usable / dx) + 1) * dx
-        hr = np.interp(self.t_rise + x, self._t, self._y) - self.rise.final
-        hf = np.interp(self.t_fall + x, self._t, self._y) + self.rise.rest(self.t_fall + x) - self.fall.final
-        return hr, hf
+        return self.deviation(0, x), self.deviation(1, x)
 
     def tails(self, x):
         """(hr, hf) at x past `usable`: the approaches' exponentials."""

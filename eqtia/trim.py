@@ -43,19 +43,17 @@ def step_tail(step, t_from=T_FROM, t_to=T_TO):
     if not 0 <= t_from < t_to <= step.usable:
         raise MeasureError(f"trim: the window {t_from * 1e9:.4g}-{t_to * 1e9:.4g} ns must lie within the usable "
                            f"hold of {step.usable * 1e9:.4g} ns")
-    t, y = step._t, step._y
     got = []
-    for e, final, h, rest in ((step.t_rise, step.rise.final, step.height, lambda x: 0.0 * x),
-                              (step.t_fall, step.fall.final, -step.height, step.rise.rest)):
+    for edge, (e, h) in enumerate(((step.t_rise, step.height), (step.t_fall, -step.height))):
         start, end = e + t_from, e + t_to
-        inside = (t > start) & (t < end)
+        inside = (step.t > start) & (step.t < end)
         if np.count_nonzero(inside) < MIN_POINTS:
             raise MeasureError(f"trim: {np.count_nonzero(inside)} samples in the window after the edge at "
                                f"{e:.6g} s, need {MIN_POINTS}")
-        ts = np.concatenate(([start], t[inside], [end]))
-        r = (np.interp(ts, t, y) + rest(ts) - final) / h
+        x = np.concatenate(([t_from], step.t[inside] - e, [t_to]))
+        r = step.deviation(edge, x) / h
         k = int(np.argmax(np.abs(r)))
-        got.append((float(r[k]), float(ts[k] - e)))
+        got.append((float(r[k]), float(x[k])))
     worst = max((0, 1), key=lambda k: (abs(got[k][0]), -k))
     return got[worst][0], worst, got[worst][1]
 
