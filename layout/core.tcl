@@ -47,8 +47,8 @@ set RS       {1 21}       ;# rppd source degeneration RS
 set RSL      {1 14}       ;# rppd of the slow branch, in series with the slow bank
 set RF       {2 8.4}      ;# rppd of the fast branch, in series with the fast bank
 set CHF      23.5         ;# cap_cmim across the sources
-set CUL      39.1         ;# cap_cmim unit of the slow bank (CL0a-e base, CL1a, CL2a-b, CL3a-d)
-set CUF      17.3         ;# cap_cmim unit of the fast bank (CF0a-e, CF1a, CF2a-b, CF3a-d)
+set CUL      41.4         ;# cap_cmim unit of the slow bank (CL0a-e base, CL1a, CL2a-b, CL3a-d)
+set CUF      18.3         ;# cap_cmim unit of the fast bank (CF0a-e, CF1a, CF2a-b, CF3a-d)
 set MLS      {{5 0.13 2} {5 0.13 4} {5 0.13 8}}       ;# EQ0..EQ2 switches of the slow bank
 set MFS      {{2.5 0.13 2} {2.5 0.13 4} {2.5 0.13 8}} ;# EQ0..EQ2 switches of the fast bank
 set AX       150          ;# the CTLE's axis
@@ -598,8 +598,8 @@ H metal2 $ht $xr $xSA 0.6; tie 2 3 $xSA $ht
 H metal1 [expr {$hr+0.15}] $xr $xVSSL 0.3; stack 1 3 $xVSSL [expr {$hr+0.15}]
 set yy $hb
 stack 2 4 $xr $yy
-H metal5 $yy $xr [expr {$xr+13.0}] 0.6
-stack 5 5 [expr {$xr+13.0}] $yy
+H metal5 $yy $xr [expr {$xr+10.5}] 0.6        ;# ends 2 um short of the fast bank's bottom plates
+stack 5 5 [expr {$xr+10.5}] $yy
 set xc [expr {$AX - 70.0}]
 cap XCHF $CHF $xc 70.0
 H metal6 70.0 $xc [expr {$xSA+1.7}] 2.0
@@ -640,7 +640,7 @@ stack 3 3 $xc 8.5
 # bank) or to the SB vertical at xSBL left of the slow bank (slow bank);
 # the switch lines run left to the switches' drains.
 set rows {{K E E K} {B K K B} {E K A E}}
-set xSBL [expr {$AX - 86.0}]
+set xSBL [expr {$AX - 88.5}]
 proc bank {tag side pitch xc0 ytop lines top} {
     # lines: for each row, {net y-offset} pairs, the offset from the row's centre
     global AX rows
@@ -661,22 +661,24 @@ proc bank {tag side pitch xc0 ytop lines top} {
     }
 }
 set unit_CF 0; set unit_CL 0
-# fast bank: rows at 70, 50, 30; lines SB, F2 / F1, SB / F2, SB, F0
-set fy {70.0 50.0 30.0}
-set flines [list {K -6.0 E -3.5} {B -7.0 K -4.5} {E -6.0 K -3.5 A -1.0}]
+# fast bank: rows at 72, 51, 30; lines SB, F2 / F1, SB / F2, SB, F0
+set fp [expr {$CUF + 2.7}]
+set fy [list 72.0 [expr {72.0 - $fp}] [expr {72.0 - 2*$fp}]]
+set flines [list {K -8.0 E -5.5} {B -8.0 K -5.5} {E -6.0 K -3.5 A -1.0}]   ;# lines at 64, 66.5 / 43, 45.5 / 24, 26.5, 29: clear of SA's ties at the resistors' heads
 set ftops {}
-bank CF $CUF 20.0 $AX 70.0 $flines ftops
-V metal6 [expr {$AX - 30.0}] 30.0 70.0 4.0
-R metal6 [expr {$xr+12.0}] [expr {$yy-1.8}] [expr {$AX - 28.0}] [expr {$yy+2.9}]   ;# Y from RF's foot, over the gap between the rows
-# slow bank: rows at -2, -43.8, -85.6; lines SB, B2 / B1, SB / B2, SB, B0
+bank CF $CUF $fp $AX 72.0 $flines ftops
+V metal6 [expr {$AX - 1.5*$fp}] [lindex $fy 2] [lindex $fy 0] 4.0
+R metal6 [expr {$xr+9.5}] [expr {$yy-2.9}] [expr {$AX - 1.5*$fp + 2.0}] [expr {$yy+1.5}]   ;# Y from RF's foot onto the left column, its top 1.5 um under the first row's MIM
+# slow bank: rows at -4, -48.1, -92.2 (the top row's Metal5 2.95 under the
+# fast bank's); lines SB, B2 / B1, SB / B2, SB, B0
 set sp [expr {$CUL + 2.7}]
-set sy [list -2.0 [expr {-2.0 - $sp}] [expr {-2.0 - 2*$sp}]]
+set sy [list -4.0 [expr {-4.0 - $sp}] [expr {-4.0 - 2*$sp}]]
 set slines [list {K -14.0 E -11.0} {B -14.0 K -11.0} {E -14.0 K -11.0 A -8.0}]
 set stops {}
-bank CL $CUL $sp $AX -2.0 $slines stops
+bank CL $CUL $sp $AX -4.0 $slines stops
 V metal6 $xr [lindex $sy 2] $yxl 4.0                      ;# X: the rows and RSL's foot
 # the lines: SB right (fast) or left (slow); switch lines left to xsw
-set fxr [expr {$AX + 1.5*20.0}]; set fxl [expr {$AX - 1.5*20.0}]
+set fxr [expr {$AX + 1.5*$fp}]; set fxl [expr {$AX - 1.5*$fp}]
 set sxr [expr {$AX + 1.5*$sp}]; set sxl [expr {$AX - 1.5*$sp}]
 foreach r {0 1 2} {
     set y [lindex $fy $r]

@@ -3,7 +3,7 @@ from sch import Sch
 # peaking cap side, the two branches' unit cap sides.
 P = dict(wp="400e-6", lp="0.5e-6", ngp=40,
          nu=5, wt="500e-6", lt="2e-6", ngt=20, ngd=2,
-         ls="21e-6", ll="14e-6", lf="8.4e-6", chf="23.5e-6", lrl="3.6e-6", cul="39.1e-6", cuf="17.3e-6")
+         ls="21e-6", ll="14e-6", lf="8.4e-6", chf="23.5e-6", lrl="3.6e-6", cul="41.4e-6", cuf="18.3e-6")
 def ctle(P=P):
     s = Sch("ctle")
     for n, d in [("INP","in"),("INN","in"),("OUTP","out"),("OUTN","out"),("EQ0","in"),("EQ1","in"),("EQ2","in"),("VBN","in"),("VDD","inout"),("VSS","inout")]:
@@ -25,13 +25,15 @@ def ctle(P=P):
           f"tail 0.56 mA at tt, {ngt//ngd} x MBD (w {wt*1e6:g} l {lt:g}, {ngt} fingers; its VDS above MBD's adds 3%): VDS-VDsat 0.053 V at ss_hot, 0.061 V at ss_cold; l {lt:g} for ro (~3.8 kOhm: VA ~2 V in weak inversion, hardly more at longer l)")
     s.mos("MT2", "nmos", "SB", "VBT", "VSS", "VSS", P["wt"], P["lt"], ngt, "tail, as MT1, separate instance")
     s.res("RS", "SA", "SB", "1e-6", P["ls"], "Rs 5.4 kOhm (w 1 l 21): with the two tails across it (2 ro ~7.5 kOhm) sets the DC conductance, 0.32 mS; the boost over DC is ~4.7 in the network, ~3.6 at the output with 2/gm in series")
-    s.res("RSL", "SA", "X", "1e-6", P["ll"], "slow branch, 3.6 kOhm (w 1 l 14): with the slow bank the first zero, 1.1 MHz at code 4 (tt; pole 2.2 MHz), where the photodiode's diffusion current arrives over hundreds of ns; boost ~1.9")
-    s.res("RF", "SA", "Y", "2e-6", P["lf"], "fast branch, 1.1 kOhm (w 2 l 8.4): with the fast bank the second zero, ~15 MHz at code 4 (tt; pole ~36 MHz), for the part of the diffusion current that arrives within 3-30 ns; boost ~2.4")
+    s.res("RSL", "SA", "X", "1e-6", P["ll"], "slow branch, 3.6 kOhm (w 1 l 14): with the slow bank the first zero, 1.1 MHz at code 3 (tt; pole 2.2 MHz), where the photodiode's diffusion current arrives over hundreds of ns; boost ~1.9")
+    s.res("RF", "SA", "Y", "2e-6", P["lf"], "fast branch, 1.1 kOhm (w 2 l 8.4): with the fast bank the second zero, ~15 MHz at code 3 (tt; pole ~36 MHz), for the part of the diffusion current that arrives within 3-30 ns; boost ~2.4")
     s.cap("CHF", "SA", "SB", P["chf"], P["chf"], "0.83 pF (23.5 um) across the sources: zero 1/(2 pi (Rs||RSL||RF) Chf) lifts the gain where the output pole (RL x the pair's drains and the post-amp's input) and the TIA roll off: fast bandwidth 0.80-1.23 GHz over corners")
     # Each bank: 5 base units and the trim units 1, 2, 4 (EQ0..EQ2), all one size, so
-    # the code scales both zeros alike: from 5 to 12 units (x2.4), code 4 at 9 units.
-    for bank, top, bot, side, sw, what in (("L", "X", "B", P["cul"], 10, "slow bank unit, 2.29 pF (39.1 um)"),
-                                           ("F", "Y", "F", P["cuf"], 5, "fast bank unit, 0.45 pF (17.3 um)")):
+    # the code scales both zeros alike: from 5 to 12 units (x2.4). A unit is 1.12 times
+    # the capacitance that put tt's trim at code 4: tt now keeps code 3, and the
+    # corner that wants the most (ff, 1.08 V, 100 C, bcs passives) code 6, not 7.
+    for bank, top, bot, side, sw, what in (("L", "X", "B", P["cul"], 10, "slow bank unit, 2.57 pF (41.4 um)"),
+                                           ("F", "Y", "F", P["cuf"], 5, "fast bank unit, 0.50 pF (18.3 um)")):
         for i in range(5):
             s.cap(f"C{bank}0{'abcde'[i]}", top, "SB", side, side, f"{what}: base {i+1} of 5" if i == 0 else f"base {i+1} of 5, its own instance")
         for k, n in enumerate((1, 2, 4)):
@@ -42,7 +44,7 @@ def ctle(P=P):
             s.mos(f"M{bank}S{k}", "nmos", f"{bot}{k}", f"EQ{k}", "SB", "VSS", f"{w}e-6", "0.13e-6", ng,
                   f"EQ{k} switch of the {'slow' if bank == 'L' else 'fast'} bank, w {w}: source near 0.3 V so VGS ~0.8 V, Ron ~{600 // sw} Ohm, " + ("under 2% of the branch's 3.6 kOhm" if bank == "L" else "under 11% of the branch's 1.1 kOhm") + (" per unit" if k else ""))
     s.write("""ctle: NMOS pair with source degeneration Rs || (RSL + slow bank) || (RF + fast bank) || Chf, rppd loads.
-OUTP-OUTN rises with INP-INN. Two zeros at code 4, tt: ~1.1 MHz (slow branch) and ~15 MHz (fast branch), boost ~1.9 and ~2.4.
+OUTP-OUTN rises with INP-INN. Two zeros at code 3, tt: ~1.1 MHz (slow branch) and ~15 MHz (fast branch), boost ~1.9 and ~2.4.
 EQ2..EQ0 switch units into both banks alike: both zeros fall as the code rises. Chf lifts the gain near 1 GHz.
 Tails: 5 VBG units (the bias cell's gm-tracking line) mirrored into a wide l 2 um NMOS diode (VBT), so the tails keep VDS - VDsat >= 0.05 V at ss_cold.""")
 if __name__ == "__main__":
