@@ -98,7 +98,7 @@ CLK_PERIOD = 20e-9      # 50 MHz calibration clock
 CAL_RISE = 120e-9       # CAL low for 6 clock cycles first
 DONE_BY = CAL_RISE + 20 * CLK_PERIOD
 HIGH_GAIN_BIT = 4e-9    # 250 Mb/s in the high-gain range (its bandwidth row is 150 MHz)
-RANGE_SWITCH_CODE = 4  # the plan's typical optimum; the range-switch run does no trim of its own
+RANGE_SWITCH_CODE = 4  # the code the ac, noise and stb benches hold (tt's trim keeps 3); the range-switch run does no trim of its own
 TRIM_START = 200e-9     # dark until the logic has reset (CAL low 4 cycles after its synchroniser) and the IDAC settled
 # Each hold of a trim run: long enough for stepeye's fitted final levels (three
 # levels 500 ns apart); the tail's window ends 300 ns after the edge.

@@ -31,42 +31,43 @@ layout** (Magic's capacitance extraction, each transistor's fingers merged
 into one device at the kit's pre_layout=1, layout/fingers.py) with the other
 blocks as **schematics**; no figure comes from a model. signoff labels these
 rows "on the schematic" because every cell but core is one. Each cell below:
-extracted core, this design, from `signoff sim signoff/eqtia.toml BENCH
---corner ...` runs of the benches that `signoff run` (and so CI) runs on the
-same netlists; the last CI on a fresh clone with an empty HOME (`bash
-.ci/run`, 832 s on 8 cores) printed the same eye figures and ended SIGNOFF
-OPEN on signoff/eqtia.toml with only model_bw open (signoff/core.toml and
+extracted core, this design, from the `signoff run` of CI on a fresh clone
+with an empty HOME of the design's commit (`bash .ci/run`, 1121 s on 8
+cores beside another record), which ended SIGNOFF OPEN on signoff/eqtia.toml
+with only model_bw open (signoff/core.toml and
 signoff/blocks.toml SIGNOFF PASS). docs/datasheet.md has every figure with its run, the
 schematic's beside it, the trim and both eyes at every code, the crossings and
 the record on Magic's RC extraction.
 
 | figure (bench) | row | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Z(100 MHz), fast, dBohm (ac) | 58.5-61.5 | 60.09 | 61.25 | 60.96 | 58.81 |
-| Z(100 MHz), high gain, dBohm (ac) | 72.5-75.5 (project) | 73.90 | 75.14 | 74.77 | 72.64 |
-| bandwidth, fast, MHz (ac) | >= 700 | 1105 | 792 | 871 | 1216 |
-| bandwidth, high gain, MHz (ac) | >= 150 | 239.5 | 234.1 | 218.7 | 250.3 |
-| input noise, fast, uA rms (noise) | <= 0.8 | 0.450 | 0.384 | 0.444 | 0.478 |
-| TIA phase margin, fast / high, deg (stb) | >= 50 | 69.4 / 99.2 | 61.2 / 90.0 | 64.3 / 96.9 | 75.3 / 100.1 |
-| replica phase margin, deg (stb) | >= 50 | 68.4 | 59.6 | 62.9 | 74.7 |
-| eye, PRBS7 1 Gb/s, %, no bit error (eye) | >= 55, 0 | 92.73 | 91.89 | 92.90 | 90.80 |
-| eye, PRBS15 1 Gb/s, % (eye, by superposition) | >= 70 (project) | 88.33 | 85.70 | 85.85 | 84.28 |
-| trim's EQ code; tail, % (eye; stretch +-3) | | 4; +4.66 | 2; +5.48 | 3; -4.35 | 5; +4.75 |
-| q_eye (eye; stretch >= 7) | | 5.81 | 6.69 | 5.52 | 5.28 |
+| Z(100 MHz), fast, dBohm (ac) | 58.5-61.5 | 60.08 | 61.23 | 60.94 | 58.82 |
+| Z(100 MHz), high gain, dBohm (ac) | 72.5-75.5 (project) | 73.89 | 75.12 | 74.75 | 72.66 |
+| bandwidth, fast, MHz (ac) | >= 700 | 1104 | 792 | 871 | 1211 |
+| bandwidth, high gain, MHz (ac) | >= 150 | 236.3 | 233.1 | 217.0 | 245.7 |
+| input noise, fast, uA rms (noise) | <= 0.8 | 0.451 | 0.385 | 0.446 | 0.477 |
+| TIA phase margin, fast / high, deg (stb) | >= 50 | 69.4 / 99.2 | 61.2 / 90.0 | 64.2 / 96.9 | 75.3 / 100.1 |
+| replica phase margin, deg (stb) | >= 50 | 68.4 | 59.6 | 62.9 | 74.6 |
+| eye, PRBS7 1 Gb/s, %, no bit error (eye) | >= 55, 0 | 92.74 | 91.46 | 92.88 | 90.89 |
+| eye, PRBS15 1 Gb/s, % (eye, by superposition) | >= 70 (project) | 88.25 | 85.12 | 85.74 | 84.22 |
+| trim's EQ code; tail, % (eye; stretch +-3) | | 3; +4.59 | 1; +4.72 | 2; -4.55 | 4; +4.95 |
+| q_eye (eye; stretch >= 7) | | 5.81 | 6.65 | 5.52 | 5.29 |
 | supply current, mA (power) | <= 14 at tt | 9.61 | 3.29 | 5.53 | 19.53 |
 | start-up settle, ns (power) | <= 1000 | 221 | 262 | 312 | 162 |
 
-Offset at tt over 30 seeds after calibration (extracted): mean -0.044 mV,
--0.442 / +0.353 mV at 3 sigma, code margin 17 or more.
+Offset at tt over 30 seeds after calibration (extracted): mean -0.042 mV,
+-0.443 / +0.360 mV at 3 sigma, code margin 17 or more.
 
 Open (signoff/pending): the model's bandwidth agreement (model_bw), the model
 and its fault, and the stretch rows on the model (eye_2g_model, tail_model);
 the trim's code within 1.5 points of both eyes' best at every corner (met for
-PRBS7; PRBS15 at ss_cold 2.72 points under its best, `make eye-vs-code`); the
+PRBS7; PRBS15 at ss_cold 3.31 points under its best, `make eye-vs-code`); the
 core's supply drop of 5 mV or less at ff_cold on Magic's RC extraction (7.57
 mV, open after three recorded attempts; met at tt and ss_cold). Stretch rows
-not met at any corner: q_eye (7; 5.28-6.69) and tail_trim (+-3%; the
-largest residual 20-300 ns after an edge is 4.4-5.5% at the trim's code).
+not met at any corner: q_eye (7; 5.29-6.65) and tail_trim (+-3%; the
+largest residual 20-300 ns after an edge is 4.5-5.0% at the trim's code).
+The trim's range is centred: tt keeps code 3, the corners 1 to 4 and the
+crossings 1 to 6 (`make crossings`).
 
 ## Pins
 
@@ -76,7 +77,7 @@ largest residual 20-300 ns after an edge is 4.4-5.5% at the trim's code).
 | PD | in | ~0.6 V | photodiode cathode (n-well); anode is the substrate |
 | OUTP, OUTN | out | CM ~VDD-0.3 V | differential output, rises on OUTP with light; load 100 fF each |
 | HG | in | CMOS | range: 0 = fast (60 dBohm), 1 = high gain (74 dBohm) |
-| EQ2..EQ0 | in | CMOS | equalizer trim, code 0..7: scales both zeros (they fall as the code rises); the trim keeps 2 to 5 over the corners, 4 at tt |
+| EQ2..EQ0 | in | CMOS | equalizer trim, code 0..7: scales both zeros (they fall as the code rises); the trim keeps 1 to 4 over the corners and 1 to 6 over the crossings, 3 at tt |
 | CAL | in | CMOS | low for >= 4 CLK cycles: logic reset, DAC at mid code 100000, DONE 0; the rising edge starts a calibration; the code holds while CAL stays high. **Hold the light steady at the data's mean from CAL's rise until DONE, and calibrate again after any change of HG or of the mean light** (the calibration cancels the output offset that the mean light itself makes, and that offset scales with the range) |
 | DONE | out | CMOS | 1 once the calibration is done, until the logic resets |
 | CLK | in | CMOS | 50 MHz calibration clock; the comparator's clock stops once DONE rises |

@@ -655,9 +655,11 @@ signoff/eqtia.toml ac --at vdd=1.08,1.32 --at temp=0,100` at the four corners.
   measure (a creep as slow as the half period, read against the level at
   its end) is the case the fitted final level settles; its test is
   tests/test_trim.py::test_a_tail_still_arriving_at_the_end_of_the_hold.
-- **Area.** The slow bank is 12 units of 39.1 um (2.29 pF each, 27.5 pF in
-  all), the fast bank 12 of 17.3 um: the core grew from 63,568 to 98,109
-  um2 (signoff run signoff/core.toml, drc and lvs). A larger impedance in
+- **Area.** The slow bank was first 12 units of 39.1 um (2.29 pF each,
+  27.5 pF in all), the fast bank 12 of 17.3 um: the core grew from 63,568 to
+  98,109 um2 (signoff run signoff/core.toml, drc and lvs); with the units
+  1.12 times larger (41.4 and 18.3 um, 30.8 pF in the slow bank) it is
+  100,162 um2. A larger impedance in
   the source network would shrink the banks but lower the pair's gain at
   100 MHz, which sets zt_fast.
 - **PRBS7 by superposition against the transient eye at ss_cold.** The two
@@ -668,16 +670,74 @@ signoff/eqtia.toml ac --at vdd=1.08,1.32 --at temp=0,100` at the four corners.
   calibrated (code 27 with the half bit); a step run of the front end with
   the calibrated code held and the comparator idle read 92.861% against
   92.861% at mid code (its rise and fall then differ by 0.008% of the edge
-  against 0.19%), so the DAC's code is not the cause. Not found; the check
-  is left at 1 point.
+  against 0.19%), so the DAC's code is not the cause. With the banks' units
+  1.12 times larger (`make eye-vs-code`) the difference is 0.96 at ss_cold's
+  kept code 1 and 0.98 at ss_hot's code 4 (not kept). Read on those records
+  (scratch, ss_cold, code 0): the eye over the second or the third pattern
+  period alone differs by 0.1 point from the two together, so the run's
+  start is not the cause; the transient minus the superposed waveform is 46
+  uV rms of a 5.4 mV edge, at the pattern's 7.87 MHz and its harmonics
+  (27, 15, 10 uV), with nothing at the 50 MHz clock: a pattern-locked
+  difference at low frequency, of the kind a gain that moves with the
+  light's level would make (not tested). Not found further; the check is
+  left at 1 point.
 - **The trim's range at the crossings.** `make crossings` on the two-zero
-  design: the crossings keep codes 2 to 7; ff, 1.08 V, 100 C with bcs
-  passives keeps 7 with a -4.24% creep (its best code lies past the range).
-  The corners keep 4, 2, 3, 5. Cause: the range was sized on the four
-  corners' AC figures (codes 4, 2, 4, 5), with two codes to spare there but
-  not at that crossing. Fix in view, not drawn: one more base unit in each
-  bank, which moves every pick down about one code. Open
-  (signoff/pending, trim_range_centre).
+  design as first drawn (units of 39.1 and 17.3 um): the crossings kept
+  codes 2 to 7; ff, 1.08 V, 100 C with bcs passives kept 7 with a -4.24%
+  creep (its best code lies past the range). The corners kept 4, 2, 3, 5.
+  Cause: the range was sized on the four corners' AC figures (codes 4, 2, 4,
+  5), with two codes to spare there but not at that crossing.
+- **Centring the range (second attempt).** Scratch AC figures (the
+  extracted core's AC from light current to output at each code, the
+  photodiode's analytic response, step by FFT; its tails lie within 0.3
+  point of the transistor trim's at tt and reproduce the crossings' codes)
+  at the four corners and ten crossings: the tail's balance lies at 7 units
+  (ss_cold and the two wcs crossings) to 12-13 units (ff, 1.08 V, 100 C,
+  bcs; 12 units -4.3%, 13 units +4.4%), tt at 8-9. One more base unit
+  (code k = 6 + k units) leaves that crossing at the top code. With a code
+  k = B + k u, every pick within codes 1-6 and tt at 3 or 4 needs B + u <=
+  7, B + 6 u >= 12.5 and B + 3 u near 9: every unit 1.12 times its
+  capacitance (B = 5.6, u = 1.12 of the old units). Scratch prediction: tt
+  3, ss_cold 1, ss_hot 3, ff_cold 4, crossings 1-6 (that crossing 6, -4.0%
+  against +5.0% at 7); zt_fast and bw_fast at code 4 within 0.02 dB and
+  1 MHz. Drawn: slow units 41.4 um (2.57 pF), fast 18.3 um (0.50 pF), pitches
+  44.1 and 21.0 um, the slow bank's rows 2 um lower. The trim's codes on the
+  drawn core: 3, 1, 2, 4 at tt, ss_cold, ss_hot, ff_cold (`make
+  eye-vs-code`, 28.1 minutes on 8 cores beside `make rc-record`); 1 to 6 at
+  the ten crossings (`make crossings`, 35.5 minutes), that crossing 6 with
+  -3.90% against +5.27% at 7, the two wcs crossings 1 with -4.71% against
+  -6.26% at 0. Met: tt keeps 3 and every corner and crossing lies a code or
+  more from either end. ss_cold's pick moved from 7 to 6.72 units of the old
+  size, where PRBS15 loses more: 3.31 points under its best (the pick
+  against the eyes, below).
+- **Three drawing faults on the way to the larger banks** (`make layout`,
+  then `signoff run signoff/core.toml`). (1) The fast bank's first column
+  moved 1.5 um left, onto the end of the Metal5 stub that carries Y from RF's
+  foot: Y joined a bottom plate (LVS: a net of SA's and a bank line's
+  devices). Fix: the stub ends 2 um short of the bank. (2) The first row's
+  lines, kept at the same offsets from a row moved 2 um up, put the F2 line
+  across SA's Metal2-Metal3 tie at RF's head (LVS: SA joined to F2). Fix:
+  that row's lines keep their old heights (64 and 66.5 um). (3) Y's
+  TopMetal1 stub ended 0.15 um under the first row's MIM (DRC MIM.e, TM1.b).
+  Fix: the stub's top 1.5 um lower. Then DRC and LVS clean; area 100,162 um2.
+- **The pick against the eyes (this design's second attempt: rules).** On
+  the trim records of `make eye-vs-code` (units of 39.1 um), 240 rules on the
+  residual (window start 10-80 ns, end 100-1500 ns; the largest |r|, the
+  mean, the rms, the mean over log time) and an rms grid of 49 more (scratch
+  script): only rules that pick one code above the largest-residual rule at
+  tt, ss_cold and ss_hot met all four corners, and each only in a narrow
+  window (the mean over 20-400 ns, not over 20-300 or 20-500; the rms from
+  40-50 ns, not from 30 or 70 ns). Not kept: a window fitted to four points.
+  What the long pattern sees at ss_cold (same records): eyes of a step
+  record spliced from code 4's first 2, 10, 20 or 50 ns and code 2's
+  remainder (joined level at the cut) read PRBS15 85.97-86.35% against
+  85.70% (code 2) and 88.31% (code 4) (cuts at 3 and 5 ns, on the edge's
+  steep part, read 83.3 and 84.6%), so PRBS15's gain lies past 50 ns: code 4 leaves -1.6% at 300 ns where code 2 leaves -4.4%, at the cost of
+  a +10% hump near 50 ns, which the largest-residual rule weighs the same.
+  The scratch AC figures (the analytic photodiode, 8 us holds) put ss_cold's
+  PRBS15 best at code 3, 0.4 point from the pick: the transistor records'
+  preference for the higher code was not reproduced there, and its cause
+  was not found.
 - **The first planted fault in the new part could not be built.** RF drawn
   at l 4.8 for 8.4 (digits swapped) moved its top head below the SA
   vertical's end: the patched layout lost its SA connection and LVS failed,

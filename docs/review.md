@@ -22,7 +22,7 @@ configuration kept out of the repository.
 | DR5 offset loop cannot centre a 4 mV eye | second search with the comparator's inputs swapped by its chopper, mean code kept; LSB 0.72-0.76 mV; comparator clock stopped after DONE | offset row over 30 seeds; logic bench (residual within 1 LSB over a grid of offsets and comparator offsets); make target running the eye over the 30 seeds | after calibration -0.88 / +0.49 mV (3 sigma, tt): met; logic bench 0 failures; the eye over 30 seeds (make eye-seeds, outside CI): no bit error in any sample, eye 65.8-67.7% |
 | DR6 gain and boost did not track rppd | ratio-set gains and a constant-gm bias started by IBIAS | crossings ss with bcs passives and ff with wcs passives for ac and eye | this design, `make crossings` (datasheet, "Crossings"): every row held at the ten crossings |
 | DR7 IDAC range | +-24 mV at the post-amp's loads | offset_raw printed; project row offset_code_margin >= 1 in every seed | this design (`signoff sim signoff/eqtia.toml offset --corner tt`, 30 seeds, extracted): raw offset -14.26 / +12.66 mV (3 sigma); code margin 17 or more: met |
-| DR8 trim bank area | 15,000 um2 budgeted | core area printed once drawn | drawn: the whole core 98,109 um2 in its bounding box (`signoff run signoff/core.toml`, this design); the two banks (12 units of 39.1 um and 12 of 17.3 um) are about 21,900 um2 of MIM, over the budget: the two-zero equalizer's slow zero needs 11.5-27.5 pF at the source network's impedance (design notes, "Equalizer with two zeros") |
+| DR8 trim bank area | 15,000 um2 budgeted | core area printed once drawn | drawn: the whole core 100,162 um2 in its bounding box (`signoff run signoff/core.toml`, this design); the two banks (12 units of 41.4 um and 12 of 18.3 um) are about 24,600 um2 of MIM, over the budget: the two-zero equalizer's slow zero needs 12.9-30.8 pF at the source network's impedance, and the units are 1.12 times the first drawing's to centre the trim's range (R4-5) (design notes, "Equalizer with two zeros") |
 | DR9 trim from a dark step | 64-on/64-off square wave from mean light, fit 10-60 ns after each edge of the second period | tests/test_trim.py (known tails, both edge signs, bad inputs); the eye bench prints the tail of every code at every corner; datasheet plot | tests pass; every code leaves a tail far above 3% and the fit is erratic for codes 0-2 (design notes, "Trim"): the trim's pick is not a tail-free code, though the eye meets its row at every corner |
 | DR10 CAL glitch dropped the calibration | reset only after CAL is low for 4 CLK cycles | logic bench: 1- and 3-cycle glitches after DONE, a 1-cycle glitch mid-search, 4 cycles low, CAL rising again | 0 failures, 0 unknown outputs after reset; planted fault sar_swap_not_inverted caught (73 failures). Through the kit's OpenROAD flow: 0 violations, worst slack 0.132 ns |
 | DR11 noise target | target 0.45 uA, row 0.8 | noise at every corner with each block's share (eqtia.noiseshare) | 0.354-0.434 uA rms: met; shares at tt: CTLE 0.229, post-amp 0.222, replica 0.187, main TIA with its rppd 0.181 |
@@ -52,7 +52,7 @@ merged (layout/fingers.py), the other blocks schematic.
 | R3-2 the clean eye is clean only because devices are silent in transient | the eye bench runs .noise at the eye's operating point (mean light, trimmed code, calibrated DAC code held) in the same run and prints q_eye, the inner half-opening over the output's rms noise; project stretch row q_eye >= 7 | eye bench at every corner (CI) | q_eye 4.42-5.12 over the four corners (CI, extracted; 4.54-6.00 on the schematic), the stretch row (7) not met: the inner half-opening is 2.4 mV at tt over 465 uV rms at the output |
 | R3-3 calibration leaves a systematic error of up to -1 LSB | the IDAC's half-unit cell (two unit sinks in series) lets the kept code carry (c1 + c2 + 1) in half codes: within half a code of the trip point whatever the comparator's offset (chosen by a scratch count over trip points and comparator offsets of +-5.5 LSB, not kept, against the half-LSB step and one more decision) | logic bench (residual within LSB/2 over its grid); project row offset_centre (mean of vos_cal_mv over 30 seeds within +-0.36 mV); the eye bench prints the eye's centre | logic bench: 0 failures with the new bound (the logic without the half bit fails 14 cases). Offset over 30 seeds at tt (CI, extracted): mean -0.019 mV after calibration (first cut -0.20), 16 of 30 negative, 3 sigma -0.539 / +0.502 mV, code margin 8 or more; eye centres 0.11-0.33 mV at the four corners (CI) |
 | R3-4 the eye measurement accepts a truncated waveform | eqtia.eye counts every bit of the analysed periods at every instant of its 8-bit delay search and fails on a waveform that does not cover them; the eye run goes on 9 bits past the pattern; every simulation of the eye bench must reach its stop time | tests/test_eye.py: the review's cut 40 bits into the analysed periods, a run stopped 3 bits after the pattern and one that starts late, each failing | tests pass (CI) |
-| R3-5 "no seed saturates" covers only the dark, fast-range case | a range preset in the IDAC (32 units on OUTP in the high-gain range, dumped into VDD in the fast range) moves the high-gain mean-light offset to mid range; bench offset_light (10 uA of mean light, range by parameter) with rows offset_light_margin and offset_light_cal at tt and ss_cold in both ranges (signoff/long/offset_light.toml, `make offset-light`, outside CI) | make offset-light | `make offset-light` on this design (extracted core, 30 seeds in each range at tt and ss_cold, 120 transients): met in all four cases; calibrated codes 5-44, code margin 5 or more (a fast-range seed at tt), offset after calibration within -0.638 / +0.724 mV (mean -/+ 3 sigma; row +-6 mV) |
+| R3-5 "no seed saturates" covers only the dark, fast-range case | a range preset in the IDAC (32 units on OUTP in the high-gain range, dumped into VDD in the fast range) moves the high-gain mean-light offset to mid range; bench offset_light (10 uA of mean light, range by parameter) with rows offset_light_margin and offset_light_cal at tt and ss_cold in both ranges (signoff/long/offset_light.toml, `make offset-light`, outside CI) | make offset-light | `make offset-light` on this design (extracted core, 30 seeds in each range at tt and ss_cold, 120 transients): met in all four cases; calibrated codes 11-42, code margin 11 or more (a high-gain seed at ss_cold), offset after calibration within -0.622 / +0.593 mV (mean -/+ 3 sigma; row +-6 mV) |
 | R3 lesser: power.spice's comment, the power-up rule, the fault caught by 0.19 dB, stale size notes, the idac's VDD pin | power.spice says that the comparator is never clocked in that run; the CAL pin states the power-up rule (hold CAL low for 4 CLK cycles after the supply rises); switch_well_on_vdd (now the well switches' gates swapped) aimed at zt_high; MBD and RH notes say what the netlist has; the idac's VDD pin takes the preset's current in the fast range | reading; the fault through signoff's faults check (CI) | done as stated; switch_well_on_vdd caught through signoff's faults check (CI); by hand on a patched copy with the merged extraction, zt_high 71.91 dBohm at ff_cold, 0.59 dB out |
 | R2-3 (again) the extracted core held to every row of ac, noise and stb | signoff/core.toml (kind analog) lists the drawn core alone, the other blocks as schematic subcircuits through [spice] include, and holds zt_fast, zt_high, bw_fast, bw_high, noise_fast and the three phase margins at every corner; signoff/eqtia.toml simulates the extracted core in every whole-circuit bench | CI | core.toml (CI): SIGNOFF PASS; zt_fast 58.95-61.00, zt_high 72.82-75.28 dBohm, bw_fast 913-1724, bw_high 271.5-331.1 MHz, noise 0.389-0.484 uA, phase margins 53.5 deg or more; DRC 0 errors, LVS match, area 63,395 um2; layout fault switch_full_contacts caught by zt_high |
 
@@ -64,10 +64,10 @@ of the benches that CI runs, on the extracted core.
 | finding | fix in the design | covered by | result |
 |---|---|---|---|
 | R4-1 the extracted figures lack the devices' gate-to-contact capacitance | layout/fingers.py writes pre_layout=1 on every device of the project's extracted netlist; the core re-sized at the cause (the CTLE at two thirds of its current at the same density, the inverters 1.25 times, RF 10% lower, RL, Chf; design notes, "Device capacitance in the extraction") | `make device-cap` (one drawn inverter NMOS and PMOS against the kit's device); tests/test_fingers.py; every row at every corner (CI); `make crossings` | device-cap: Magic adds 5.2 / 10.4 fF where pre_layout=0 removes 37.3 / 95.3 fF; merged netlist at pre_layout=1 +4.4% / +4.5% in Cgg. two-zero design (`signoff sim ... ac stb`, extracted): bw_fast 792 MHz at ss_cold (770 wanted), 871-1216 elsewhere; phase margins 59.6 deg or more; crossings: datasheet |
-| R4-2 the core's supply is drawn as signal wiring | VSS and VDD straps of TopMetal1 and TopMetal2 under the TIAs with pins at both ends, via arrays over each inverter device's Metal2 block, the CTLE's VSS on TopMetal2 straps, RL1 and RL2 fed from one point; project current rule from the kit's process specification (layout/core.tcl) | `make rc-record` (Magic's RC extraction, op at mid code and ac, against the capacitance netlist, tt / ss_cold / ff_cold) | two-zero design: drop at a device source 3.49 / 1.98 / **7.57 mV** (target 5: missed at ff_cold after three attempts, signoff/pending supply_drop_ff_cold); offset shift -0.22 / -0.15 / -0.26 mV (target 1: met); ac rows within their limits on the RC netlist (bw_fast 713 MHz at ss_cold, zt_high 72.63 dBohm at ff_cold). No CI row: the target is missed at ff_cold, so a planted strap fault could not be told apart from the design by it |
+| R4-2 the core's supply is drawn as signal wiring | VSS and VDD straps of TopMetal1 and TopMetal2 under the TIAs with pins at both ends, via arrays over each inverter device's Metal2 block, the CTLE's VSS on TopMetal2 straps, RL1 and RL2 fed from one point; project current rule from the kit's process specification (layout/core.tcl) | `make rc-record` (Magic's RC extraction, op at mid code and ac, against the capacitance netlist, tt / ss_cold / ff_cold) | two-zero design: drop at a device source 3.48 / 1.97 / **7.57 mV** (target 5: missed at ff_cold after three attempts, signoff/pending supply_drop_ff_cold); offset shift -0.22 / -0.15 / -0.26 mV (target 1: met); ac rows within their limits on the RC netlist (bw_fast 714 MHz at ss_cold, zt_high 72.64 dBohm at ff_cold). No CI row: the target is missed at ff_cold, so a planted strap fault could not be told apart from the design by it |
 | R4-3 the printed tail measures one zero crossing | the trim's tail is the largest residual 20-300 ns after each edge, the worse edge, read on the waveform and referred to the final level fitted at the end of each 2 us hold (eqtia/trim.py); the trim keeps the code with the smallest tail; tail_trim judges it | tests/test_trim.py (known overshoot and creep with their signs, a late bump, a tail still arriving at the end of the hold, unequal edges in both orders, a window outside the hold, too few samples, NaN, a record cut short, a missing file); the eye bench at every corner | tests pass; tail at the trim's code +4.66, +5.48, -4.35, +4.75% at tt, ss_cold, ss_hot, ff_cold (`signoff sim ... eye`, extracted): the stretch row tail_trim (+-3) is missed at every corner; the done-when's 12% is met |
-| R4-4 the equalizer's shape was chosen on PRBS7 alone | a second RC branch across the pair's sources: two zeros (1.1 MHz and about 15 MHz at code 4, tt), both banks trimmed alike; chosen on an ideal chain, then on the extracted core's AC with the photodiode's response (design notes, "Equalizer with two zeros"); a step run at the kept code gives PRBS15 and PRBS7 by superposition (eqtia/stepeye.py), PRBS7 within 1 point of the transient eye; project row eye_prbs15 >= 70; planted fault fast_branch_r_copied (the fast branch's rppd drawn at the slow branch's l 14 for its own 8.4, schematic and layout) | tests/test_stepeye.py, tests/test_prbs.py; the eye bench at every corner; `make eye-vs-code` (both eyes at every code); the fault through signoff's faults check | PRBS15 88.33, 85.70, 85.85, 84.28% and PRBS7 92.73, 91.89, 92.90, 90.80% (no bit error) at tt, ss_cold, ss_hot, ff_cold (`signoff sim ... eye`, extracted; 64.18 and 84.05% at tt on the one-zero CTLE); every code at every corner keeps PRBS15 at 77.47% or more; with the fault the core stays DRC and LVS clean and zt_fast falls to 57.28 dBohm at ff_cold (`signoff sim ... ac` on a patched clone), caught through signoff's faults check |
-| R3-1 (again, this design) the trim's code against the eyes' best | the pick by the largest residual against fitted final levels (R4-3) | `make eye-vs-code` on this design | trim's code 4, 2, 3, 5; PRBS7 0.29, 0.17, 0, 0 points under its best, PRBS15 0.52, **2.72**, 0.98, 0.59: met but for PRBS15 at ss_cold (signoff/pending, trim_pick_vs_eye) |
-| R4-5 the trim's range ends where the fast corners need it | both banks 5 base units and 1, 2, 4 units (x2.4 over the range), sized so that the typical corner keeps code 4 | the eye bench's trim at every corner; `make crossings` | codes 4, 2, 3, 5 at tt, ss_cold, ss_hot, ff_cold: two codes or more from either end; crossings (`make crossings`) 2-7: **ff, 1.08 V, 100 C, bcs keeps code 7** with a creep, no code to spare (signoff/pending, trim_range_centre) |
+| R4-4 the equalizer's shape was chosen on PRBS7 alone | a second RC branch across the pair's sources: two zeros (1.1 MHz and about 15 MHz at code 3, tt), both banks trimmed alike; chosen on an ideal chain, then on the extracted core's AC with the photodiode's response (design notes, "Equalizer with two zeros"); a step run at the kept code gives PRBS15 and PRBS7 by superposition (eqtia/stepeye.py), PRBS7 within 1 point of the transient eye; project row eye_prbs15 >= 70; planted fault fast_branch_r_copied (the fast branch's rppd drawn at the slow branch's l 14 for its own 8.4, schematic and layout) | tests/test_stepeye.py, tests/test_prbs.py; the eye bench at every corner; `make eye-vs-code` (both eyes at every code); the fault through signoff's faults check | PRBS15 88.25, 85.12, 85.74, 84.22% and PRBS7 92.74, 91.46, 92.88, 90.89% (no bit error) at tt, ss_cold, ss_hot, ff_cold (CI's `signoff run`, extracted; 64.18 and 84.05% at tt on the one-zero CTLE); every code at every corner keeps PRBS15 at 80.44% or more; with the fault the core stays DRC and LVS clean and zt_fast falls to 57.28 dBohm at ff_cold (`signoff sim ... ac` on a patched clone), caught through signoff's faults check |
+| R3-1 (again, this design) the trim's code against the eyes' best | the pick by the largest residual against fitted final levels (R4-3); 289 other rules on the residual tried on the records (not kept) | `make eye-vs-code` on this design | trim's code 3, 1, 2, 4; PRBS7 0.28, 0.65, 0, 0 points under its best, PRBS15 0.60, **3.31**, 1.11, 0.67: met but for PRBS15 at ss_cold (2.72 on the banks as first drawn; signoff/pending, trim_pick_vs_eye). Only rules fitted to the four corners' windows met all four (design notes, "Equalizer with two zeros") |
+| R4-5 the trim's range ends where the fast corners need it | both banks 5 base units and 1, 2, 4 units (x2.4 over the range); every unit 1.12 times the first drawing's (41.4 and 18.3 um), chosen on the extracted core's AC figures at every corner and crossing so that the typical corner keeps code 3 | the eye bench's trim at every corner; `make crossings` | codes 3, 1, 2, 4 at tt, ss_cold, ss_hot, ff_cold; crossings (`make crossings`) 1-6: ff, 1.08 V, 100 C, bcs keeps 6 (-3.90% against +5.27% at 7), the wcs crossings 1: met, a code to spare at either end everywhere (the first drawing's crossings kept 2-7) |
 | R4 lesser: CI time quoted wrong, false first-cut rows, the datasheet's unfinished-transients sentence, "on the schematic" unexplained, asymmetric CTLE input routing, the replica's input carrying more wiring, keys of `make eye` unexplained | docs name the CI run and its time; DR2, DR6, DR7, DR8 and R2-2 give this design's figures; the sentence goes; README and datasheet say why signoff labels the rows so; gate lines beside the drain lines that move with them and the TIAs placed for equal vt and vr runs; CD over the replica's input and PD wired the same way; the datasheet explains each key | reading; the extracted netlist | vt-VEP 9.53 fF against vr-VEN 8.81 fF (within 2 fF); RIN and PD to VSS 10.75 and 10.25 fF (within 2 fF) |
 
