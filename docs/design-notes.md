@@ -712,7 +712,7 @@ signoff/eqtia.toml ac --at vdd=1.08,1.32 --at temp=0,100` at the four corners.
   against the eyes, below).
 - **Three drawing faults on the way to the larger banks** (`make layout`,
   then `signoff run signoff/core.toml`). (1) The fast bank's first column
-  moved 1.5 um left, onto the end of the Metal5 stub that carries Y from RF's
+  reached 2 um further left (its Metal5 edge at 108.75 um), onto the end of the Metal5 stub that carries Y from RF's
   foot: Y joined a bottom plate (LVS: a net of SA's and a bank line's
   devices). Fix: the stub ends 2 um short of the bank. (2) The first row's
   lines, kept at the same offsets from a row moved 2 um up, put the F2 line
@@ -732,7 +732,8 @@ signoff/eqtia.toml ac --at vdd=1.08,1.32 --at temp=0,100` at the four corners.
   record spliced from code 4's first 2, 10, 20 or 50 ns and code 2's
   remainder (joined level at the cut) read PRBS15 85.97-86.35% against
   85.70% (code 2) and 88.31% (code 4) (cuts at 3 and 5 ns, on the edge's
-  steep part, read 83.3 and 84.6%), so PRBS15's gain lies past 50 ns: code 4 leaves -1.6% at 300 ns where code 2 leaves -4.4%, at the cost of
+  steep part, read 83.3 and 84.6%), so PRBS15's gain lies past 50 ns:
+  code 4 leaves -1.6% at 300 ns where code 2 leaves -4.4%, at the cost of
   a +10% hump near 50 ns, which the largest-residual rule weighs the same.
   The scratch AC figures (the analytic photodiode, 8 us holds) put ss_cold's
   PRBS15 best at code 3, 0.4 point from the pick: the transistor records'
