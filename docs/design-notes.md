@@ -739,6 +739,27 @@ signoff/eqtia.toml ac --at vdd=1.08,1.32 --at temp=0,100` at the four corners.
   PRBS15 best at code 3, 0.4 point from the pick: the transistor records'
   preference for the higher code was not reproduced there, and its cause
   was not found.
+- **The pick against the eyes (third attempt: the residual's rms).** A rule
+  that counts the creep by its duration: the code with the smallest rms of
+  the residual from 50 ns to 1 us, the worse edge's (a scratch version of
+  eqtia.trim with it and its tests, not kept, run on the trim records of
+  `make eye-vs-code` and `make crossings` of the banks as now drawn).
+  It picks 4, 2, 3, 5 at tt, ss_cold, ss_hot, ff_cold, one code above the
+  largest-residual rule at every corner and every crossing; PRBS7 then lies
+  0, 0.08, 0.26, 0.54 and PRBS15 0, 0.95, 0.74, 1.39 points under their
+  best, tails 6.92, 8.15, 4.83, 7.04%: trim_pick_vs_eye met at all four
+  corners (on the first banks' records it picked 5, 3, 4, 6, also met). But
+  the crossing ff, 1.08 V, 100 C, bcs then keeps code 7 (rms 2.79% against
+  2.96% at 6): the range loses its top code. Units that centre the range
+  for this rule (the rms's minimum, by a parabola through three codes, lies
+  at 7.7 units of the first size at ss_cold and the wcs crossings, 9.9 at
+  tt, 11.4 at ff_cold, 13.7 at that crossing) would be about 1.28 times the
+  first drawing's; interpolated on the eye-vs-code records, ss_cold's and
+  ff_cold's PRBS15 would then lie 1.28 and 1.48 points under their best,
+  0.02 from the limit. Not drawn and not kept: the rule trades the range's
+  spare code for the pick, and no unit size gives both with margin on these
+  records. trim_pick_vs_eye stays open (signoff/pending) with the
+  largest-residual rule and the centred range.
 - **The first planted fault in the new part could not be built.** RF drawn
   at l 4.8 for 8.4 (digits swapped) moved its top head below the SA
   vertical's end: the patched layout lost its SA connection and LVS failed,

@@ -67,7 +67,7 @@ of the benches that CI runs, on the extracted core.
 | R4-2 the core's supply is drawn as signal wiring | VSS and VDD straps of TopMetal1 and TopMetal2 under the TIAs with pins at both ends, via arrays over each inverter device's Metal2 block, the CTLE's VSS on TopMetal2 straps, RL1 and RL2 fed from one point; project current rule from the kit's process specification (layout/core.tcl) | `make rc-record` (Magic's RC extraction, op at mid code and ac, against the capacitance netlist, tt / ss_cold / ff_cold) | two-zero design: drop at a device source 3.48 / 1.97 / **7.57 mV** (target 5: missed at ff_cold after three attempts, signoff/pending supply_drop_ff_cold); offset shift -0.22 / -0.15 / -0.26 mV (target 1: met); ac rows within their limits on the RC netlist (bw_fast 714 MHz at ss_cold, zt_high 72.64 dBohm at ff_cold). No CI row: the target is missed at ff_cold, so a planted strap fault could not be told apart from the design by it |
 | R4-3 the printed tail measures one zero crossing | the trim's tail is the largest residual 20-300 ns after each edge, the worse edge, read on the waveform and referred to the final level fitted at the end of each 2 us hold (eqtia/trim.py); the trim keeps the code with the smallest tail; tail_trim judges it | tests/test_trim.py (known overshoot and creep with their signs, a late bump, a tail still arriving at the end of the hold, unequal edges in both orders, a window outside the hold, too few samples, NaN, a record cut short, a missing file); the eye bench at every corner | tests pass; tail at the trim's code +4.66, +5.48, -4.35, +4.75% at tt, ss_cold, ss_hot, ff_cold (`signoff sim ... eye`, extracted): the stretch row tail_trim (+-3) is missed at every corner; the done-when's 12% is met |
 | R4-4 the equalizer's shape was chosen on PRBS7 alone | a second RC branch across the pair's sources: two zeros (1.1 MHz and about 15 MHz at code 3, tt), both banks trimmed alike; chosen on an ideal chain, then on the extracted core's AC with the photodiode's response (design notes, "Equalizer with two zeros"); a step run at the kept code gives PRBS15 and PRBS7 by superposition (eqtia/stepeye.py), PRBS7 within 1 point of the transient eye; project row eye_prbs15 >= 70; planted fault fast_branch_r_copied (the fast branch's rppd drawn at the slow branch's l 14 for its own 8.4, schematic and layout) | tests/test_stepeye.py, tests/test_prbs.py; the eye bench at every corner; `make eye-vs-code` (both eyes at every code); the fault through signoff's faults check | PRBS15 88.25, 85.12, 85.74, 84.22% and PRBS7 92.74, 91.46, 92.88, 90.89% (no bit error) at tt, ss_cold, ss_hot, ff_cold (CI's `signoff run`, extracted; 64.18 and 84.05% at tt on the one-zero CTLE); every code at every corner keeps PRBS15 at 80.44% or more; with the fault the core stays DRC and LVS clean and zt_fast falls to 57.28 dBohm at ff_cold (`signoff sim ... ac` on a patched clone), caught through signoff's faults check |
-| R3-1 (again, this design) the trim's code against the eyes' best | the pick by the largest residual against fitted final levels (R4-3); 289 other rules on the residual tried on the records (not kept) | `make eye-vs-code` on this design | trim's code 3, 1, 2, 4; PRBS7 0.28, 0.65, 0, 0 points under its best, PRBS15 0.60, **3.31**, 1.11, 0.67: met but for PRBS15 at ss_cold (2.72 on the banks as first drawn; signoff/pending, trim_pick_vs_eye). Only rules fitted to the four corners' windows met all four (design notes, "Equalizer with two zeros") |
+| R3-1 (again, this design) the trim's code against the eyes' best | the pick by the largest residual against fitted final levels (R4-3); 289 other rules on the residual tried on the records (not kept) | `make eye-vs-code` on this design | trim's code 3, 1, 2, 4; PRBS7 0.28, 0.65, 0, 0 points under its best, PRBS15 0.60, **3.31**, 1.11, 0.67: met but for PRBS15 at ss_cold (2.72 on the banks as first drawn; signoff/pending, trim_pick_vs_eye). Only rules fitted to the four corners' windows met all four; the residual's rms from 50 ns to 1 us as the pick met all four corners on the records but took the range's top code at one crossing, not kept (design notes, "Equalizer with two zeros") |
 | R4-5 the trim's range ends where the fast corners need it | both banks 5 base units and 1, 2, 4 units (x2.4 over the range); every unit 1.12 times the first drawing's (41.4 and 18.3 um), chosen on the extracted core's AC figures at every corner and crossing so that the typical corner keeps code 3 | the eye bench's trim at every corner; `make crossings` | codes 3, 1, 2, 4 at tt, ss_cold, ss_hot, ff_cold; crossings (`make crossings`) 1-6: ff, 1.08 V, 100 C, bcs keeps 6 (-3.90% against +5.27% at 7), the wcs crossings 1: met, a code to spare at either end everywhere (the first drawing's crossings kept 2-7) |
 | R4 lesser: CI time quoted wrong, false first-cut rows, the datasheet's unfinished-transients sentence, "on the schematic" unexplained, asymmetric CTLE input routing, the replica's input carrying more wiring, keys of `make eye` unexplained | docs name the CI run and its time; DR2, DR6, DR7, DR8 and R2-2 give this design's figures; the sentence goes; README and datasheet say why signoff labels the rows so; gate lines beside the drain lines that move with them and the TIAs placed for equal vt and vr runs; CD over the replica's input and PD wired the same way; the datasheet explains each key | reading; the extracted netlist | vt-VEP 9.53 fF against vr-VEN 8.81 fF (within 2 fF); RIN and PD to VSS 10.75 and 10.25 fF (within 2 fF) |
 
