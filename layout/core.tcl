@@ -666,7 +666,7 @@ set fp [expr {$CUF + 2.7}]
 set fy [list 72.0 [expr {72.0 - $fp}] [expr {72.0 - 2*$fp}]]
 set flines [list {K -8.0 E -5.5} {B -8.0 K -5.5} {E -6.0 K -3.5 A -1.0}]   ;# lines at 64, 66.5 / 43, 45.5 / 24, 26.5, 29: clear of SA's ties at the resistors' heads
 set ftops {}
-bank CF $CUF $fp $AX 72.0 $flines ftops
+bank CF $CUF $fp $AX [lindex $fy 0] $flines ftops
 V metal6 [expr {$AX - 1.5*$fp}] [lindex $fy 2] [lindex $fy 0] 4.0
 R metal6 [expr {$xr+9.5}] [expr {$yy-2.9}] [expr {$AX - 1.5*$fp + 2.0}] [expr {$yy+1.5}]   ;# Y from RF's foot onto the left column, its top 1.5 um under the first row's MIM
 # slow bank: rows at -4, -48.1, -92.2 (the top row's Metal5 2.95 under the
@@ -675,7 +675,7 @@ set sp [expr {$CUL + 2.7}]
 set sy [list -4.0 [expr {-4.0 - $sp}] [expr {-4.0 - 2*$sp}]]
 set slines [list {K -14.0 E -11.0} {B -14.0 K -11.0} {E -14.0 K -11.0 A -8.0}]
 set stops {}
-bank CL $CUL $sp $AX -4.0 $slines stops
+bank CL $CUL $sp $AX [lindex $sy 0] $slines stops
 V metal6 $xr [lindex $sy 2] $yxl 4.0                      ;# X: the rows and RSL's foot
 # the lines: SB right (fast) or left (slow); switch lines left to xsw
 set fxr [expr {$AX + 1.5*$fp}]; set fxl [expr {$AX - 1.5*$fp}]
