@@ -14,9 +14,18 @@ SYM       := $(wildcard xschem/*.sym)
 NETLISTS  := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCH))
 RTL       := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist schematics layout rtl logic-bench test eye eye-seeds eye-range-corners eye-vs-code crossings offset-light device-cap rc-extract rc-record signoff clean
+.PHONY: all model netlist schematics layout rtl logic-bench test eye eye-seeds eye-range-corners eye-vs-code crossings offset-light device-cap rc-extract rc-record signoff clean
 
-all: netlist rtl layout
+all: netlist rtl layout model
+
+# The Verilog-A model, compiled by OpenVAF for ngspice (loaded by the [spice]
+# osdi entry of signoff/eqtia.toml in every simulation of that configuration).
+model: build/model/eqtia.osdi
+
+build/model/eqtia.osdi: model/eqtia.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log >&2; exit 1; }
+	@test -s $@ || { echo "OpenVAF wrote no $@" >&2; exit 1; }
 
 netlist: $(NETLISTS) build/netlist/schematic_blocks.spice
 
