@@ -33,8 +33,8 @@ configuration. Nothing is read from another bench's run.
    (eqtia.eye): eye_2g_pct (the stretch row eye_2g_model); and the same at
    1 Gb/s: eye_1g_pct, beside the transistors' eye bench.
 With --records (the bench model_records, outside CI: make model-records)
-it then runs every code's eyes on the model: PRBS7 and PRBS15 at 1 Gb/s by
-transient (see records()).
+it then runs every code's eyes on the model, PRBS7 by transient and PRBS15
+by superposition, and PRBS15 by transient at the trim's code (records()).
 Any failed simulation, measurement or fit exits non-zero.
 """
 
@@ -47,11 +47,12 @@ import numpy as np
 
 from eqtia import MeasureError
 from eqtia.eye import eye_metrics
-from eqtia.eyebench import (EDGE, HIGH_UA, MAX_DELAY_BITS, MEAN_UA, TRIM_EDGES, TRIM_END, TRIM_STEP, parallel,
-                            run_ngspice, simulate, source, step_light, write_top)
+from eqtia.eyebench import (EDGE, HIGH_UA, MAX_DELAY_BITS, MEAN_UA, STEP_EDGES, STEP_END, STEP_FINE, STEP_STEP,
+                            TRIM_EDGES, TRIM_END, TRIM_STEP, parallel, run_ngspice, simulate, source, step_light,
+                            write_top)
 from eqtia.modelfit import CTLE, FIXED, PA, TIA, ctle_h, fit_stage, largest_error_db, pa_h, tia_z, worst_of
 from eqtia.prbs import prbs7, prbs15, pwl
-from eqtia.stepeye import StepResponse
+from eqtia.stepeye import StepResponse, pattern_eye
 from eqtia.trim import pick_code, step_tail
 
 CODES = (0, 4, 7)           # the codes of the block AC runs: both ends of the bank and the ac bench's
@@ -253,19 +254,34 @@ def eye(folder, header, root, vdd, params, code, vcal, bit, name, pattern=prbs7,
     return eye_metrics(t, vd, bits[len(one):], bit, PRBS_START + len(one) * bit, max_delay_bits=MAX_DELAY_BITS)
 
 
-def records(folder, header, root, vdd, params, code, tails):
-    """Every code's eyes on the model (make model-records, outside CI): PRBS7
-    (three periods, the last two read) and PRBS15 (two periods, the second
-    read, 20 steps a bit) at 1 Gb/s, each calibrated at its code; prints
-    eye_codeN_pct and eye15_codeN_pct, the best code of each pattern and how
-    far the trim's code lies under it."""
+def step_eyes(folder, header, root, vdd, params, code, name):
+    """The model's step record at one code (the eye bench's step run: dark, 20 uA
+    for STEP_HOLD, dark again, fine light points after each edge), and from it by
+    superposition (eqtia.stepeye) PRBS15's eye at 1 Gb/s, every bit counted."""
+    deck = deck_light(header, root, vdd, params, code, f"eqtia model step run, EQ code {code}", name,
+                      step_light(STEP_EDGES, STEP_END, STEP_FINE), STEP_END, STEP_STEP)
+    t, (y,) = simulate(folder, name, deck, 1, STEP_END)
+    return pattern_eye(StepResponse(t, y, *STEP_EDGES, STEP_END), prbs15(), BITS_1G,
+                       max_delay_bits=MAX_DELAY_BITS)["eye_pct"]
+
+
+def records(folder, header, root, vdd, params, code):
+    """Every code's eyes on the model (make model-records, outside CI), each
+    calibrated at its code: PRBS7 at 1 Gb/s by transient (three periods, the
+    last two read) and PRBS15 at 1 Gb/s by superposition of the model's step
+    record; and at the trim's code PRBS15 by transient, two periods sent and the
+    second read (20 steps a bit), beside its superposed figure. Prints
+    eye_codeN_pct and eye15_codeN_pct, each pattern's best code and how far the
+    trim's code lies under it, eye15_tran_pct and eye15_tran_minus_sup_pts."""
     def one(job):
         kind, c = job
-        vcal = calibrate(folder, header, root, vdd, params, c, f"cal{c}{kind}")
+        if kind == "15":
+            return step_eyes(folder, header, root, vdd, params, c, f"step{c}")
+        vcal = calibrate(folder, header, root, vdd, params, c, f"cal{c}")
         if kind == "7":
             return eye(folder, header, root, vdd, params, c, vcal, BITS_1G, f"eye7_{c}")["eye_pct"]
-        return eye(folder, header, root, vdd, params, c, vcal, BITS_1G, f"eye15_{c}", prbs15, 2, 20)["eye_pct"]
-    jobs = [(kind, c) for c in range(8) for kind in ("7", "15")]
+        return eye(folder, header, root, vdd, params, c, vcal, BITS_1G, "eye15_tran", prbs15, 2, 20)["eye_pct"]
+    jobs = [("15tran", code)] + [(kind, c) for c in range(8) for kind in ("7", "15")]
     got = dict(zip(jobs, parallel(one, jobs)))
     for kind, tag in (("7", "eye"), ("15", "eye15")):
         eyes = {c: got[kind, c] for c in range(8)}
@@ -274,6 +290,8 @@ def records(folder, header, root, vdd, params, code, tails):
         best = max(sorted(eyes), key=lambda c: (eyes[c], -c))
         print(f"{tag}_best_code = {best}")
         print(f"{tag}_loss_pct = {eyes[best] - eyes[code]:.4g}")
+    print(f"eye15_tran_pct = {got['15tran', code]:.4g}")
+    print(f"eye15_tran_minus_sup_pts = {got['15tran', code] - got['15', code]:.4g}")
 
 
 def main(long_records=False):
@@ -311,7 +329,7 @@ def main(long_records=False):
         print(f"eye_{tag}_pct = {got['eye_pct']:.4g}")
         print(f"bit_errors_{tag} = {got['bit_errors']}")
     if long_records:
-        records(folder, header, root, vdd, params, code, tails)
+        records(folder, header, root, vdd, params, code)
 
 
 if __name__ == "__main__":
