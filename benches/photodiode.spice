@@ -1,6 +1,6 @@
-* Bench photodiode: 850 nm light in a p-substrate / n-well diode (a bench part:
-* ideal elements). Ports: cathode, anode, light. light is a control voltage
-* against ground: 1 V of light is 1 uA of DC photocurrent at 27 C.
+* The bench photodiode, a bench part of ideal elements: 850 nm light in a
+* p-substrate / n-well diode. Ports: cathode, anode, light. light is a control
+* voltage against ground: 1 V of light is 1 uA of DC photocurrent at 27 C.
 *
 * Equations (depth x in um, time in s):
 *   light absorbed per um:  (1/La) exp(-x/La),  La = 19 um
@@ -12,15 +12,16 @@
 *       D = 30 cm2/s * (T/300 K)^-1.4,  tau = 1 us
 *   collected current = prompt + D dn/dx at dc, delivered cathode -> anode.
 *
-* Ladder (finite volumes): 48 sections from dc to 200 um, widths growing
-* geometrically from h0 = 0.05 um by rg (h0*(rg^48 - 1)/(rg - 1) = 197 um), so the
-* first sections resolve the 0.7 um diffusion length at 1 GHz. Section k spans
-* xe(k-1)..xe(k); its node nk sits at the centre xm(k) and carries the density n.
+* Ladder (finite volumes): 48 sections (pd_section, inside photodiode) from dc to 200 um,
+* widths growing geometrically from h0 = 0.05 um by rg
+* (h0*(rg^48 - 1)/(rg - 1) = 197 um), so the first sections resolve the 0.7 um
+* diffusion length at 1 GHz. Section k spans edge(k-1)..edge(k); its node nk
+* sits at the centre middle(k) and carries the density n.
 *   storage       C  = cs * width
 *   recombination R  = tau / (cs * width)          (to ground)
-*   diffusion     R  = (centre spacing) / (D * cs) (between neighbours;
+*   diffusion     R  = (centre spacing) / (D * cs) (from the node before;
 *                      half a width from node 1 to the collecting edge)
-*   generation    G  = ilight * (exp(-xe(k-1)/La) - exp(-xe(k)/La)) per V of light
+*   generation    G  = ilight * (exp(-edge(k-1)/La) - exp(-edge(k)/La)) per V of light
 * cs = 0.1 pF/um only scales the node voltages (about 0.2 V per uA); it cancels
 * out of every time constant. D follows the simulation temperature through
 * `temper` (ngspice re-evaluates parameters that use it whenever the circuit
@@ -38,267 +39,94 @@
 * |H(100 MHz)|/|H(0)| = 0.285, |H(1 GHz)|/|H(0)| = 0.217.
 
 .subckt photodiode cathode anode light ilight={1u/0.7802}
-.param lam = 19
-+ xc = 3
-+ h0 = 0.05
-+ rg = 1.1407226301
-+ dif = {3e9*((temper + 273.15)/300)**(-1.4)}
-+ tau = 1u
-+ cs = 0.1p
-* lam: absorption length La (um); xc: collection depth dc (um); h0: first
-* section's width (um); rg: width ratio of neighbouring sections; dif: D in
-* um^2/s (3e9 um^2/s = 30 cm^2/s at 300 K); tau: lifetime (s); cs: F per um
-.func xe(k) {xc + h0*(rg**k - 1)/(rg - 1)}
-.func xm(k) {0.5*(xe(k - 1) + xe(k))}
-.func wd(k) {h0*rg**(k - 1)}
-.func gen(k) {exp(-xe(k - 1)/lam) - exp(-xe(k)/lam)}
+.param absorption_length = 19
++ collection_depth = 3
++ first_width = 0.05
++ width_ratio = 1.1407226301
++ lifetime = 1u
++ cap_per_um = 0.1p
+* absorption_length: La (um); collection_depth: dc (um); first_width: h0, the
+* first section's width (um); width_ratio: rg, the width ratio of neighbouring
+* sections; lifetime: tau (s); cap_per_um: cs (F per um); D is the
+* section's diffusivity, below
+* edge(k): depth of section k's far edge; middle(k): its centre; width(k): its
+* width; absorbed(k): the share of the light absorbed in it
+.func edge(k) {collection_depth + first_width*(width_ratio**k - 1)/(width_ratio - 1)}
+.func middle(k) {0.5*(edge(k - 1) + edge(k))}
+.func width(k) {first_width*width_ratio**(k - 1)}
+.func absorbed(k) {exp(-edge(k - 1)/absorption_length) - exp(-edge(k)/absorption_length)}
+
+* One section of the ladder, between the node before it (previous) and its
+* own node: spacing is the distance (um) between the two nodes, thickness the
+* section's width (um), share the part of the light absorbed in it. The
+* diffusion resistor, the node's storage capacitor and recombination resistor
+* to ground, and the generation current into the node, per volt of light.
+* diffusivity: D in um^2/s (3e9 um^2/s = 30 cm^2/s at 300 K), written here,
+* beside the resistor that uses it, so that ngspice keeps it as an expression
+* in temper (a parameter in temper is not passed into a subcircuit below).
+.subckt pd_section previous node light spacing=1 thickness=1 share=0
+.param diffusivity = {3e9*((temper + 273.15)/300)**(-1.4)}
+rdiffusion previous node r={spacing/(diffusivity*cap_per_um)} noisy=0
+cstorage node 0 {cap_per_um*thickness}
+rrecombination node 0 r={lifetime/(cap_per_um*thickness)} noisy=0
+ggeneration 0 node light 0 {ilight*share}
+.ends pd_section
 
 * junction capacitance
 Cj cathode anode 300f
 * carriers absorbed above dc: collected at once
-Gprompt cathode anode light 0 {ilight*(1 - exp(-xc/lam))}
+Gprompt cathode anode light 0 {ilight*(1 - exp(-collection_depth/absorption_length))}
 * diffusion current collected at dc (n = 0 there) goes to the cathode
 Vcol n0 0 0
 Fcol cathode anode Vcol 1
-* section 1
-Rd1 n0 n1 r={(xm(1) - xc)/(dif*cs)} noisy=0
-Cs1 n1 0 {cs*wd(1)}
-Rr1 n1 0 r={tau/(cs*wd(1))} noisy=0
-Gg1 0 n1 light 0 {ilight*gen(1)}
-* section 2
-Rd2 n1 n2 r={(xm(2) - xm(1))/(dif*cs)} noisy=0
-Cs2 n2 0 {cs*wd(2)}
-Rr2 n2 0 r={tau/(cs*wd(2))} noisy=0
-Gg2 0 n2 light 0 {ilight*gen(2)}
-* section 3
-Rd3 n2 n3 r={(xm(3) - xm(2))/(dif*cs)} noisy=0
-Cs3 n3 0 {cs*wd(3)}
-Rr3 n3 0 r={tau/(cs*wd(3))} noisy=0
-Gg3 0 n3 light 0 {ilight*gen(3)}
-* section 4
-Rd4 n3 n4 r={(xm(4) - xm(3))/(dif*cs)} noisy=0
-Cs4 n4 0 {cs*wd(4)}
-Rr4 n4 0 r={tau/(cs*wd(4))} noisy=0
-Gg4 0 n4 light 0 {ilight*gen(4)}
-* section 5
-Rd5 n4 n5 r={(xm(5) - xm(4))/(dif*cs)} noisy=0
-Cs5 n5 0 {cs*wd(5)}
-Rr5 n5 0 r={tau/(cs*wd(5))} noisy=0
-Gg5 0 n5 light 0 {ilight*gen(5)}
-* section 6
-Rd6 n5 n6 r={(xm(6) - xm(5))/(dif*cs)} noisy=0
-Cs6 n6 0 {cs*wd(6)}
-Rr6 n6 0 r={tau/(cs*wd(6))} noisy=0
-Gg6 0 n6 light 0 {ilight*gen(6)}
-* section 7
-Rd7 n6 n7 r={(xm(7) - xm(6))/(dif*cs)} noisy=0
-Cs7 n7 0 {cs*wd(7)}
-Rr7 n7 0 r={tau/(cs*wd(7))} noisy=0
-Gg7 0 n7 light 0 {ilight*gen(7)}
-* section 8
-Rd8 n7 n8 r={(xm(8) - xm(7))/(dif*cs)} noisy=0
-Cs8 n8 0 {cs*wd(8)}
-Rr8 n8 0 r={tau/(cs*wd(8))} noisy=0
-Gg8 0 n8 light 0 {ilight*gen(8)}
-* section 9
-Rd9 n8 n9 r={(xm(9) - xm(8))/(dif*cs)} noisy=0
-Cs9 n9 0 {cs*wd(9)}
-Rr9 n9 0 r={tau/(cs*wd(9))} noisy=0
-Gg9 0 n9 light 0 {ilight*gen(9)}
-* section 10
-Rd10 n9 n10 r={(xm(10) - xm(9))/(dif*cs)} noisy=0
-Cs10 n10 0 {cs*wd(10)}
-Rr10 n10 0 r={tau/(cs*wd(10))} noisy=0
-Gg10 0 n10 light 0 {ilight*gen(10)}
-* section 11
-Rd11 n10 n11 r={(xm(11) - xm(10))/(dif*cs)} noisy=0
-Cs11 n11 0 {cs*wd(11)}
-Rr11 n11 0 r={tau/(cs*wd(11))} noisy=0
-Gg11 0 n11 light 0 {ilight*gen(11)}
-* section 12
-Rd12 n11 n12 r={(xm(12) - xm(11))/(dif*cs)} noisy=0
-Cs12 n12 0 {cs*wd(12)}
-Rr12 n12 0 r={tau/(cs*wd(12))} noisy=0
-Gg12 0 n12 light 0 {ilight*gen(12)}
-* section 13
-Rd13 n12 n13 r={(xm(13) - xm(12))/(dif*cs)} noisy=0
-Cs13 n13 0 {cs*wd(13)}
-Rr13 n13 0 r={tau/(cs*wd(13))} noisy=0
-Gg13 0 n13 light 0 {ilight*gen(13)}
-* section 14
-Rd14 n13 n14 r={(xm(14) - xm(13))/(dif*cs)} noisy=0
-Cs14 n14 0 {cs*wd(14)}
-Rr14 n14 0 r={tau/(cs*wd(14))} noisy=0
-Gg14 0 n14 light 0 {ilight*gen(14)}
-* section 15
-Rd15 n14 n15 r={(xm(15) - xm(14))/(dif*cs)} noisy=0
-Cs15 n15 0 {cs*wd(15)}
-Rr15 n15 0 r={tau/(cs*wd(15))} noisy=0
-Gg15 0 n15 light 0 {ilight*gen(15)}
-* section 16
-Rd16 n15 n16 r={(xm(16) - xm(15))/(dif*cs)} noisy=0
-Cs16 n16 0 {cs*wd(16)}
-Rr16 n16 0 r={tau/(cs*wd(16))} noisy=0
-Gg16 0 n16 light 0 {ilight*gen(16)}
-* section 17
-Rd17 n16 n17 r={(xm(17) - xm(16))/(dif*cs)} noisy=0
-Cs17 n17 0 {cs*wd(17)}
-Rr17 n17 0 r={tau/(cs*wd(17))} noisy=0
-Gg17 0 n17 light 0 {ilight*gen(17)}
-* section 18
-Rd18 n17 n18 r={(xm(18) - xm(17))/(dif*cs)} noisy=0
-Cs18 n18 0 {cs*wd(18)}
-Rr18 n18 0 r={tau/(cs*wd(18))} noisy=0
-Gg18 0 n18 light 0 {ilight*gen(18)}
-* section 19
-Rd19 n18 n19 r={(xm(19) - xm(18))/(dif*cs)} noisy=0
-Cs19 n19 0 {cs*wd(19)}
-Rr19 n19 0 r={tau/(cs*wd(19))} noisy=0
-Gg19 0 n19 light 0 {ilight*gen(19)}
-* section 20
-Rd20 n19 n20 r={(xm(20) - xm(19))/(dif*cs)} noisy=0
-Cs20 n20 0 {cs*wd(20)}
-Rr20 n20 0 r={tau/(cs*wd(20))} noisy=0
-Gg20 0 n20 light 0 {ilight*gen(20)}
-* section 21
-Rd21 n20 n21 r={(xm(21) - xm(20))/(dif*cs)} noisy=0
-Cs21 n21 0 {cs*wd(21)}
-Rr21 n21 0 r={tau/(cs*wd(21))} noisy=0
-Gg21 0 n21 light 0 {ilight*gen(21)}
-* section 22
-Rd22 n21 n22 r={(xm(22) - xm(21))/(dif*cs)} noisy=0
-Cs22 n22 0 {cs*wd(22)}
-Rr22 n22 0 r={tau/(cs*wd(22))} noisy=0
-Gg22 0 n22 light 0 {ilight*gen(22)}
-* section 23
-Rd23 n22 n23 r={(xm(23) - xm(22))/(dif*cs)} noisy=0
-Cs23 n23 0 {cs*wd(23)}
-Rr23 n23 0 r={tau/(cs*wd(23))} noisy=0
-Gg23 0 n23 light 0 {ilight*gen(23)}
-* section 24
-Rd24 n23 n24 r={(xm(24) - xm(23))/(dif*cs)} noisy=0
-Cs24 n24 0 {cs*wd(24)}
-Rr24 n24 0 r={tau/(cs*wd(24))} noisy=0
-Gg24 0 n24 light 0 {ilight*gen(24)}
-* section 25
-Rd25 n24 n25 r={(xm(25) - xm(24))/(dif*cs)} noisy=0
-Cs25 n25 0 {cs*wd(25)}
-Rr25 n25 0 r={tau/(cs*wd(25))} noisy=0
-Gg25 0 n25 light 0 {ilight*gen(25)}
-* section 26
-Rd26 n25 n26 r={(xm(26) - xm(25))/(dif*cs)} noisy=0
-Cs26 n26 0 {cs*wd(26)}
-Rr26 n26 0 r={tau/(cs*wd(26))} noisy=0
-Gg26 0 n26 light 0 {ilight*gen(26)}
-* section 27
-Rd27 n26 n27 r={(xm(27) - xm(26))/(dif*cs)} noisy=0
-Cs27 n27 0 {cs*wd(27)}
-Rr27 n27 0 r={tau/(cs*wd(27))} noisy=0
-Gg27 0 n27 light 0 {ilight*gen(27)}
-* section 28
-Rd28 n27 n28 r={(xm(28) - xm(27))/(dif*cs)} noisy=0
-Cs28 n28 0 {cs*wd(28)}
-Rr28 n28 0 r={tau/(cs*wd(28))} noisy=0
-Gg28 0 n28 light 0 {ilight*gen(28)}
-* section 29
-Rd29 n28 n29 r={(xm(29) - xm(28))/(dif*cs)} noisy=0
-Cs29 n29 0 {cs*wd(29)}
-Rr29 n29 0 r={tau/(cs*wd(29))} noisy=0
-Gg29 0 n29 light 0 {ilight*gen(29)}
-* section 30
-Rd30 n29 n30 r={(xm(30) - xm(29))/(dif*cs)} noisy=0
-Cs30 n30 0 {cs*wd(30)}
-Rr30 n30 0 r={tau/(cs*wd(30))} noisy=0
-Gg30 0 n30 light 0 {ilight*gen(30)}
-* section 31
-Rd31 n30 n31 r={(xm(31) - xm(30))/(dif*cs)} noisy=0
-Cs31 n31 0 {cs*wd(31)}
-Rr31 n31 0 r={tau/(cs*wd(31))} noisy=0
-Gg31 0 n31 light 0 {ilight*gen(31)}
-* section 32
-Rd32 n31 n32 r={(xm(32) - xm(31))/(dif*cs)} noisy=0
-Cs32 n32 0 {cs*wd(32)}
-Rr32 n32 0 r={tau/(cs*wd(32))} noisy=0
-Gg32 0 n32 light 0 {ilight*gen(32)}
-* section 33
-Rd33 n32 n33 r={(xm(33) - xm(32))/(dif*cs)} noisy=0
-Cs33 n33 0 {cs*wd(33)}
-Rr33 n33 0 r={tau/(cs*wd(33))} noisy=0
-Gg33 0 n33 light 0 {ilight*gen(33)}
-* section 34
-Rd34 n33 n34 r={(xm(34) - xm(33))/(dif*cs)} noisy=0
-Cs34 n34 0 {cs*wd(34)}
-Rr34 n34 0 r={tau/(cs*wd(34))} noisy=0
-Gg34 0 n34 light 0 {ilight*gen(34)}
-* section 35
-Rd35 n34 n35 r={(xm(35) - xm(34))/(dif*cs)} noisy=0
-Cs35 n35 0 {cs*wd(35)}
-Rr35 n35 0 r={tau/(cs*wd(35))} noisy=0
-Gg35 0 n35 light 0 {ilight*gen(35)}
-* section 36
-Rd36 n35 n36 r={(xm(36) - xm(35))/(dif*cs)} noisy=0
-Cs36 n36 0 {cs*wd(36)}
-Rr36 n36 0 r={tau/(cs*wd(36))} noisy=0
-Gg36 0 n36 light 0 {ilight*gen(36)}
-* section 37
-Rd37 n36 n37 r={(xm(37) - xm(36))/(dif*cs)} noisy=0
-Cs37 n37 0 {cs*wd(37)}
-Rr37 n37 0 r={tau/(cs*wd(37))} noisy=0
-Gg37 0 n37 light 0 {ilight*gen(37)}
-* section 38
-Rd38 n37 n38 r={(xm(38) - xm(37))/(dif*cs)} noisy=0
-Cs38 n38 0 {cs*wd(38)}
-Rr38 n38 0 r={tau/(cs*wd(38))} noisy=0
-Gg38 0 n38 light 0 {ilight*gen(38)}
-* section 39
-Rd39 n38 n39 r={(xm(39) - xm(38))/(dif*cs)} noisy=0
-Cs39 n39 0 {cs*wd(39)}
-Rr39 n39 0 r={tau/(cs*wd(39))} noisy=0
-Gg39 0 n39 light 0 {ilight*gen(39)}
-* section 40
-Rd40 n39 n40 r={(xm(40) - xm(39))/(dif*cs)} noisy=0
-Cs40 n40 0 {cs*wd(40)}
-Rr40 n40 0 r={tau/(cs*wd(40))} noisy=0
-Gg40 0 n40 light 0 {ilight*gen(40)}
-* section 41
-Rd41 n40 n41 r={(xm(41) - xm(40))/(dif*cs)} noisy=0
-Cs41 n41 0 {cs*wd(41)}
-Rr41 n41 0 r={tau/(cs*wd(41))} noisy=0
-Gg41 0 n41 light 0 {ilight*gen(41)}
-* section 42
-Rd42 n41 n42 r={(xm(42) - xm(41))/(dif*cs)} noisy=0
-Cs42 n42 0 {cs*wd(42)}
-Rr42 n42 0 r={tau/(cs*wd(42))} noisy=0
-Gg42 0 n42 light 0 {ilight*gen(42)}
-* section 43
-Rd43 n42 n43 r={(xm(43) - xm(42))/(dif*cs)} noisy=0
-Cs43 n43 0 {cs*wd(43)}
-Rr43 n43 0 r={tau/(cs*wd(43))} noisy=0
-Gg43 0 n43 light 0 {ilight*gen(43)}
-* section 44
-Rd44 n43 n44 r={(xm(44) - xm(43))/(dif*cs)} noisy=0
-Cs44 n44 0 {cs*wd(44)}
-Rr44 n44 0 r={tau/(cs*wd(44))} noisy=0
-Gg44 0 n44 light 0 {ilight*gen(44)}
-* section 45
-Rd45 n44 n45 r={(xm(45) - xm(44))/(dif*cs)} noisy=0
-Cs45 n45 0 {cs*wd(45)}
-Rr45 n45 0 r={tau/(cs*wd(45))} noisy=0
-Gg45 0 n45 light 0 {ilight*gen(45)}
-* section 46
-Rd46 n45 n46 r={(xm(46) - xm(45))/(dif*cs)} noisy=0
-Cs46 n46 0 {cs*wd(46)}
-Rr46 n46 0 r={tau/(cs*wd(46))} noisy=0
-Gg46 0 n46 light 0 {ilight*gen(46)}
-* section 47
-Rd47 n46 n47 r={(xm(47) - xm(46))/(dif*cs)} noisy=0
-Cs47 n47 0 {cs*wd(47)}
-Rr47 n47 0 r={tau/(cs*wd(47))} noisy=0
-Gg47 0 n47 light 0 {ilight*gen(47)}
-* section 48
-Rd48 n47 n48 r={(xm(48) - xm(47))/(dif*cs)} noisy=0
-Cs48 n48 0 {cs*wd(48)}
-Rr48 n48 0 r={tau/(cs*wd(48))} noisy=0
-Gg48 0 n48 light 0 {ilight*gen(48)}
+* the 48 sections; section 1's node sits half its width from the collecting edge
+xs1 n0 n1 light pd_section spacing={middle(1) - collection_depth} thickness={width(1)} share={absorbed(1)}
+xs2 n1 n2 light pd_section spacing={middle(2) - middle(1)} thickness={width(2)} share={absorbed(2)}
+xs3 n2 n3 light pd_section spacing={middle(3) - middle(2)} thickness={width(3)} share={absorbed(3)}
+xs4 n3 n4 light pd_section spacing={middle(4) - middle(3)} thickness={width(4)} share={absorbed(4)}
+xs5 n4 n5 light pd_section spacing={middle(5) - middle(4)} thickness={width(5)} share={absorbed(5)}
+xs6 n5 n6 light pd_section spacing={middle(6) - middle(5)} thickness={width(6)} share={absorbed(6)}
+xs7 n6 n7 light pd_section spacing={middle(7) - middle(6)} thickness={width(7)} share={absorbed(7)}
+xs8 n7 n8 light pd_section spacing={middle(8) - middle(7)} thickness={width(8)} share={absorbed(8)}
+xs9 n8 n9 light pd_section spacing={middle(9) - middle(8)} thickness={width(9)} share={absorbed(9)}
+xs10 n9 n10 light pd_section spacing={middle(10) - middle(9)} thickness={width(10)} share={absorbed(10)}
+xs11 n10 n11 light pd_section spacing={middle(11) - middle(10)} thickness={width(11)} share={absorbed(11)}
+xs12 n11 n12 light pd_section spacing={middle(12) - middle(11)} thickness={width(12)} share={absorbed(12)}
+xs13 n12 n13 light pd_section spacing={middle(13) - middle(12)} thickness={width(13)} share={absorbed(13)}
+xs14 n13 n14 light pd_section spacing={middle(14) - middle(13)} thickness={width(14)} share={absorbed(14)}
+xs15 n14 n15 light pd_section spacing={middle(15) - middle(14)} thickness={width(15)} share={absorbed(15)}
+xs16 n15 n16 light pd_section spacing={middle(16) - middle(15)} thickness={width(16)} share={absorbed(16)}
+xs17 n16 n17 light pd_section spacing={middle(17) - middle(16)} thickness={width(17)} share={absorbed(17)}
+xs18 n17 n18 light pd_section spacing={middle(18) - middle(17)} thickness={width(18)} share={absorbed(18)}
+xs19 n18 n19 light pd_section spacing={middle(19) - middle(18)} thickness={width(19)} share={absorbed(19)}
+xs20 n19 n20 light pd_section spacing={middle(20) - middle(19)} thickness={width(20)} share={absorbed(20)}
+xs21 n20 n21 light pd_section spacing={middle(21) - middle(20)} thickness={width(21)} share={absorbed(21)}
+xs22 n21 n22 light pd_section spacing={middle(22) - middle(21)} thickness={width(22)} share={absorbed(22)}
+xs23 n22 n23 light pd_section spacing={middle(23) - middle(22)} thickness={width(23)} share={absorbed(23)}
+xs24 n23 n24 light pd_section spacing={middle(24) - middle(23)} thickness={width(24)} share={absorbed(24)}
+xs25 n24 n25 light pd_section spacing={middle(25) - middle(24)} thickness={width(25)} share={absorbed(25)}
+xs26 n25 n26 light pd_section spacing={middle(26) - middle(25)} thickness={width(26)} share={absorbed(26)}
+xs27 n26 n27 light pd_section spacing={middle(27) - middle(26)} thickness={width(27)} share={absorbed(27)}
+xs28 n27 n28 light pd_section spacing={middle(28) - middle(27)} thickness={width(28)} share={absorbed(28)}
+xs29 n28 n29 light pd_section spacing={middle(29) - middle(28)} thickness={width(29)} share={absorbed(29)}
+xs30 n29 n30 light pd_section spacing={middle(30) - middle(29)} thickness={width(30)} share={absorbed(30)}
+xs31 n30 n31 light pd_section spacing={middle(31) - middle(30)} thickness={width(31)} share={absorbed(31)}
+xs32 n31 n32 light pd_section spacing={middle(32) - middle(31)} thickness={width(32)} share={absorbed(32)}
+xs33 n32 n33 light pd_section spacing={middle(33) - middle(32)} thickness={width(33)} share={absorbed(33)}
+xs34 n33 n34 light pd_section spacing={middle(34) - middle(33)} thickness={width(34)} share={absorbed(34)}
+xs35 n34 n35 light pd_section spacing={middle(35) - middle(34)} thickness={width(35)} share={absorbed(35)}
+xs36 n35 n36 light pd_section spacing={middle(36) - middle(35)} thickness={width(36)} share={absorbed(36)}
+xs37 n36 n37 light pd_section spacing={middle(37) - middle(36)} thickness={width(37)} share={absorbed(37)}
+xs38 n37 n38 light pd_section spacing={middle(38) - middle(37)} thickness={width(38)} share={absorbed(38)}
+xs39 n38 n39 light pd_section spacing={middle(39) - middle(38)} thickness={width(39)} share={absorbed(39)}
+xs40 n39 n40 light pd_section spacing={middle(40) - middle(39)} thickness={width(40)} share={absorbed(40)}
+xs41 n40 n41 light pd_section spacing={middle(41) - middle(40)} thickness={width(41)} share={absorbed(41)}
+xs42 n41 n42 light pd_section spacing={middle(42) - middle(41)} thickness={width(42)} share={absorbed(42)}
+xs43 n42 n43 light pd_section spacing={middle(43) - middle(42)} thickness={width(43)} share={absorbed(43)}
+xs44 n43 n44 light pd_section spacing={middle(44) - middle(43)} thickness={width(44)} share={absorbed(44)}
+xs45 n44 n45 light pd_section spacing={middle(45) - middle(44)} thickness={width(45)} share={absorbed(45)}
+xs46 n45 n46 light pd_section spacing={middle(46) - middle(45)} thickness={width(46)} share={absorbed(46)}
+xs47 n46 n47 light pd_section spacing={middle(47) - middle(46)} thickness={width(47)} share={absorbed(47)}
+xs48 n47 n48 light pd_section spacing={middle(48) - middle(47)} thickness={width(48)} share={absorbed(48)}
 * node n48 ends the ladder at 200 um: no further element (reflecting)
 .ends photodiode
