@@ -1,4 +1,4 @@
-eqtia ac: differential transimpedance and bandwidth, fast and high-gain ranges
+eqtia ac bench: the differential transimpedance and bandwidth in both ranges
 * Whole analog front end on transistors (bias, core, post-amp, IDAC at mid
 * code, comparator idle), EQ code 4, the photodiode as its 300 fF junction
 * capacitance, the photocurrent as an AC current out of PD (light pulls PD
@@ -10,7 +10,7 @@ eqtia ac: differential transimpedance and bandwidth, fast and high-gain ranges
 .include "../spice/eqtia.spice"
 .include "harness.spice"
 .include "afe_pins.spice"
-.param hgv=0 eqc=4
+.param high_gain=0 eq_code=4
 vdd VDD 0 {vdd}
 xdut PD PD rin rin OUTP OUTN HG EQ2 EQ1 EQ0 d0 d1 d2 d3 d4 d5 dh
 + db0 db1 db2 db3 db4 db5 dbh cclk swp q IBIAS VDD 0 eqtia_afe
@@ -29,7 +29,7 @@ echo bw_fast_mhz = $&bw_fast_mhz
 set wr_singlescale
 set wr_vecnames
 wrdata ac_fast.txt zdb
-alterparam hgv=1
+alterparam high_gain=1
 reset
 ac dec 40 1k 20G
 let zdbh = db(v(outp) - v(outn))

@@ -1,13 +1,13 @@
-* The analog front end with its digital pins held as a bench (a bench part):
-* range HG from param hgv, trim EQ2..EQ0 from param eqc, IDAC at its reset
-* code 100000 with the half bit 0 (the logic's mid code), comparator clock low,
-* chopper straight.
+* The analog front end's digital pins held still, a bench part.
+* Range HG from the parameter high_gain, trim EQ2..EQ0 from the parameter
+* eq_code, IDAC at its reset code 100000 with the half bit 0 (the logic's mid
+* code), comparator clock low, chopper straight.
 * The decks that include this one give the photodiode stand-in on PD and the
 * loop connections (FB, RFB).
-xhg   HG  logic_in level={hgv}
-xeq2  EQ2 logic_in level={floor(eqc/4)}
-xeq1  EQ1 logic_in level={floor(eqc/2)-2*floor(eqc/4)}
-xeq0  EQ0 logic_in level={eqc-2*floor(eqc/2)}
+xhg   HG  logic_in level={high_gain}
+xeq2  EQ2 logic_in level={floor(eq_code/4)}
+xeq1  EQ1 logic_in level={floor(eq_code/2)-2*floor(eq_code/4)}
+xeq0  EQ0 logic_in level={eq_code-2*floor(eq_code/2)}
 xd0   d0  logic_in level=0
 xd1   d1  logic_in level=0
 xd2   d2  logic_in level=0

@@ -1,4 +1,4 @@
-blk_bias: constant-gm bias cell, unit currents and start-up from a supply ramp
+blk_bias: the block bench of the constant-gm bias cell (unit currents, start-up)
 * IBIAS: 100 uA from a source with 1 MOhm || 100 fF. VDD ramps 0 -> VDD in 200 ns.
 * Probes: a VBN unit (w 1 l 1), a VBD unit (w 1 l 4) and a VBG unit (w 2 l 2), drains
 * held at 0.6 V through 0 V ammeters, as the tails and IDAC units see them.

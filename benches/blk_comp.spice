@@ -1,4 +1,4 @@
-comp block bench: offset, decision delay, supply current, kickback
+blk_comp: the block bench of the comparator (offset, decision delay, current, kickback)
 * The comparator at an input CM of VDD-0.3 V, driven through 400 ohm with 100 fF
 * per input (the post-amp's outputs), clocked at 50 MHz through 100 ohm with
 * 100 ps edges, Q loaded by the logic's input buffer. VBN from the unit NMOS

@@ -1,4 +1,4 @@
-blk_core: TIA, CTLE and post-amp gains, CTLE zero, TIA currents, tail margin, switch Ron, pair gm
+blk_core: the block bench of the core and post-amp, read from their devices' operating point
 * core with PD on a 300 fF photodiode stand-in and an AC current source (out of PD: light
 * pulls PD down); FB joined to PD, RFB to RIN; VEP/VEN load the post-amp, whose outputs
 * carry 100 fF each; VBG (the CTLE's and post-amp's tails) from the bias cell fed by 100 uA

@@ -1,4 +1,4 @@
-offset loop block bench: idac + comp + sarlogic on a stand-in of the post-amp outputs
+blk_loop: the block bench of the offset loop (IDAC, comparator, logic) on a stand-in post-amp
 * OUTP/OUTN: rppd loads of ~400 ohm from VDD (w 2 um l 2.55 um), each pulled by
 * a bench current source of 0.75 mA, 100 fF each. An output offset vout is set
 * by unequal currents (0.75 mA -+ vout/800 ohm); a bench source vcmp in series

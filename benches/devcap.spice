@@ -1,4 +1,4 @@
-devcap: gate capacitances of the TIA inverter's MN and MP, the kit's card against Magic's extraction
+devcap bench: the gate capacitances of the TIA inverter's MN and MP, kit card against extraction
 * Five copies of each transistor (sizes of xschem/tia.sch), each on nets of its
 * own, each in a bias rig of its own (rig, below):
 *   pre1         the kit's device at pre_layout=1: the schematic's card
@@ -28,18 +28,18 @@ devcap: gate capacitances of the TIA inverter's MN and MP, the kit's card agains
 .include "../build/devcap/devcap_merged.spice"
 .include "../build/devcap/devcap_merged_pre1.spice"
 vdd vdd 0 {vdd}
-.param vm={vdd/2} acn=1 acp=0
+.param mid_supply={vdd/2} nmos_gate_ac=1 pmos_gate_ac=0
 
 * The bias rig of one copy: MN's and MP's terminals, each on a source.
 .subckt rig dn gn sn bn dp gp sp bp
-vgn sgn 0 dc {vm} ac {acn}
+vgn sgn 0 dc {mid_supply} ac {nmos_gate_ac}
 rgn sgn gn 50
-vdn dn 0 {vm}
+vdn dn 0 {mid_supply}
 vsn sn 0 0
 vbn bn 0 0
-vgp sgp 0 dc {vm} ac {acp}
+vgp sgp 0 dc {mid_supply} ac {pmos_gate_ac}
 rgp sgp gp 50
-vdp dp 0 {vm}
+vdp dp 0 {mid_supply}
 vsp sp 0 {vdd}
 vbp bp 0 {vdd}
 .ends
@@ -176,8 +176,8 @@ let r_cgg = floor(n_cgg_merged_pre1_ff*10+0.5)/10
 let r_pct = floor(n_cgg_merged_pre1_vs_pre1_pct*10+0.5)/10
 echo | MN | merged_pre1 | $&r_cgd | $&r_cgs | $&r_cgb | $&r_cgg | $&r_pct |
 * MP's gates driven, MN's at AC ground
-alterparam acn=0
-alterparam acp=1
+alterparam nmos_gate_ac=0
+alterparam pmos_gate_ac=1
 reset
 ac lin 1 100meg 100meg
 let k = 1e15/(2*pi*100e6)

@@ -1,4 +1,4 @@
-* Bench harness of eqtia, shared by the decks (a bench part, not the IP).
+* The bench harness of eqtia, shared by the decks (a bench part, not the IP).
 * IBIAS: 100 uA from a source with 1 MOhm || 100 fF. OUTP/OUTN: 100 fF each.
 * logic_in: a static CMOS input driven through 100 ohm (level 0 or 1 of vdd).
 ibias 0 IBIAS 100u

@@ -1,4 +1,4 @@
-eqtia noise: input-referred integrated noise, fast range, dark
+eqtia noise bench: the input-referred integrated noise of the fast range, dark
 * Whole analog front end on transistors, EQ code 4, photodiode as its 300 fF.
 * in_fast_ua = output noise (V rms, 1 kHz to 10 GHz) / |Z(100 MHz)|.
 * The contribution list (one integrated figure per device) is written to
@@ -8,7 +8,7 @@ eqtia noise: input-referred integrated noise, fast range, dark
 .include "../spice/eqtia.spice"
 .include "harness.spice"
 .include "afe_pins.spice"
-.param hgv=0 eqc=4
+.param high_gain=0 eq_code=4
 vdd VDD 0 {vdd}
 xdut PD PD rin rin OUTP OUTN HG EQ2 EQ1 EQ0 d0 d1 d2 d3 d4 d5 dh
 + db0 db1 db2 db3 db4 db5 dbh cclk swp q IBIAS VDD 0 eqtia_afe

@@ -1,4 +1,4 @@
-eqtia offset: output offset before and after calibration, dark, one sample
+eqtia offset bench: the output offset before and after calibration, dark, one sample
 * The whole IP on transistors with its calibration logic (d_cosim); each run
 * is one mismatch sample (signoff draws 30 with fixed seeds at tt).
 * CLK 50 MHz (through 100 ohm, 100 ps edges) from 10 ns. CAL low until 200 ns

@@ -1,9 +1,9 @@
-eqtia offset_light: calibration under the mean light, in the range set by hgv, one sample
+eqtia offset_light bench: the calibration under mean light in one range, one sample
 * The whole IP on transistors with its calibration logic (d_cosim); each run
 * is one mismatch sample. The product calibrates under 10 uA of mean light in
 * either range: the light node sits at 10 V (10 uA) from the operating point, so
 * the photodiode's diffusion ladder starts at its mean-light state.
-* hgv: the range (0 fast, 1 high gain), a parameter that the rows sweep.
+* high_gain: the range (0 fast, 1 high gain), a parameter that the rows sweep.
 * CLK 50 MHz (through 100 ohm, 100 ps edges) from 10 ns. CAL low until 200 ns
 * (the logic resets, IDAC at 100000), then high.
 * vos_raw_mv: mean V(OUTP) - V(OUTN) over 150-200 ns, at the reset code.
@@ -11,7 +11,7 @@ eqtia offset_light: calibration under the mean light, in the range set by hgv, o
 * done_ns: when DONE rose; cal_code: the code held (D5..D0); cal_half: the
 * half bit (DH); code_margin: the code's distance from the nearer end of the
 * range (0 or 63).
-.param hgv=0
+.param high_gain=0
 .include "../spice/eqtia.spice"
 .include "photodiode.spice"
 .include "harness.spice"
@@ -22,7 +22,7 @@ vclk clks 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 rclk clks CLK 100
 vcal cals 0 pwl(0 0 200n 0 200.1n {vdd})
 rcal cals CAL 100
-xhg  HG  logic_in level={hgv}
+xhg  HG  logic_in level={high_gain}
 xeq2 EQ2 logic_in level=1
 xeq1 EQ1 logic_in level=0
 xeq0 EQ0 logic_in level=0

@@ -1,4 +1,4 @@
-eqtia power: start-up from a supply ramp, the logic's reset, and supply current, dark
+eqtia power bench: the start-up, the logic's reset and the supply current, dark
 * The whole IP on transistors with its calibration logic (d_cosim). VDD ramps
 * from 0 to its corner value in 200 ns; IBIAS is on from the start; the
 * photodiode is dark; CAL stays low throughout.

@@ -1,4 +1,4 @@
-"""Writes docs/core_layout.png: the core's layout drawn from build/layout/core.gds.
+"""The plot of the core's layout (docs/core_layout.png), drawn from build/layout/core.gds.
 
 Run with the kit's KLayout Python ($PYTHON_EXE): python docs/layout_png.py [GDS] [PNG].
 Metals and the MIM are drawn as outlines over filled active, poly and wells,

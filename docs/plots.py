@@ -1,4 +1,4 @@
-"""Draws the datasheet's plots (docs/*.png) from the run folders of signoff runs.
+"""The datasheet's plots (docs/*.png), drawn from the run folders of signoff runs.
 
     python3 docs/plots.py [RUN [CODES]]
         RUN: build/signoff/eqtia (signoff run) by default

@@ -1,4 +1,4 @@
-"""eqtia measurement package: waveform reading, test patterns, eye and trim figures.
+"""The eqtia measurement package: waveform reading, test patterns, eye and trim figures.
 
 Every function here measures or builds from given numbers and raises
 MeasureError on a missing, empty, garbled or too short input: none returns a

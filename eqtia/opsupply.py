@@ -154,7 +154,7 @@ def deck(header, netlist, top, root, pieces):
         f".include {top}",
         f".include {root}/benches/harness.spice",
         f".include {root}/benches/afe_pins.spice",
-        f".param hgv=0 eqc={EQ_CODE}",
+        f".param high_gain=0 eq_code={EQ_CODE}",
         "vdd VDD 0 {vdd}",
         "xdut PD PD rin rin OUTP OUTN HG EQ2 EQ1 EQ0 d0 d1 d2 d3 d4 d5 dh",
         "+ db0 db1 db2 db3 db4 db5 dbh cclk swp q IBIAS VDD 0 eqtia_afe",

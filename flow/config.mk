@@ -1,4 +1,4 @@
-# sar (rtl/sar.sv) through OpenROAD-flow-scripts on ihp-sg13g2.
+# The OpenROAD-flow-scripts configuration of sar (rtl/sar.sv) on ihp-sg13g2.
 # Read by $(FLOW_HOME)/Makefile as DESIGN_CONFIG; flow/run.sh runs it in build/flow/.
 # (Comments stand on their own lines: make keeps the blanks before a trailing one.)
 

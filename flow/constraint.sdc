@@ -1,4 +1,4 @@
-# sar: offset-calibration logic of eqtia. Units: ns, pF.
+# The timing constraints of sar, the offset-calibration logic of eqtia. Units: ns, pF.
 # One clock, clk at 50 MHz; every register samples on its falling edge. The
 # comparator latches on clk's rising edge and the IDAC settles on the code before
 # the next one, so both port budgets count from the rising edge.

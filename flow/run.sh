@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
-# sar (rtl/sar.sv) through the kit's stock OpenROAD flow on ihp-sg13g2: slow and fast
-# corners, 5% derate, 50 MHz (flow/config.mk, flow/constraint.sdc). Builds in build/flow/
-# and prints, from the final reports:
+# The flow script of sar (rtl/sar.sv): the kit's stock OpenROAD flow on
+# ihp-sg13g2, slow and fast corners, 5% derate, 50 MHz (flow/config.mk,
+# flow/constraint.sdc). Builds in build/flow/ and prints, from the final reports:
 #   violations = N       detailed-routing DRC + antenna violations of the routed design
 #   worst_slack_ns = X   worst setup or hold slack over the slow and fast corners
 # Exits non-zero if the flow fails or a report is missing or unreadable.

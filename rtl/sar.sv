@@ -1,4 +1,4 @@
-// sar: offset-calibration logic of eqtia.
+// sar: the offset-calibration logic of eqtia.
 //
 // One clock, CLK (50 MHz), every register on its falling edge: the comparator
 // latches on CLK's rising edge, so its decision has half a period to settle

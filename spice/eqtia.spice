@@ -1,4 +1,4 @@
-* eqtia: equalized two-range optical receiver front end, IHP SG13G2, 1.2 V.
+* The top level of eqtia, the two-range optical receiver front end, IHP SG13G2, 1.2 V.
 * Top level, hand-written. Two levels:
 *   eqtia_afe  the analog front end: bias, core (main TIA, replica TIA, CTLE),
 *              post-amp, 6-bit IDAC with its half-unit bit (DH) and comparator,

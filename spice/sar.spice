@@ -1,6 +1,6 @@
-* sarlogic: the offset-calibration logic (rtl/sar.sv, compiled by `make rtl` to
-* build/rtl/sar.vvp) run by ngspice's d_cosim through Icarus (ivlng), with the
-* kit's standard cells at its analog pins.
+* sarlogic, the d_cosim wrapper of the offset-calibration logic: rtl/sar.sv,
+* compiled by `make rtl` to build/rtl/sar.vvp, run by ngspice's d_cosim through
+* Icarus (ivlng), with the kit's standard cells at its analog pins.
 *
 * d_cosim with ivlng maps the module's ports in declaration order: the input
 * vector lists the Verilog inputs (clk, cal, cmp), the output vector the

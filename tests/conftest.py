@@ -1,4 +1,4 @@
-"""Shared helpers of the eqtia tests.
+"""The shared helpers of the eqtia tests.
 
 run_ngspice runs plain `ngspice -b` on a deck in a given folder and returns the
 `name = value` figures the deck prints. A missing ngspice, a non-zero exit, an

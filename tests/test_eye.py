@@ -1,4 +1,4 @@
-"""eqtia.eye.eye_metrics on synthetic eyes with known levels, delay and errors.
+"""Tests of eqtia.eye.eye_metrics on synthetic eyes with known levels, delay and errors.
 
 The received waveform passes through knots, one per bit, at t_first + lag + i*T:
 bit i's knot holds +-1 plus 0.2 of the previous bit's sign (one bit of ISI) plus

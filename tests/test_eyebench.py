@@ -1,4 +1,4 @@
-"""The eye bench's check of DONE (eqtia.eyebench.Schedule.check_done): known rises, late or missing ones."""
+"""Tests of the eye bench's check of DONE (eqtia.eyebench.Schedule.check_done): known rises, late or missing ones."""
 
 import numpy as np
 import pytest

@@ -1,4 +1,4 @@
-"""layout/fingers.py: the fingers of each transistor of the extracted core merged
+"""Tests of layout/fingers.py: the fingers of each transistor of the extracted core merged
 into one device with the junction areas of its nets summed."""
 import importlib.util
 from pathlib import Path

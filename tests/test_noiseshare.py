@@ -1,4 +1,4 @@
-"""Block shares of the noise bench (eqtia.noiseshare): known answers, both orders, bad input."""
+"""Tests of the block shares of the noise bench (eqtia.noiseshare): known answers, both orders, bad input."""
 
 import math
 

@@ -1,4 +1,4 @@
-"""eqtia/opsupply.py: the core's supply pieces read from an RC extraction, the drop at
+"""Tests of eqtia/opsupply.py: the core's supply pieces read from an RC extraction, the drop at
 each, the worst picked, and the .op deck run end to end on a stand-in with a known
 answer; eqtia/rcrecord.py: the record's table from the runs' logs."""
 

@@ -1,4 +1,4 @@
-"""eqtia.prbs: the PRBS7 and PRBS15 sequences and the PWL points of the light patterns."""
+"""Tests of eqtia.prbs: the PRBS7 and PRBS15 sequences and the PWL points of the light patterns."""
 
 import numpy as np
 import pytest

@@ -1,4 +1,4 @@
-"""eqtia.stepeye on step records with known answers.
+"""Tests of eqtia.stepeye on step records with known answers.
 
 The records are ideal light steps (the edge at t_rise and t_fall, no ramp)
 through single time constants, sampled on a grid that holds every instant the

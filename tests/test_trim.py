@@ -1,4 +1,4 @@
-"""eqtia.trim on step records with known residual tails.
+"""Tests of eqtia.trim on step records with known residual tails.
 
 The synthetic record follows the eye bench's trim light: dark, a rise at TR,
 a fall at TF = TR + HOLD, the record's end at TF + HOLD (2 us holds). Each

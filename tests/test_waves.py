@@ -1,4 +1,4 @@
-"""eqtia.waves.read_wrdata on written cases and on a file ngspice writes."""
+"""Tests of eqtia.waves.read_wrdata on written cases and on a file ngspice writes."""
 
 import numpy as np
 import pytest

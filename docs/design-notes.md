@@ -361,8 +361,8 @@ core (other blocks as schematics) unless said; schematic figures with `--schemat
   high-gain code now lands within a few codes of the fast-range code (tt:
   +3 to +4; ss_cold: -2 to 0). Under mean light in high gain at ss_cold,
   over the 30 seeds (`signoff sim signoff/long/offset_light.toml
-  offset_light --samples 30 --corner ss_cold --at hgv=1`, schematic): codes
-  18 to 38 (mean 27.6, sigma 5.3), margin at least 18; without the preset
+  offset_light --samples 30 --corner ss_cold --at high_gain=1`, schematic):
+  codes 18 to 38 (mean 27.6, sigma 5.3), margin at least 18; without the preset
   they would sit 16 codes lower, down to code 2.
 - **power's settle_ns timed the logic, not the analog start-up.** It read
   210 ns at every corner: the logic's first DAC step at 410 ns. Cause: the
