@@ -1,4 +1,4 @@
-# eqtia: builds every view from source and runs the benches.
+# The Makefile of eqtia: every view built from source, and the benches' targets.
 # `make` netlists the xschem cells and compiles the logic; `make test` runs the
 # Python tests; `make eye` runs the eye bench at the typical corner; `make signoff`
 # runs the whole sign-off (minutes; CI runs it through .ci/run).
@@ -14,7 +14,7 @@ SYM       := $(wildcard xschem/*.sym)
 NETLISTS  := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCH))
 RTL       := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist schematics layout rtl logic-bench test eye eye-seeds eye-range-corners eye-vs-code crossings offset-light device-cap rc-extract rc-record signoff clean
+.PHONY: all netlist schematics layout rtl logic-bench test tables plots eye eye-seeds eye-range-corners eye-vs-code crossings offset-light device-cap rc-extract rc-record signoff clean
 
 all: netlist rtl layout
 
@@ -233,6 +233,24 @@ rc-record: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# The datasheet's corner table and README's table of the binding rows, between
+# their markers, from the values.csv of the whole sign-off run of $(CONFIG)
+# (`make signoff` or CI); fails with a message if the file is missing or lacks
+# a row or a corner. RUN="words" names the run in the markers.
+VALUES ?= build/signoff/eqtia/spec/values.csv
+tables:
+	$(PYTHON) docs/tables.py $(VALUES) --config $(CONFIG) $(if $(RUN),--run "$(RUN)")
+
+# The datasheet's plots: docs/plots.py (matplotlib, installed here with pip)
+# from the sign-off run's folder and `make eye-vs-code`'s, and the core's
+# layout from its GDS by docs/layout_png.py in the kit's KLayout Python.
+PLOT_RUN ?= build/signoff/eqtia
+PLOT_CODES ?= build/eye-vs-code
+plots: build/layout/core.gds
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	PYTHONPATH=. $(PYTHON) docs/plots.py $(PLOT_RUN) $(PLOT_CODES)
+	$(PYTHON_EXE) docs/layout_png.py build/layout/core.gds docs/core_layout.png
 
 clean:
 	rm -rf build
