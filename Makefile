@@ -240,6 +240,24 @@ rc-record: all
 	done
 	$(PYTHON) -m eqtia.rcrecord $(RC_RECORD) $(subst $(comma),$(space),$(RC_CORNERS))
 
+# The model's records (outside CI): at the four corners and at the crossings,
+# the model fitted there, its trim, and every code's PRBS7 eye by transient
+# and PRBS15 eye by superposition, with a PRBS15 transient at the trim's code
+# (eqtia/modelbench.py --records); its results are recorded in
+# docs/datasheet.md. A --corner run judges every row, so the exit code says
+# nothing: each corner must print its figures.
+model-records: all
+	@mkdir -p build/model-records
+	signoff sim $(CONFIG) model_records --corner tt,ss_cold,ss_hot,ff_cold -j 2 --out build/model-records/corners \
+	  > build/model-records/corners.log 2>&1 || true
+	signoff sim $(CROSS_CONFIG) model_records --corner $(subst $(space),$(comma),$(strip $(CROSS_CORNERS))) -j 2 \
+	  --out build/model-records/crossings > build/model-records/crossings.log 2>&1 || true
+	@for c in tt ss_cold ss_hot ff_cold; do grep -q "^model_records $$c: " build/model-records/corners.log || \
+	  { echo "model-records: no figures at $$c (build/model-records/corners.log)" >&2; exit 1; }; done
+	@for c in $(CROSS_CORNERS); do grep -q "^model_records $$c: " build/model-records/crossings.log || \
+	  { echo "model-records: no figures at $$c (build/model-records/crossings.log)" >&2; exit 1; }; done
+	@grep -h "^model_records " build/model-records/corners.log build/model-records/crossings.log | cut -c1-400
+
 signoff: all
 	signoff run $(CONFIG)
 

@@ -85,14 +85,14 @@ def deck_transistors(header, netlist, top, root):
     lines = ["eqtia model bench: block AC runs of the front end",
              f".include {header}", f".include {netlist}", f".include {top}",
              f".include {root}/benches/harness.spice", f".include {root}/benches/afe_pins.spice",
-             ".param hgv=0 eqc=4", "vdd VDD 0 {vdd}",
+             ".param high_gain=0 eq_code=4", "vdd VDD 0 {vdd}",
              "xdut PD PD rin rin OUTP OUTN HG EQ2 EQ1 EQ0 d0 d1 d2 d3 d4 d5 dh",
              "+ db0 db1 db2 db3 db4 db5 dbh cclk swp q IBIAS VDD 0 eqtia_afe",
              "cpd PD 0 300f", "ilight PD 0 dc 0 ac 1",
              ".control", "set wr_singlescale", "set wr_vecnames"]
     for high in (0, 1):
         for code in CODES:
-            lines += [f"alterparam hgv={high}", f"alterparam eqc={code}", "reset", SWEEP,
+            lines += [f"alterparam high_gain={high}", f"alterparam eq_code={code}", "reset", SWEEP,
                       "let tr = real(v(xdut.xcore.vt) - v(xdut.xcore.vr))",
                       "let ti = imag(v(xdut.xcore.vt) - v(xdut.xcore.vr))",
                       "let er = real(v(xdut.vep) - v(xdut.ven))", "let ei = imag(v(xdut.vep) - v(xdut.ven))",
