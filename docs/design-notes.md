@@ -767,3 +767,46 @@ signoff/eqtia.toml ac --at vdd=1.08,1.32 --at temp=0,100` at the four corners.
   a fresh clone). Fix: the fault is RF drawn at RSL's l 14 (a length copied
   from the line above), whose heads land on the same wires; the patched core
   is DRC and LVS clean and zt_fast falls to 57.28 dBohm at ff_cold.
+
+## Verilog-A model (model/eqtia.va, eqtia/modelfit.py, eqtia/modelbench.py)
+Fits made in development on block AC runs of the front end at tt, ss_cold,
+ss_hot and ff_cold (extracted core, fast range and high gain, EQ codes 0, 4
+and 7); the figures below are from those scratch fits unless a note names the
+model bench.
+- **The equalizer's fit to VEP - VEN over vt missed by 2-4 dB above 2 GHz and
+  by 30-50 degrees.** Cause: the replica TIA's output is not still: the pair's
+  sources follow vt in common mode and kick the replica's output through the
+  other gate, vr/vt 0.16 (high gain) to 0.30 (fast range) above 1 GHz at tt.
+  Fix: the TIA is fitted to vt - vr, the equalizer's own differential input,
+  and the equalizer to (VEP - VEN)/(vt - vr).
+- **The equalizer's fit still missed by 3 dB at 3.5 GHz with 28 degrees of
+  phase.** Cause: the structure had no path from the pair's gate to its drain;
+  the measured response flattens above 2 GHz while its phase keeps falling, the
+  mark of a right-half-plane zero. Fix: the pair's Cgd (ctle_cgd, pa_cgd)
+  between input and output; the equalizer then fits within 0.17 dB to 3 GHz at
+  tt.
+- **The TIA's fit with one capacitance on each node missed by 0.3-0.5 dB near
+  100-900 MHz in both ranges.** Cause: the equalizer pair's gate capacitance
+  looks into sources that move with the gate, so the TIA's load changes with
+  frequency. Fix: a series RC at vt (tia_rl, tia_cl), the pair's input as the
+  TIA sees it; the TIA then fits within 0.16 dB (fast) and 0.23 dB (high gain)
+  to 3 GHz at tt.
+- **Elements that only act together.** A bank switch's resistance adds to its
+  branch's rppd, the tails' output conductance to Rs (or Rdeg), and the
+  sources' own capacitance to CHF (or Cdeg): a fit cannot tell them apart and
+  moves along the pair freely. Fix: the switches (60 and 120 ohm), the tails
+  and the loads (CTLE 500 ohm, post-amp 400 ohm) are held at the circuit's
+  drawn values (modelfit.FIXED) and the sources' capacitance is counted in
+  ctle_chf and pa_cdeg; the tests hold a known network's values to 3%.
+- **OpenVAF refused the model.** Cause: `units` is a Verilog-AMS keyword. Fix:
+  the variable is `bank`.
+- **The tail row on the model read "not measured".** Cause: signoff refuses a
+  figure that meets a lone maximum only by being negative, and the model's
+  tail at ss_cold is a creep (-4.7%). Fix: tail_pct is the magnitude (the
+  stretch row bounds its size); tail_signed_pct keeps the sign.
+- **PRBS15 by transient on the model took over 3 minutes a code.** Cause: two
+  periods at 1 Gb/s are 65.5 us at 50 ps steps. Fix: make model-records takes
+  every code's PRBS15 eye by superposition of the model's own step record (the
+  eye bench's step run, seconds on the model), and one PRBS15 transient at the
+  trim's code beside it, which also checks the superposition on a circuit that
+  is linear by construction.
