@@ -1,4 +1,4 @@
-"""The eye bench of eqtia: the production trim, calibration and a PRBS7 eye, and PRBS15's eye.
+"""The eye bench of eqtia: the production trim, calibration and a PRBS7 eye, and the long-pattern eyes.
 
 Run by signoff as a command bench (`python3 -m eqtia.eyebench`) once for each
 corner, in the project's root, with SIGNOFF_HEADER (models, temperature, vdd),
@@ -36,33 +36,49 @@ photodiode (benches/photodiode.spice) and the calibration logic in d_cosim.
    (100 ps) to 20 uA, holds 4 us, ramps back to dark and holds 4 us again.
    The photodiode's slowest time constant is about 0.84 us at 27 C; at tt the
    levels then stand 0.03% of the edge short of their final values, which
-   eqtia.stepeye extrapolates. The light source has a point every 50 ps over
-   the first 250 ns after each edge (its corners are time points: the step
-   there is at most the eye run's 50 ps), and the record must hold them; 500
-   ps is the largest step elsewhere. From the rise's and the fall's responses,
-   by superposition (eqtia.stepeye), the eyes of PRBS15 and of PRBS7 at 1
-   Gb/s, every bit of the period counted, with the eye of eqtia.eye. The PRBS7
-   one must lie within 1 point of the transient eye (2), or the bench fails:
-   the check that the circuit is linear enough for the method.
+   eqtia.stepeye fits (one decaying exponential over the last 500 ns of each
+   hold). The light source has a point every 50 ps over the first 250 ns
+   after each edge (its corners are time points: the step there is at most
+   the eye run's 50 ps), and the record must hold them; 500 ps is the largest
+   step elsewhere. From the rise's and the fall's responses, by superposition
+   (eqtia.stepeye), two kinds of figure:
+   - the long-pattern eyes, each the pattern's periodic steady state with
+     every bit of the period counted and the eye of eqtia.eye: PRBS15 and
+     PRBS7 at 1 Gb/s (eye_prbs15_pct, eye_prbs7_sup_pct) and PRBS7 at 2 Gb/s
+     (eye_2g_sup_pct; the step run's light edges are 100 ps). No check on
+     them here: the rows judge them.
+   - the replay (eye_prbs7_replay_pct): the eye run's own stimulus re-created
+     from the same responses (from the mean-light state, the same light PWL,
+     three PRBS7 periods, the last two read, the same phase and delay search
+     as (2)), each change of the light carrying the part of the step response
+     that the rise and the fall turned over share (eqtia.stepeye says why not
+     each its own). It must lie within 1 point of the transient eye (2),
+     either way, or the bench fails: the check that the circuit is linear
+     enough for the method. The periodic PRBS7 eye is another measurement (the transient
+     starts at the mean-light state and its slow part has not reached the
+     periodic steady state), so it is not held against (2).
 
 Prints, for each code N, tail_codeN_pct (its tail, which the pick uses); then
 eq_code (the kept code), and at it tail_pct (its tail: the tail_trim row),
 tail_at_ns (where that residual lies, ns after its edge) and tail_edge (0 the
 rise, 1 the fall); then cal_code, cal_half,
 eye_pct, bit_errors, eye_centre_mv, done_ns, vn_out_uv and q_eye; then
-eye_prbs15_pct (PRBS15 by superposition), eye_prbs7_sup_pct (PRBS7 by
-superposition), step_asym_pct (the largest difference of the fall's response
+eye_prbs15_pct (PRBS15, periodic), eye_prbs7_sup_pct (PRBS7, periodic),
+eye_2g_sup_pct (PRBS7 at 2 Gb/s, periodic), eye_prbs7_replay_pct (the eye
+run's stimulus replayed), replay_minus_eye_pts (the replay less eye_pct,
+points, signed), step_asym_pct (the largest difference of the fall's response
 from the rise's turned over, a share of the edge), step_hold_us and
 step_run_s (the step run's wall time).
 
 With --all-codes (the bench eye_codes, outside CI: make eye-vs-code) the
 trim runs as above and then the eye (2) and the step run (4) at every code,
-printing eye_codeN_pct, eye15_codeN_pct (PRBS15) and eye7sup_codeN_pct (PRBS7
-by superposition, within 1 point of eye_codeN_pct at every code or the bench
-fails), eye_best_code and eye15_best_code (the code of the largest eye of
-each pattern, the lowest on a tie), pick_off_codes (how far the trim's code
-lies from eye_best_code), and eye_loss_pct and eye15_loss_pct (the best
-code's eye less the trim's code's, points, for each pattern).
+printing eye_codeN_pct, eye15_codeN_pct (PRBS15, periodic), eye7sup_codeN_pct
+(PRBS7, periodic) and eye7replay_codeN_pct (the eye run replayed, within 1
+point of eye_codeN_pct at every code or the bench fails), eye_best_code and
+eye15_best_code (the code of the largest eye of each pattern, the lowest on a
+tie), pick_off_codes (how far the trim's code lies from eye_best_code), and
+eye_loss_pct and eye15_loss_pct (the best code's eye less the trim's code's,
+points, for each pattern).
 
 With --range-switch (the bench eye_range) there is no trim: EQ code 4; the
 logic calibrates in the fast range, then HG rises, CAL is held low for 6
@@ -79,6 +95,7 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -86,11 +103,13 @@ import numpy as np
 from eqtia import MeasureError
 from eqtia.eye import eye_metrics
 from eqtia.prbs import prbs7, prbs15, pwl
-from eqtia.stepeye import StepResponse, pattern_eye
+from eqtia.stepeye import StepResponse, pattern_eye, replay_eye
 from eqtia.trim import pick_code, step_tail
 from eqtia.waves import read_wrdata
 
 BIT = 1e-9              # 1 Gb/s
+BIT_2G = 0.5e-9         # 2 Gb/s: PRBS7's periodic eye from the step run (its light edges are EDGE)
+PRBS7_BITS = 127        # one PRBS7 period: the eye run reads all its periods but the first
 EDGE = 100e-12          # light edges
 MEAN_UA = 10.0          # mean light, uA (1 V of the light node = 1 uA)
 HIGH_UA = 20.0          # a one; a zero is dark
@@ -100,8 +119,9 @@ DONE_BY = CAL_RISE + 20 * CLK_PERIOD
 HIGH_GAIN_BIT = 4e-9    # 250 Mb/s in the high-gain range (its bandwidth row is 150 MHz)
 RANGE_SWITCH_CODE = 4  # the code the ac, noise and stb benches hold (tt's trim keeps 3); the range-switch run does no trim of its own
 TRIM_START = 200e-9     # dark until the logic has reset (CAL low 4 cycles after its synchroniser) and the IDAC settled
-# Each hold of a trim run: long enough for stepeye's fitted final levels (three
-# levels 500 ns apart); the tail's window ends 300 ns after the edge.
+# Each hold of a trim run: long enough for stepeye's fitted final levels (an
+# exponential over the hold's last 500 ns, and a level 500 ns before its end);
+# the tail's window ends 300 ns after the edge.
 TRIM_HOLD = 2e-6
 # The trim runs' clock stops low after the logic's reset: with CAL low the
 # comparator's clock is gated off (rtl/sar.sv, cclk), so only the logic's input
@@ -115,7 +135,7 @@ TRIM_EDGES = [TRIM_START, TRIM_START + TRIM_HOLD]   # the starts of the light's 
 TRIM_END = TRIM_START + 2 * TRIM_HOLD
 STEP_RISE = TRIM_START  # the step run: dark until the logic has reset and the IDAC settled ...
 # Each hold of the step run. At tt, code 5, on the extracted core the holds read PRBS15's eye
-# (stepeye's final values extrapolated) 65.14% at 2 us, 64.35% at 3 us, 64.18% at 4 us, and
+# (stepeye's final values extrapolated, by its three-level fit then) 65.14% at 2 us, 64.35% at 3 us, 64.18% at 4 us, and
 # PRBS7's 84.47, 84.52, 84.53%: 4 us, the levels' approach then at 0.03% of the edge.
 STEP_HOLD = 4e-6
 STEP_FINE = 250e-9      # after each edge, a light-source point every 50 ps for 250 ns ...
@@ -123,24 +143,35 @@ STEP_FINE_DT = 50e-12   # ... so that the time step there is at most the eye run
 STEP_STEP = 500e-12     # the largest time step elsewhere, as the trim runs'
 STEP_EDGES = [STEP_RISE, STEP_RISE + STEP_HOLD]   # the starts of the light's ramps
 STEP_END = STEP_RISE + 2 * STEP_HOLD
-SUP_AGREE = 1.0         # the superposed PRBS7 eye within 1 point of the transient one
+SUP_AGREE = 1.0         # the eye run's stimulus replayed by superposition within 1 point of the transient eye
 MAX_DELAY_BITS = 8      # the eye's latency search (eqtia.eye)
 JOBS = 2                # simulations at a time inside one corner's run
 VVP = "sarlogic.vvp"    # the compiled logic, linked into the run folder
 
 
+@dataclass(frozen=True)
+class Bench:
+    """What every deck of one corner's run shares: the run's folder, the header
+    (models, temperature, vdd), the leaf cells' netlist, the IP's top level as
+    written into the folder, the project's root and the supply (V)."""
+    folder: Path
+    header: Path
+    netlist: Path
+    top: Path
+    root: Path
+    vdd: float
+
+
 def main(range_switch=False, all_codes=False):
     root = Path.cwd()
     folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    top = write_top(root, folder)
+    bench = Bench(folder, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                  write_top(root, folder), root, float(os.environ["SIGNOFF_VDD"]))
 
     if range_switch:
         code = RANGE_SWITCH_CODE
     else:
-        tails = trim(folder, header, netlist, top, root, vdd)
+        tails = trim(bench)
         code = pick_code({c: tails[c][0] for c in tails})
         peak, edge, at = tails[code]
         print(f"tail_pct = {100 * peak:.4g}", flush=True)
@@ -153,8 +184,8 @@ def main(range_switch=False, all_codes=False):
         def one(job):
             kind, c = job
             if kind == "eye":
-                return receive(folder, header, netlist, top, root, vdd, c, plan, f"eye{c}")[0]["eye_pct"]
-            return step_eyes(folder, header, netlist, top, root, vdd, c, f"step{c}")
+                return receive(bench, c, plan, f"eye{c}")[0]["eye_pct"]
+            return step_eyes(bench, c, plan, f"step{c}")
         jobs = [(kind, c) for c in range(8) for kind in ("eye", "step")]
         got = dict(zip(jobs, parallel(one, jobs)))
         eyes = {c: got["eye", c] for c in range(8)}
@@ -163,6 +194,7 @@ def main(range_switch=False, all_codes=False):
             print(f"eye_code{c}_pct = {eyes[c]:.4g}")
             print(f"eye15_code{c}_pct = {eyes15[c]:.4g}")
             print(f"eye7sup_code{c}_pct = {got['step', c]['eye7']:.4g}")
+            print(f"eye7replay_code{c}_pct = {got['step', c]['replay']:.4g}")
         best, loss = best_code(eyes, code)
         best15, loss15 = best_code(eyes15, code)
         print(f"eye_best_code = {best}")
@@ -171,15 +203,15 @@ def main(range_switch=False, all_codes=False):
         print(f"eye_loss_pct = {loss:.4g}")
         print(f"eye15_loss_pct = {loss15:.4g}")
         for c in range(8):
-            agree(eyes[c], got["step", c]["eye7"], f" at code {c}")
+            agree(eyes[c], got["step", c]["replay"], f" at code {c}")
         return
 
     if range_switch:
-        eye, cal_code, cal_half = receive(folder, header, netlist, top, root, vdd, code, plan, "eye")
+        eye, cal_code, cal_half = receive(bench, code, plan, "eye")
     else:   # the transient eye and the step run side by side
         (eye, cal_code, cal_half), step = parallel(lambda run: run(), [
-            lambda: receive(folder, header, netlist, top, root, vdd, code, plan, "eye"),
-            lambda: step_eyes(folder, header, netlist, top, root, vdd, code, "step")])
+            lambda: receive(bench, code, plan, "eye"),
+            lambda: step_eyes(bench, code, plan, "step")])
     tag = "_high" if range_switch else ""
     print(f"cal_code{tag} = {cal_code}")
     print(f"cal_half{tag} = {cal_half}")
@@ -189,15 +221,18 @@ def main(range_switch=False, all_codes=False):
     print(f"eye{tag}_delay_bits = {eye['delay_bits']}")
     print(f"eye{tag}_swing_mv = {1e3 * (eye['mean_one'] - eye['mean_zero']):.4g}")
     if not range_switch:
-        vn = output_noise(folder, header, netlist, top, root, vdd, code, cal_code, cal_half)
+        vn = output_noise(bench, code, cal_code, cal_half)
         print(f"vn_out_uv = {vn * 1e6:.4g}")
         print(f"q_eye = {0.5 * (eye['inner_one'] - eye['inner_zero']) / vn:.4g}")
         print(f"eye_prbs15_pct = {step['eye15']:.4g}")
         print(f"eye_prbs7_sup_pct = {step['eye7']:.4g}")
+        print(f"eye_2g_sup_pct = {step['eye2g']:.4g}")
+        print(f"eye_prbs7_replay_pct = {step['replay']:.4g}")
+        print(f"replay_minus_eye_pts = {step['replay'] - eye['eye_pct']:.4g}")
         print(f"step_asym_pct = {100 * step['asym']:.4g}")
         print(f"step_hold_us = {STEP_HOLD * 1e6:.4g}")
         print(f"step_run_s = {step['seconds']:.4g}")
-        agree(eye["eye_pct"], step["eye7"])
+        agree(eye["eye_pct"], step["replay"])
 
 
 def best_code(eyes, pick):
@@ -207,13 +242,14 @@ def best_code(eyes, pick):
     return best, eyes[best] - eyes[pick]
 
 
-def agree(eye_pct, sup_pct, where=""):
-    """The superposed PRBS7 eye must lie within SUP_AGREE points of the transient one:
-    the check that the circuit is linear enough for the superposition."""
-    if not abs(sup_pct - eye_pct) <= SUP_AGREE:
-        raise MeasureError(f"the PRBS7 eye by superposition of the step responses, {sup_pct:.4g}%, differs from "
-                           f"the transient eye, {eye_pct:.4g}%, by more than {SUP_AGREE:g} point{where}: the "
-                           "circuit is not linear enough for the eyes by superposition")
+def agree(eye_pct, replay_pct, where=""):
+    """The eye run's stimulus replayed by superposition of the step responses must
+    give the transient eye within SUP_AGREE points, either way: the check that the
+    circuit is linear enough for the eyes by superposition."""
+    if not abs(replay_pct - eye_pct) <= SUP_AGREE:
+        raise MeasureError(f"the eye run's PRBS7 replayed by superposition of the step responses, {replay_pct:.4g}%, "
+                           f"differs from the transient eye, {eye_pct:.4g}%, by more than {SUP_AGREE:g} point{where}: "
+                           "the circuit is not linear enough for the eyes by superposition")
 
 
 def parallel(job, items):
@@ -222,11 +258,11 @@ def parallel(job, items):
         return list(pool.map(job, items))
 
 
-def trim(folder, header, netlist, top, root, vdd):
+def trim(bench):
     """The trim runs of every code; prints each code's tail and returns
     {code: (tail, its edge, its time after the edge)} (eqtia.trim.step_tail)."""
     def one(code):
-        t, (y,) = simulate(folder, f"trim{code}", deck_trim(header, netlist, top, root, vdd, code), 1, TRIM_END)
+        t, (y,) = simulate(bench.folder, f"trim{code}", deck_trim(bench, code), 1, TRIM_END)
         return code, step_tail(StepResponse(t, y, *TRIM_EDGES, TRIM_END))
     got = dict(parallel(one, range(8)))
     for code in range(8):
@@ -234,17 +270,23 @@ def trim(folder, header, netlist, top, root, vdd):
     return got
 
 
-def step_eyes(folder, header, netlist, top, root, vdd, code, name):
-    """The step run at one code, and from it by superposition (eqtia.stepeye) the
-    PRBS15 and PRBS7 eyes at BIT: returns {eye15, eye7 (eye_pct), asym (the
-    rise against the fall turned over, a share of the edge), seconds (the run's)}."""
+def step_eyes(bench, code, plan, name):
+    """The step run at one code, and from it by superposition (eqtia.stepeye):
+    the periodic eyes of PRBS15 and PRBS7 at BIT and of PRBS7 at BIT_2G, and the
+    eye run's own stimulus (plan's) replayed. Returns {eye15, eye7, eye2g,
+    replay (eye_pct each), asym (the rise against the fall turned over, a share
+    of the edge), seconds (the run's)}."""
     start = time.monotonic()
-    t, (y,) = simulate(folder, name, deck_step(header, netlist, top, root, vdd, code, name), 1, STEP_END)
+    t, (y,) = simulate(bench.folder, name, deck_step(bench, code, name), 1, STEP_END)
     seconds = time.monotonic() - start
     check_fine(t, STEP_EDGES, STEP_FINE, STEP_FINE_DT)
     step = StepResponse(t, y, *STEP_EDGES, STEP_END)
-    eyes = [pattern_eye(step, bits, BIT, max_delay_bits=MAX_DELAY_BITS)["eye_pct"] for bits in (prbs15(), prbs7())]
-    return {"eye15": eyes[0], "eye7": eyes[1], "asym": step.asymmetry(), "seconds": seconds}
+    eye = lambda bits, bit: pattern_eye(step, bits, bit, max_delay_bits=MAX_DELAY_BITS)["eye_pct"]
+    bits, read, t_first = eye_bits(plan)
+    replay = replay_eye(step, eye_light(bits, plan), HIGH_UA, EDGE, read, plan.bit, t_first,
+                        max_delay_bits=MAX_DELAY_BITS)["eye_pct"]
+    return {"eye15": eye(prbs15(), BIT), "eye7": eye(prbs7(), BIT), "eye2g": eye(prbs7(), BIT_2G),
+            "replay": replay, "asym": step.asymmetry(), "seconds": seconds}
 
 
 def check_fine(t, edges, span, dt):
@@ -257,17 +299,31 @@ def check_fine(t, edges, span, dt):
                                f"the edge at {e * 1e9:g} ns: more than {dt * 1e12:g} ps")
 
 
-def receive(folder, header, netlist, top, root, vdd, code, plan, name):
-    """Calibration and the PRBS7 eye at one code: returns (eye_metrics, cal_code, cal_half)."""
+def eye_bits(plan):
+    """The eye run's PRBS7: (the bits sent, plan.periods periods; the bits the eye
+    reads, all but the first period; when the first of those starts at the light)."""
     bits = prbs7() * plan.periods
+    return bits, bits[PRBS7_BITS:], plan.prbs_start + PRBS7_BITS * plan.bit
+
+
+def eye_light(bits, plan):
+    """The eye run's light PWL (uA): the mean light from the start, then the bits
+    from plan.prbs_start (eqtia.prbs.pwl), the first change a ramp of EDGE from
+    the mean that ends at prbs_start."""
+    return ([(0.0, MEAN_UA), (plan.prbs_start - EDGE, MEAN_UA)]
+            + pwl(bits, plan.bit, EDGE, 0.0, HIGH_UA, t0=plan.prbs_start))
+
+
+def receive(bench, code, plan, name):
+    """Calibration and the PRBS7 eye at one code: returns (eye_metrics, cal_code, cal_half)."""
+    bits, read, t_first = eye_bits(plan)
     stop = plan.prbs_start + (len(bits) + MAX_DELAY_BITS + 1) * plan.bit
-    t, (vp, vn, done, half, *dac) = simulate(folder, name, deck_eye(header, netlist, top, root, vdd, code, bits, plan,
-                                                                     stop, name), 10, stop)
-    print(f"done_ns = {plan.check_done(t, done, vdd) * 1e9:.4g}")
-    cal_code = sum((level[-1] > vdd / 2) << k for k, level in enumerate(dac))
-    cal_half = int(half[-1] > vdd / 2)
-    eye = eye_metrics(t, vp - vn, bits[127:], plan.bit, plan.prbs_start + 127 * plan.bit,
-                      max_delay_bits=MAX_DELAY_BITS)
+    t, (vp, vn, done, half, *dac) = simulate(bench.folder, name, deck_eye(bench, code, bits, plan, stop, name), 10,
+                                             stop)
+    print(f"done_ns = {plan.check_done(t, done, bench.vdd) * 1e9:.4g}")
+    cal_code = sum((level[-1] > bench.vdd / 2) << k for k, level in enumerate(dac))
+    cal_half = int(half[-1] > bench.vdd / 2)
+    eye = eye_metrics(t, vp - vn, read, plan.bit, t_first, max_delay_bits=MAX_DELAY_BITS)
     return eye, cal_code, cal_half
 
 
@@ -321,16 +377,16 @@ def write_top(root, folder):
     return folder / "eqtia.spice"
 
 
-def front(header, netlist, top, root, vdd, code, hg="xhg HG logic_in level=0"):
+def front(bench, code, hg="xhg HG logic_in level=0"):
     """The lines every deck shares: models, cells, supply, photodiode, range and EQ pins."""
     eq = [(code >> k) & 1 for k in (2, 1, 0)]
     return [
-        f".include {header}",
-        f".include {netlist}",
-        f".include {top}",
-        f".include {root}/benches/photodiode.spice",
-        f".include {root}/benches/harness.spice",
-        f".param vdd={vdd}",
+        f".include {bench.header}",
+        f".include {bench.netlist}",
+        f".include {bench.top}",
+        f".include {bench.root}/benches/photodiode.spice",
+        f".include {bench.root}/benches/harness.spice",
+        f".param vdd={bench.vdd}",
         "vdd VDD 0 {vdd}",
         "xpd PD 0 light photodiode",
         hg,
@@ -338,9 +394,9 @@ def front(header, netlist, top, root, vdd, code, hg="xhg HG logic_in level=0"):
     ]
 
 
-def common(header, netlist, top, root, vdd, code, cal, clk, hg="xhg HG logic_in level=0"):
+def common(bench, code, cal, clk, hg="xhg HG logic_in level=0"):
     return "\n".join([
-        *front(header, netlist, top, root, vdd, code, hg),
+        *front(bench, code, hg),
         cal, clk,
         "xdut VDD 0 PD OUTP OUTN HG EQ2 EQ1 EQ0 CAL DONE CLK IBIAS eqtia",
     ])
@@ -365,13 +421,13 @@ def source(name, node, points):
     return "\n".join(lines) + "\n+ )"
 
 
-def deck_light(header, netlist, top, root, vdd, code, title, name, light, stop, largest_step):
+def deck_light(bench, code, title, name, light, stop, largest_step):
     """A run of the whole IP with CAL low and the clock for TRIM_CLOCK_CYCLES (the
     logic resets to its mid code), under the light PWL points `light`; writes
     NAME.txt, the output vd = v(outp) - v(outn)."""
     return "\n".join([
         title,
-        common(header, netlist, top, root, vdd, code, "xcal CAL logic_in level=0", clock(vdd, TRIM_CLOCK_CYCLES)),
+        common(bench, code, "xcal CAL logic_in level=0", clock(bench.vdd, TRIM_CLOCK_CYCLES)),
         source("vlight", "light", light),
         ".control",
         "save v(outp) v(outn)",
@@ -382,20 +438,20 @@ def deck_light(header, netlist, top, root, vdd, code, title, name, light, stop, 
         ".endc", ".end", ""])
 
 
-def deck_trim(header, netlist, top, root, vdd, code):
+def deck_trim(bench, code):
     """The trim run: the step run's light with TRIM_HOLD holds, no fine points,
     TRIM_STEP the largest time step. Writes trimCODE.txt."""
-    return deck_light(header, netlist, top, root, vdd, code, f"eqtia trim run, EQ code {code}", f"trim{code}",
+    return deck_light(bench, code, f"eqtia trim run, EQ code {code}", f"trim{code}",
                       step_light(TRIM_EDGES, TRIM_END, 0.0), TRIM_END, TRIM_STEP)
 
 
-def deck_step(header, netlist, top, root, vdd, code, name="step"):
+def deck_step(bench, code, name="step"):
     """The step run: dark until STEP_RISE, the light ramps over EDGE to HIGH_UA,
     holds STEP_HOLD, ramps back to dark and holds STEP_HOLD again; a light point
     every STEP_FINE_DT over STEP_FINE from the start of each ramp (the PWL's
     corners are time points), STEP_STEP the largest time step elsewhere. Writes
     NAME.txt."""
-    return deck_light(header, netlist, top, root, vdd, code, f"eqtia step run, EQ code {code}", name,
+    return deck_light(bench, code, f"eqtia step run, EQ code {code}", name,
                       step_light(STEP_EDGES, STEP_END, STEP_FINE), STEP_END, STEP_STEP)
 
 
@@ -411,14 +467,14 @@ def step_light(edges, end, fine):
     return light
 
 
-def deck_noise(header, netlist, top, root, vdd, code, cal_code, cal_half):
+def deck_noise(bench, code, cal_code, cal_half):
     """The front end at the eye's operating point: mean light, fast range, the
     trimmed EQ code, the calibrated DAC code (with its half bit) held,
     comparator idle."""
     dac = [(cal_code >> k) & 1 for k in range(6)]
     return "\n".join([
         f"eqtia eye noise run, EQ code {code}, DAC code {cal_code}",
-        *front(header, netlist, top, root, vdd, code),
+        *front(bench, code),
         f"vlight light 0 dc {MEAN_UA} ac 1",
         *(f"xd{k} d{k} logic_in level={bit}" for k, bit in enumerate(dac)),
         *(f"xdb{k} db{k} logic_in level={1 - bit}" for k, bit in enumerate(dac)),
@@ -436,16 +492,16 @@ def deck_noise(header, netlist, top, root, vdd, code, cal_code, cal_half):
         ".endc", ".end", ""])
 
 
-def output_noise(folder, header, netlist, top, root, vdd, code, cal_code, cal_half):
+def output_noise(bench, code, cal_code, cal_half):
     """The output's rms noise (V) at the eye's operating point, from .noise."""
-    deck = folder / "noise.sp"
-    deck.write_text(deck_noise(header, netlist, top, root, vdd, code, cal_code, cal_half))
-    words = run_ngspice(folder, deck)
+    deck = bench.folder / "noise.sp"
+    deck.write_text(deck_noise(bench, code, cal_code, cal_half))
+    words = run_ngspice(bench.folder, deck)
     values = [line.split("=", 1)[1] for line in words.splitlines() if line.startswith("vn_out_v =")]
     try:
         vn = float(values[-1])
     except (IndexError, ValueError):
-        raise MeasureError(f"the noise run printed no vn_out_v; see {folder / 'noise.log'}")
+        raise MeasureError(f"the noise run printed no vn_out_v; see {bench.folder / 'noise.log'}")
     if not vn > 0:
         raise MeasureError(f"the noise run gave vn_out_v = {vn}")
     return vn
@@ -459,11 +515,12 @@ def steps(name, node, events, vdd):
     return source(f"v{name}", f"{name}s", points) + f"\nr{name} {name}s {name.upper()} 100"
 
 
-def deck_eye(header, netlist, top, root, vdd, code, bits, plan, stop, name="eye"):
-    light = [(0.0, MEAN_UA), (plan.prbs_start - EDGE, MEAN_UA)] + pwl(bits, plan.bit, EDGE, 0.0, HIGH_UA, t0=plan.prbs_start)
+def deck_eye(bench, code, bits, plan, stop, name="eye"):
+    """The eye run: calibration under mean light, then `bits` (eye_light) until stop."""
+    light = eye_light(bits, plan)
     nodes = "v(xdut.dh) " + " ".join(f"v(xdut.d{k})" for k in range(6))
-    hg = steps("hg", "HG", plan.hg, vdd) if plan.range_switch else "xhg HG logic_in level=0"
-    text = common(header, netlist, top, root, vdd, code, steps("cal", "CAL", plan.cal, vdd), clock(vdd), hg)
+    hg = steps("hg", "HG", plan.hg, bench.vdd) if plan.range_switch else "xhg HG logic_in level=0"
+    text = common(bench, code, steps("cal", "CAL", plan.cal, bench.vdd), clock(bench.vdd), hg)
     return "\n".join([
         f"eqtia eye run, EQ code {code}" + (", range switched and recalibrated" if plan.range_switch else ""),
         text,

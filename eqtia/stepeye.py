@@ -22,10 +22,10 @@ a rise referred to a level 0.1% short of its end, and a fall that still
 carries the rise's last 0.1%, each add 0.1% of the edge for as long as they
 are read, and the sum follows the pattern's density of edges. Read so, a
 linear circuit with a tenth of its step in a 0.84 us tail, held 3 us, gives
-PRBS15's eye as 41% against its 67%. So at the end of each hold
-three levels 500 ns apart (each the mean over 20 ns) give the approach as one
-decaying exponential (Aitken's extrapolation): the final value, what is left
-of it, its time constant. With
+PRBS15's eye as 41% against its 67%. So over the last 500 ns of each hold
+one decaying exponential, a + b exp(-t/tau), is fitted by least squares on
+the record's own samples (scipy.optimize): the final value a, what is left of
+it, its time constant. With
 
     y_dark  = the level before t_rise (the run starts there at rest)
     y_light = the rise's final value                  R = y_light - y_dark
@@ -48,15 +48,50 @@ The waveform is built at n_phases samples a bit over one period plus the eye's
 delay search, and its eye is eqtia.eye.eye_metrics's, the same definition as
 the transient eye: every bit of the period counts.
 
+Two figures come from the same responses, and they are different measurements:
+
+- pattern_eye: the pattern's periodic steady state (the pattern repeated for
+  ever), every bit of one period counted. This is the long-pattern eye
+  (eye_prbs15_pct, eye_prbs7_sup_pct, eye_2g_sup_pct of the eye bench).
+- replay_eye: the eye run's own stimulus re-created (replay): the light at
+  its first level for long before (the output at rest there), then every
+  change of the light PWL that the eye run draws, each a ramp of the step
+  run's edge, adding its share of the step's linear part, hl = (hr - hf) / 2;
+  read with the transient eye's bits, phases and delay search. The transient
+  eye run starts at the mean light and reads its second and third PRBS7
+  periods, whose slow part has not reached the periodic steady state: the
+  replay is the figure to hold against it (eye_prbs7_replay_pct), the check
+  that the circuit is linear enough for the method.
+
+  The replay does not add hr at each rise and hf at each fall. Their sum,
+  hr + hf (the rise from dark and the fall to dark differ: the circuit's
+  even-order part, up to 0.22% of the edge at tt and 0.82% at ss_cold on the
+  extracted core), is added once for every rise and fall, about 0.1% of the
+  edge for some 300 ns each; from rest, over PRBS7's 64 changes a period, it
+  builds up into a drift: the level so replayed, less the transient's, moves
+  by 1.6% of the edge (tt) and 3.6% (ss_cold) from the second period to the
+  third (by 0.0% with hl), and the eye so replayed read 0.16 and 1.52 points
+  under the transient one, against 0.23 and 0.34 over it with hl (`signoff
+  sim signoff/eqtia.toml eye --corner tt,ss_cold`, extracted core, codes 3
+  and 1). In the periodic steady state the same sum adds a level that follows
+  the pattern's local density of changes: pattern_eye keeps each edge's own
+  response, and with hl in their place the periodic eyes of those records
+  read PRBS7 93.20 and 92.02% (93.28 and 92.42 as kept) and PRBS15 86.90 and
+  84.78% (88.25 and 85.11 as kept) at tt and ss_cold.
+
 The measure refuses a record that does not cover its spans, a level that still
 moves by more than 0.5% of the edge over the last 500 ns of a hold, an
-approach that is not one decaying exponential (moves that change sign or do
-not shrink, or a time constant over 5 us), a fall that does not return to the
-dark level, a hold shorter than the pattern's longest run plus the delay
-search, an edge with no height, and a pattern that is not 0/1 with both values.
+approach that is not one decaying exponential (a least-squares misfit over
+0.0005% of the edge rms, or a time constant over 5 us), a fall that does not
+return to the dark level, a hold shorter than the pattern's longest run plus
+the delay search, an edge with no height, and a pattern that is not 0/1 with
+both values; the replay refuses a light change that is not a ramp of the step
+run's edge and times past the record's usable hold after the light's first
+change.
 """
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from . import MeasureError
 from .eye import eye_metrics
@@ -64,10 +99,33 @@ from .waves import waveform
 
 SPAN = 20e-9            # a settled level: the mean over 20 ns ...
 GUARD = 1e-9            # ... ending 1 ns before the next edge or the record's end
-SETTLE_BACK = 500e-9    # three levels 500 ns apart end each hold: the last two ...
+SETTLE_BACK = 500e-9    # the last level and the one 500 ns before it ...
 SETTLE_TOL = 0.005      # ... must not differ by more than 0.5% of the edge ...
 SETTLE_FLOOR = 1e-5     # ... and below 0.001% of it the level has arrived: nothing is left to extrapolate
+# The approach is fitted over the last 500 ns of each hold. Over the last 1 us
+# of a 2 us hold (the trim's) the bench photodiode's two slowest modes (about
+# 0.8 and 0.35 us) are both still there: one exponential missed them by 3.0e-5
+# of the edge rms and put the final level 0.13% of the edge short; over the last
+# 500 ns, 1.8e-6 rms and 0.07% short (ngspice on benches/photodiode.spice alone,
+# a 20 uA step held 2 us: the misfit at 0, 27 and 100 C, the shortfall at 27 C
+# against the level of a 30 us hold).
+FIT_SPAN = 500e-9
+FIT_POINTS = 50         # the fit needs 50 samples of the record in its span
+# The fit's rms misfit, a share of the edge, over which the approach is not one
+# decaying exponential. The photodiode's own approach misses one exponential by
+# 1.7-1.8e-6 of the edge over FIT_SPAN at the end of a 2 us hold (0, 27 and
+# 100 C, as above); the extracted core's trim records at tt by 0.7-1.5e-6
+# (codes 7 to 0) and its 4 us step record by 1e-8 (`signoff sim
+# signoff/eqtia.toml eye --corner tt`); the simulator's sample-to-sample
+# scatter there is about 3e-6 of the edge, mostly averaged out by the fit.
+# 5e-6 takes those with a factor of 2.8 or more and refuses an approach with
+# a strong fast part beside a slow one (a fifth of the edge at 0.2 us and 2%
+# at 4 us, 1.5 us holds: 1.2e-5). It cannot refuse every second exponential:
+# a weak one that the fit bends around within the photodiode's own misfit
+# goes by (tests/test_stepeye.py lists that miss).
+MISFIT_MAX = 5e-6
 TAU_MAX = 5e-6          # the longest time constant of an approach that is taken
+TAU_SEARCH = (5e-9, 100e-6)   # the time constants the fit searches
 RETURN_TOL = 0.01       # the fall returns to the dark level within 1% of the edge
 
 
@@ -78,28 +136,83 @@ def _level(t, y, t_end, span=SPAN):
     return float(np.mean(np.interp(np.linspace(t_end - span, t_end, 201), t, y)))
 
 
+def fit_exponential(t, v, t_ref):
+    """Least squares of v ~ a + b exp(-(t - t_ref)/tau) on the samples (t, v),
+    each weighted by the time it stands for (a time average, whatever the
+    simulator's steps). Returns (a, b, tau, rms misfit). The time constant is
+    searched over TAU_SEARCH: on a grid first (on up to 2001 of the samples), a
+    and b solved linearly at each tau, then all three refined on every sample
+    by scipy.optimize.least_squares."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    span = t[-1] - t[0]
+    edges = np.concatenate(([t[0]], 0.5 * (t[1:] + t[:-1]), [t[-1]]))
+    w = np.sqrt(np.diff(edges) / span)
+    x = (t - t_ref) / span                       # time in spans, 0 at t_ref
+    v0, scale = v[-1], max(np.ptp(v), 1e-300)
+    u = (v - v0) / scale
+
+    pick = np.unique(np.linspace(0, x.size - 1, min(x.size, 2001)).round().astype(int))   # the grid's samples
+
+    def solve(log_tau):
+        xs, ws = x[pick], w[pick]
+        m = np.column_stack((np.ones_like(xs), np.exp(-xs / np.exp(log_tau))))
+        coef = np.linalg.lstsq(m * ws[:, None], u[pick] * ws, rcond=None)[0]
+        return coef, float(np.sum((ws * (m @ coef - u[pick])) ** 2))
+
+    lo, hi = np.log(TAU_SEARCH[0] / span), np.log(TAU_SEARCH[1] / span)
+    grid = np.linspace(lo, hi, 121)
+    k = int(np.argmin([solve(g)[1] for g in grid]))
+    (a0, b0), _ = solve(grid[k])
+
+    def residual(p):
+        return w * (p[0] + p[1] * np.exp(-x / np.exp(p[2])) - u)
+
+    got = least_squares(residual, [a0, b0, grid[k]], bounds=([-np.inf, -np.inf, lo], [np.inf, np.inf, hi]),
+                        method="trf", x_scale=[1.0, 1.0, 1.0], xtol=1e-14, ftol=1e-15, gtol=1e-15, max_nfev=2000)
+    a, b, log_tau = got.x
+    rms = float(np.sqrt(np.sum(residual(got.x) ** 2) / np.sum(w ** 2))) * scale
+    return v0 + a * scale, b * scale, float(np.exp(log_tau) * span), rms
+
+
 class _Approach:
-    """How a level approaches its final value at the end of a hold: three levels
-    SETTLE_BACK apart ending at t_end (on y + extra(t), extra a known part to
-    add), one decaying exponential through them (Aitken's extrapolation):
-    final = the last level + left, and y + extra = final - left exp(-(t - centre)/tau)
-    after the last level's centre."""
+    """How a level approaches its final value at the end of a hold (on y + extra(t),
+    extra a known part to add): one decaying exponential fitted by least squares
+    on the record's samples over the last FIT_SPAN before t_end,
+
+        y + extra = final - left exp(-(t - centre)/tau)        centre = t_end,
+
+    refused when the level still moves by more than SETTLE_TOL of the edge over
+    the last SETTLE_BACK, when the fit misses the samples by more than
+    MISFIT_MAX of the edge rms, or when its time constant is over TAU_MAX. A
+    level that moves by less than SETTLE_FLOOR of the edge over the last
+    SETTLE_BACK has arrived: its final value is the last level, nothing left."""
 
     def __init__(self, t, y, t_end, height, what, extra=lambda time: 0.0):
-        ends = [t_end - k * SETTLE_BACK for k in (2, 1, 0)]
-        l0, l1, l2 = (_level(t, y, e) + extra(e - SPAN / 2) for e in ends)
-        d1, d2 = l1 - l0, l2 - l1
+        l1, l2 = (_level(t, y, e) + extra(e - SPAN / 2) for e in (t_end - SETTLE_BACK, t_end))
+        d2 = l2 - l1
         if abs(d2) > SETTLE_TOL * abs(height):
             raise MeasureError(f"stepeye: the level {what} still moves by {100 * d2 / height:.2g}% of the edge over "
                                f"{SETTLE_BACK * 1e9:g} ns: the hold is too short for the diffusion tail")
-        self.centre, self.level, self.left, self.tau = ends[2] - SPAN / 2, l2, 0.0, 0.0
-        if abs(d2) > SETTLE_FLOOR * abs(height):
-            q = d2 / d1 if d1 else np.inf
-            if not 0 < q < np.exp(-SETTLE_BACK / TAU_MAX):
+        inside = (t >= t_end - FIT_SPAN) & (t <= t_end)
+        if np.count_nonzero(inside) < FIT_POINTS:
+            raise MeasureError(f"stepeye: {np.count_nonzero(inside)} samples in the last {FIT_SPAN * 1e9:g} ns "
+                               f"{what}, need {FIT_POINTS} for the fit of its approach")
+        ts = t[inside]
+        a, b, tau, rms = fit_exponential(ts, y[inside] + extra(ts), t_end)
+        self.misfit = rms / abs(height)
+        if not self.misfit <= MISFIT_MAX:
+            raise MeasureError(f"stepeye: the level {what} does not approach its end as one decaying exponential "
+                               f"(the fit misses it by {100 * self.misfit:.2g}% of the edge rms over the last "
+                               f"{FIT_SPAN * 1e9:g} ns, more than {100 * MISFIT_MAX:g}%)")
+        self.centre, self.level = t_end, l2
+        if abs(d2) <= SETTLE_FLOOR * abs(height):
+            self.final, self.left, self.tau = l2, 0.0, 0.0
+        else:
+            if not tau <= TAU_MAX:
                 raise MeasureError(f"stepeye: the level {what} does not approach its end as one decaying exponential "
-                                   f"(moves of {100 * d1 / height:.2g}% then {100 * d2 / height:.2g}% of the edge)")
-            self.left, self.tau = d2 * q / (1 - q), -SETTLE_BACK / np.log(q)
-        self.final = self.level + self.left
+                                   f"within {TAU_MAX * 1e6:g} us (the fit's time constant is {tau * 1e6:.3g} us)")
+            self.final, self.left, self.tau = a, -b, tau
 
     def rest(self, time):
         """What is left of the approach at `time` (after the centre): left exp(-(time - centre)/tau)."""
@@ -213,3 +326,64 @@ def pattern_eye(step, bits, bit_period, n_phases=32, max_delay_bits=8):
     """eye_metrics of the superposed pattern (every bit of one period counted)."""
     t, v = superpose(step, bits, bit_period, n_phases, max_delay_bits)
     return eye_metrics(t, v, bits, bit_period, 0.0, n_phases=n_phases, max_delay_bits=max_delay_bits)
+
+
+def light_ramps(light, full, ramp):
+    """The changes of a light PWL [(t, light), ...] as (start, size) pairs, size a
+    share of `full` (the step run's change of light, dark to a one), each a
+    linear ramp over `ramp` seconds (the step run's own edge). Raises MeasureError
+    on a point out of order or a change over another time."""
+    pts = [(float(a), float(b)) for a, b in light]
+    if len(pts) < 2 or not all(np.isfinite(pts).ravel()) or not full > 0 or not ramp > 0:
+        raise MeasureError("stepeye: the replay needs a light PWL of 2 points or more, full > 0 and ramp > 0")
+    ramps = []
+    for (ta, la), (tb, lb) in zip(pts, pts[1:]):
+        if not tb >= ta:
+            raise MeasureError(f"stepeye: the light's points go back in time at {tb:.6g} s")
+        if la != lb:
+            if abs((tb - ta) - ramp) > 1e-6 * ramp:
+                raise MeasureError(f"stepeye: the light changes over {(tb - ta) * 1e12:.4g} ps at {ta:.6g} s; the step "
+                                   f"run's edge is {ramp * 1e12:.4g} ps: its response is not this change's")
+            ramps.append((ta, (lb - la) / full))
+    return ramps
+
+
+def replay(step, light, full, ramp, t):
+    """The output at the times t for the light PWL `light` (in the units of `full`,
+    the step run's change from dark to a one, whose edges are ramps of `ramp`
+    seconds), by superposition of the step run's linear part: the light's first
+    level held since long before (the output at rest there), then each change
+    of size s (a share of full, signed) adds s (height + hl(x)), x after the
+    start of its ramp, where hl = (hr - hf) / 2 is the part of the rise's
+    response that the fall's shares turned over (hr and hf read as
+    StepResponse.deviation reads them; hl = hr = -hf for a linear circuit; see
+    the module text for why not hr and hf each). Every response is read on the
+    record: t must lie within `usable` of the first change, or MeasureError."""
+    t = np.asarray(t, dtype=float)
+    ramps = light_ramps(light, full, ramp)
+    if t.ndim != 1 or t.size == 0 or not np.all(np.isfinite(t)):
+        raise MeasureError("stepeye: the replay's times must be a non-empty 1-D array of finite values")
+    if not ramps:
+        raise MeasureError("stepeye: the light never changes: nothing to replay")
+    first = ramps[0][0]
+    if t.max() - first > step.usable:
+        raise MeasureError(f"stepeye: the replay reaches {(t.max() - first) * 1e9:.4g} ns after the light's first "
+                           f"change; the step record's responses cover {step.usable * 1e9:.4g} ns")
+    out = np.full(t.shape, step.dark + step.height * float(light[0][1]) / full)
+    for start, size in ramps:
+        on = t >= start
+        x = t[on] - start
+        out[on] += size * (step.height + 0.5 * (step.deviation(0, x) - step.deviation(1, x)))
+    return out
+
+
+def replay_eye(step, light, full, ramp, bits, bit_period, t_first, n_phases=32, max_delay_bits=8):
+    """eye_metrics of the replayed output (replay) for `bits`, sent from t_first:
+    sampled at n_phases points a bit from t_first to the last bit's latest
+    instant, with the transient eye's phase and delay search."""
+    n = len(list(bits))
+    if not bit_period > 0 or n_phases < 1 or n < 1:
+        raise MeasureError("stepeye: the replay's eye needs bits, bit_period > 0 and n_phases >= 1")
+    t = t_first + np.arange((n - 1 + max_delay_bits) * n_phases + 1) * (bit_period / n_phases)
+    v = replay(step, light, full, ramp, t)
+    return eye_metrics(t, v, bits, bit_period, t_first, n_phases=n_phases, max_delay_bits=max_delay_bits)

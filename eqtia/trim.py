@@ -7,9 +7,9 @@ record, read by eqtia.stepeye.StepResponse). For each edge the residual is
     r(x) = (y(t_e + x) - final) / h            x after the edge's ramp starts
 
 where final is the level the edge approaches, fitted at the end of its hold as
-one decaying exponential through three levels (stepeye's _Approach: the
-diffusion current's slowest part is still arriving there, and a level read
-where the hold ends would count it as settled), and h the edge's signed height
+one decaying exponential by least squares over its last 500 ns (stepeye's
+_Approach: the diffusion current's slowest part is still arriving there, and a
+level read where the hold ends would count it as settled), and h the edge's signed height
 (the fall's own, with the rise's remaining approach added back). Dividing by
 the signed h makes the two edges read alike: r > 0 is overshoot (the output
 stands beyond its final level: over-equalized), r < 0 creep (under-equalized).
@@ -24,7 +24,8 @@ the code with the smallest |tail|.
 
 The measure refuses what StepResponse refuses (a record that does not cover its
 spans, a level still moving at the end of a hold, an approach that is not one
-decaying exponential, a fall that does not return), a window outside the
+decaying exponential (its fit's misfit or time constant over their bounds), a
+fall that does not return), a window outside the
 usable hold, and a window with fewer than MIN_POINTS samples.
 """
 

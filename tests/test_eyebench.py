@@ -1,12 +1,15 @@
 """The eye bench's check of DONE (eqtia.eyebench.Schedule.check_done): known rises, late or missing ones."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from eqtia import MeasureError
-from eqtia.eyebench import DONE_BY, Schedule
+from eqtia.eyebench import DONE_BY, Bench, Schedule
 
 VDD = 1.2
+BENCH = Bench(Path("run"), Path("h.spice"), Path("n.spice"), Path("top.spice"), Path("/root"), VDD)
 
 
 def done_wave(rises_and_falls, stop=2e-6):
@@ -61,7 +64,7 @@ def test_range_switch_runs_at_250_mbps_after_both_deadlines():
 def trim_light():
     """The trim deck's light PWL as (t, uA) arrays, read back from the deck text."""
     from eqtia.eyebench import deck_trim
-    text = deck_trim("h.spice", "n.spice", "top.spice", "/root", VDD, 4)
+    text = deck_trim(BENCH, 4)
     return pwl_of(text, "vlight light 0 pwl(")
 
 
@@ -78,7 +81,7 @@ def test_trim_clock_resets_the_logic_then_stops_low():
     """The trim runs' clock: 8 full 50 MHz periods with 100 ps edges (the logic's reset
     needs CAL low for 4 samples), then low before the trim light's first edge."""
     from eqtia.eyebench import CLK_PERIOD, TRIM_EDGES, deck_trim
-    t, v = pwl_of(deck_trim("h.spice", "n.spice", "top.spice", "/root", VDD, 4), "vclk clks 0 pwl(")
+    t, v = pwl_of(deck_trim(BENCH, 4), "vclk clks 0 pwl(")
     assert np.all(np.diff(t) > 0)
     rises = [t[i] for i in range(1, len(t)) if v[i] > VDD / 2 >= v[i - 1]]
     falls = [t[i] for i in range(1, len(t)) if v[i] <= VDD / 2 < v[i - 1]]
@@ -109,8 +112,8 @@ def test_step_deck_is_the_trim_deck_with_the_step_light():
     """The step run builds the IP as the trim runs do (the same lines up to the light
     source: CAL low, the clock's 8 cycles), with its own light, stop and step."""
     from eqtia.eyebench import STEP_END, STEP_STEP, deck_step, deck_trim
-    trim = deck_trim("h.spice", "n.spice", "top.spice", "/root", VDD, 3).splitlines()
-    step = deck_step("h.spice", "n.spice", "top.spice", "/root", VDD, 3, "step3").splitlines()
+    trim = deck_trim(BENCH, 3).splitlines()
+    step = deck_step(BENCH, 3, "step3").splitlines()
     i, j = trim.index("vlight light 0 pwl("), step.index("vlight light 0 pwl(")
     assert trim[1:i] == step[1:j] and "xcal CAL logic_in level=0" in step
     assert f"tran 20p {STEP_END:.6g} 0 {STEP_STEP:.3g}" in step and "wrdata step3.txt vd" in step
@@ -120,7 +123,7 @@ def test_step_light_points():
     """Dark until the rise, 20 uA between the edges, dark after; each edge's 50%
     point EDGE/2 after its start; a point every 50 ps over 250 ns from each edge."""
     from eqtia.eyebench import EDGE, HIGH_UA, STEP_EDGES, STEP_END, STEP_FINE, STEP_FINE_DT, deck_step
-    t, light = pwl_of(deck_step("h.spice", "n.spice", "top.spice", "/root", VDD, 3), "vlight light 0 pwl(")
+    t, light = pwl_of(deck_step(BENCH, 3), "vlight light 0 pwl(")
     assert np.all(np.diff(t) > 0) and t[0] == 0.0 and t[-1] == pytest.approx(STEP_END)
     at = lambda x: float(np.interp(x, t, light))
     rise, fall = STEP_EDGES

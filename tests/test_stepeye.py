@@ -164,7 +164,8 @@ def test_hold_too_short_for_the_pattern_fails():
 
 
 def test_hold_too_short_to_read_a_level_fails():
-    """Three levels 500 ns apart, each over 20 ns, need a hold of 1041 ns."""
+    """The approach's fit over the last 500 ns and the level 500 ns before the last
+    need a hold of 1041 ns (the edge's first 500 ns left out)."""
     with pytest.raises(MeasureError, match="too short"):
         StepResponse(*record(rc(0.7e-9), rc(0.7e-9), hold=1.0e-6))
 
@@ -239,6 +240,44 @@ def test_approach_not_one_exponential_fails(wrong):
     extrapolate, refused."""
     with pytest.raises(MeasureError, match="one decaying exponential"):
         StepResponse(*record(wrong, rc(0.7e-9)))
+
+
+def test_clean_single_exponential_final_recovered():
+    """An approach that is one exponential (5% of the edge at 600 ns beside a 1 ns
+    fast part, 2 us holds: 0.18% of the edge still to come when each hold ends):
+    the least-squares fit on the samples gives its final value, what is left and
+    its time constant."""
+    part = linear([(0.95, 1e-9), (0.05, 600e-9)])
+    step = StepResponse(*record(part, part, hold=2e-6))
+    assert step.light == pytest.approx(DARK + R, abs=1e-8 * R)
+    assert step.dark == pytest.approx(DARK, abs=1e-12)
+    assert step.rise.tau == pytest.approx(600e-9, rel=1e-5) and step.fall.tau == pytest.approx(600e-9, rel=1e-5)
+    t_end = 1.5 * 2e-6 - 1e-9                                    # the rise's hold ends 1 ns before the fall
+    left = 0.05 * R * np.exp(-(t_end - 0.5 * 2e-6) / 600e-9)
+    assert step.rise.left == pytest.approx(left, rel=1e-5)
+    assert step.rise.misfit < 1e-9
+    # read where the hold ends, the level is 0.18% short: the fit is what takes it
+    assert abs(step.rise.level - (DARK + R)) > 0.0015 * R
+
+
+def test_two_exponentials_of_very_different_time_constants_fail():
+    """A fifth of the edge at 0.2 us and 2% at 4 us (20 times slower), 1.5 us
+    holds: no one exponential fits the last 500 ns (1.2e-5 of the edge rms, over
+    the 5e-6 bound), so its final level is not extrapolated; on either edge."""
+    two = linear([(0.78, 0.7e-9), (0.2, 0.2e-6), (0.02, 4e-6)])
+    for rise, fall in ((two, rc(0.7e-9)), (rc(0.7e-9), two)):
+        with pytest.raises(MeasureError, match="one decaying exponential.*misses"):
+            StepResponse(*record(rise, fall))
+
+
+@pytest.mark.xfail(strict=True, reason="a weak fast part (8% of the edge at 0.25 us) beside 2% at 4 us on the "
+                   "fall: over the last 500 ns of a 2 us hold one exponential misses them by 1.6e-6 of the edge "
+                   "rms, as little as the photodiode's own two modes, so the fit is taken and the final level "
+                   "stands 0.7% of the edge off; the misfit bound cannot tell them apart")
+def test_weak_second_exponential_is_refused():
+    two = linear([(0.9, 0.7e-9), (0.08, 0.25e-6), (0.02, 4e-6)])
+    with pytest.raises(MeasureError):
+        StepResponse(*record(rc(0.7e-9), two, hold=2e-6))
 
 
 def test_fall_that_does_not_return_fails():

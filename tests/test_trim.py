@@ -45,7 +45,7 @@ def tail_of(rise, fall, height=5e-3):
 def test_known_tail_and_sign(a, tau):
     want = a * math.exp(-20e-9 / tau)
     tail, edge, at = tail_of((a, tau), (a, tau))
-    assert tail == pytest.approx(want, abs=2e-4)
+    assert tail == pytest.approx(want, abs=1e-6)
     assert at == pytest.approx(20e-9, abs=1e-12)      # equal edges: either may read the larger by rounding
 
 
@@ -53,13 +53,13 @@ def test_a_falling_output_reads_as_a_rising_one():
     # the same record turned over: the tail keeps its sign
     t, y = record((0.1, 50e-9), (0.1, 50e-9))
     tail, _, _ = step_tail(StepResponse(t, -y, TR, TF, END))
-    assert tail == pytest.approx(0.1 * math.exp(-0.4), abs=2e-4)
+    assert tail == pytest.approx(0.1 * math.exp(-0.4), abs=1e-6)
 
 
 def test_a_tail_still_arriving_at_the_end_of_the_hold():
     # 600 ns: 3.6% of the term is left at the end of the hold; the fitted final level takes it
     tail, _, _ = tail_of((-0.05, 600e-9), (-0.05, 600e-9))
-    assert tail == pytest.approx(-0.05 * math.exp(-20 / 600), abs=5e-4)
+    assert tail == pytest.approx(-0.05 * math.exp(-20 / 600), abs=1e-6)
 
 
 def test_a_late_bump_is_found_where_it_peaks():
@@ -84,7 +84,7 @@ def test_a_late_bump_is_found_where_it_peaks():
 ])
 def test_the_worse_edge_in_both_orders(rise, fall, want, edge):
     tail, got_edge, _ = tail_of(rise, fall)
-    assert tail == pytest.approx(want * math.exp(-0.4), abs=5e-4)
+    assert tail == pytest.approx(want * math.exp(-0.4), abs=1e-6)
     assert got_edge == edge
 
 
