@@ -47,7 +47,7 @@ import numpy as np
 
 from eqtia import MeasureError
 from eqtia.eye import eye_metrics
-from eqtia.eyebench import (EDGE, HIGH_UA, MAX_DELAY_BITS, MEAN_UA, STEP_EDGES, STEP_END, STEP_FINE, STEP_STEP,
+from eqtia.eyebench import (EDGE, Bench, HIGH_UA, MAX_DELAY_BITS, MEAN_UA, STEP_EDGES, STEP_END, STEP_FINE, STEP_STEP,
                             TRIM_EDGES, TRIM_END, TRIM_STEP, parallel, run_ngspice, simulate, source, step_light,
                             write_top)
 from eqtia.modelfit import CTLE, FIXED, PA, TIA, ctle_h, fit_stage, largest_error_db, pa_h, tia_z, worst_of
@@ -80,11 +80,11 @@ def measure_lines(tag, high):
     ]
 
 
-def deck_transistors(header, netlist, top, root):
+def deck_transistors(bench):
     """The block AC runs on the transistors (see the module text)."""
     lines = ["eqtia model bench: block AC runs of the front end",
-             f".include {header}", f".include {netlist}", f".include {top}",
-             f".include {root}/benches/harness.spice", f".include {root}/benches/afe_pins.spice",
+             f".include {bench.header}", f".include {bench.netlist}", f".include {bench.top}",
+             f".include {bench.root}/benches/harness.spice", f".include {bench.root}/benches/afe_pins.spice",
              ".param high_gain=0 eq_code=4", "vdd VDD 0 {vdd}",
              "xdut PD PD rin rin OUTP OUTN HG EQ2 EQ1 EQ0 d0 d1 d2 d3 d4 d5 dh",
              "+ db0 db1 db2 db3 db4 db5 dbh cclk swp q IBIAS VDD 0 eqtia_afe",
@@ -109,19 +109,19 @@ def model_card(params, vcal=0.0):
     return "\n".join([f".model eqtia_fit {MODEL}"] + ["+ " + " ".join(words[i:i + 4]) for i in range(0, len(words), 4)])
 
 
-def model_lines(header, root, vdd, params, code, vcal=0.0):
+def model_lines(bench, params, code, vcal=0.0):
     """Models, the model's instance with the bench photodiode's pins, its range pin
     from the parameter high_gain and its trim pins at `code`, each through 100 ohm."""
     eq = [(code >> k) & 1 for k in (2, 1, 0)]
-    return [f".include {header}", f".include {root}/benches/harness.spice", model_card(params, vcal),
-            f".param vdd={vdd}", ".param high_gain=0", "nmodel PD OUTP OUTN HG EQ2 EQ1 EQ0 0 eqtia_fit",
+    return [f".include {bench.header}", f".include {bench.root}/benches/harness.spice", model_card(params, vcal),
+            f".param vdd={bench.vdd}", ".param high_gain=0", "nmodel PD OUTP OUTN HG EQ2 EQ1 EQ0 0 eqtia_fit",
             "xhg HG logic_in level={high_gain}",
             *(f"x{name} {name.upper()} logic_in level={level}" for name, level in zip(("eq2", "eq1", "eq0"), eq))]
 
 
-def deck_model_ac(header, root, vdd, params):
+def deck_model_ac(bench, params):
     """The model on the ac bench at code 4, both ranges: Z written, zt and bandwidth measured."""
-    lines = ["eqtia model bench: the model on the ac bench", *model_lines(header, root, vdd, params, AC_CODE),
+    lines = ["eqtia model bench: the model on the ac bench", *model_lines(bench, params, AC_CODE),
              "cpd PD 0 300f", "ilight PD 0 dc 0 ac 1", ".control", "set wr_singlescale", "set wr_vecnames"]
     for high in (0, 1):
         lines += [f"alterparam high_gain={high}", "reset", SWEEP,
@@ -149,10 +149,11 @@ def read_complex(path, ncols):
     return f, [cols[k] + 1j * cols[k + 1] for k in range(0, ncols, 2)]
 
 
-def transistor_runs(folder, header, netlist, top, root):
+def transistor_runs(bench):
     """Runs the block AC deck; returns ({(high, code): (f, tia, ctle, pa)}, {figure: value})."""
+    folder = bench.folder
     deck = folder / "ac_transistors.sp"
-    deck.write_text(deck_transistors(header, netlist, top, root))
+    deck.write_text(deck_transistors(bench))
     words = run_ngspice(folder, deck)
     runs = {}
     for high in (0, 1):
@@ -177,10 +178,11 @@ def fit(runs):
     return {**FIXED, **tia, **ctle, **pa}
 
 
-def model_ac(folder, header, root, vdd, params):
+def model_ac(bench, params):
     """The model on the ac bench: ({high: (f, Z)}, {figure: value})."""
+    folder = bench.folder
     deck = folder / "ac_model.sp"
-    deck.write_text(deck_model_ac(header, root, vdd, params))
+    deck.write_text(deck_model_ac(bench, params))
     words = run_ngspice(folder, deck)
     z = {}
     for high in (0, 1):
@@ -205,23 +207,23 @@ def agreement(runs, z):
     return got
 
 
-def deck_light(header, root, vdd, params, code, title, name, light, stop, largest_step, vcal=0.0):
+def deck_light(bench, params, code, title, name, light, stop, largest_step, vcal=0.0):
     """A transient of the model under the bench photodiode with the light PWL
     points `light`; writes NAME.txt, vd = v(outp) - v(outn)."""
-    return "\n".join([title, *model_lines(header, root, vdd, params, code, vcal),
-                      f".include {root}/benches/photodiode.spice", "xpd PD 0 light photodiode",
+    return "\n".join([title, *model_lines(bench, params, code, vcal),
+                      f".include {bench.root}/benches/photodiode.spice", "xpd PD 0 light photodiode",
                       source("vlight", "light", light), ".control", "save v(outp) v(outn)",
                       f"tran 5p {stop:.6g} 0 {largest_step:.3g}", "let vd = v(outp) - v(outn)",
                       "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt vd", ".endc", ".end", ""])
 
 
-def trim(folder, header, root, vdd, params):
+def trim(bench, params):
     """The trim runs on the model at every code: {code: (tail, edge, at)}; prints each code's tail."""
     def one(code):
         name = f"trim{code}"
-        deck = deck_light(header, root, vdd, params, code, f"eqtia model trim run, EQ code {code}", name,
+        deck = deck_light(bench, params, code, f"eqtia model trim run, EQ code {code}", name,
                           step_light(TRIM_EDGES, TRIM_END, 0.0), TRIM_END, TRIM_STEP)
-        t, (y,) = simulate(folder, name, deck, 1, TRIM_END)
+        t, (y,) = simulate(bench.folder, name, deck, 1, TRIM_END)
         return code, step_tail(StepResponse(t, y, *TRIM_EDGES, TRIM_END))
     got = dict(parallel(one, range(8)))
     for code in range(8):
@@ -229,18 +231,18 @@ def trim(folder, header, root, vdd, params):
     return got
 
 
-def calibrate(folder, header, root, vdd, params, code, name="cal"):
+def calibrate(bench, params, code, name="cal"):
     """The model's differential output under the mean light (its operating point), V."""
-    deck = folder / f"{name}.sp"
+    deck = bench.folder / f"{name}.sp"
     deck.write_text("\n".join([f"eqtia model bench: the output at the mean light, EQ code {code}",
-                               *model_lines(header, root, vdd, params, code),
-                               f".include {root}/benches/photodiode.spice", "xpd PD 0 light photodiode",
+                               *model_lines(bench, params, code),
+                               f".include {bench.root}/benches/photodiode.spice", "xpd PD 0 light photodiode",
                                f"vlight light 0 dc {MEAN_UA}", ".control", "op",
                                "let vd_mean = v(outp) - v(outn)", "echo vd_mean = $&vd_mean", ".endc", ".end", ""]))
-    return read_echo(run_ngspice(folder, deck), "vd_mean")
+    return read_echo(run_ngspice(bench.folder, deck), "vd_mean")
 
 
-def eye(folder, header, root, vdd, params, code, vcal, bit, name, pattern=prbs7, periods=PERIODS, step=50):
+def eye(bench, params, code, vcal, bit, name, pattern=prbs7, periods=PERIODS, step=50):
     """The calibrated model's eye of a PRBS at one bit period, from the
     mean-light state (see the module text): `periods` periods sent, eye_metrics
     of all but the first; `step` time steps a bit at the most."""
@@ -248,24 +250,24 @@ def eye(folder, header, root, vdd, params, code, vcal, bit, name, pattern=prbs7,
     bits = one * periods
     stop = PRBS_START + (len(bits) + MAX_DELAY_BITS + 1) * bit
     light = [(0.0, MEAN_UA), (PRBS_START - EDGE, MEAN_UA)] + pwl(bits, bit, EDGE, 0.0, HIGH_UA, t0=PRBS_START)
-    deck = deck_light(header, root, vdd, params, code, f"eqtia model eye run, EQ code {code}, {1e-9 / bit:g} Gb/s",
+    deck = deck_light(bench, params, code, f"eqtia model eye run, EQ code {code}, {1e-9 / bit:g} Gb/s",
                       name, light, stop, bit / step, vcal)
-    t, (vd,) = simulate(folder, name, deck, 1, stop)
+    t, (vd,) = simulate(bench.folder, name, deck, 1, stop)
     return eye_metrics(t, vd, bits[len(one):], bit, PRBS_START + len(one) * bit, max_delay_bits=MAX_DELAY_BITS)
 
 
-def step_eyes(folder, header, root, vdd, params, code, name):
+def step_eyes(bench, params, code, name):
     """The model's step record at one code (the eye bench's step run: dark, 20 uA
     for STEP_HOLD, dark again, fine light points after each edge), and from it by
     superposition (eqtia.stepeye) PRBS15's eye at 1 Gb/s, every bit counted."""
-    deck = deck_light(header, root, vdd, params, code, f"eqtia model step run, EQ code {code}", name,
+    deck = deck_light(bench, params, code, f"eqtia model step run, EQ code {code}", name,
                       step_light(STEP_EDGES, STEP_END, STEP_FINE), STEP_END, STEP_STEP)
-    t, (y,) = simulate(folder, name, deck, 1, STEP_END)
+    t, (y,) = simulate(bench.folder, name, deck, 1, STEP_END)
     return pattern_eye(StepResponse(t, y, *STEP_EDGES, STEP_END), prbs15(), BITS_1G,
                        max_delay_bits=MAX_DELAY_BITS)["eye_pct"]
 
 
-def records(folder, header, root, vdd, params, code):
+def records(bench, params, code):
     """Every code's eyes on the model (make model-records, outside CI), each
     calibrated at its code: PRBS7 at 1 Gb/s by transient (three periods, the
     last two read) and PRBS15 at 1 Gb/s by superposition of the model's step
@@ -276,11 +278,11 @@ def records(folder, header, root, vdd, params, code):
     def one(job):
         kind, c = job
         if kind == "15":
-            return step_eyes(folder, header, root, vdd, params, c, f"step{c}")
-        vcal = calibrate(folder, header, root, vdd, params, c, f"cal{c}")
+            return step_eyes(bench, params, c, f"step{c}")
+        vcal = calibrate(bench, params, c, f"cal{c}")
         if kind == "7":
-            return eye(folder, header, root, vdd, params, c, vcal, BITS_1G, f"eye7_{c}")["eye_pct"]
-        return eye(folder, header, root, vdd, params, c, vcal, BITS_1G, "eye15_tran", prbs15, 2, 20)["eye_pct"]
+            return eye(bench, params, c, vcal, BITS_1G, f"eye7_{c}")["eye_pct"]
+        return eye(bench, params, c, vcal, BITS_1G, "eye15_tran", prbs15, 2, 20)["eye_pct"]
     jobs = [("15tran", code)] + [(kind, c) for c in range(8) for kind in ("7", "15")]
     got = dict(zip(jobs, parallel(one, jobs)))
     for kind, tag in (("7", "eye"), ("15", "eye15")):
@@ -297,16 +299,14 @@ def records(folder, header, root, vdd, params, code):
 def main(long_records=False):
     root = Path.cwd()
     folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    top = write_top(root, folder)
+    bench = Bench(folder, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                  write_top(root, folder), root, float(os.environ["SIGNOFF_VDD"]))
 
-    runs, tr = transistor_runs(folder, header, netlist, top, root)
+    runs, tr = transistor_runs(bench)
     params = fit(runs)
     for k, v in params.items():
         print(f"{k} = {v:.6g}")
-    z, mo = model_ac(folder, header, root, vdd, params)
+    z, mo = model_ac(bench, params)
     for k, v in {**tr, **mo}.items():
         print(f"{k} = {v:.6g}")
     print(f"bw_fast_mhz = {mo['model_bw_fast_mhz']:.6g}")
@@ -317,19 +317,19 @@ def main(long_records=False):
     print(f"model_fit_range = {1 if name == 'fit_high' else 0}")
     print(f"model_fit_wide_db = {worst_of({k: v for k, v in errors.items() if k.startswith('wide_')})[1]:.4g}")
 
-    tails = trim(folder, header, root, vdd, params)
+    tails = trim(bench, params)
     code = pick_code({c: tails[c][0] for c in tails})
     print(f"eq_code = {code}")
     print(f"tail_pct = {100 * abs(tails[code][0]):.4g}")
     print(f"tail_signed_pct = {100 * tails[code][0]:.4g}")
-    vcal = calibrate(folder, header, root, vdd, params, code)
+    vcal = calibrate(bench, params, code)
     print(f"vd_mean_mv = {1e3 * vcal:.4g}")
     for bit, tag in ((BITS_2G, "2g"), (BITS_1G, "1g")):
-        got = eye(folder, header, root, vdd, params, code, vcal, bit, f"eye{tag}")
+        got = eye(bench, params, code, vcal, bit, f"eye{tag}")
         print(f"eye_{tag}_pct = {got['eye_pct']:.4g}")
         print(f"bit_errors_{tag} = {got['bit_errors']}")
     if long_records:
-        records(folder, header, root, vdd, params, code)
+        records(bench, params, code)
 
 
 if __name__ == "__main__":
