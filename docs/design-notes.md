@@ -810,3 +810,36 @@ model bench.
   eye bench's step run, seconds on the model), and one PRBS15 transient at the
   trim's code beside it, which also checks the superposition on a circuit that
   is linear by construction.
+
+## The long-pattern check, like with like (eqtia/stepeye.py, eqtia/eyebench.py)
+- **The check compared two measurements** (design review R5-2). Cause: the
+  periodic PRBS7 eye by superposition against a transient that starts at the
+  mean light and reads its second and third periods, whose slow part has not
+  reached the periodic steady state (+0.54 to +0.96 point). Fix: the eye run's
+  own stimulus replayed from the step run (stepeye.replay), held to the
+  transient eye within 1 point; the periodic eyes stay printed as the
+  long-pattern figures.
+- **The replay, each edge with its own response, failed at ss_cold.** Cause:
+  the step run's rise from dark and fall to dark differ (0.22% of the edge at
+  tt, 0.82% at ss_cold: the circuit's even-order part); added once for every
+  change, that difference built up from rest into a drift of 1.6% (tt) and
+  3.6% (ss_cold) of the edge from the second period to the third, and the
+  replay read 0.16 and 1.52 points under the transient eye. Fix: every change
+  of the light carries the step's linear part, (hr - hf)/2, the response about
+  the midpoint of the step, which is the mean light the eye run works about:
+  +0.23 and +0.34 points (`signoff sim signoff/eqtia.toml eye --corner
+  tt,ss_cold`, extracted core, codes 3 and 1). The periodic eyes keep each
+  edge's own response; with the linear part PRBS15 would read 86.90 and 84.78%
+  (printed 88.25 and 85.11%) and PRBS7 93.20 and 92.02% (printed 93.28 and
+  92.42%) at tt and ss_cold: the periodic figures carry up to 1.35 points of
+  that even part (same runs, a script kept out of the repository).
+- **The final level from three 20 ns means (Aitken) could not refuse an
+  approach on its samples.** Fix: a least-squares fit of one decaying
+  exponential, a + b exp(-t/tau), over the last 500 ns of each hold
+  (stepeye.fit_exponential, scipy), refused when its rms misfit exceeds 5e-6
+  of the edge. Over 1 us the photodiode's two slowest modes misfit 3e-5 and
+  left the final level 0.13% short, over 500 ns 1.8e-6 and 0.07% (the bench
+  photodiode alone, 27 C); the core's trim records at tt misfit 0.7-1.5e-6.
+  A weak second exponential (8% at 0.25 us beside 2% at 4 us) still passes
+  (misfit 1.6e-6, its final level 0.7% off): tests/test_stepeye.py lists it as
+  a known miss. The trim's codes did not move (tails within 0.03 point).
