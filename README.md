@@ -95,9 +95,9 @@ design failures met, with cause and fix, docs/design-notes.md.
 
 `make` alone builds every view from source: `make netlist` (xschem netlists of
 the cells), `make rtl` (the logic, compiled for ngspice's d_cosim), `make layout`
-(the core's GDS from layout/core.tcl, and its extracted netlist with the fingers merged). `make
-schematics` rewrites the cells' schematics from their scripts in xschem/gen
-(CI checks that the committed ones are the same). `bash .ci/run` is the whole
+(the core's GDS from layout/core.tcl, and its extracted netlist with the fingers merged). The
+cells' schematics (xschem/*.sch) are the sources: open and edit them in
+xschem. `bash .ci/run` is the whole
 CI: installs the Python packages, builds, tests, and runs `signoff run` on each
 configuration in signoff/. Records too long for CI are make targets, with their
 results in the datasheet: `make eye-vs-code` (the PRBS7 and PRBS15 eyes at every EQ code),
@@ -128,7 +128,7 @@ $PDK_ROOT.
 
 | folder | what |
 |---|---|
-| xschem/ | leaf cells (tia, ctle, core, postamp, idac, comp, bias) as xschem schematics and symbols; xschem/gen holds the scripts that write them |
+| xschem/ | leaf cells (tia, ctle, core, postamp, idac, comp, bias) as xschem schematics and symbols, drawn and edited in xschem |
 | layout/ | core.tcl, the core drawn on the kit's Magic generators; extblock.py adds the resistors' EXTBlock layer to its GDS; fingers.py merges each transistor's fingers in Magic's extraction into one device at pre_layout=1, the netlist the benches simulate (`make layout`, into build/); devcap.tcl draws one inverter NMOS and PMOS with core.tcl's procs (`make device-cap`) |
 | spice/ | eqtia.spice (the top level, hand-written) and sar.spice (the logic's d_cosim wrapper with its kit cells) |
 | rtl/ | sar.sv, the calibration logic; rtl/bench/tb_sar.sv, its self-checking bench |

@@ -200,8 +200,8 @@ done. Figures are from schematic runs (`signoff sim`, the corner named).
   four history flops plus one. Fix: reset on the present synchronised sample
   and three history bits.
 - **xschem exited with code 10.** Cause: a wire-load capacitor's pin landed on a
-  MOSFET pin of another net, shorting the two. Fix: the generator places the
-  capacitors apart and checks that no two pins share a position.
+  MOSFET pin of another net, shorting the two. Fix: each capacitor on a
+  position of its own, no two pins of different nets on one point.
 - **`echo name_$nm = $&name_$nm` failed in ngspice.** Cause: ngspice does not
   expand a vector name inside `$&`. Fix: copy into a vector first.
 
@@ -376,7 +376,7 @@ core (other blocks as schematics) unless said; schematic figures with `--schemat
   over the corners, row 1000 ns. Kept: the preset's units keep it tracking
   the LSB; shorter preset devices would cut the load but not track.
 
-## Range switch well switched with the range (xschem/gen/tia.py, layout/core.tcl)
+## Range switch well switched with the range (xschem/tia.sch, layout/core.tcl)
 Figures from `signoff sim signoff/eqtia.toml ac --corner tt,ss_cold,ss_hot,ff_cold`
 (with its supply and temperature ends), on the extracted core unless marked
 schematic (`--schematic`).
@@ -605,7 +605,7 @@ signoff/eqtia.toml ac --at vdd=1.08,1.32 --at temp=0,100` at the four corners.
   point at 2.5 and 4 us (tests/test_stepeye.py); the core at tt 65.14,
   64.35 and 64.18% at 2, 3 and 4 us, so the bench holds 4 us.
 
-## Equalizer with two zeros (xschem/gen/ctle.py, layout/core.tcl)
+## Equalizer with two zeros (xschem/ctle.sch, layout/core.tcl)
 - **One zero with boost 5 closed long patterns** (design review R4-4). On the
   one-zero CTLE, PRBS15 by superposition read 64.18% at tt at the trim's
   code (`signoff sim signoff/eqtia.toml eye --corner tt`, extracted core),
