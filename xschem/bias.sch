@@ -8,18 +8,18 @@ T {bias: two constant-gm (beta-multiplier) loops, VBN started by IBIAS and VBG s
 T {VBN: gm of a w 1 l 1 NMOS = 1/RB; a w 1 l 1 unit on VBN sinks 10 uA at tt (comparator tails); VBD: a w 1 l 4 unit sinks 0.95 uA (IDAC).
 VBG: gm of a slice of the CTLE pair = c(K)/RG; a unit on VBG carries the current that keeps the pairs' gm x R fixed (CTLE and post-amp tails).} -400 -570 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -180 0 0 {name=p1 lab=IBIAS}
-C {opin.sym} 2200 -520 0 0 {name=p2 lab=VBN}
-C {opin.sym} 2200 -490 0 0 {name=p3 lab=VBD}
-C {opin.sym} 2200 -460 0 0 {name=p4 lab=VBG}
+C {opin.sym} 2280 -520 0 0 {name=p2 lab=VBN}
+C {opin.sym} 2280 -490 0 0 {name=p3 lab=VBD}
+C {opin.sym} 2280 -460 0 0 {name=p4 lab=VBG}
 C {iopin.sym} -400 -400 0 1 {name=p5 lab=VDD}
 C {iopin.sym} -400 100 0 1 {name=p6 lab=VSS}
-N -400 -400 2000 -400 {}
-N 2200 -520 2160 -520 {}
-C {lab_pin.sym} 2160 -520 0 0 {name=l1 sig_type=std_logic lab=VBN}
-N 2200 -490 2160 -490 {}
-C {lab_pin.sym} 2160 -490 0 0 {name=l2 sig_type=std_logic lab=VBD}
-N 2200 -460 2160 -460 {}
-C {lab_pin.sym} 2160 -460 0 0 {name=l60 sig_type=std_logic lab=VBG}
+N -400 -400 2080 -400 {}
+N 2280 -520 2240 -520 {}
+C {lab_pin.sym} 2240 -520 0 0 {name=l1 sig_type=std_logic lab=VBN}
+N 2280 -490 2240 -490 {}
+C {lab_pin.sym} 2240 -490 0 0 {name=l2 sig_type=std_logic lab=VBD}
+N 2280 -460 2240 -460 {}
+C {lab_pin.sym} 2240 -460 0 0 {name=l60 sig_type=std_logic lab=VBG}
 T {MNS1: IBIAS diode, 10 units: 100 uA near 0.5 V.
 MNS2 (w 1 l 4): ~2.5 uA of IBIAS always drawn
 from PB, so the zero-current state does not
@@ -79,32 +79,33 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 440 -100 0 0 {name=MN2 l=1e-6 w=1e-6 ng=1 m=8 mod
 N 460 -100 560 -100 {}
 C {lab_pin.sym} 560 -100 0 1 {name=l14 sig_type=std_logic lab=VSS}
 N 460 -70 460 -30 {}
-C {lab_wire.sym} 460 -50 3 0 {name=l15 sig_type=std_logic lab=NR}
+N 460 -50 420 -50 {}
+C {lab_pin.sym} 420 -50 0 0 {name=l15 sig_type=std_logic lab=NR}
 C {sg13g2_pr/rppd.sym} 460 0 0 0 {name=RB w=1e-6 l=33e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {RB: 8.6 kOhm (w 1 l 33): 10 uA
 per VBN unit at tt; gm of the
 reference = 1/RB} 480 80 0 0 0.2 0.2 {}
 N 460 30 460 50 {}
 C {lab_pin.sym} 460 50 0 0 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 -300 0 0 {name=MP3 l=1e-6 w=1.37e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -300 0 0 {name=MP3 l=1e-6 w=1.37e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MP3: 3.8 uA (0.19 of MP2) into MN3, the
-VBD diode: 4 IDAC units (w 1 l 4) at 0.95 uA} 620 -380 0 0 0.2 0.2 {}
-N 700 -330 700 -400 {}
-N 660 -300 640 -300 {}
-C {lab_pin.sym} 640 -300 0 0 {name=l17 sig_type=std_logic lab=PB}
-N 700 -300 800 -300 {}
-C {lab_pin.sym} 800 -300 0 1 {name=l18 sig_type=std_logic lab=VDD}
-N 700 -270 700 -180 {}
-N 700 -180 700 -130 {}
-N 660 -100 640 -100 {}
-N 640 -100 640 -180 {}
-N 640 -180 700 -180 {}
-C {lab_wire.sym} 670 -180 0 0 {name=l19 sig_type=std_logic lab=VBD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 -100 0 0 {name=MN3 l=4e-6 w=1e-6 ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-N 700 -100 800 -100 {}
-C {lab_pin.sym} 800 -100 0 1 {name=l20 sig_type=std_logic lab=VSS}
-N 700 -70 700 -40 {}
-C {lab_pin.sym} 700 -40 0 0 {name=l21 sig_type=std_logic lab=VSS}
+VBD diode: 4 IDAC units (w 1 l 4) at 0.95 uA} 720 -380 0 0 0.2 0.2 {}
+N 800 -330 800 -400 {}
+N 760 -300 740 -300 {}
+C {lab_pin.sym} 740 -300 0 0 {name=l17 sig_type=std_logic lab=PB}
+N 800 -300 900 -300 {}
+C {lab_pin.sym} 900 -300 0 1 {name=l18 sig_type=std_logic lab=VDD}
+N 800 -270 800 -180 {}
+N 800 -180 800 -130 {}
+N 760 -100 740 -100 {}
+N 740 -100 740 -180 {}
+N 740 -180 800 -180 {}
+C {lab_wire.sym} 770 -180 0 0 {name=l19 sig_type=std_logic lab=VBD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 -100 0 0 {name=MN3 l=4e-6 w=1e-6 ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+N 800 -100 900 -100 {}
+C {lab_pin.sym} 900 -100 0 1 {name=l20 sig_type=std_logic lab=VSS}
+N 800 -70 800 -40 {}
+C {lab_pin.sym} 800 -40 0 0 {name=l21 sig_type=std_logic lab=VSS}
 T {MGP1, MGP2: PMOS mirror, w 24 l 3: their
 VSD differ by up to 0.25 V over supply} 1020 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -300 0 0 {name=MGP1 l=3e-6 w=24e-6 ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -117,11 +118,11 @@ N 1100 -270 1100 -230 {}
 N 1100 -230 1100 -190 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -160 0 1 {name=MGC1 l=0.5e-6 w=40e-6 ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MGC1, MGC2: cascodes as MG1, MG2: MGC1's gate
-holds MG2's VDS at MG1's (no DIBL error in K)} 820 -260 0 0 0.2 0.2 {}
+holds MG2's VDS at MG1's (no DIBL error in K)} 820 160 0 0 0.2 0.2 {}
 N 1100 -160 1000 -160 {}
 C {lab_pin.sym} 1000 -160 0 0 {name=l24 sig_type=std_logic lab=VSS}
 N 1140 -160 1200 -160 {}
-N 1200 -160 1260 -160 {}
+N 1200 -160 1340 -160 {}
 N 1200 -160 1200 -230 {}
 N 1200 -230 1100 -230 {}
 C {lab_wire.sym} 1150 -230 0 0 {name=l25 sig_type=std_logic lab=G1C}
@@ -139,92 +140,95 @@ C {lab_pin.sym} 1000 -40 0 0 {name=l26 sig_type=std_logic lab=VSS}
 N 1100 -10 1100 20 {}
 C {lab_pin.sym} 1100 20 0 0 {name=l27 sig_type=std_logic lab=VSS}
 N 1140 -40 1200 -40 {}
-N 1200 -40 1260 -40 {}
+N 1200 -40 1340 -40 {}
 N 1200 -40 1200 -100 {}
 N 1200 -100 1100 -100 {}
 C {lab_wire.sym} 1150 -100 0 0 {name=l28 sig_type=std_logic lab=G1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -300 0 0 {name=MGP2 l=3e-6 w=24e-6 ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1300 -330 1300 -400 {}
-N 1260 -300 1240 -300 {}
-N 1240 -300 1240 -230 {}
-N 1240 -230 1300 -230 {}
-N 1300 -300 1400 -300 {}
-C {lab_pin.sym} 1400 -300 0 1 {name=l29 sig_type=std_logic lab=VDD}
-N 1300 -270 1300 -230 {}
-N 1300 -230 1300 -190 {}
-C {lab_wire.sym} 1270 -230 0 0 {name=l30 sig_type=std_logic lab=PG}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -160 0 0 {name=MGC2 l=0.5e-6 w=80e-6 ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1300 -160 1400 -160 {}
-C {lab_pin.sym} 1400 -160 0 1 {name=l31 sig_type=std_logic lab=VSS}
-N 1300 -130 1300 -70 {}
-C {lab_wire.sym} 1300 -100 3 0 {name=l32 sig_type=std_logic lab=D2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -40 0 0 {name=MG2 l=0.5e-6 w=80e-6 ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1300 -40 1400 -40 {}
-C {lab_pin.sym} 1400 -40 0 1 {name=l33 sig_type=std_logic lab=VSS}
-N 1300 -10 1300 20 {}
-C {lab_wire.sym} 1300 5 3 0 {name=l34 sig_type=std_logic lab=NG}
-C {sg13g2_pr/rppd.sym} 1300 50 0 0 {name=RG w=2e-6 l=3.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -300 0 0 {name=MGP2 l=3e-6 w=24e-6 ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1380 -330 1380 -400 {}
+N 1340 -300 1320 -300 {}
+N 1320 -300 1320 -230 {}
+N 1320 -230 1380 -230 {}
+N 1380 -300 1480 -300 {}
+C {lab_pin.sym} 1480 -300 0 1 {name=l29 sig_type=std_logic lab=VDD}
+N 1380 -270 1380 -230 {}
+N 1380 -230 1380 -190 {}
+C {lab_wire.sym} 1350 -230 0 0 {name=l30 sig_type=std_logic lab=PG}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -160 0 0 {name=MGC2 l=0.5e-6 w=80e-6 ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1380 -160 1480 -160 {}
+C {lab_pin.sym} 1480 -160 0 1 {name=l31 sig_type=std_logic lab=VSS}
+N 1380 -130 1380 -70 {}
+N 1380 -100 1440 -100 {}
+C {lab_pin.sym} 1440 -100 0 1 {name=l32 sig_type=std_logic lab=D2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -40 0 0 {name=MG2 l=0.5e-6 w=80e-6 ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1380 -40 1480 -40 {}
+C {lab_pin.sym} 1480 -40 0 1 {name=l33 sig_type=std_logic lab=VSS}
+N 1380 -10 1380 20 {}
+N 1380 5 1440 5 {}
+C {lab_pin.sym} 1440 5 0 1 {name=l34 sig_type=std_logic lab=NG}
+C {sg13g2_pr/rppd.sym} 1380 50 0 0 {name=RG w=2e-6 l=3.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {RG: 513 Ohm (w 2 l 3.7): gm(MG1) RG ~0.57,
 46 uA in MG1 at tt; the pairs' gm follows 1/R
-of the same rppd, so gm x R holds over corners} 1340 140 0 0 0.2 0.2 {}
-N 1300 80 1300 100 {}
-C {lab_pin.sym} 1300 100 0 0 {name=l35 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -300 0 0 {name=MGP3 l=3e-6 w=9.6e-6 ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+of the same rppd, so gm x R holds over corners} 1420 140 0 0 0.2 0.2 {}
+N 1380 80 1380 100 {}
+C {lab_pin.sym} 1380 100 0 0 {name=l35 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -300 0 0 {name=MGP3 l=3e-6 w=9.6e-6 ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MGP3 (w 9.6 l 3): 22 uA at tt into MNG,
 the VBG diode: 2 units w 2 l 2 (l 2 for output
-resistance), which the CTLE and post-amp tails copy} 1480 -380 0 0 0.2 0.2 {}
-N 1560 -330 1560 -400 {}
-N 1520 -300 1500 -300 {}
-C {lab_pin.sym} 1500 -300 0 0 {name=l36 sig_type=std_logic lab=PG}
-N 1560 -300 1660 -300 {}
-C {lab_pin.sym} 1660 -300 0 1 {name=l37 sig_type=std_logic lab=VDD}
-N 1560 -270 1560 -200 {}
-N 1560 -200 1560 -120 {}
-N 1560 -120 1560 -70 {}
-N 1560 -200 1700 -200 {}
-N 1700 -200 1800 -200 {}
-C {lab_wire.sym} 1640 -200 0 0 {name=l38 sig_type=std_logic lab=VBG}
-C {sg13g2_pr/cap_cmim.sym} 1700 -170 0 0 {name=CG model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-N 1700 -140 1700 -120 {}
-C {lab_pin.sym} 1700 -120 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 -170 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-N 1800 -140 1800 -120 {}
-C {lab_pin.sym} 1800 -120 0 0 {name=l40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -40 0 0 {name=MNG l=2e-6 w=2e-6 ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-N 1520 -40 1500 -40 {}
-N 1500 -40 1500 -120 {}
-N 1500 -120 1560 -120 {}
-N 1560 -40 1660 -40 {}
-C {lab_pin.sym} 1660 -40 0 1 {name=l41 sig_type=std_logic lab=VSS}
-N 1560 -10 1560 20 {}
-C {lab_pin.sym} 1560 20 0 0 {name=l42 sig_type=std_logic lab=VSS}
+resistance), which the CTLE and post-amp tails copy} 1560 -380 0 0 0.2 0.2 {}
+N 1640 -330 1640 -400 {}
+N 1600 -300 1580 -300 {}
+C {lab_pin.sym} 1580 -300 0 0 {name=l36 sig_type=std_logic lab=PG}
+N 1640 -300 1740 -300 {}
+C {lab_pin.sym} 1740 -300 0 1 {name=l37 sig_type=std_logic lab=VDD}
+N 1640 -270 1640 -200 {}
+N 1640 -200 1640 -120 {}
+N 1640 -120 1640 -70 {}
+N 1640 -200 1780 -200 {}
+N 1780 -200 1880 -200 {}
+C {lab_wire.sym} 1720 -200 0 0 {name=l38 sig_type=std_logic lab=VBG}
+C {sg13g2_pr/cap_cmim.sym} 1780 -170 0 0 {name=CG model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+N 1780 -140 1780 -120 {}
+C {lab_pin.sym} 1780 -120 0 0 {name=l39 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1880 -170 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
+N 1880 -140 1880 -120 {}
+C {lab_pin.sym} 1880 -120 0 0 {name=l40 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 -40 0 0 {name=MNG l=2e-6 w=2e-6 ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+N 1600 -40 1580 -40 {}
+N 1580 -40 1580 -120 {}
+N 1580 -120 1640 -120 {}
+N 1640 -40 1740 -40 {}
+C {lab_pin.sym} 1740 -40 0 1 {name=l41 sig_type=std_logic lab=VSS}
+N 1640 -10 1640 20 {}
+C {lab_pin.sym} 1640 20 0 0 {name=l42 sig_type=std_logic lab=VSS}
 T {Start-up of the VBG loop: MSP (w 1 l 20, under 1 uA) pulls SX up;
 MSN, a VBG unit (11 uA once running), pulls it low and turns MSU off;
-MSU pulls PG low only while the loop is off, so it adds no current to K} 1800 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1980 -300 0 0 {name=MSP l=20e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 2000 -330 2000 -400 {}
-N 1960 -300 1940 -300 {}
-C {lab_pin.sym} 1940 -300 0 0 {name=l43 sig_type=std_logic lab=VSS}
-N 2000 -300 2100 -300 {}
-C {lab_pin.sym} 2100 -300 0 1 {name=l44 sig_type=std_logic lab=VDD}
-N 2000 -270 2000 -160 {}
-N 2000 -160 2000 -70 {}
-C {lab_wire.sym} 2000 -120 3 0 {name=l45 sig_type=std_logic lab=SX}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -40 0 0 {name=MSN l=2e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1960 -40 1940 -40 {}
-C {lab_pin.sym} 1940 -40 0 0 {name=l46 sig_type=std_logic lab=VBG}
-N 2000 -40 2100 -40 {}
-C {lab_pin.sym} 2100 -40 0 1 {name=l47 sig_type=std_logic lab=VSS}
-N 2000 -10 2000 20 {}
-C {lab_pin.sym} 2000 20 0 0 {name=l48 sig_type=std_logic lab=VSS}
-N 2000 -160 2120 -160 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2140 -160 0 0 {name=MSU l=1e-6 w=1e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2160 -190 2160 -210 {}
-C {lab_pin.sym} 2160 -210 0 1 {name=l49 sig_type=std_logic lab=PG}
-N 2160 -160 2260 -160 {}
-C {lab_pin.sym} 2260 -160 0 1 {name=l50 sig_type=std_logic lab=VSS}
-N 2160 -130 2160 -110 {}
-C {lab_pin.sym} 2160 -110 0 0 {name=l51 sig_type=std_logic lab=VSS}
+MSU pulls PG low only while the loop is off, so it adds no current to K} 1880 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2060 -300 0 0 {name=MSP l=20e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2080 -330 2080 -400 {}
+N 2040 -300 2020 -300 {}
+C {lab_pin.sym} 2020 -300 0 0 {name=l43 sig_type=std_logic lab=VSS}
+N 2080 -300 2180 -300 {}
+C {lab_pin.sym} 2180 -300 0 1 {name=l44 sig_type=std_logic lab=VDD}
+N 2080 -270 2080 -160 {}
+N 2080 -160 2080 -70 {}
+N 2080 -120 2020 -120 {}
+C {lab_pin.sym} 2020 -120 0 0 {name=l45 sig_type=std_logic lab=SX}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2060 -40 0 0 {name=MSN l=2e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2040 -40 2020 -40 {}
+C {lab_pin.sym} 2020 -40 0 0 {name=l46 sig_type=std_logic lab=VBG}
+N 2080 -40 2180 -40 {}
+C {lab_pin.sym} 2180 -40 0 1 {name=l47 sig_type=std_logic lab=VSS}
+N 2080 -10 2080 20 {}
+C {lab_pin.sym} 2080 20 0 0 {name=l48 sig_type=std_logic lab=VSS}
+N 2080 -160 2200 -160 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2220 -160 0 0 {name=MSU l=1e-6 w=1e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2240 -190 2240 -210 {}
+C {lab_pin.sym} 2240 -210 0 1 {name=l49 sig_type=std_logic lab=PG}
+N 2240 -160 2340 -160 {}
+C {lab_pin.sym} 2340 -160 0 1 {name=l50 sig_type=std_logic lab=VSS}
+N 2240 -130 2240 -110 {}
+C {lab_pin.sym} 2240 -110 0 0 {name=l51 sig_type=std_logic lab=VSS}
 T {CB, CG: 0.6 pF decoupling of VBN and VBG against the mirrored tails' drain coupling.
 CW1-CW4: estimated wire loads: VBN 20 fF (it spans core, post-amp, comparator and IDAC),
 VBG 20 fF (core and post-amp), PB and PG 3 fF (PMOS gate nets)} -400 280 0 0 0.2 0.2 {}
