@@ -13,14 +13,14 @@ C {iopin.sym} -420 140 0 1 {name=p3 lab=RIN}
 C {iopin.sym} -420 160 0 1 {name=p4 lab=RFB}
 C {opin.sym} 640 -50 0 0 {name=p5 lab=VEP}
 C {opin.sym} 640 -30 0 0 {name=p6 lab=VEN}
-C {ipin.sym} 640 60 0 0 {name=p7 lab=HG}
-C {ipin.sym} 640 80 0 0 {name=p8 lab=HGB}
-C {ipin.sym} 640 120 0 0 {name=p9 lab=EQ0}
-C {ipin.sym} 640 140 0 0 {name=p10 lab=EQ1}
-C {ipin.sym} 640 160 0 0 {name=p11 lab=EQ2}
-C {ipin.sym} 640 200 0 0 {name=p12 lab=VBN}
-C {iopin.sym} 640 -300 0 0 {name=p13 lab=VDD}
-C {iopin.sym} 640 300 0 0 {name=p14 lab=VSS}
+C {ipin.sym} -420 340 0 0 {name=p7 lab=HG}
+C {ipin.sym} -420 370 0 0 {name=p8 lab=HGB}
+C {ipin.sym} -420 410 0 0 {name=p9 lab=EQ0}
+C {ipin.sym} -420 440 0 0 {name=p10 lab=EQ1}
+C {ipin.sym} -420 470 0 0 {name=p11 lab=EQ2}
+C {ipin.sym} -420 510 0 0 {name=p12 lab=VBN}
+C {iopin.sym} -420 560 0 1 {name=p13 lab=VDD}
+C {iopin.sym} -420 590 0 1 {name=p14 lab=VSS}
 C {tia.sym} 0 -200 0 0 {name=XMAIN}
 T {XMAIN: main TIA on the photodiode;
 VT rises with light} 80 -280 0 0 0.2 0.2 {}

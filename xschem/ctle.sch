@@ -20,9 +20,10 @@ C {ipin.sym} -440 100 0 0 {name=p8 lab=VBN}
 C {iopin.sym} -440 -400 0 1 {name=p9 lab=VDD}
 C {iopin.sym} -440 200 0 1 {name=p10 lab=VSS}
 N -440 -400 1100 -400 {}
-T {MBP1, MBP2: PMOS mirror 1:1, w 48 l 3 (12 fingers):
-VSG ~0.55 V at ss_cold leaves MBN ~0.5 V;
-l 3 so that MBP2's larger VSD moves its copy little} -440 -240 0 0 0.2 0.2 {}
+T {MBP1, MBP2: PMOS mirror 1:1,
+w 48 l 3 (12 fingers): VSG ~0.55 V
+at ss_cold leaves MBN ~0.5 V; l 3 so
+MBP2's larger VSD moves its copy little} -60 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -300 0 1 {name=MBP1 l=3e-6 w=48e-6 ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -320 -330 -320 -400 {}
 N -320 -300 -430 -300 {}
@@ -92,15 +93,15 @@ C {lab_pin.sym} 280 190 0 0 {name=l12 sig_type=std_logic lab=VSS}
 N 280 0 460 0 {}
 N 460 0 560 0 {}
 C {lab_wire.sym} 380 0 0 0 {name=l13 sig_type=std_logic lab=SA}
-N 560 -60 560 0 {}
+N 560 -120 560 0 {}
 N 560 0 560 40 {}
-N 560 -60 670 -60 {}
+N 560 -120 670 -120 {}
 N 560 40 670 40 {}
-C {sg13g2_pr/cap_cmim.sym} 700 -60 3 0 {name=CHF model=cap_cmim w=23.5e-6 l=23.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -120 3 0 {name=CHF model=cap_cmim w=23.5e-6 l=23.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 700 40 3 0 {name=RS w=1e-6 l=21e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-N 730 -60 860 -60 {}
+N 730 -120 860 -120 {}
 N 730 40 860 40 {}
-N 860 -60 860 0 {}
+N 860 -120 860 0 {}
 N 860 0 860 40 {}
 N 860 0 1020 0 {}
 C {lab_wire.sym} 940 0 0 0 {name=l14 sig_type=std_logic lab=SB}
@@ -138,87 +139,89 @@ first zero, 1.1 MHz at code 3 (tt; pole 2.2 MHz), where the
 photodiode's diffusion current arrives over hundreds of ns} 40 420 0 0 0.2 0.2 {}
 N 560 160 560 200 {}
 C {lab_wire.sym} 620 200 0 0 {name=l20 sig_type=std_logic lab=X}
-T {CL0a-CL3d: slow bank, 12 units of 2.57 pF (41.4 um): 5 base, and 1, 2, 4 switched by EQ0, EQ1, EQ2} 700 480 0 0 0.2 0.2 {}
+T {CL0a-CL3d: slow bank, 12 units of 2.57 pF (41.4 um): 5 base, and 1, 2, 4 switched by EQ0, EQ1, EQ2} 900 480 0 0 0.2 0.2 {}
 T {MLSk: the EQk switch of the slow bank, w 10, 20, 40:
 source near 0.3 V so VGS ~0.8 V, Ron ~60 Ohm per unit,
-under 2% of the branch's 3.6 kOhm} 2560 340 0 0 0.2 0.2 {}
-N 560 200 700 200 {}
-N 700 200 880 200 {}
-N 880 200 1060 200 {}
-N 1060 200 1240 200 {}
-N 1240 200 1420 200 {}
-N 1420 200 1600 200 {}
-N 1600 200 1780 200 {}
-N 1780 200 1960 200 {}
-N 1960 200 2140 200 {}
-N 2140 200 2320 200 {}
-N 2320 200 2500 200 {}
-N 2500 200 2680 200 {}
-C {sg13g2_pr/cap_cmim.sym} 700 230 0 0 {name=CL0a model=cap_cmim w=41.4e-6 l=41.4e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 880 230 0 0 {name=CL0b model=cap_cmim w=41.4e-6 l=41.4e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1060 230 0 0 {name=CL0c model=cap_cmim w=41.4e-6 l=41.4e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1240 230 0 0 {name=CL0d model=cap_cmim w=41.4e-6 l=41.4e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1420 230 0 0 {name=CL0e model=cap_cmim w=41.4e-6 l=41.4e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1600 230 0 0 {name=CL1a model=cap_cmim w=41.4e-6 l=41.4e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1780 230 0 0 {name=CL2a model=cap_cmim w=41.4e-6 l=41.4e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1960 230 0 0 {name=CL2b model=cap_cmim w=41.4e-6 l=41.4e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2140 230 0 0 {name=CL3a model=cap_cmim w=41.4e-6 l=41.4e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2320 230 0 0 {name=CL3b model=cap_cmim w=41.4e-6 l=41.4e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2500 230 0 0 {name=CL3c model=cap_cmim w=41.4e-6 l=41.4e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2680 230 0 0 {name=CL3d model=cap_cmim w=41.4e-6 l=41.4e-6 m=1 spiceprefix=X}
-N 700 260 700 460 {}
-N 880 260 880 460 {}
-N 1060 260 1060 460 {}
-N 1240 260 1240 460 {}
-N 1420 260 1420 460 {}
-N 1600 260 1600 320 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1580 350 0 0 {name=MLS0 l=0.13e-6 w=10e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_wire.sym} 1600 290 3 0 {name=l21 sig_type=std_logic lab=B0}
-N 1560 350 1550 350 {}
-N 1550 350 1550 410 {}
-C {lab_pin.sym} 1550 410 0 0 {name=l22 sig_type=std_logic lab=EQ0}
-N 1600 350 1700 350 {}
-C {lab_pin.sym} 1700 350 0 1 {name=l23 sig_type=std_logic lab=VSS}
-N 1600 380 1600 460 {}
-N 1780 260 1780 290 {}
-N 1960 260 1960 290 {}
-N 1780 290 1870 290 {}
-N 1870 290 1960 290 {}
-C {lab_wire.sym} 1830 290 0 0 {name=l24 sig_type=std_logic lab=B1}
-N 1870 290 1870 320 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1850 350 0 0 {name=MLS1 l=0.13e-6 w=20e-6 ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1830 350 1820 350 {}
-N 1820 350 1820 410 {}
-C {lab_pin.sym} 1820 410 0 0 {name=l25 sig_type=std_logic lab=EQ1}
-N 1870 350 1970 350 {}
-C {lab_pin.sym} 1970 350 0 1 {name=l26 sig_type=std_logic lab=VSS}
-N 1870 380 1870 460 {}
-N 2140 260 2140 290 {}
-N 2320 260 2320 290 {}
-N 2500 260 2500 290 {}
-N 2680 260 2680 290 {}
-N 2140 290 2320 290 {}
-N 2320 290 2410 290 {}
-N 2410 290 2500 290 {}
-N 2500 290 2680 290 {}
-C {lab_wire.sym} 2230 290 0 0 {name=l27 sig_type=std_logic lab=B2}
-N 2410 290 2410 320 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2390 350 0 0 {name=MLS2 l=0.13e-6 w=40e-6 ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2370 350 2360 350 {}
-N 2360 350 2360 410 {}
-C {lab_pin.sym} 2360 410 0 0 {name=l28 sig_type=std_logic lab=EQ2}
-N 2410 350 2510 350 {}
-C {lab_pin.sym} 2510 350 0 1 {name=l29 sig_type=std_logic lab=VSS}
-N 2410 380 2410 460 {}
-N 660 460 700 460 {}
-N 700 460 880 460 {}
-N 880 460 1060 460 {}
-N 1060 460 1240 460 {}
-N 1240 460 1420 460 {}
-N 1420 460 1600 460 {}
-N 1600 460 1870 460 {}
-N 1870 460 2410 460 {}
-C {lab_pin.sym} 660 460 0 0 {name=l30 sig_type=std_logic lab=SB}
+under 2% of the branch's 3.6 kOhm} 3160 330 0 0 0.2 0.2 {}
+N 560 200 900 200 {}
+N 900 200 1120 200 {}
+N 1120 200 1340 200 {}
+N 1340 200 1560 200 {}
+N 1560 200 1780 200 {}
+N 1780 200 2000 200 {}
+N 2000 200 2220 200 {}
+N 2220 200 2440 200 {}
+N 2440 200 2660 200 {}
+N 2660 200 2880 200 {}
+N 2880 200 3100 200 {}
+N 3100 200 3320 200 {}
+C {sg13g2_pr/cap_cmim.sym} 900 230 0 0 {name=CL0a model=cap_cmim w=41.4e-6 l=41.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1120 230 0 0 {name=CL0b model=cap_cmim w=41.4e-6 l=41.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1340 230 0 0 {name=CL0c model=cap_cmim w=41.4e-6 l=41.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 230 0 0 {name=CL0d model=cap_cmim w=41.4e-6 l=41.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1780 230 0 0 {name=CL0e model=cap_cmim w=41.4e-6 l=41.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 230 0 0 {name=CL1a model=cap_cmim w=41.4e-6 l=41.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2220 230 0 0 {name=CL2a model=cap_cmim w=41.4e-6 l=41.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2440 230 0 0 {name=CL2b model=cap_cmim w=41.4e-6 l=41.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2660 230 0 0 {name=CL3a model=cap_cmim w=41.4e-6 l=41.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2880 230 0 0 {name=CL3b model=cap_cmim w=41.4e-6 l=41.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3100 230 0 0 {name=CL3c model=cap_cmim w=41.4e-6 l=41.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3320 230 0 0 {name=CL3d model=cap_cmim w=41.4e-6 l=41.4e-6 m=1 spiceprefix=X}
+N 900 260 900 460 {}
+N 1120 260 1120 460 {}
+N 1340 260 1340 460 {}
+N 1560 260 1560 460 {}
+N 1780 260 1780 460 {}
+N 2000 260 2000 290 {}
+N 2000 290 2000 320 {}
+N 2000 290 1940 290 {}
+C {lab_pin.sym} 1940 290 0 0 {name=l21 sig_type=std_logic lab=B0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 350 0 0 {name=MLS0 l=0.13e-6 w=10e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1960 350 1950 350 {}
+N 1950 350 1950 410 {}
+C {lab_pin.sym} 1950 410 0 0 {name=l22 sig_type=std_logic lab=EQ0}
+N 2000 350 2100 350 {}
+C {lab_pin.sym} 2100 350 0 1 {name=l23 sig_type=std_logic lab=VSS}
+N 2000 380 2000 460 {}
+N 2220 260 2220 290 {}
+N 2440 260 2440 290 {}
+N 2220 290 2330 290 {}
+N 2330 290 2440 290 {}
+C {lab_wire.sym} 2280 290 0 0 {name=l24 sig_type=std_logic lab=B1}
+N 2330 290 2330 320 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2310 350 0 0 {name=MLS1 l=0.13e-6 w=20e-6 ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2290 350 2280 350 {}
+N 2280 350 2280 410 {}
+C {lab_pin.sym} 2280 410 0 0 {name=l25 sig_type=std_logic lab=EQ1}
+N 2330 350 2430 350 {}
+C {lab_pin.sym} 2430 350 0 1 {name=l26 sig_type=std_logic lab=VSS}
+N 2330 380 2330 460 {}
+N 2660 260 2660 290 {}
+N 2880 260 2880 290 {}
+N 3100 260 3100 290 {}
+N 3320 260 3320 290 {}
+N 2660 290 2880 290 {}
+N 2880 290 2990 290 {}
+N 2990 290 3100 290 {}
+N 3100 290 3320 290 {}
+C {lab_wire.sym} 2770 290 0 0 {name=l27 sig_type=std_logic lab=B2}
+N 2990 290 2990 320 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2970 350 0 0 {name=MLS2 l=0.13e-6 w=40e-6 ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2950 350 2940 350 {}
+N 2940 350 2940 410 {}
+C {lab_pin.sym} 2940 410 0 0 {name=l28 sig_type=std_logic lab=EQ2}
+N 2990 350 3090 350 {}
+C {lab_pin.sym} 3090 350 0 1 {name=l29 sig_type=std_logic lab=VSS}
+N 2990 380 2990 460 {}
+N 860 460 900 460 {}
+N 900 460 1120 460 {}
+N 1120 460 1340 460 {}
+N 1340 460 1560 460 {}
+N 1560 460 1780 460 {}
+N 1780 460 2000 460 {}
+N 2000 460 2330 460 {}
+N 2330 460 2990 460 {}
+C {lab_pin.sym} 860 460 0 0 {name=l30 sig_type=std_logic lab=SB}
 N 460 0 460 540 {}
 C {sg13g2_pr/rppd.sym} 460 570 0 0 {name=RF w=2e-6 l=8.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {RF: fast branch, 1.1 kOhm (w 2 l 8.4): with the fast bank the second
@@ -226,84 +229,86 @@ zero, ~15 MHz at code 3 (tt; pole ~36 MHz), for the part of the
 diffusion current that arrives within 3-30 ns} -100 560 0 0 0.2 0.2 {}
 N 460 600 460 640 {}
 C {lab_wire.sym} 620 640 0 0 {name=l31 sig_type=std_logic lab=Y}
-T {CF0a-CF3d: fast bank, 12 units of 0.50 pF (18.3 um): 5 base, and 1, 2, 4 switched by EQ0, EQ1, EQ2} 700 920 0 0 0.2 0.2 {}
+T {CF0a-CF3d: fast bank, 12 units of 0.50 pF (18.3 um): 5 base, and 1, 2, 4 switched by EQ0, EQ1, EQ2} 900 920 0 0 0.2 0.2 {}
 T {MFSk: the EQk switch of the fast bank, w 5, 10, 20:
 Ron ~120 Ohm per unit, under 11% of the branch's
-1.1 kOhm} 2560 780 0 0 0.2 0.2 {}
-N 460 640 700 640 {}
-N 700 640 880 640 {}
-N 880 640 1060 640 {}
-N 1060 640 1240 640 {}
-N 1240 640 1420 640 {}
-N 1420 640 1600 640 {}
-N 1600 640 1780 640 {}
-N 1780 640 1960 640 {}
-N 1960 640 2140 640 {}
-N 2140 640 2320 640 {}
-N 2320 640 2500 640 {}
-N 2500 640 2680 640 {}
-C {sg13g2_pr/cap_cmim.sym} 700 670 0 0 {name=CF0a model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 880 670 0 0 {name=CF0b model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1060 670 0 0 {name=CF0c model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1240 670 0 0 {name=CF0d model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1420 670 0 0 {name=CF0e model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1600 670 0 0 {name=CF1a model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1780 670 0 0 {name=CF2a model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1960 670 0 0 {name=CF2b model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2140 670 0 0 {name=CF3a model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2320 670 0 0 {name=CF3b model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2500 670 0 0 {name=CF3c model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2680 670 0 0 {name=CF3d model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
-N 700 700 700 900 {}
-N 880 700 880 900 {}
-N 1060 700 1060 900 {}
-N 1240 700 1240 900 {}
-N 1420 700 1420 900 {}
-N 1600 700 1600 760 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1580 790 0 0 {name=MFS0 l=0.13e-6 w=5e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_wire.sym} 1600 730 3 0 {name=l32 sig_type=std_logic lab=F0}
-N 1560 790 1550 790 {}
-N 1550 790 1550 850 {}
-C {lab_pin.sym} 1550 850 0 0 {name=l33 sig_type=std_logic lab=EQ0}
-N 1600 790 1700 790 {}
-C {lab_pin.sym} 1700 790 0 1 {name=l34 sig_type=std_logic lab=VSS}
-N 1600 820 1600 900 {}
-N 1780 700 1780 730 {}
-N 1960 700 1960 730 {}
-N 1780 730 1870 730 {}
-N 1870 730 1960 730 {}
-C {lab_wire.sym} 1830 730 0 0 {name=l35 sig_type=std_logic lab=F1}
-N 1870 730 1870 760 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1850 790 0 0 {name=MFS1 l=0.13e-6 w=10e-6 ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1830 790 1820 790 {}
-N 1820 790 1820 850 {}
-C {lab_pin.sym} 1820 850 0 0 {name=l36 sig_type=std_logic lab=EQ1}
-N 1870 790 1970 790 {}
-C {lab_pin.sym} 1970 790 0 1 {name=l37 sig_type=std_logic lab=VSS}
-N 1870 820 1870 900 {}
-N 2140 700 2140 730 {}
-N 2320 700 2320 730 {}
-N 2500 700 2500 730 {}
-N 2680 700 2680 730 {}
-N 2140 730 2320 730 {}
-N 2320 730 2410 730 {}
-N 2410 730 2500 730 {}
-N 2500 730 2680 730 {}
-C {lab_wire.sym} 2230 730 0 0 {name=l38 sig_type=std_logic lab=F2}
-N 2410 730 2410 760 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2390 790 0 0 {name=MFS2 l=0.13e-6 w=20e-6 ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2370 790 2360 790 {}
-N 2360 790 2360 850 {}
-C {lab_pin.sym} 2360 850 0 0 {name=l39 sig_type=std_logic lab=EQ2}
-N 2410 790 2510 790 {}
-C {lab_pin.sym} 2510 790 0 1 {name=l40 sig_type=std_logic lab=VSS}
-N 2410 820 2410 900 {}
-N 660 900 700 900 {}
-N 700 900 880 900 {}
-N 880 900 1060 900 {}
-N 1060 900 1240 900 {}
-N 1240 900 1420 900 {}
-N 1420 900 1600 900 {}
-N 1600 900 1870 900 {}
-N 1870 900 2410 900 {}
-C {lab_pin.sym} 660 900 0 0 {name=l41 sig_type=std_logic lab=SB}
+1.1 kOhm} 3160 770 0 0 0.2 0.2 {}
+N 460 640 900 640 {}
+N 900 640 1120 640 {}
+N 1120 640 1340 640 {}
+N 1340 640 1560 640 {}
+N 1560 640 1780 640 {}
+N 1780 640 2000 640 {}
+N 2000 640 2220 640 {}
+N 2220 640 2440 640 {}
+N 2440 640 2660 640 {}
+N 2660 640 2880 640 {}
+N 2880 640 3100 640 {}
+N 3100 640 3320 640 {}
+C {sg13g2_pr/cap_cmim.sym} 900 670 0 0 {name=CF0a model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1120 670 0 0 {name=CF0b model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1340 670 0 0 {name=CF0c model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 670 0 0 {name=CF0d model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1780 670 0 0 {name=CF0e model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 670 0 0 {name=CF1a model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2220 670 0 0 {name=CF2a model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2440 670 0 0 {name=CF2b model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2660 670 0 0 {name=CF3a model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2880 670 0 0 {name=CF3b model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3100 670 0 0 {name=CF3c model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3320 670 0 0 {name=CF3d model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+N 900 700 900 900 {}
+N 1120 700 1120 900 {}
+N 1340 700 1340 900 {}
+N 1560 700 1560 900 {}
+N 1780 700 1780 900 {}
+N 2000 700 2000 730 {}
+N 2000 730 2000 760 {}
+N 2000 730 1940 730 {}
+C {lab_pin.sym} 1940 730 0 0 {name=l32 sig_type=std_logic lab=F0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 790 0 0 {name=MFS0 l=0.13e-6 w=5e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1960 790 1950 790 {}
+N 1950 790 1950 850 {}
+C {lab_pin.sym} 1950 850 0 0 {name=l33 sig_type=std_logic lab=EQ0}
+N 2000 790 2100 790 {}
+C {lab_pin.sym} 2100 790 0 1 {name=l34 sig_type=std_logic lab=VSS}
+N 2000 820 2000 900 {}
+N 2220 700 2220 730 {}
+N 2440 700 2440 730 {}
+N 2220 730 2330 730 {}
+N 2330 730 2440 730 {}
+C {lab_wire.sym} 2280 730 0 0 {name=l35 sig_type=std_logic lab=F1}
+N 2330 730 2330 760 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2310 790 0 0 {name=MFS1 l=0.13e-6 w=10e-6 ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2290 790 2280 790 {}
+N 2280 790 2280 850 {}
+C {lab_pin.sym} 2280 850 0 0 {name=l36 sig_type=std_logic lab=EQ1}
+N 2330 790 2430 790 {}
+C {lab_pin.sym} 2430 790 0 1 {name=l37 sig_type=std_logic lab=VSS}
+N 2330 820 2330 900 {}
+N 2660 700 2660 730 {}
+N 2880 700 2880 730 {}
+N 3100 700 3100 730 {}
+N 3320 700 3320 730 {}
+N 2660 730 2880 730 {}
+N 2880 730 2990 730 {}
+N 2990 730 3100 730 {}
+N 3100 730 3320 730 {}
+C {lab_wire.sym} 2770 730 0 0 {name=l38 sig_type=std_logic lab=F2}
+N 2990 730 2990 760 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2970 790 0 0 {name=MFS2 l=0.13e-6 w=20e-6 ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2950 790 2940 790 {}
+N 2940 790 2940 850 {}
+C {lab_pin.sym} 2940 850 0 0 {name=l39 sig_type=std_logic lab=EQ2}
+N 2990 790 3090 790 {}
+C {lab_pin.sym} 3090 790 0 1 {name=l40 sig_type=std_logic lab=VSS}
+N 2990 820 2990 900 {}
+N 860 900 900 900 {}
+N 900 900 1120 900 {}
+N 1120 900 1340 900 {}
+N 1340 900 1560 900 {}
+N 1560 900 1780 900 {}
+N 1780 900 2000 900 {}
+N 2000 900 2330 900 {}
+N 2330 900 2990 900 {}
+C {lab_pin.sym} 860 900 0 0 {name=l41 sig_type=std_logic lab=SB}

@@ -23,8 +23,8 @@ C {sg13g2_pr/rppd.sym} 60 -220 0 1 {name=RL1 w=3e-6 l=5.55e-6 model=rppd body=VS
 N 60 -250 60 -320 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -220 0 0 {name=MPL1 l=0.5e-6 w=6.5e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 180 -250 180 -320 {}
-N 140 -220 110 -220 {}
-C {lab_pin.sym} 110 -220 0 0 {name=l1 sig_type=std_logic lab=VSS}
+N 140 -220 125 -220 {}
+C {lab_pin.sym} 125 -220 0 0 {name=l1 sig_type=std_logic lab=VSS}
 N 180 -220 290 -220 {}
 C {lab_pin.sym} 290 -220 0 1 {name=l2 sig_type=std_logic lab=VDD}
 N 60 -190 60 -150 {}
@@ -57,16 +57,16 @@ N 140 140 100 140 {}
 C {lab_pin.sym} 100 140 0 0 {name=l8 sig_type=std_logic lab=VBN}
 N 180 140 290 140 {}
 C {lab_pin.sym} 290 140 0 1 {name=l9 sig_type=std_logic lab=VSS}
-N 340 0 340 40 {}
-N 340 40 340 80 {}
-N 340 0 420 0 {}
-N 340 80 420 80 {}
-C {sg13g2_pr/cap_cmim.sym} 450 0 3 0 {name=CDEG model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 450 80 3 0 {name=RDEG w=2e-6 l=2.68e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-N 480 0 560 0 {}
-N 480 80 560 80 {}
-N 560 0 560 40 {}
-N 560 40 560 80 {}
+N 340 -60 340 40 {}
+N 340 40 340 130 {}
+N 340 -60 420 -60 {}
+N 340 130 420 130 {}
+C {sg13g2_pr/cap_cmim.sym} 450 -60 3 0 {name=CDEG model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 450 130 3 0 {name=RDEG w=2e-6 l=2.68e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 480 -60 560 -60 {}
+N 480 130 560 130 {}
+N 560 -60 560 40 {}
+N 560 40 560 130 {}
 N 560 40 650 40 {}
 N 650 40 720 40 {}
 C {lab_wire.sym} 600 40 0 0 {name=l10 sig_type=std_logic lab=SB}
@@ -88,8 +88,8 @@ N 720 140 610 140 {}
 C {lab_pin.sym} 610 140 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 -220 0 1 {name=MPL2 l=0.5e-6 w=6.5e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 720 -250 720 -320 {}
-N 760 -220 790 -220 {}
-C {lab_pin.sym} 790 -220 0 1 {name=l15 sig_type=std_logic lab=VSS}
+N 760 -220 775 -220 {}
+C {lab_pin.sym} 775 -220 0 1 {name=l15 sig_type=std_logic lab=VSS}
 N 720 -220 610 -220 {}
 C {lab_pin.sym} 610 -220 0 0 {name=l16 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 840 -220 0 0 {name=RL2 w=3e-6 l=5.55e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -105,4 +105,4 @@ N 920 -90 920 -70 {}
 C {lab_pin.sym} 920 -70 0 1 {name=l17 sig_type=std_logic lab=VSS}
 T {RDEG 381 Ohm (w 2 l 2.68): sets the gain, 1.32 at tt (1.21-1.37 over corners and crossings).
 CDEG 0.6 pF across RDEG: zero ~0.75 GHz against the output pole (RL x the 100 fF pin, comparator and IDAC).
-CW1-CW4: estimated wire loads: the output nets 5 fF, the source nets 3 fF.} -100 290 0 0 0.2 0.2 {}
+CW1-CW4: estimated wire loads: the output nets 5 fF, the source nets 3 fF.} 520 290 0 0 0.2 0.2 {}
