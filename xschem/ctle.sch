@@ -109,9 +109,9 @@ T {RS 5.4 kOhm (w 1 l 21): with the two tails
 across it (2 ro ~7.5 kOhm) sets the DC
 conductance, 0.32 mS; boost ~3.6 at the output.
 CHF 0.83 pF (23.5 um) across the sources:
-a zero near 1 GHz lifts the gain where the
-output pole and the TIA roll off (fast
-bandwidth 0.80-1.23 GHz over corners)} 1280 -390 0 0 0.2 0.2 {}
+its zero 1/(2 pi (RS || RSL || RF) CHF) lifts
+the gain where the output pole and the TIA
+roll off, which sets the fast bandwidth} 1280 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -100 0 1 {name=M2 l=0.5e-6 w=400e-6 ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1060 -100 1240 -100 {}
 N 1020 -100 910 -100 {}

@@ -16,8 +16,8 @@ C {iopin.sym} -100 -320 0 1 {name=p6 lab=VDD}
 C {iopin.sym} -100 240 0 1 {name=p7 lab=VSS}
 N -100 240 1000 240 {}
 T {RL1, RL2: loads 500 Ohm (w 3 l 5.55; w 3 for matching), ~400 Ohm with the PMOS across: CM VDD-0.31 V at 0.83 mA.
-MPL1, MPL2: triode PMOS across the loads, gate on VSS, w 6.5 l 0.5, ~2.0 kOhm at tt. Its Ron rises hot and at low
-supply, so the load lifts the gain where the CTLE and the pair lose it: zt_fast 59.0-61.1 dBohm over corners and crossings.} -100 -420 0 0 0.2 0.2 {}
+MPL1, MPL2: triode PMOS across the loads, gate on VSS, w 6.5 l 0.5, ~2.0 kOhm at tt. Its Ron rises with temperature
+and falls with supply, so the load lifts the gain hot and at low supply, where the CTLE and the pair lose it.} -100 -420 0 0 0.2 0.2 {}
 N -100 -320 1000 -320 {}
 C {sg13g2_pr/rppd.sym} 60 -220 0 1 {name=RL1 w=3e-6 l=5.55e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 60 -250 60 -320 {}
