@@ -103,7 +103,8 @@ markers), and `make plots` draws the datasheet's plots.
 
 `make` alone builds every view from source: `make netlist` (xschem netlists of
 the cells), `make rtl` (the logic, compiled for ngspice's d_cosim), `make layout`
-(the core's GDS from layout/core.tcl, and its extracted netlist with the fingers merged). The
+(the core's GDS from layout/core.tcl, and its extracted netlist with the fingers merged),
+`make model` (model/eqtia.va compiled by OpenVAF for ngspice). The
 cells' schematics (xschem/*.sch) are the sources: open and edit them in
 xschem. `bash .ci/run` is the whole
 CI: installs the Python packages, builds, tests, and runs `signoff run` on each
@@ -113,7 +114,8 @@ results in the datasheet: `make eye-vs-code` (the PRBS7 and PRBS15 eyes at every
 seeds), `make eye-seeds`, `make eye-range-corners`, `make device-cap` (what
 Magic's extraction carries of one drawn device's gate capacitance), `make
 rc-record` (the core on Magic's RC extraction: supply drop, offset shift, ac
-rows).
+rows), `make model-records` (the model fitted at the corners and the
+crossings: its trim, and every code's PRBS7 and PRBS15 eyes).
 
 ## Sign-off
 
@@ -126,7 +128,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list,
 signoff/pending, which CI prints: each row there is a figure not yet met or a
 part not yet built, with its reason.
 
-Tools it calls: ngspice 45 (with OSDI), xschem, Magic and KLayout (with its
+Tools it calls: ngspice 45 (with OSDI), OpenVAF (the model), xschem, Magic and KLayout (with its
 Python module, for the layout), Icarus Verilog, GNU make,
 OpenROAD-flow-scripts at $FLOW_HOME (with Yosys and OpenROAD), Python 3 with
 numpy and scipy (CI installs them with pip), matplotlib for the datasheet's
@@ -139,11 +141,12 @@ $PDK_ROOT.
 |---|---|
 | xschem/ | leaf cells (tia, ctle, core, postamp, idac, comp, bias) as xschem schematics and symbols, drawn and edited in xschem |
 | layout/ | core.tcl, the core drawn on the kit's Magic generators; extblock.py adds the resistors' EXTBlock layer to its GDS; fingers.py merges each transistor's fingers in Magic's extraction into one device at pre_layout=1, the netlist the benches simulate (`make layout`, into build/); devcap.tcl draws one inverter NMOS and PMOS with core.tcl's procs (`make device-cap`) |
+| model/ | eqtia.va, the Verilog-A model of the receiver (photodiode pin to differential output, both ranges, the eight codes), one RC node for each pole or zero of the circuit as built; its parameters are fitted at each corner by the model bench |
 | spice/ | eqtia.spice (the top level, hand-written) and sar.spice (the logic's d_cosim wrapper with its kit cells) |
 | rtl/ | sar.sv, the calibration logic; rtl/bench/tb_sar.sv, its self-checking bench |
 | flow/ | the logic through the kit's stock OpenROAD flow (run.sh, config.mk, constraint.sdc) |
 | benches/ | the ngspice decks of signoff's benches, the bench photodiode, block benches, devcap.spice (`make device-cap`); crossings.toml, the crossing corners (`make crossings`, outside CI) |
-| eqtia/ | Python: waveform reading, PRBS7 and PRBS15, eye, long-pattern eye by superposition of step responses (stepeye), trim tail (largest residual against fitted final levels), noise shares, the eye bench, the supply's operating-point bench (opsupply) and the RC record's table (rcrecord) |
+| eqtia/ | Python: waveform reading, PRBS7 and PRBS15, eye, long-pattern eye by superposition of step responses (stepeye), trim tail (largest residual against fitted final levels), noise shares, the eye bench, the model's responses and their fit (modelfit) and the model bench (modelbench), the supply's operating-point bench (opsupply) and the RC record's table (rcrecord) |
 | tests/ | pytest; tests/cases holds the inputs the tests use |
 | signoff/ | eqtia.toml (the whole circuit, extracted core), eqtia.limits.toml (locked copy), core.toml (the drawn core, kind analog), blocks.toml (block rows read from device parameters, schematic), pending; long/ holds offset_light.toml (`make offset-light`), core_op.toml and core_rc.toml (`make rc-record`) and devcap.toml (`make device-cap`), all outside CI |
 | docs/ | datasheet, design notes, design review table, plots (docs/plots.py draws them from a sign-off run; layout_png.py draws the core's layout from its GDS; `make plots` runs both); tables.py writes the corner tables of the datasheet and of this file from a sign-off run's values.csv (`make tables`) |
