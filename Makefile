@@ -264,13 +264,16 @@ tables:
 	$(PYTHON) docs/tables.py $(VALUES) --config $(CONFIG) $(if $(RUN),--run "$(RUN)")
 
 # The datasheet's plots: docs/plots.py (matplotlib, installed here with pip)
-# from the sign-off run's folder and `make eye-vs-code`'s, and the core's
-# layout from its GDS by docs/layout_png.py in the kit's KLayout Python.
+# from the sign-off run's folder, `make model-records`'s and, where it has
+# been run, `make eye-vs-code`'s (PLOT_CODES= leaves its plot as committed),
+# and the core's layout from its GDS by docs/layout_png.py in the kit's
+# KLayout Python.
 PLOT_RUN ?= build/signoff/eqtia
 PLOT_CODES ?= build/eye-vs-code
+PLOT_RECORDS ?= build/model-records
 plots: build/layout/core.gds
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	PYTHONPATH=. $(PYTHON) docs/plots.py $(PLOT_RUN) $(PLOT_CODES)
+	PYTHONPATH=. $(PYTHON) docs/plots.py --run $(PLOT_RUN) --records $(PLOT_RECORDS) $(if $(PLOT_CODES),--codes $(PLOT_CODES))
 	$(PYTHON_EXE) docs/layout_png.py build/layout/core.gds docs/core_layout.png
 
 clean:
