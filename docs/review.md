@@ -7,8 +7,8 @@ reviews were written for the first cut, on the schematic netlists: their
 results are that cut's sign-off run inside CI unless a row says otherwise
 (rows DR2, DR6, DR7, DR8 and R2-2 now give this design's figures, CI on a
 fresh clone, extracted core), and the sections R3 and R4 below say what has
-changed since. No figure here is from the
-model; "development run" means `signoff sim` of a block bench in a
+changed since. Figures from the model are marked so (section R5); the others
+are the transistors'. "development run" means `signoff sim` of a block bench in a
 configuration kept out of the repository.
 
 ## First review (DR1-DR12)
@@ -66,8 +66,22 @@ of the benches that CI runs, on the extracted core.
 | R4-1 the extracted figures lack the devices' gate-to-contact capacitance | layout/fingers.py writes pre_layout=1 on every device of the project's extracted netlist; the core re-sized at the cause (the CTLE at two thirds of its current at the same density, the inverters 1.25 times, RF 10% lower, RL, Chf; design notes, "Device capacitance in the extraction") | `make device-cap` (one drawn inverter NMOS and PMOS against the kit's device); tests/test_fingers.py; every row at every corner (CI); `make crossings` | device-cap: Magic adds 5.2 / 10.4 fF where pre_layout=0 removes 37.3 / 95.3 fF; merged netlist at pre_layout=1 +4.4% / +4.5% in Cgg. two-zero design (`signoff sim ... ac stb`, extracted): bw_fast 792 MHz at ss_cold (770 wanted), 871-1216 elsewhere; phase margins 59.6 deg or more; crossings: datasheet |
 | R4-2 the core's supply is drawn as signal wiring | VSS and VDD straps of TopMetal1 and TopMetal2 under the TIAs with pins at both ends, via arrays over each inverter device's Metal2 block, the CTLE's VSS on TopMetal2 straps, RL1 and RL2 fed from one point; project current rule from the kit's process specification (layout/core.tcl) | `make rc-record` (Magic's RC extraction, op at mid code and ac, against the capacitance netlist, tt / ss_cold / ff_cold) | two-zero design: drop at a device source 3.48 / 1.97 / **7.57 mV** (target 5: missed at ff_cold after three attempts, signoff/pending supply_drop_ff_cold); offset shift -0.22 / -0.15 / -0.26 mV (target 1: met); ac rows within their limits on the RC netlist (bw_fast 714 MHz at ss_cold, zt_high 72.64 dBohm at ff_cold). No CI row: the target is missed at ff_cold, so a planted strap fault could not be told apart from the design by it |
 | R4-3 the printed tail measures one zero crossing | the trim's tail is the largest residual 20-300 ns after each edge, the worse edge, read on the waveform and referred to the final level fitted at the end of each 2 us hold (eqtia/trim.py); the trim keeps the code with the smallest tail; tail_trim judges it | tests/test_trim.py (known overshoot and creep with their signs, a late bump, a tail still arriving at the end of the hold, unequal edges in both orders, a window outside the hold, too few samples, NaN, a record cut short, a missing file); the eye bench at every corner | tests pass; tail at the trim's code +4.66, +5.48, -4.35, +4.75% at tt, ss_cold, ss_hot, ff_cold (`signoff sim ... eye`, extracted): the stretch row tail_trim (+-3) is missed at every corner; the done-when's 12% is met |
-| R4-4 the equalizer's shape was chosen on PRBS7 alone | a second RC branch across the pair's sources: two zeros (1.1 MHz and about 15 MHz at code 3, tt), both banks trimmed alike; chosen on an ideal chain, then on the extracted core's AC with the photodiode's response (design notes, "Equalizer with two zeros"); a step run at the kept code gives PRBS15 and PRBS7 by superposition (eqtia/stepeye.py), PRBS7 within 1 point of the transient eye; project row eye_prbs15 >= 70; planted fault fast_branch_r_copied (the fast branch's rppd drawn at the slow branch's l 14 for its own 8.4, schematic and layout) | tests/test_stepeye.py, tests/test_prbs.py; the eye bench at every corner; `make eye-vs-code` (both eyes at every code); the fault through signoff's faults check | PRBS15 88.25, 85.12, 85.74, 84.22% and PRBS7 92.74, 91.46, 92.88, 90.89% (no bit error) at tt, ss_cold, ss_hot, ff_cold (CI's `signoff run`, extracted; 64.18 and 84.05% at tt on the one-zero CTLE); every code at every corner keeps PRBS15 at 80.44% or more; with the fault the core stays DRC and LVS clean and zt_fast falls to 57.28 dBohm at ff_cold (`signoff sim ... ac` on a patched clone), caught through signoff's faults check |
+| R4-4 the equalizer's shape was chosen on PRBS7 alone | a second RC branch across the pair's sources: two zeros (1.1 MHz and about 15 MHz at code 3, tt), both banks trimmed alike; chosen on an ideal chain, then on the extracted core's AC with the photodiode's response (design notes, "Equalizer with two zeros"); a step run at the kept code gives PRBS15 and PRBS7 by superposition (eqtia/stepeye.py), PRBS7 within 1 point of the transient eye (since R5-2 the eye run's stimulus replayed); project row eye_prbs15 >= 70; planted fault fast_branch_r_copied (the fast branch's rppd drawn at the slow branch's l 14 for its own 8.4, schematic and layout) | tests/test_stepeye.py, tests/test_prbs.py; the eye bench at every corner; `make eye-vs-code` (both eyes at every code); the fault through signoff's faults check | PRBS15 88.25, 85.12, 85.74, 84.22% and PRBS7 92.74, 91.46, 92.88, 90.89% (no bit error) at tt, ss_cold, ss_hot, ff_cold (CI's `signoff run`, extracted; 64.18 and 84.05% at tt on the one-zero CTLE); every code at every corner keeps PRBS15 at 80.44% or more; with the fault the core stays DRC and LVS clean and zt_fast falls to 57.28 dBohm at ff_cold (`signoff sim ... ac` on a patched clone), caught through signoff's faults check |
 | R3-1 (again, this design) the trim's code against the eyes' best | the pick by the largest residual against fitted final levels (R4-3); 289 other rules on the residual tried on the records (not kept) | `make eye-vs-code` on this design | trim's code 3, 1, 2, 4; PRBS7 0.28, 0.65, 0, 0 points under its best, PRBS15 0.60, **3.31**, 1.11, 0.67: met but for PRBS15 at ss_cold (2.72 on the banks as first drawn; signoff/pending, trim_pick_vs_eye). Only rules fitted to the four corners' windows met all four; the residual's rms from 50 ns to 1 us as the pick met all four corners on the records but took the range's top code at one crossing, not kept (design notes, "Equalizer with two zeros") |
 | R4-5 the trim's range ends where the fast corners need it | both banks 5 base units and 1, 2, 4 units (x2.4 over the range); every unit 1.12 times the first drawing's (41.4 and 18.3 um), chosen on the extracted core's AC figures at every corner and crossing so that the typical corner keeps code 3 | the eye bench's trim at every corner; `make crossings` | codes 3, 1, 2, 4 at tt, ss_cold, ss_hot, ff_cold; crossings (`make crossings`) 1-6: ff, 1.08 V, 100 C, bcs keeps 6 (-3.90% against +5.27% at 7), the wcs crossings 1: met, a code to spare at either end everywhere (the first drawing's crossings kept 2-7) |
 | R4 lesser: CI time quoted wrong, false first-cut rows, the datasheet's unfinished-transients sentence, "on the schematic" unexplained, asymmetric CTLE input routing, the replica's input carrying more wiring, keys of `make eye` unexplained | docs name the CI run and its time; DR2, DR6, DR7, DR8 and R2-2 give this design's figures; the sentence goes; README and datasheet say why signoff labels the rows so; gate lines beside the drain lines that move with them and the TIAs placed for equal vt and vr runs; CD over the replica's input and PD wired the same way; the datasheet explains each key | reading; the extracted netlist | vt-VEP 9.53 fF against vr-VEN 8.81 fF (within 2 fF); RIN and PD to VSS 10.75 and 10.25 fF (within 2 fF) |
+
+## Fourth review: the two-zero design before the model (R5)
+
+Results name their runs. "CI" is the `signoff run` of CI (`bash .ci/run`) on
+a fresh clone of commit 99223c4 with an empty HOME (1035 s on 8 cores, beside
+`make model-records`): SIGNOFF PASS on signoff/eqtia.toml, core.toml and
+blocks.toml, extracted core, the other blocks schematic; model figures are
+the model bench's, fitted at each corner in that run.
+
+| finding | fix in the design | covered by | result |
+|---|---|---|---|
+| R5-1 a model built as the plan first said misses the fast bandwidth by about 30% | model/eqtia.va carries, as RC nodes, the TIA's closed loop in each range (Cin, the inverter's gm, go and pole, RH and Cgd, the fast leg with the range switch and its open capacitance, the CTLE pair's input), the CTLE's whole source network (Rs; RSL and RF each with its bank of 5 + code units and a fixed switch resistance; CHF; the tails) with the pair's Cgs and Cgd and its output pole loaded by the post-amp, and the post-amp's Rdeg || Cdeg zero and output pole; each stage fitted to its block's AC response at the corner (eqtia/modelfit.py); project rows model_fit (<= 1 dB) and model_bw_fast (the model's bandwidth, >= 700 MHz); planted fault chf_digit_slipped (CHF drawn 13.5 um for 23.5 um) | tests/test_modelfit.py (a known source network with CHF recovered within 3%, the same structure with CHF held at nothing refused; known poles and a zero recovered; the TIA against its closed-loop formula; worst picks in both orders; missing, NaN and short inputs), tests/test_modelbench.py (missing and garbled AC files fail; a sweep that differs fails); the model bench at every corner (CI); the fault through signoff's faults check (CI) | model_fit_db 0.12, 0.56, 0.38, 0.09 dB and bw_err_pct 0.82, 0.77, 0.24, 0.77% at tt, ss_cold, ss_hot, ff_cold (CI, model); over 1 MHz-3 GHz in both ranges 0.66, 1.02, 0.81, 0.49 dB; the fault drops the model's bandwidth to 666-742 MHz, caught at three corners. The first fits missed by 2-4 dB above 2 GHz until the replica's kickback and the pair's Cgd were in the structure (design notes, "Verilog-A model") |
+| R5-2 the long-pattern check compares two measurements | the eye bench replays the eye run's own stimulus from the step run (from the mean-light state, the same three PRBS7 periods and edges, the last two read, the same phase and delay search; each change carries the step's linear part, (rise - fall)/2) and fails beyond 1 point of the transient eye; the periodic PRBS7 and PRBS15 eyes stay printed as the long-pattern figures; the same step run gives the periodic PRBS7 eye at 2 Gb/s beside the model's | tests/test_replay.py (a circuit with a fast part, an overshoot and a slow tail against a direct convolution within 0.01 point; closed-form RCs; unequal edges in both orders; a replay past the record and garbled light, times and bits fail); the eye bench at every corner (CI) | replay minus transient +0.23, +0.34, +0.05, -0.10 point at tt, ss_cold, ss_hot, ff_cold (CI, extracted; the periodic PRBS7 eye lies +0.54, +0.96, +0.36, +0.18 point from it); PRBS7 at 2 Gb/s 84.26, 35.93, 59.39, 83.22% (transistors, periodic) against 83.83, 40.38, 61.43, 83.53% on the model. Replayed with each edge's own response, ss_cold read -1.52 points: the rise from dark and the fall to dark differ by up to 0.82% of the edge (design notes, "The long-pattern check, like with like") |
+| R5 lesser: zt_fast's window, matplotlib unnamed, the eye bench's six arguments; the trim's final level from three 20 ns means | the datasheet states the window each corner and end uses; `make plots` installs matplotlib with pip and the README's tool list names it; one bench context (eyebench.Bench) that the eye and model benches' deck writers take; each edge's approach a least-squares fit of one decaying exponential over the last 500 ns of its hold (scipy), refused above 5e-6 of the edge in rms misfit | reading; tests/test_stepeye.py (a clean exponential's final level and time constant recovered; two exponentials 20% at 0.2 us beside 2% at 4 us refused; a weaker second exponential listed as a known miss); the decks written before and after the context change compared byte for byte (development run) | zt_fast 61.23 dBohm at ss_cold, 58.76 at ff_cold, 100 C, 1.32 V (CI); the trim's codes unchanged by the new fit (CI): each |tail| within 0.11 point of the previous CI's (0.04 at the kept codes); at ss_cold the worse excursion of code 1 is now the fall's creep at 300 ns (-4.71%) where it was the rise's hump at 45 ns (+4.72%), two excursions of nearly one size |
 
