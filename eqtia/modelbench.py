@@ -54,6 +54,7 @@ from eqtia.modelfit import CTLE, FIXED, PA, TIA, ctle_h, fit_stage, largest_erro
 from eqtia.prbs import prbs7, prbs15, pwl
 from eqtia.stepeye import StepResponse, pattern_eye
 from eqtia.trim import pick_code, step_tail
+from eqtia.waves import read_wrdata
 
 CODES = (0, 4, 7)           # the codes of the block AC runs: both ends of the bank and the ac bench's
 AC_CODE = 4                 # the code the ac bench holds
@@ -76,7 +77,7 @@ def measure_lines(tag, high):
         f"let zrel_{tag}_{r} = zdb_{tag}_{r} - {tag}_zref_{r}",
         f"meas ac {tag}_bw_{r} when zrel_{tag}_{r}=-3 fall=1",
         f"let {tag}_bw_{r}_mhz = {tag}_bw_{r} / 1e6",
-        f"echo {tag}_bw_{r}_mhz = ${tag}_bw_{r}_mhz".replace("$", "$&"),
+        f"echo {tag}_bw_{r}_mhz = $&{tag}_bw_{r}_mhz",
     ]
 
 
@@ -144,7 +145,6 @@ def read_echo(words, name):
 
 def read_complex(path, ncols):
     """The frequency and ncols // 2 complex columns of a wrdata file written as real, imaginary pairs."""
-    from eqtia.waves import read_wrdata
     f, cols = read_wrdata(path, ncols)
     return f, [cols[k] + 1j * cols[k + 1] for k in range(0, ncols, 2)]
 
