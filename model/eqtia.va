@@ -35,7 +35,8 @@
 // Small-signal: PD sits at 0 V; the circuit's operating points, its
 // nonlinearity, noise and offset are not modelled. Continuous time only.
 // The parameters come from a fit of AC runs of the blocks at each corner
-// (eqtia/modelfit.py, eqtia/modelbench.py); the defaults are tt's.
+// (eqtia/modelfit.py, eqtia/modelbench.py); the defaults are the fit at tt
+// in CI's run of commit 99223c4.
 `include "disciplines.vams"
 
 module eqtia_model(PD, OUTP, OUTN, HG, EQ2, EQ1, EQ0, VSS);
@@ -46,42 +47,42 @@ module eqtia_model(PD, OUTP, OUTN, HG, EQ2, EQ1, EQ0, VSS);
 
     // logic levels on the range and trim pins, and the switch's on-resistance
     parameter real vth = 0.6;
-    parameter real ron = 1.0 from (0:inf);
+    parameter real ron = 1 from (0:inf);
     // TIA
-    parameter real tia_gm = 0.079 from (0:inf);
-    parameter real tia_go = 0.010 from (0:inf);
-    parameter real tia_cin = 600e-15 from (0:inf);
-    parameter real tia_co = 1.7e-12 from (0:inf);
-    parameter real tia_cgd = 20e-15 from (0:inf);
-    parameter real tia_rf = 990 from (0:inf);
-    parameter real tia_rh = 4500 from (0:inf);
-    parameter real tia_csw = 640e-15 from (0:inf);
-    parameter real tia_rl = 200 from (0:inf);
-    parameter real tia_cl = 3e-12 from (0:inf);
+    parameter real tia_gm = 0.08048 from (0:inf);
+    parameter real tia_go = 0.009952 from (0:inf);
+    parameter real tia_cin = 5.911e-13 from (0:inf);
+    parameter real tia_co = 1.698e-12 from (0:inf);
+    parameter real tia_cgd = 2.749e-14 from (0:inf);
+    parameter real tia_rf = 980.7 from (0:inf);
+    parameter real tia_rh = 4487 from (0:inf);
+    parameter real tia_csw = 6.554e-13 from (0:inf);
+    parameter real tia_rl = 197.4 from (0:inf);
+    parameter real tia_cl = 2.974e-12 from (0:inf);
     // CTLE
-    parameter real ctle_gm = 0.011 from (0:inf);
-    parameter real ctle_rs = 6200 from (0:inf);
-    parameter real ctle_rsl = 4200 from (0:inf);
-    parameter real ctle_rf = 1260 from (0:inf);
-    parameter real ctle_rswl = 70 from (0:inf);
-    parameter real ctle_rswf = 140 from (0:inf);
-    parameter real ctle_cul = 2.25e-12 from (0:inf);
-    parameter real ctle_cuf = 0.43e-12 from (0:inf);
-    parameter real ctle_chf = 0.91e-12 from (0:inf);
-    parameter real ctle_gt = 230e-6 from (0:inf);
-    parameter real ctle_cgs = 64e-15 from (0:inf);
+    parameter real ctle_gm = 0.01161 from (0:inf);
+    parameter real ctle_rs = 7051 from (0:inf);
+    parameter real ctle_rsl = 4283 from (0:inf);
+    parameter real ctle_rf = 1315 from (0:inf);
+    parameter real ctle_rswl = 60 from (0:inf);
+    parameter real ctle_rswf = 120 from (0:inf);
+    parameter real ctle_cul = 2.234e-12 from (0:inf);
+    parameter real ctle_cuf = 4.284e-13 from (0:inf);
+    parameter real ctle_chf = 1.072e-12 from (0:inf);
+    parameter real ctle_gt = 0.0002632 from (0:inf);
+    parameter real ctle_cgs = 1.754e-13 from (0:inf);
     parameter real ctle_rl = 500 from (0:inf);
-    parameter real ctle_co = 740e-15 from (0:inf);
-    parameter real ctle_cgd = 330e-15 from (0:inf);
+    parameter real ctle_co = 7.54e-13 from (0:inf);
+    parameter real ctle_cgd = 3.395e-13 from (0:inf);
     // post-amp
-    parameter real pa_gm = 0.016 from (0:inf);
-    parameter real pa_rdeg = 490 from (0:inf);
-    parameter real pa_cdeg = 320e-15 from (0:inf);
-    parameter real pa_gt = 80e-6 from (0:inf);
-    parameter real pa_cgs = 310e-15 from (0:inf);
+    parameter real pa_gm = 0.01475 from (0:inf);
+    parameter real pa_rdeg = 480 from (0:inf);
+    parameter real pa_cdeg = 3.862e-13 from (0:inf);
+    parameter real pa_gt = 0.0001 from (0:inf);
+    parameter real pa_cgs = 2.356e-13 from (0:inf);
     parameter real pa_rl = 400 from (0:inf);
-    parameter real pa_co = 135e-15 from (0:inf);
-    parameter real pa_cgd = 190e-15 from (0:inf);
+    parameter real pa_co = 1.347e-13 from (0:inf);
+    parameter real pa_cgd = 1.859e-13 from (0:inf);
     // output
     parameter real vcm = 0.9;
     parameter real vcal = 0.0;
