@@ -83,7 +83,8 @@ the transistors' step run at tt, ss_cold, ss_hot, ff_cold.
 Open (signoff/pending), each with its three recorded attempts or its reason:
 the trim's code within 1.5 points of both eyes' best at every corner (met for
 PRBS7; PRBS15 at ss_cold 3.31 points under its best, `make eye-vs-code`; the
-model's record shows the same, 2.29 points, `make model-records`); the core's
+model's record shows the same, 2.28 points, and 4.7-5.6 points at two
+crossings with wcs passives, `make model-records`); the core's
 supply drop of 5 mV or less at ff_cold on Magic's RC extraction (7.57 mV,
 met at tt and ss_cold). Stretch rows not met at any corner: q_eye (7;
 5.29-6.65), tail_trim and tail_model (3%: the largest residual 20-300 ns

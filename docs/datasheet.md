@@ -462,6 +462,47 @@ eye (at ss_hot at another code). The model's residual tail is the circuit's:
 4.4-4.9% at the trim's code, so the stretch row tail_model (3%) is missed at
 every corner (signoff/pending, tail_model_stretch).
 
+Records on the model (`make model-records`, outside CI: the model bench with
+--records at the four corners and the ten crossings of benches/crossings.toml,
+46.2 minutes on 8 cores beside CI's run; on commit 054aeeb, whose model,
+benches and Python are CI's). At each, the model is fitted there, trimmed as
+the product trims, and every code's PRBS7 eye at 1 Gb/s (transient, three
+periods, the last two read) and PRBS15 eye at 1 Gb/s (periodic, by
+superposition of the model's own step record) are taken, each calibrated at
+its code; at the trim's code PRBS15 also runs as a transient of two periods
+from the mean-light state, the second read (65.5 us):
+
+| corner | bw_err_pct | model_fit_db | trim's code; tail, % | PRBS7 2 Gb/s, % | PRBS7 1 Gb/s best code; trim's code under it, points | PRBS15 best code; trim's code under it, points | lowest eye over the codes, PRBS7 / PRBS15, % | PRBS15 transient at the trim's code, %; minus periodic, points |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.82 | 0.12 | 3; +4.47 | 83.83 | 5; 0.15 | 5; 1.10 | 87.70 / 81.50 | 87.61; +0.27 |
+| ss_cold | 0.77 | 0.56 | 1; -4.74 | 40.38 | 2; 1.26 | 3; 2.28 | 89.18 / 82.01 | 85.51; -0.01 |
+| ss_hot | 0.24 | 0.38 | 3; +4.42 | 61.43 | 3; 0.00 | 4; 0.41 | 89.90 / 83.13 | 88.69; -0.54 |
+| ff_cold | 0.77 | 0.09 | 4; +4.87 | 83.53 | 4; 0.00 | 3; 0.76 | 86.33 / 80.77 | 84.40; -0.01 |
+| x_ss_cold_tp | 0.32 | 0.50 | 2; -4.99 | 47.78 | 4; 0.23 | 5; 1.32 | 88.51 / 82.17 | 85.54; -0.13 |
+| x_ss_cold_bcs | 0.08 | 0.41 | 4; +4.96 | 52.59 | 4; 0.00 | 4; 0.00 | 87.47 / 82.18 | 85.70; -0.20 |
+| x_ff_hot_lv_tp | 2.02 | 0.21 | 4; -3.86 | 74.27 | 3; 0.23 | 3; 0.34 | 87.38 / 82.23 | 85.97; +0.65 |
+| x_ff_hot_lv_bcs | 2.27 | 0.24 | 6; -3.87 | 72.69 | 4; 0.88 | 3; 1.43 | 87.05 / 81.46 | 82.94; +0.40 |
+| x_ff_cold_wcs | 0.18 | 0.16 | 1; -4.80 | 81.15 | 3; 2.27 | 4; 4.74 | 88.70 / 81.11 | 83.50; -0.15 |
+| x_ss_cold_hv_wcs | 0.21 | 0.16 | 1; -4.80 | 80.85 | 4; 3.24 | 4; 5.60 | 88.22 / 80.81 | 83.05; +0.15 |
+| x_tt_lv_cold | 0.04 | 0.29 | 2; -5.10 | 73.36 | 4; 0.75 | 4; 1.38 | 88.43 / 82.16 | 86.18; +0.24 |
+| x_tt_lv_hot | 0.64 | 0.26 | 4; -3.85 | 76.05 | 4; 0.00 | 4; 0.00 | 88.77 / 82.15 | 88.47; -0.32 |
+| x_tt_hv_cold | 0.75 | 0.10 | 2; -5.07 | 85.80 | 3; 0.90 | 5; 2.42 | 87.67 / 80.87 | 85.75; +0.23 |
+| x_tt_hv_hot | 1.43 | 0.14 | 4; +4.11 | 83.09 | 4; 0.00 | 4; 0.00 | 87.20 / 80.65 | 88.34; +0.44 |
+
+The model's fit holds at every crossing (bandwidth within 2.3%, |Z| within
+0.50 dB). Its trim keeps codes 1 to 6 there, as the transistors' did (`make
+crossings`). It shows the pending trim_pick_vs_eye as the transistors do at
+ss_cold (PRBS15 2.28 points under its best, against 3.31 on the transistors)
+and finds it larger at the two crossings of slow passives with fast, cold
+transistors or a high supply, x_ff_cold_wcs and x_ss_cold_hv_wcs: code 1
+kept, PRBS15 4.74 and 5.60 points and PRBS7 2.27 and 3.24 points under code
+4 (the transistors' crossings were recorded at the trim's code only:
+PRBS15 81.76% or more). Every code at every corner and crossing keeps PRBS7
+at 86.33% and PRBS15 at 80.65% or more on the model. PRBS15 by transient lies
+within 0.65 point of its periodic figure: the superposition holds on a
+circuit that is linear by construction, and the difference is the transient's
+start from the mean-light state.
+
 Planted circuit fault chf_digit_slipped (tests/faults/): CHF drawn 13.5 um
 for 23.5 um in schematic and layout; the model bench, fitted to the patched
 circuit, reads its bandwidth at 666-742 MHz, under the row model_bw_fast's
