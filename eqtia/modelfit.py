@@ -169,7 +169,7 @@ def fit_stage(response, stage, runs, what, fixed=None):
     lower = np.log([stage[k][1] for k in free])
     upper = np.log([stage[k][2] for k in free])
     got = least_squares(residual, start, bounds=(lower, upper), max_nfev=4000, x_scale=1.0)
-    if not got.success and got.status <= 0:
+    if got.status <= 0:
         raise MeasureError(f"modelfit: the {what}'s fit did not converge ({got.message})")
     p = values(got.x)
     worst = max(float(np.max(np.abs(20 * np.log10(np.abs(response(p, f, *args) / h))))) for args, f, h in bands)
