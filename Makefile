@@ -103,8 +103,8 @@ eye-range-corners: all
 
 # The trim, then the eye and the step run (PRBS15 by superposition) at each of
 # the eight EQ codes, at every corner (the trim's code within 1.5 points of
-# both eyes' best); 76.6 minutes on 8 cores beside other runs on the two-zero
-# design (two simulations at a time a corner); its results are recorded in
+# both eyes' best); its last run took 28.1 minutes on 8 cores beside make
+# rc-record (two simulations at a time a corner); its results are recorded in
 # docs/datasheet.md.
 eye-vs-code: all
 	signoff sim $(CONFIG) eye_codes --corner tt,ss_cold,ss_hot,ff_cold -j 8 --out build/eye-vs-code
