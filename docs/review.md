@@ -26,7 +26,7 @@ configuration kept out of the repository.
 | DR9 trim from a dark step | 64-on/64-off square wave from mean light, fit 10-60 ns after each edge of the second period | tests/test_trim.py (known tails, both edge signs, bad inputs); the eye bench prints the tail of every code at every corner; datasheet plot | tests pass; every code leaves a tail far above 3% and the fit is erratic for codes 0-2 (design notes, "Trim"): the trim's pick is not a tail-free code, though the eye meets its row at every corner |
 | DR10 CAL glitch dropped the calibration | reset only after CAL is low for 4 CLK cycles | logic bench: 1- and 3-cycle glitches after DONE, a 1-cycle glitch mid-search, 4 cycles low, CAL rising again | 0 failures, 0 unknown outputs after reset; planted fault sar_swap_not_inverted caught (73 failures). Through the kit's OpenROAD flow: 0 violations, worst slack 0.132 ns |
 | DR11 noise target | target 0.45 uA, row 0.8 | noise at every corner with each block's share (eqtia.noiseshare) | 0.354-0.434 uA rms: met; shares at tt: CTLE 0.229, post-amp 0.222, replica 0.187, main TIA with its rppd 0.181 |
-| DR12 CI time | trim runs short, one at a time; only needed nodes saved | CI's wall time in the README | first cut: CI 535 s on 8 cores (sign-off 527 s of it). The one-zero design: 596 s; the two-zero design, with the trim's step records and the step run: 832 s (last CI on a fresh clone); an earlier CI with the finger-by-finger extraction took 5198 s, which the merged fingers, the trim runs' stopped clock and their 500 ps step brought down (design notes, "Extracted core" and "Trim") |
+| DR12 CI time | trim runs short, one at a time; only needed nodes saved | CI's wall time in the README | first cut: CI 535 s on 8 cores (sign-off 527 s of it). The one-zero design: 596 s; the two-zero design, with the trim's step records and the step run: 832 s (last CI on a fresh clone); an earlier CI with the finger-by-finger extraction took 5198 s, which the merged fingers, the trim runs' stopped clock and their 500 ps step brought down (design notes, "Extracted core" and "Trim"); with the model bench and the replay: 869 s (CI on a fresh clone of 6595654, alone on 8 cores; 1035 s on 99223c4 beside `make model-records`) |
 
 ## Second review (R2)
 
