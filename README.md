@@ -36,7 +36,8 @@ cell but core is one. The table below is the binding rows and the project's,
 from the `signoff run` of CI on a fresh clone with an empty HOME (`bash
 .ci/run`), which ended SIGNOFF PASS on signoff/eqtia.toml, signoff/core.toml
 and signoff/blocks.toml, every planted fault caught (the table's run; a CI
-on a fresh clone of 6595654, whose code is the same, took 869 s alone on 8
+on a fresh clone of 6595654 (the same circuits and benches, the model
+bench tidied) took 869 s alone on 8
 cores and wrote the same values.csv). docs/datasheet.md has
 every row with its stretch rows, the figures that no row holds, the
 schematic's figures, the model, the trim and both eyes at every code, the

@@ -12,7 +12,8 @@ this design "CI" is the `signoff run` of CI (`bash .ci/run`) on a fresh clone
 of commit 99223c4 with an empty HOME (1035 s on 8 cores, beside `make
 model-records`; SIGNOFF PASS on signoff/eqtia.toml, signoff/core.toml and
 signoff/blocks.toml, the four faults of eqtia.toml and the layout fault of
-core.toml caught; a CI on a fresh clone of 6595654, the same code, took 869
+core.toml caught; a CI on a fresh clone of 6595654, the same circuits and
+benches with the model bench tidied, took 869
 s alone and wrote the same values.csv); `signoff sim` runs of the same benches on the same
 netlists are named where they are used. core.toml holds every ac, noise and
 stb row at every corner on the extracted core with DRC, LVS and extraction.
