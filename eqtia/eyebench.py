@@ -283,7 +283,7 @@ def step_eyes(bench, code, plan, name):
     step = StepResponse(t, y, *STEP_EDGES, STEP_END)
     eye = lambda bits, bit: pattern_eye(step, bits, bit, max_delay_bits=MAX_DELAY_BITS)["eye_pct"]
     bits, read, t_first = eye_bits(plan)
-    replay = replay_eye(step, eye_light(bits, plan), HIGH_UA, EDGE, read, plan.bit, t_first,
+    replay = replay_eye(step, eye_light(bits, plan.bit, plan.prbs_start), HIGH_UA, EDGE, read, plan.bit, t_first,
                         max_delay_bits=MAX_DELAY_BITS)["eye_pct"]
     return {"eye15": eye(prbs15(), BIT), "eye7": eye(prbs7(), BIT), "eye2g": eye(prbs7(), BIT_2G),
             "replay": replay, "asym": step.asymmetry(), "seconds": seconds}
@@ -306,12 +306,11 @@ def eye_bits(plan):
     return bits, bits[PRBS7_BITS:], plan.prbs_start + PRBS7_BITS * plan.bit
 
 
-def eye_light(bits, plan):
-    """The eye run's light PWL (uA): the mean light from the start, then the bits
-    from plan.prbs_start (eqtia.prbs.pwl), the first change a ramp of EDGE from
-    the mean that ends at prbs_start."""
-    return ([(0.0, MEAN_UA), (plan.prbs_start - EDGE, MEAN_UA)]
-            + pwl(bits, plan.bit, EDGE, 0.0, HIGH_UA, t0=plan.prbs_start))
+def eye_light(bits, bit, start):
+    """An eye run's light PWL (uA): the mean light from the start, then the bits
+    of `bit` seconds from `start` (eqtia.prbs.pwl), the first change a ramp of
+    EDGE from the mean that ends at `start`."""
+    return [(0.0, MEAN_UA), (start - EDGE, MEAN_UA)] + pwl(bits, bit, EDGE, 0.0, HIGH_UA, t0=start)
 
 
 def receive(bench, code, plan, name):
@@ -517,7 +516,7 @@ def steps(name, node, events, vdd):
 
 def deck_eye(bench, code, bits, plan, stop, name="eye"):
     """The eye run: calibration under mean light, then `bits` (eye_light) until stop."""
-    light = eye_light(bits, plan)
+    light = eye_light(bits, plan.bit, plan.prbs_start)
     nodes = "v(xdut.dh) " + " ".join(f"v(xdut.d{k})" for k in range(6))
     hg = steps("hg", "HG", plan.hg, bench.vdd) if plan.range_switch else "xhg HG logic_in level=0"
     text = common(bench, code, steps("cal", "CAL", plan.cal, bench.vdd), clock(bench.vdd), hg)

@@ -47,11 +47,11 @@ import numpy as np
 
 from eqtia import MeasureError
 from eqtia.eye import eye_metrics
-from eqtia.eyebench import (EDGE, Bench, HIGH_UA, MAX_DELAY_BITS, MEAN_UA, STEP_EDGES, STEP_END, STEP_FINE, STEP_STEP,
-                            TRIM_EDGES, TRIM_END, TRIM_STEP, parallel, run_ngspice, simulate, source, step_light,
-                            write_top)
+from eqtia.eyebench import (MAX_DELAY_BITS, MEAN_UA, STEP_EDGES, STEP_END, STEP_FINE, STEP_STEP, TRIM_EDGES,
+                            TRIM_END, TRIM_STEP, Bench, eye_light, parallel, run_ngspice, simulate, source,
+                            step_light, write_top)
 from eqtia.modelfit import CTLE, FIXED, PA, TIA, ctle_h, fit_stage, largest_error_db, pa_h, tia_z, worst_of
-from eqtia.prbs import prbs7, prbs15, pwl
+from eqtia.prbs import prbs7, prbs15
 from eqtia.stepeye import StepResponse, pattern_eye
 from eqtia.trim import pick_code, step_tail
 from eqtia.waves import read_wrdata
@@ -249,7 +249,7 @@ def eye(bench, params, code, vcal, bit, name, pattern=prbs7, periods=PERIODS, st
     one = pattern()
     bits = one * periods
     stop = PRBS_START + (len(bits) + MAX_DELAY_BITS + 1) * bit
-    light = [(0.0, MEAN_UA), (PRBS_START - EDGE, MEAN_UA)] + pwl(bits, bit, EDGE, 0.0, HIGH_UA, t0=PRBS_START)
+    light = eye_light(bits, bit, PRBS_START)
     deck = deck_light(bench, params, code, f"eqtia model eye run, EQ code {code}, {1e-9 / bit:g} Gb/s",
                       name, light, stop, bit / step, vcal)
     t, (vd,) = simulate(bench.folder, name, deck, 1, stop)

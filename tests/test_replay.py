@@ -26,7 +26,7 @@ HOLD = 1.5e-6
 T_RISE = 0.2e-6
 PLAN = Schedule(False)
 BITS, READ, T_FIRST = eye_bits(PLAN)
-LIGHT = eye_light(BITS, PLAN)
+LIGHT = eye_light(BITS, PLAN.bit, PLAN.prbs_start)
 PHASES = 32
 
 
@@ -219,7 +219,7 @@ def test_replay_past_the_record_fails():
         replay(step, LIGHT, HIGH_UA, EDGE, np.array([first + step.usable + 1e-9]))
     plan = Schedule(False)
     bits = prbs7() * 9                      # nine periods: 1.14 us of light, more than the 1.08 us usable
-    light = eye_light(bits, plan)
+    light = eye_light(bits, plan.bit, plan.prbs_start)
     with pytest.raises(MeasureError, match="record"):
         replay_eye(step, light, HIGH_UA, EDGE, bits[127:], plan.bit, plan.prbs_start + 127 * plan.bit)
 
