@@ -48,7 +48,7 @@ import numpy as np
 from eqtia import MeasureError
 from eqtia.eye import eye_metrics
 from eqtia.eyebench import (MAX_DELAY_BITS, MEAN_UA, STEP_EDGES, STEP_END, STEP_FINE, STEP_STEP, TRIM_EDGES,
-                            TRIM_END, TRIM_STEP, Bench, eye_light, parallel, run_ngspice, simulate, source,
+                            TRIM_END, TRIM_STEP, Bench, best_code, eye_light, parallel, run_ngspice, simulate, source,
                             step_light, write_top)
 from eqtia.modelfit import CTLE, FIXED, PA, TIA, ctle_h, fit_stage, largest_error_db, pa_h, tia_z, worst_of
 from eqtia.prbs import prbs7, prbs15
@@ -169,8 +169,7 @@ def fit(runs):
     """The model's parameters from the block runs; prints each stage's worst fit error."""
     tia, e_tia = fit_stage(tia_z, TIA, [((high,), runs[high, AC_CODE][0], runs[high, AC_CODE][1])
                                          for high in (0, 1)], "TIA")
-    ctle, e_ctle = fit_stage(ctle_h, CTLE, [((code,), runs[key][0], runs[key][2])
-                                            for key in sorted(runs) for code in [key[1]]], "CTLE")
+    ctle, e_ctle = fit_stage(ctle_h, CTLE, [((key[1],), runs[key][0], runs[key][2]) for key in sorted(runs)], "CTLE")
     pa, e_pa = fit_stage(pa_h, PA, [((), runs[key][0], runs[key][3]) for key in sorted(runs)], "post-amp")
     print(f"fit_tia_db = {e_tia:.4g}")
     print(f"fit_ctle_db = {e_ctle:.4g}")
@@ -289,9 +288,9 @@ def records(bench, params, code):
         eyes = {c: got[kind, c] for c in range(8)}
         for c in range(8):
             print(f"{tag}_code{c}_pct = {eyes[c]:.4g}")
-        best = max(sorted(eyes), key=lambda c: (eyes[c], -c))
+        best, loss = best_code(eyes, code)
         print(f"{tag}_best_code = {best}")
-        print(f"{tag}_loss_pct = {eyes[best] - eyes[code]:.4g}")
+        print(f"{tag}_loss_pct = {loss:.4g}")
     print(f"eye15_tran_pct = {got['15tran', code]:.4g}")
     print(f"eye15_tran_minus_sup_pts = {got['15tran', code] - got['15', code]:.4g}")
 
