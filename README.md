@@ -104,7 +104,7 @@ the crossings 1 to 6 (`make crossings`).
 | OUTP, OUTN | out | CM ~VDD-0.3 V | differential output, rises on OUTP with light; load 100 fF each |
 | HG | in | CMOS | range: 0 = fast (60 dBohm), 1 = high gain (74 dBohm) |
 | EQ2..EQ0 | in | CMOS | equalizer trim, code 0..7: scales both zeros (they fall as the code rises); the trim keeps 1 to 4 over the corners and 1 to 6 over the crossings, 3 at tt |
-| CAL | in | CMOS | low for >= 4 CLK cycles: logic reset, DAC at mid code 100000, DONE 0; the rising edge starts a calibration; the code holds while CAL stays high. **Hold the light steady at the data's mean from CAL's rise until DONE, and calibrate again after any change of HG or of the mean light** (the calibration cancels the output offset that the mean light itself makes, and that offset scales with the range) |
+| CAL | in | CMOS | low for >= 4 CLK cycles: logic reset, DAC at mid code 100000, DONE 0; the rising edge starts a calibration; the code holds while CAL stays high. **After the supply is up, hold CAL low for at least 1 us (the startup row's bound) and for at least 4 CLK cycles before its first rise.** A calibration raised a few cycles after a fast supply ramp runs while the IDAC's bias VBD is still settling, and fails the offset row at ss_cold. **Hold the light steady at the data's mean from CAL's rise until DONE, and calibrate again after any change of HG or of the mean light** (the calibration cancels the output offset that the mean light itself makes, and that offset scales with the range) |
 | DONE | out | CMOS | 1 once the calibration is done, until the logic resets |
 | CLK | in | CMOS | 50 MHz calibration clock; the comparator's clock stops once DONE rises |
 | IBIAS | in | ~0.5 V | 100 uA into an NMOS diode |

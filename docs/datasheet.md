@@ -63,12 +63,18 @@ at the output, and that offset scales with the range. In the high-gain range
 the IDAC adds a fixed preset on OUTP (32 units) sized for the specified 10 uA
 of mean light, so the calibrated code sits near mid range there; a mean light
 far from 10 uA in the high-gain range narrows the code's margin at one end.
-**After the supply rises, hold CAL low for at least 4 CLK cycles before its
-first rise**: the logic has no reset pin, and its registers are unknown until
+**After the supply is up, hold CAL low for at least 1 us (the startup row's
+bound) and for at least 4 CLK cycles before its first rise.** The 4 cycles
+are for the logic, which has no reset pin: its registers are unknown until
 CAL has been low that long (the logic bench checks the reset from CAL low; a
-CAL held high from power-up is not tested). A CAL glitch shorter than 4
-cycles keeps the code (logic bench). The high-gain range is for rates up to
-about 250 Mb/s (bandwidth row 150 MHz).
+CAL held high from power-up is not tested). The 1 us is for the analog
+blocks. A calibration raised a few cycles after a fast supply ramp runs
+while the IDAC's bias VBD is still settling, and fails the offset row at
+ss_cold, because the units carry only part of their current during the
+first search. No bench of the project raises CAL soon after a supply ramp
+(the offset bench calibrates from a DC operating point). A CAL glitch
+shorter than 4 cycles keeps the code (logic bench). The high-gain range is
+for rates up to about 250 Mb/s (bandwidth row 150 MHz).
 
 Range switch and recalibration (bench eye_range, project row function_range_tt:
 calibrate in the fast range, switch to high gain, calibrate again under the same
@@ -256,10 +262,14 @@ sigma:
 | ss_cold, fast range | 15-39 | 15 | +0.034; -0.458 / +0.526 |
 | ss_cold, high gain | 11-33 | 11 | -0.014; -0.622 / +0.593 |
 
-Start-up (power, extracted, the runs above): the analog blocks settle 162 (ff_cold) to 312
-ns (ss_hot) after the supply ramp, with no clock; the logic's reset, timed
-apart from CLK's start, takes 110.4-110.6 ns (logic_settle_ns). The supply
-current, from the transient, is in the table above.
+Start-up (power, extracted, the runs above): after the power bench's 200 ns
+supply ramp, with no clock, every self-biased node is within 5 mV of its
+final value 162 (ff_cold) to 312 ns (ss_hot) after the ramp ends. VBD, the
+IDAC's bias, settles last (design notes, "VBD settles last at start-up"),
+and after a faster ramp it settles later. The power bench runs the 200 ns
+ramp alone. The logic's reset, timed apart from CLK's start, takes
+110.4-110.6 ns (logic_settle_ns). The supply current, from the transient, is
+in the table above.
 
 ## Stages (blk_core, schematic: signoff/blocks.toml in CI and `signoff sim signoff/blocks.toml blk_core`)
 

@@ -84,4 +84,4 @@ the model bench's, fitted at each corner in that run.
 | R5-1 a model built as the plan first said misses the fast bandwidth by about 30% | model/eqtia.va carries, as RC nodes, the TIA's closed loop in each range (Cin, the inverter's gm, go and pole, RH and Cgd, the fast leg with the range switch and its open capacitance, the CTLE pair's input), the CTLE's whole source network (Rs; RSL and RF each with its bank of 5 + code units and a fixed switch resistance; CHF; the tails) with the pair's Cgs and Cgd and its output pole loaded by the post-amp, and the post-amp's Rdeg || Cdeg zero and output pole; each stage fitted to its block's AC response at the corner (eqtia/modelfit.py); project rows model_fit (<= 1 dB) and model_bw_fast (the model's bandwidth, >= 700 MHz); planted fault chf_digit_slipped (CHF drawn 13.5 um for 23.5 um) | tests/test_modelfit.py (a known source network with CHF recovered within 3%, the same structure with CHF held at nothing refused; known poles and a zero recovered; the TIA against its closed-loop formula; worst picks in both orders; missing, NaN and short inputs), tests/test_modelbench.py (missing and garbled AC files fail; a sweep that differs fails); the model bench at every corner (CI); the fault through signoff's faults check (CI) | model_fit_db 0.12, 0.56, 0.38, 0.09 dB and bw_err_pct 0.82, 0.77, 0.24, 0.77% at tt, ss_cold, ss_hot, ff_cold (CI, model); over 1 MHz-3 GHz in both ranges 0.66, 1.02, 0.81, 0.49 dB; the fault drops the model's bandwidth to 666-742 MHz, caught at three corners. The first fits missed by 2-4 dB above 2 GHz until the replica's kickback and the pair's Cgd were in the structure (design notes, "Verilog-A model") |
 | R5-2 the long-pattern check compares two measurements | the eye bench replays the eye run's own stimulus from the step run (from the mean-light state, the same three PRBS7 periods and edges, the last two read, the same phase and delay search; each change carries the step's linear part, (rise - fall)/2) and fails beyond 1 point of the transient eye; the periodic PRBS7 and PRBS15 eyes stay printed as the long-pattern figures; the same step run gives the periodic PRBS7 eye at 2 Gb/s beside the model's | tests/test_replay.py (a circuit with a fast part, an overshoot and a slow tail against a direct convolution within 0.01 point; closed-form RCs; unequal edges in both orders; a replay past the record and garbled light, times and bits fail); the eye bench at every corner (CI) | replay minus transient +0.23, +0.34, +0.05, -0.10 point at tt, ss_cold, ss_hot, ff_cold (CI, extracted; the periodic PRBS7 eye lies +0.54, +0.96, +0.36, +0.18 point from it); PRBS7 at 2 Gb/s 84.26, 35.93, 59.39, 83.22% (transistors, periodic) against 83.83, 40.38, 61.43, 83.53% on the model. Replayed with each edge's own response, ss_cold read -1.52 points: the rise from dark and the fall to dark differ by up to 0.82% of the edge (design notes, "The long-pattern check, like with like") |
 | R5 lesser: zt_fast's window, matplotlib unnamed, the eye bench's six arguments; the trim's final level from three 20 ns means | the datasheet states the window each corner and end uses; `make plots` installs matplotlib with pip and the README's tool list names it; one bench context (eyebench.Bench) that the eye and model benches' deck writers take; each edge's approach a least-squares fit of one decaying exponential over the last 500 ns of its hold (scipy), refused above 5e-6 of the edge in rms misfit | reading; tests/test_stepeye.py (a clean exponential's final level and time constant recovered; two exponentials 20% at 0.2 us beside 2% at 4 us refused; a weaker second exponential listed as a known miss); the decks written before and after the context change compared byte for byte (development run) | zt_fast 61.23 dBohm at ss_cold, 58.76 at ff_cold, 100 C, 1.32 V (CI); the trim's codes unchanged by the new fit (CI): each |tail| within 0.11 point of the previous CI's (0.04 at the kept codes); at ss_cold the worse excursion of code 1 is now the fall's creep at 300 ns (-4.71%) where it was the rise's hump at 45 ns (+4.72%), two excursions of nearly one size |
-
+| After R5: the power-up rule let CAL rise before VBD settled | none in the circuit; CAL waits 1 us after the supply is up (README, datasheet) | reading | documents only; no bench raises CAL soon after a supply ramp |
