@@ -273,9 +273,11 @@ proc tia {tag tx ty} {
     # below the source bar, apart from it, carried left and up on Metal1
     sources $msn [expr {$ty+1.6}] [expr {$ty+2.2}]
     R nwell [dict get $msp x1] [expr {$ty+9.95+$OB}] [dict get $msp x2] [expr {$ty+11.8+$OB}]
-    sources $msp [expr {$ty+10.85+$OB}] [expr {$ty+11.2+$OB}]
+    # (the source bar with its Via1 array and the tap strip are both wider
+    # than 0.3 um along MSP's 40 um, so they stand 0.25 um apart: M1.e asks 0.22)
+    sources $msp [expr {$ty+10.9+$OB}] [expr {$ty+11.25+$OB}]
     ntap [expr {[dict get $msp x1]+0.6}] [expr {$ty+10.25+$OB}] [expr {[dict get $msp x2]-0.6}] [expr {$ty+10.65+$OB}]
-    via 1 [expr {[dict get $msp x1]+1.0}] [expr {$ty+10.95+$OB}] [expr {min([dict get $msp x2], $msx2)-1.0}] [expr {$ty+11.15+$OB}]
+    via 1 [expr {[dict get $msp x1]+1.0}] [expr {$ty+11.0+$OB}] [expr {min([dict get $msp x2], $msx2)-1.0}] [expr {$ty+11.2+$OB}]
     set xw [expr {$tx+0.75}]
     H metal1 [expr {$ty+10.45+$OB}] [expr {$xw-0.15}] [expr {[dict get $msp x1]+1.0}] 0.4
     # well switches over the SW bar: taps from aw-2.6 to aw-2.0, actives from aw

@@ -530,8 +530,12 @@ three rows of four mirrored about the axis, with their switches at the left,
 the main and replica TIAs
 alike side by side, so placed that vt and vr run equal lengths to the pair,
 the replica's dummy CD over its input and PD wired the same way into a plate
-of CD's top-plate size. Zero DRC errors and an LVS match (`signoff run
-signoff/core.toml`: SIGNOFF PASS, this design, in the CI run named above).
+of CD's top-plate size. The kit's KLayout deck, as signoff runs it, reports
+no error, and LVS matches (`signoff run signoff/core.toml`: SIGNOFF PASS, this
+design, in the CI run named above). That deck reports no M1.e or Mn.e pair
+of two wide lines; a KLayout space check of those rules' words, run on this
+layout outside the project's checks, finds none (design notes, "Core
+layout").
 Area: 100,162 um2 (its bounding box; 98,109 um2 with the banks' units at 39.1
 and 17.3 um, 63,568 um2 with the one-zero equalizer's bank; DR8 budgeted 300
 x 250 um).
