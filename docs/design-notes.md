@@ -312,21 +312,20 @@ core (other blocks as schematics) unless said; schematic figures with `--schemat
   an rppd end; SB split); an n-tap's well 0.54 um from MP's well (NW.b);
   TopVia1 pads 1.54 um wide (TM1.a, now 1.7 um); a Metal2 notch at the bias
   diode's gate; the switches' gate and drain Metal4 stubs 0.15 um apart.
-- **MSP's source bar 0.2 um from its well tap over 40 um (M1.e).** Both
-  Metal1 lines are 0.4 um wide (the bar with its Via1 array, the tap strip
-  with its contacts), and beside a line wider than 0.3 um over a run of more
-  than 1 um the rule asks 0.22 um. Cause: the bar was placed for M1.b (0.18
-  um) alone, and the kit's KLayout deck, as
-  `signoff run` runs it, checks M1.e as the separation of Metal1 from its own
-  wide part, which reports a narrow line beside a wide one but no pair of two
-  wide lines (tried in KLayout on two 0.4 um lines 0.2 um apart: none), so
-  the sign-off's DRC passed. Fix: the bar and its Via1 array 0.05 um higher,
-  0.25 um from the tap, in both TIAs. At tt zt_high stays 73.89 dBohm and
-  bw_high goes from 236.3 to 236.6 MHz (`signoff sim signoff/core.toml ac
-  --corner tt` on the extracted core, each layout). A
-  KLayout space check of the words of M1.e and Mn.e (Metal2 to Metal5: 0.24
-  um beside a line wider than 0.39 um), run on build/layout/core.gds outside
-  the project's checks, finds no pair left.
+- **MSP's source bar 0.2 um from its well tap over 40 um (M1.e).** Both Metal1
+  lines are 0.4 um wide (the bar with its Via1 array, the tap strip with its
+  contacts), and beside a line wider than 0.3 um over a run of more than 1 um
+  the rule asks 0.22 um. Cause: the bar was placed for M1.b (0.18 um) alone,
+  and the kit's KLayout deck, as `signoff run` runs it, checks M1.e as the
+  separation of Metal1 from its own wide part, which reports a narrow line
+  beside a wide one but no pair of two wide lines (tried in KLayout on two 0.4
+  um lines 0.2 um apart: none), so the sign-off's DRC passed. Fix: the bar and
+  its Via1 array 0.05 um higher, 0.25 um from the tap, in both TIAs. At tt
+  zt_high stays 73.89 dBohm and bw_high goes from 236.3 to 236.6 MHz (`signoff
+  sim signoff/core.toml ac --corner tt` on the extracted core, each layout). A
+  KLayout space check of the words of M1.e and Mn.e (Metal2 to Metal5: 0.24 um
+  beside a line wider than 0.39 um), run on build/layout/core.gds outside the
+  project's checks, finds no pair left.
 
 ## Offset loop: centred calibration, mean-light range, start-up figure
 - **Calibration ended up to 1 LSB low.** After DONE under mean light the
